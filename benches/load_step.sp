@@ -10,10 +10,10 @@ vvaux vaux 0 {vaux}
 vref vref_src 0 0.6
 rref vref_src vref 100
 
-* sink on at 2 us from a 1.8 V driver
+* sink on at 2 us and off at 6 us from a 1.8 V driver
 ven en_src 0 1.8
 ren en_src en 1k
-vsink sink_src 0 pwl(0 0 2u 0 2.003u 1.8)
+vsink sink_src 0 pwl(0 0 2u 0 2.003u 1.8 6u 1.8 6.003u 0)
 rsink sink_src sink_en 1k
 vsel0 sel0_src 0 0
 rsel0 sel0_src sel0 1k
@@ -33,7 +33,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vout pg sink_en
-tran 2n 7u
+tran 2n 10u
 let vvout = v(vout)
 let vpg = v(pg)
 let vsink = v(sink_en)

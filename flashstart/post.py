@@ -59,14 +59,24 @@ def startup():
 def load_step():
     data = _table("load_step.txt", ["time", "vvout", "vpg", "vsink"])
     time = data["time"]
+    vout = data["vvout"]
     t_step = measure.crossing(time, data["vsink"], 0.9, rising=True)
-    before = float(np.mean(data["vvout"][(time > t_step - 0.2e-6) & (time < t_step)]))
-    dip = measure.undershoot(time, data["vvout"], t_step, time[-1], before)
+    t_release = measure.crossing(time, data["vsink"], 0.9, rising=False, after=t_step)
+    before = float(np.mean(vout[(time > t_step - 0.2e-6) & (time < t_step)]))
+    loaded = float(np.mean(vout[(time > t_release - 0.2e-6) & (time < t_release)]))
+    dip = measure.undershoot(time, vout, t_step, t_release, before)
+    after = time >= t_release
+    rise = measure.overshoot(time[after], vout[after], t_release, loaded)
+    tail = time >= time[-1] - 0.2e-6
+    rebound = measure.undershoot(time, vout, t_release, time[-1], float(np.mean(vout[tail])))
     held = float(np.min(data["vpg"][time >= t_step]) > _supply() / 2)
     return {
         "undershoot_mv": dip * 1e3,
+        "release_overshoot_mv": rise * 1e3,
+        "release_rebound_mv": rebound * 1e3,
         "pg_held": held,
         "vout_before_v": before,
+        "vout_loaded_v": loaded,
     }
 
 

@@ -5,7 +5,7 @@
 .subckt ldo_core VAUX VIN VSS VOUT vref gate fb fb_ea pg_rise pg_fall ib_ea en_hv enb_hv run_lv
 
 * error amplifier
-xea VAUX VSS vref fb_ea gate ib_ea en_hv enb_hv ldo_ea
+xea VAUX VSS vref fb_ea gate ib_ea en_hv enb_hv VIN VOUT ldo_ea
 
 * pass stage, divider and Cp
 xpass VIN VOUT VSS gate fb pg_rise pg_fall run_lv ldo_pass

@@ -13,6 +13,8 @@ C {devices/opin.sym} 20 -720 0 0 {name=p5 lab=gate}
 C {devices/ipin.sym} 160 -720 0 0 {name=p6 lab=ib_ea}
 C {devices/ipin.sym} 300 -720 0 0 {name=p7 lab=en_hv}
 C {devices/ipin.sym} 440 -720 0 0 {name=p8 lab=enb_hv}
+C {devices/iopin.sym} 580 -720 0 0 {name=p9 lab=VIN}
+C {devices/iopin.sym} 720 -720 0 0 {name=p10 lab=VOUT}
 T {bias} -560 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -500 -440 0 0 {name=M1 L=4 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -259,7 +261,7 @@ C {devices/lab_pin.sym} 1640 400 0 0 {name=l104 lab=boost_p}
 C {devices/lab_pin.sym} 1680 430 0 1 {name=l105 lab=boost_p}
 C {devices/lab_pin.sym} 1680 400 0 1 {name=l106 lab=VAUX}
 T {small diode at up to 30 uA: fast turn-off} 1760 380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 540 0 0 {name=M35 L=16 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 540 0 0 {name=M35 L=16 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -267,8 +269,8 @@ C {devices/lab_pin.sym} 1680 510 0 1 {name=l107 lab=VAUX}
 C {devices/lab_pin.sym} 1640 540 0 0 {name=l108 lab=pbias}
 C {devices/lab_pin.sym} 1680 570 0 1 {name=l109 lab=boost_p}
 C {devices/lab_pin.sym} 1680 540 0 1 {name=l110 lab=VAUX}
-T {pull-up 0.25 uA: holds M26 off against leakage
-of M23 and M24 hot, and speeds the turn-off} 1760 520 0 0 0.25 0.25 {}
+T {pull-up 0.5 uA: M24 must pass it before M26 conducts,
+so the clamped rest of M23 stays out of the loop} 1760 520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 680 0 0 {name=M26 L=0.5 W=40 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -390,3 +392,136 @@ C {devices/lab_pin.sym} 2360 540 0 0 {name=l1014 lab=enb_hv}
 C {devices/lab_pin.sym} 2400 570 0 1 {name=l1015 lab=VSS}
 C {devices/lab_pin.sym} 2400 540 0 1 {name=l1016 lab=VSS}
 T {switch, pull-down boost off} 2480 520 0 0 0.25 0.25 {}
+T {supply rejection} 2900 -560 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -420 0 0 {name=C1 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2900 -450 0 1 {name=l3001 lab=mirror}
+C {devices/lab_pin.sym} 2900 -390 0 1 {name=l3002 lab=VIN}
+T {4 pF from VIN into the mirror diode, about the pass array's Cgd: the mirror takes the injected current back out of the gate; bottom plate on VIN} 2940 -440 0 0 0.25 0.25 {}
+T {boost node clamps} 2900 -260 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2900 -120 0 0 {name=M41 L=20 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2920 -150 0 1 {name=l3003 lab=VAUX}
+C {devices/lab_pin.sym} 2920 -90 0 1 {name=l3004 lab=clamp_ref}
+C {devices/lab_pin.sym} 2880 -120 0 0 {name=l3005 lab=pbias}
+C {devices/lab_pin.sym} 2920 -120 0 1 {name=l3006 lab=VAUX}
+T {L 20: 0.1 uA into the clamp reference} 2940 -140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2900 20 0 0 {name=M42 L=0.5 W=100 nf=10 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2920 -10 0 1 {name=l3007 lab=clamp_ref}
+C {devices/lab_pin.sym} 2880 20 0 0 {name=l3008 lab=clamp_ref}
+C {devices/lab_pin.sym} 2920 50 0 1 {name=l3009 lab=clamp_mid}
+C {devices/lab_pin.sym} 2920 20 0 1 {name=l3010 lab=VSS}
+T {W 100 against the W 1 clamps: rests the boost nodes about 0.2 V under M23 and M38} 2940 0 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2900 160 0 0 {name=M43 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2920 130 0 1 {name=l3011 lab=clamp_mid}
+C {devices/lab_pin.sym} 2880 160 0 0 {name=l3012 lab=clamp_mid}
+C {devices/lab_pin.sym} 2920 190 0 1 {name=l3013 lab=VSS}
+C {devices/lab_pin.sym} 2920 160 0 1 {name=l3014 lab=VSS}
+T {replica of M23 and M38, so the rest level tracks their threshold} 2940 140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2900 300 0 0 {name=M44 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2920 270 0 1 {name=l3015 lab=VAUX}
+C {devices/lab_pin.sym} 2880 300 0 0 {name=l3016 lab=clamp_ref}
+C {devices/lab_pin.sym} 2920 330 0 1 {name=l3017 lab=boost}
+C {devices/lab_pin.sym} 2920 300 0 1 {name=l3018 lab=VSS}
+T {clamps boost near M23's threshold: the detector starts from there, not from VSS} 2940 280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2900 440 0 0 {name=M45 L=1 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2920 410 0 1 {name=l3019 lab=VAUX}
+C {devices/lab_pin.sym} 2880 440 0 0 {name=l3020 lab=clamp_ref}
+C {devices/lab_pin.sym} 2920 470 0 1 {name=l3021 lab=boost_dn}
+C {devices/lab_pin.sym} 2920 440 0 1 {name=l3022 lab=VSS}
+T {L 1: clamps boost_dn lower, since the pull-down has no threshold of its own} 2940 420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2900 580 0 0 {name=M46 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2920 550 0 1 {name=l3023 lab=clamp_ref}
+C {devices/lab_pin.sym} 2880 580 0 0 {name=l3024 lab=enb_hv}
+C {devices/lab_pin.sym} 2920 610 0 1 {name=l3025 lab=VSS}
+C {devices/lab_pin.sym} 2920 580 0 1 {name=l3026 lab=VSS}
+T {switch, clamps off} 2940 560 0 0 0.25 0.25 {}
+T {output discharge} 3500 -560 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3500 -420 0 0 {name=M47 L=0.5 W=24 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 3520 -450 0 1 {name=l3027 lab=dis_p}
+C {devices/lab_pin.sym} 3480 -420 0 0 {name=l3028 lab=boost_dn}
+C {devices/lab_pin.sym} 3520 -390 0 1 {name=l3029 lab=VSS}
+C {devices/lab_pin.sym} 3520 -420 0 1 {name=l3030 lab=VSS}
+T {gain 24 from M38} 3540 -440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3500 -280 0 0 {name=M54 L=16 W=4 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 3520 -310 0 1 {name=l3031 lab=VAUX}
+C {devices/lab_pin.sym} 3520 -250 0 1 {name=l3032 lab=dis_p}
+C {devices/lab_pin.sym} 3480 -280 0 0 {name=l3033 lab=pbias}
+C {devices/lab_pin.sym} 3520 -280 0 1 {name=l3034 lab=VAUX}
+T {pull-up 0.5 uA: M47 must pass it before M48 conducts} 3540 -300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3500 -140 0 0 {name=M48 L=0.5 W=8 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 3520 -170 0 1 {name=l3035 lab=VAUX}
+C {devices/lab_pin.sym} 3520 -110 0 1 {name=l3036 lab=dis_p}
+C {devices/lab_pin.sym} 3480 -140 0 0 {name=l3037 lab=dis_p}
+C {devices/lab_pin.sym} 3520 -140 0 1 {name=l3038 lab=VAUX}
+T {mirror diode} 3540 -160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3500 0 0 0 {name=M49 L=0.5 W=8 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 3520 -30 0 1 {name=l3039 lab=VAUX}
+C {devices/lab_pin.sym} 3520 30 0 1 {name=l3040 lab=dis_n}
+C {devices/lab_pin.sym} 3480 0 0 0 {name=l3041 lab=dis_p}
+C {devices/lab_pin.sym} 3520 0 0 1 {name=l3042 lab=VAUX}
+T {matched to M48} 3540 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3500 140 0 0 {name=M50 L=0.5 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 3520 110 0 1 {name=l3043 lab=dis_n}
+C {devices/lab_pin.sym} 3480 140 0 0 {name=l3044 lab=dis_n}
+C {devices/lab_pin.sym} 3520 170 0 1 {name=l3045 lab=VSS}
+C {devices/lab_pin.sym} 3520 140 0 1 {name=l3046 lab=VSS}
+T {diode, 1/50 of M51} 3540 120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3500 280 0 0 {name=M51 L=0.5 W=200 nf=20 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 3520 250 0 1 {name=l3047 lab=VOUT}
+C {devices/lab_pin.sym} 3480 280 0 0 {name=l3048 lab=dis_n}
+C {devices/lab_pin.sym} 3520 310 0 1 {name=l3049 lab=VSS}
+C {devices/lab_pin.sym} 3520 280 0 1 {name=l3050 lab=VSS}
+T {discharges VOUT by up to a few mA while fb is well above vref: the follower only sources} 3540 260 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3500 420 0 0 {name=M52 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 3520 390 0 1 {name=l3051 lab=VAUX}
+C {devices/lab_pin.sym} 3520 450 0 1 {name=l3052 lab=dis_p}
+C {devices/lab_pin.sym} 3480 420 0 0 {name=l3053 lab=en_hv}
+C {devices/lab_pin.sym} 3520 420 0 1 {name=l3054 lab=VAUX}
+T {switch, discharge off} 3540 400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3500 560 0 0 {name=M53 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 3520 530 0 1 {name=l3055 lab=dis_n}
+C {devices/lab_pin.sym} 3480 560 0 0 {name=l3056 lab=enb_hv}
+C {devices/lab_pin.sym} 3520 590 0 1 {name=l3057 lab=VSS}
+C {devices/lab_pin.sym} 3520 560 0 1 {name=l3058 lab=VSS}
+T {switch, discharge off} 3540 540 0 0 0.25 0.25 {}
