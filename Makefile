@@ -11,7 +11,7 @@ SEQUENCER := $(BUILD)/rtl/ldo_selftest.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 MAIN_CONFIG := signoff/flashstart.toml
 
-.PHONY: all netlist rtl main test signoff pytest plots clean
+.PHONY: all netlist rtl main test signoff pytest plots crossings clean
 
 all: netlist rtl
 
@@ -53,6 +53,10 @@ plots: all
 	signoff sim $(MAIN_CONFIG) startup --corner tt
 	signoff sim $(MAIN_CONFIG) load_step --corner tt
 	$(PYTHON) scripts/plot_figures.py
+
+# block benches at the crossings, outside CI
+crossings: all
+	$(PYTHON) scripts/crossings.py --output doc/crossings.rst
 
 clean:
 	rm -rf $(BUILD)

@@ -2,7 +2,7 @@ loop gain of the regulation loop, broken at fb
 .include spice/ldo_core.spice
 .include spice/flashstart_ldo.spice
 .include benches/board.spice
-.param iload=0.0005 inj_v=1 inj_i=0
+.param iload=0.0005 inj_v=1 inj_i=0 gm_scale=1
 
 * supplies and reference
 vvin vin 0 {vdd}
@@ -30,7 +30,11 @@ xat atest 0 board_atest
 vinj fb_ea fb dc 0 ac {inj_v}
 iinj 0 fb dc 0 ac {inj_i}
 
-xdut vin vaux 0 vout vref en pg sink_en sel0 sel1 atest fb fb_ea flashstart_ldo_open
+* amplifier bias line, scaled by gm_scale for the Gm sweep
+vib ib_bias ib_ea 0
+fib 0 ib_ea vib {gm_scale - 1}
+
+xdut vin vaux 0 vout vref en pg sink_en sel0 sel1 atest fb fb_ea ib_bias ib_ea flashstart_ldo_open
 
 .control
 set num_threads=1

@@ -1,5 +1,4 @@
 import os
-import shutil
 import subprocess
 
 import numpy as np
@@ -51,7 +50,6 @@ def test_phase_margin_rejects_short_input():
 
 
 # Middlebrook injection through ngspice
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 @pytest.mark.parametrize("rin, expected_load", [(1e12, 1e3), (1e4, 1e3 * 1e4 / 1.1e4)])
 def test_loop_gain_from_probe_deck(tmp_path, rin, expected_load):
     deck = tmp_path / "loop.sp"
