@@ -393,10 +393,10 @@ C {devices/lab_pin.sym} 2400 570 0 1 {name=l1015 lab=VSS}
 C {devices/lab_pin.sym} 2400 540 0 1 {name=l1016 lab=VSS}
 T {switch, pull-down boost off} 2480 520 0 0 0.25 0.25 {}
 T {supply rejection} 2900 -560 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -420 0 0 {name=C1 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -420 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 2900 -450 0 1 {name=l3001 lab=mirror}
 C {devices/lab_pin.sym} 2900 -390 0 1 {name=l3002 lab=VIN}
-T {4 pF from VIN into the mirror diode, about the pass array's Cgd: the mirror takes the injected current back out of the gate; bottom plate on VIN} 2940 -440 0 0 0.25 0.25 {}
+T {3.6 pF in two units from VIN into the mirror diode, about the pass array's Cgd: the mirror takes the injected current back out of the gate; bottom plate on VIN} 2940 -440 0 0 0.25 0.25 {}
 T {boost node clamps} 2900 -260 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2900 -120 0 0 {name=M41 L=20 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
