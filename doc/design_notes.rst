@@ -78,6 +78,41 @@ Test mux select moved VOUT with ATEST precharged
    follower (a weak-inversion mirror diode holds it within 0.3%) and the gate through 4.4 Mohm,
    which draws 0.5 uA from the gate with the pin at 0 V.
 
+Sink current 9.39 mA at ss, 85 C and 13.15 mA at ff, -40 C; edge 45.5 to 112.7 ns
+   The first sink set its current with one res_high_po of W 50 and L 3.03 and its edge with a
+   MIM ramp capacitor, so the current carried the resistor's whole corner and +514 ppm/K body
+   coefficient, and the edge carried the product of the resistor and MIM corners (about 1.33 to
+   0.73 of typical). A 4 uA amplifier also lagged the ramp at slow corners and then caught up,
+   which shortened the edge further. Attempts, each run on bench sink in ngspice with the kit
+   files and settings of signoff's own decks at tt, slow_cold, fast_hot and the five corners of
+   ``crossings/crossings.toml``, and attempt 4 again with ``signoff sim``:
+
+   1. Degeneration as two segments of L 0.5, where the contact heads (no temperature coefficient
+      in the kit's model) are 59% of the resistance, and the ramp capacitor as the inverted gate
+      of a pfet_g5v0d10v5 to VAUX: current 9.91 to 13.37 mA, edge 55.2 to 114.0 ns.
+   2. Attempt 1 with the ramp at two thirds of vref and three segments, so the amplifier's offset
+      weighs less: current 9.92 to 13.38 mA, edge 55.0 to 115.0 ns. The ramp voltage itself
+      spread only 75.2 to 116.2 ns, and the amplifier's lag made the rest.
+   3. Attempt 2 with the amplifier, its mirrors and the gate preset at three times the current
+      (12 uA tail, 24 uA slew), so the sink current follows the ramp within 2 ns at every corner,
+      and the ramp gate re-centred (W 10): current 9.61 to 12.89 mA, edge 62.8 to 96.4 ns.
+   4. Attempt 3 with the input pair at 21 fingers against 15, whose offset rises with
+      temperature as the degeneration does, and the degeneration re-centred (W 44.6): current
+      9.62 to 12.85 mA, edge 63.3 to 96.1 ns.
+
+   Attempt 4 is kept. The resistor corner alone moves the current by 12.5 to 14.8%, so about 1%
+   is left at each end of the 9.5 to 13 mA window. The sink draws 40 uA from VAUX while it runs
+   at tt (14 uA before), none while off.
+
+   The load step is easier than before, and this is open. The faster amplifier holds vs at its
+   offset of about 35 mV as soon as SINK_EN rises, so the sink draws 0.5 to 0.9 mA for the 100 ns
+   before the ramp starts, and VOUT has already fallen about 25 mV at fast_hot when the edge
+   begins. Bench load_step reads 129.2 mV at tt, 116.7 mV at slow_cold and 101.2 mV at fast_hot,
+   where the first sink gave 142.5, 126.7 and 140.4 mV, although the edge itself is steeper (peak
+   256 mA/us at tt against 193 mA/us). Attempt 3, with the smaller offset, gave 132.7 mV at tt
+   and 113.3 mV at fast_hot. The gate must wait below threshold until the ramp starts before the
+   undershoot figures count.
+
 Amplifier and loop
 ------------------
 

@@ -90,6 +90,28 @@ def loop_gain(v_return, i_probe):
     return gain
 
 
+def follower_loop_gain(v_input, v_output):
+    """Loop gain of a unity follower from its closed-loop response.
+
+    With the output fed straight back to the inverting input, the closed
+    loop is G = T/(1 + T), so T = G/(1 - G).
+    """
+    v_input = np.asarray(v_input, dtype=complex)
+    v_output = np.asarray(v_output, dtype=complex)
+    if v_input.ndim != 1 or v_input.shape != v_output.shape:
+        raise MeasureError("input and output runs differ in length")
+    if np.any(np.abs(v_input) == 0):
+        raise MeasureError("the follower's input is not driven")
+    closed = v_output / v_input
+    error = 1.0 - closed
+    if np.any(np.abs(error) == 0):
+        raise MeasureError("closed loop is exactly unity, so the loop gain is undefined")
+    gain = closed / error
+    if not np.all(np.isfinite(gain)):
+        raise MeasureError("loop gain is not finite")
+    return gain
+
+
 def settle_time(time, value, start, band=0.02, final=None):
     """Time from start until value stays within band of its final value."""
     time, value = _check_series(time, np.asarray(value, dtype=float))

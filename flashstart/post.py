@@ -35,6 +35,21 @@ def loop():
     }
 
 
+def follower():
+    names = ["frequency", "re_in", "im_in", "re_out", "im_out"]
+    data = _table("follower.txt", names)
+    gain = measure.follower_loop_gain(
+        data["re_in"] + 1j * data["im_in"],
+        data["re_out"] + 1j * data["im_out"],
+    )
+    margin, crossover = measure.phase_margin(data["frequency"], gain)
+    return {
+        "pm_deg": margin,
+        "ugf_mhz": crossover / 1e6,
+        "dc_gain_db": 20 * np.log10(abs(gain[0])),
+    }
+
+
 def startup():
     data = _table("startup.txt", ["time", "vvout", "gate", "vpg", "ven"])
     time = data["time"]
@@ -70,7 +85,7 @@ def load_step():
     }
 
 
-COMMANDS = {"loop": loop, "startup": startup, "load_step": load_step}
+COMMANDS = {"loop": loop, "follower": follower, "startup": startup, "load_step": load_step}
 
 
 def main(argv=None):

@@ -160,3 +160,35 @@ def test_read_columns_empty_table(tmp_path):
     path.write_text(" time vout\n")
     with pytest.raises(measure.MeasureError):
         measure.read_columns(path, ["time", "vout"])
+
+
+# loop gain of a unity follower
+def test_follower_loop_gain_recovers_two_pole_loop():
+    freq = np.logspace(1, 9, 321)
+    loop = two_pole(freq)
+    v_input = 0.3 * np.exp(1j * freq / 1e7)
+    v_output = v_input * loop / (1 + loop)
+    gain = measure.follower_loop_gain(v_input, v_output)
+    assert np.allclose(gain, loop, rtol=1e-6)
+    margin, _ = measure.phase_margin(freq, gain)
+    expected, _ = exact_margin(1000.0, 159.155, 1e6)
+    assert margin == pytest.approx(expected, abs=0.2)
+
+
+def test_follower_loop_gain_tells_inverted_output():
+    freq = np.logspace(1, 9, 321)
+    loop = two_pole(freq)
+    v_input = np.ones(freq.size, dtype=complex)
+    gain = measure.follower_loop_gain(v_input, -loop / (1 + loop))
+    assert abs(gain[0]) < 1
+    assert not np.allclose(gain, loop, rtol=0.5)
+
+
+def test_follower_loop_gain_rejects_undriven_input():
+    with pytest.raises(measure.MeasureError):
+        measure.follower_loop_gain([1.0, 0.0, 1.0], [0.9, 0.0, 0.5])
+
+
+def test_follower_loop_gain_rejects_ragged_runs():
+    with pytest.raises(measure.MeasureError):
+        measure.follower_loop_gain([1.0, 1.0, 1.0], [0.9, 0.5])
