@@ -11,9 +11,9 @@ SEQUENCER := $(BUILD)/rtl/ldo_selftest.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 MAIN_CONFIG := signoff/flashstart.toml
 
-.PHONY: all netlist rtl main test signoff pytest plots crossings clean
+.PHONY: all netlist rtl layout main test signoff pytest plots crossings clean
 
-all: netlist rtl
+all: netlist rtl $(BUILD)/core/ldo_core.spice
 
 # netlist the leaf schematics
 netlist: $(NETLISTS)
@@ -23,6 +23,26 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -n -s -q -x -o $(BUILD)/xschem $<
 	@test -s $@ || { echo "netlist $@ missing"; exit 1; }
+
+# regulation core: schematic of the drawn cell, without wire load estimates
+$(BUILD)/core/ldo_core.spice: spice/ldo_core.spice $(BUILD)/xschem/ldo_ea.spice $(BUILD)/xschem/ldo_pass.spice
+	@mkdir -p $(dir $@)
+	{ echo '* ldo_core schematic, assembled by make'; grep -v '^cw_' spice/ldo_core.spice; \
+	  grep -v '^C[0-9]' $(BUILD)/xschem/ldo_ea.spice; grep -v '^C[0-9]' $(BUILD)/xschem/ldo_pass.spice; } > $@
+
+# drawn leaves: schematics without wire load estimates
+$(BUILD)/core/ldo_%.spice: $(BUILD)/xschem/ldo_%.spice
+	@mkdir -p $(dir $@)
+	grep -v '^C[0-9]' $< > $@
+
+# draw the regulation core
+layout: $(BUILD)/layout/ldo_core.gds
+
+$(BUILD)/layout/ldo_core.gds: $(wildcard layout/*.tcl)
+	@mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  $(CURDIR)/layout/ldo_core.tcl < /dev/null
+	@test -s $@ || { echo "layout $@ missing"; exit 1; }
 
 # compile the sequencer for d_cosim
 rtl: $(SEQUENCER)

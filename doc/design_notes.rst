@@ -157,6 +157,55 @@ Loop unstable in some mismatch samples, phase margin down to -12 degrees at fast
    still spreads from 128.9 to 150.5 mV; the specification's row judges the nominal circuit, and
    the spread is listed in signoff/pending.
 
+PSRR at 100 kHz of 24.9 dB slow and hot at low supply (row psrr_100k, at least 26)
+   At ss, 85 C, VIN 1.45 V, VAUX 3.0 V and 10 mA the pass array sits at the edge of saturation, so
+   the loop gain at DC falls to about 35 dB, and VIN reaches the gate through the array's Cgd. The
+   amplifier's Gm must then pull the injected current back out, and more Gm costs VAUX current.
+   A 4 pF capacitor from VIN into the diode side of the load mirror (node mirror) injects a copy of
+   the same current there, and the mirror takes it out of the gate. It costs no quiescent current.
+   In the kit's MIM units of at most 30 um it is two 30 x 30 units (3.6 pF), with the bottom plate
+   on VIN. Runs of bench psrr with ``signoff sim``: 34.8 dB slow and hot and 33.0 dB fast and hot
+   at low supply with the 4 pF, 33.6 and 32.4 dB with the two units, and 38.3 to 49.6 dB at the
+   three corners. The pole it adds at the mirror took the phase margin at tt from 90.9 to 77.2
+   degrees and start-up at slow_cold from 3.0 to 3.7 us. The DC gain at 85 C and 1.45 V is still
+   35 dB, which leaves VOUT 1.2 mV low at 10 mA.
+
+Load-step undershoot with no margin for extraction (142.5 mV at tt, 147.6 mV fast and hot at low supply)
+   The boost detector's node (boost) rested at 0.15 V in regulation, with M22 in triode. On a step,
+   the pair's excess current of about 1 uA had to charge it to M23's threshold near 0.6 V, which took
+   20 to 30 ns after fb left the dead zone, while the sink's edge moves VOUT by about 5 mV/ns.
+   Attempts, each on bench load_step at tt and at the crossings ff_hot_low and ss_hot:
+
+   1. Cp of 50 pF: 140.0 mV at tt, 149.2 mV fast and hot at low supply. The gate dips less
+      through Cgs, but the boost slews a larger Cp.
+   2. Pass array of 4 mm: 140.4 and 144.9 mV, with PSRR down to 31.0 dB slow and hot, since the
+      new capacitor now overcancels.
+   3. Cp of 50 pF with the 4 mm array: 138.9 and 147.6 mV.
+   4. A source-follower clamp on each detector node (M44 on boost, M45 on boost_dn), biased from a
+      stack of a replica of M23 (M43) and a wide diode (M42) at 0.1 uA. The node now rests about
+      0.2 V below M23's threshold, so the detector starts from there. With both clamps at W 1 L 0.5
+      the undershoot fell to 108.6 mV at tt, but VOUT sat 2.5 mV low, because the pull-down path has
+      no threshold and M38 conducted. M45 at L 1 rests boost_dn lower, and the pull-up threshold
+      M35 went from 0.25 to 0.5 uA, so that M24 (which carries about 30 times M23's rest current
+      through its drain's DIBL) stays under it. Result: 120.9 mV at tt, 105.9 mV at slow_cold,
+      126.8 mV at fast_hot and 135.8 mV fast and hot at low supply, with the test sink of that time;
+      20 mismatch samples at tt from 104.4 to 129.9 mV, and bench loop at fast_hot over 20 samples
+      at least 71.8 degrees (an earlier clamp level with M44 at W 2 and M35 at 0.25 uA gave a sample
+      of 51.6 degrees, with the pull-up boost active in regulation).
+
+   Attempt 4 is kept. A faster boost output (M26 at W 80) made it worse, from the extra capacitance
+   on boost_p.
+
+VOUT overshoot of 149.5 mV at tt and 162 mV at fast_hot when the sink lets go (row release_overshoot, at most 150)
+   The follower only sources, so after a release the gate must fall by the pass device's VGS step
+   before VOUT can return, and only the 0.5 mA load and the divider discharge the 500 pF. The gate
+   was then pulled too far, and VOUT rebounded 45 mV low for about 2 us. A discharge path on VOUT
+   copies the pull-down boost: M47 mirrors M38 at a gain of 24 into a PMOS mirror (M48, M49), and
+   M51 (W 200) takes up to a few mA from VOUT while fb is well above vref, after a threshold of
+   0.5 uA set by M54 so that it draws nothing in regulation. The rebound fell from 45 to under 2 mV
+   at every corner, and the overshoot to 143.7 mV at tt, but at fast_hot it stayed at 160 mV:
+   the sink then turned off in under 20 ns, faster than any loop here can act.
+
 PSRR at 100 kHz of 24.9 dB at slow_cold (row psrr_100k, at least 26)
    VIN ripple reaches the gate through the pass device's Cgd, divided by the gate's total
    capacitance, and the loop removes it by Gm/(omega Ctot), so Cp cancels and only the amplifier's
