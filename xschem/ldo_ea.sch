@@ -62,12 +62,32 @@ C {devices/lab_pin.sym} -480 90 0 1 {name=l17 lab=ncas}
 C {devices/lab_pin.sym} -520 120 0 0 {name=l18 lab=ncas}
 C {devices/lab_pin.sym} -480 150 0 1 {name=l19 lab=ncas_drop}
 C {devices/lab_pin.sym} -480 120 0 1 {name=l20 lab=VSS}
-T {density of M13: the fold nodes sit at the R1 drop} -400 100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} -500 260 0 0 {name=R1 W=1 L=460 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -500 230 0 1 {name=l21 lab=ncas_drop}
-C {devices/lab_pin.sym} -500 290 0 1 {name=l22 lab=VSS}
-C {devices/lab_pin.sym} -520 260 0 0 {name=l23 lab=VSS}
-T {150k: 0.3 V at 2 uA, sink headroom; tracks UT} -400 240 0 0 0.25 0.25 {}
+T {density of M13: the fold nodes sit at the R1 to R6 drop} -400 100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} -500 260 0 0 {name=R1 L=51.9 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -500 230 0 1 {name=l9000 lab=ncas_drop}
+C {devices/lab_pin.sym} -500 290 0 1 {name=l9001 lab=ncas_r1}
+C {devices/lab_pin.sym} -520 260 0 0 {name=l9002 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} -380 260 0 0 {name=R2 L=51.9 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -380 230 0 1 {name=l9003 lab=ncas_r1}
+C {devices/lab_pin.sym} -380 290 0 1 {name=l9004 lab=ncas_r2}
+C {devices/lab_pin.sym} -400 260 0 0 {name=l9005 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} -260 260 0 0 {name=R3 L=51.9 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -260 230 0 1 {name=l9006 lab=ncas_r2}
+C {devices/lab_pin.sym} -260 290 0 1 {name=l9007 lab=ncas_r3}
+C {devices/lab_pin.sym} -280 260 0 0 {name=l9008 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} -140 260 0 0 {name=R4 L=51.9 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -140 230 0 1 {name=l9009 lab=ncas_r3}
+C {devices/lab_pin.sym} -140 290 0 1 {name=l9010 lab=ncas_r4}
+C {devices/lab_pin.sym} -160 260 0 0 {name=l9011 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} -20 260 0 0 {name=R5 L=51.9 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -20 230 0 1 {name=l9012 lab=ncas_r4}
+C {devices/lab_pin.sym} -20 290 0 1 {name=l9013 lab=ncas_r5}
+C {devices/lab_pin.sym} -40 260 0 0 {name=l9014 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 100 260 0 0 {name=R6 L=51.9 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 230 0 1 {name=l9015 lab=ncas_r5}
+C {devices/lab_pin.sym} 100 290 0 1 {name=l9016 lab=VSS}
+C {devices/lab_pin.sym} 80 260 0 0 {name=l9017 lab=VSS}
+T {150k in six 25k units of W 0.69 L 51.9: 0.3 V at 2 uA, sink headroom; tracks UT} -460 240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -500 400 0 0 {name=M6 L=4 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -85,12 +105,32 @@ C {devices/lab_pin.sym} -480 510 0 1 {name=l28 lab=pcas_drop}
 C {devices/lab_pin.sym} -520 540 0 0 {name=l29 lab=pcas}
 C {devices/lab_pin.sym} -480 570 0 1 {name=l30 lab=pcas}
 C {devices/lab_pin.sym} -480 540 0 1 {name=l31 lab=VAUX}
-T {density of M15: load mirror VSD is the R2 drop} -400 520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} -500 680 0 0 {name=R2 W=1 L=460 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -500 650 0 1 {name=l32 lab=VAUX}
-C {devices/lab_pin.sym} -500 710 0 1 {name=l33 lab=pcas_drop}
-C {devices/lab_pin.sym} -520 680 0 0 {name=l34 lab=VSS}
-T {150k: 0.3 V at 2 uA, mirror headroom} -400 660 0 0 0.25 0.25 {}
+T {density of M15: load mirror VSD is the R7 to R12 drop} -400 520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} -500 680 0 0 {name=R7 L=51.9 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -500 650 0 1 {name=l9100 lab=VAUX}
+C {devices/lab_pin.sym} -500 710 0 1 {name=l9101 lab=pcas_r1}
+C {devices/lab_pin.sym} -520 680 0 0 {name=l9102 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} -380 680 0 0 {name=R8 L=51.9 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -380 650 0 1 {name=l9103 lab=pcas_r1}
+C {devices/lab_pin.sym} -380 710 0 1 {name=l9104 lab=pcas_r2}
+C {devices/lab_pin.sym} -400 680 0 0 {name=l9105 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} -260 680 0 0 {name=R9 L=51.9 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -260 650 0 1 {name=l9106 lab=pcas_r2}
+C {devices/lab_pin.sym} -260 710 0 1 {name=l9107 lab=pcas_r3}
+C {devices/lab_pin.sym} -280 680 0 0 {name=l9108 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} -140 680 0 0 {name=R10 L=51.9 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -140 650 0 1 {name=l9109 lab=pcas_r3}
+C {devices/lab_pin.sym} -140 710 0 1 {name=l9110 lab=pcas_r4}
+C {devices/lab_pin.sym} -160 680 0 0 {name=l9111 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} -20 680 0 0 {name=R11 L=51.9 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -20 650 0 1 {name=l9112 lab=pcas_r4}
+C {devices/lab_pin.sym} -20 710 0 1 {name=l9113 lab=pcas_r5}
+C {devices/lab_pin.sym} -40 680 0 0 {name=l9114 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 100 680 0 0 {name=R12 L=51.9 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 650 0 1 {name=l9115 lab=pcas_r5}
+C {devices/lab_pin.sym} 100 710 0 1 {name=l9116 lab=pcas_drop}
+C {devices/lab_pin.sym} 80 680 0 0 {name=l9117 lab=VSS}
+T {150k in six 25k units: 0.3 V at 2 uA, mirror headroom} -460 660 0 0 0.25 0.25 {}
 T {input pair} 160 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 -440 0 0 {name=M8 L=4 W=32 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -101,7 +141,7 @@ C {devices/lab_pin.sym} 200 -440 0 0 {name=l36 lab=pbias}
 C {devices/lab_pin.sym} 240 -410 0 1 {name=l37 lab=tail}
 C {devices/lab_pin.sym} 240 -440 0 1 {name=l38 lab=VAUX}
 T {tail 16 uA: 8 uA a side} 320 -460 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 -300 0 0 {name=M9 L=1 W=90 nf=6 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 -300 0 0 {name=M9 L=1 W=90 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -111,7 +151,7 @@ C {devices/lab_pin.sym} 240 -270 0 1 {name=l41 lab=fold_ref}
 C {devices/lab_pin.sym} 240 -300 0 1 {name=l42 lab=tail}
 T {90 um2 for 3 sigma offset; L 1 puts the pair nearer
 weak inversion than L 1.5: more Gm at 8 uA for PSRR} 320 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 -160 0 0 {name=M10 L=1 W=90 nf=6 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 -160 0 0 {name=M10 L=1 W=90 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
