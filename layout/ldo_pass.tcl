@@ -1,43 +1,12 @@
 # ldo_pass layout
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc device {kind name x y params} {
-    set p [sky130::sky130_fd_pr__${kind}_defaults]
-    foreach {key value} $params { dict set p $key $value }
-    box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sky130::sky130_fd_pr__$kind $name {*}$p
-    select cell $name
-    set bounds [lmap v [box values] {magic::i2u $v}]
-    select clear
-    return $bounds
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name FreeSans 0.5 0 0 0 c $layer
-    port make
-}
+source [file join [file dirname [info script]] common.tcl]
 
 proc pad {y end} {
     if {$end eq "top"} {
         return [list [expr {$y + 6.245}] [expr {$y + 8.35}]]
     }
     return [list [expr {$y + 0.03}] [expr {$y + 2.135}]]
-}
-
-proc via_stack {x y top} {
-    rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    if {$top > 2} {
-        rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-        rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    }
 }
 
 proc draw_ldo_pass {} {
@@ -370,12 +339,5 @@ proc draw_ldo_pass {} {
 
 if {![info exists ::ldo_core_build]} {
     draw_ldo_pass
-    select top cell
-    drc on
-    drc check
-    drc catchup
-    puts "ldo_pass: magic drc [drc list count total]"
-    foreach {why boxes} [drc listall why] { puts "ldo_pass: $why ([llength $boxes])" }
-    gds write ldo_pass.gds
-    quit -noprompt
+    check_and_write ldo_pass
 }

@@ -1,0 +1,348 @@
+# ldo_ea layout
+
+source [file join [file dirname [info script]] common.tcl]
+
+# Rows from the bottom. Each entry: instance, n or p, finger width, length,
+# fingers, then the nets of source, drain, gate and body. Sources sit on the
+# even strips, drains on the odd ones; source, drain and body leave downward,
+# the gate upward, into the channels between rows.
+set ea_rows {
+    {
+        {m27 n 1 0.5 1 VSS ib_ea enb_hv VSS}
+        {m28 n 1 0.5 1 VSS ncas enb_hv VSS}
+        {m29 n 1 0.5 1 VSS boost enb_hv VSS}
+        {m40 n 1 0.5 1 VSS boost_dn enb_hv VSS}
+        {m46 n 1 0.5 1 VSS clamp_ref enb_hv VSS}
+        {m53 n 1 0.5 1 VSS dis_n enb_hv VSS}
+        {m43 n 1 0.5 1 VSS clamp_mid clamp_mid VSS}
+        {m44 n 1 0.5 1 boost VAUX clamp_ref VSS}
+        {m45 n 1 1 1 boost_dn VAUX clamp_ref VSS}
+        {m42 n 10 0.5 10 clamp_mid clamp_ref clamp_ref VSS}
+        {m50 n 4 0.5 1 VSS dis_n dis_n VSS}
+        {m51 n 10 0.5 20 VSS VOUT dis_n VSS}
+    }
+    {
+        {m22 n 2.2 4 5 VSS boost ib_ea VSS}
+        {m37 n 2.2 4 5 VSS boost_dn ib_ea VSS}
+        {m13 n 4 1 1 fold_ref mirror ncas VSS}
+        {m14 n 4 1 1 fold_fb gate ncas VSS}
+        {m5 n 4 1 1 ncas_drop ncas ncas VSS}
+        {m23 n 1 0.5 1 VSS boost boost VSS}
+        {m24 n 1 0.5 8 VSS boost_p boost VSS}
+        {m38 n 1 0.5 1 VSS boost_dn boost_dn VSS}
+        {m39 n 6 0.5 4 VSS gate boost_dn VSS}
+        {m47 n 6 0.5 4 VSS dis_p boost_dn VSS}
+    }
+    {
+        {m11a n 2 4 2 VSS fold_ref ib_ea VSS}
+        {m12a n 2 4 2 VSS fold_fb ib_ea VSS}
+        {m11b n 2 4 2 VSS fold_ref ib_ea VSS}
+        {m12b n 2 4 2 VSS fold_fb ib_ea VSS}
+        {m11c n 2 4 2 VSS fold_ref ib_ea VSS}
+        {m12c n 2 4 2 VSS fold_fb ib_ea VSS}
+        {m11d n 2 4 2 VSS fold_ref ib_ea VSS}
+        {m12d n 2 4 2 VSS fold_fb ib_ea VSS}
+        {m11e n 2 4 2 VSS fold_ref ib_ea VSS}
+        {m12e n 2 4 2 VSS fold_fb ib_ea VSS}
+        {m1 n 2 4 2 VSS ib_ea ib_ea VSS}
+        {m2 n 2 4 2 VSS pbias ib_ea VSS}
+        {m6 n 2 4 2 VSS pcas ib_ea VSS}
+    }
+    {
+        {dummy_l p 11.25 1 2 tail tail tail tail}
+        {m9a p 11.25 1 2 tail fold_ref vref tail}
+        {m10a p 11.25 1 2 tail fold_fb fb tail}
+        {m10b p 11.25 1 2 tail fold_fb fb tail}
+        {m9b p 11.25 1 2 tail fold_ref vref tail}
+        {m9c p 11.25 1 2 tail fold_ref vref tail}
+        {m10c p 11.25 1 2 tail fold_fb fb tail}
+        {m10d p 11.25 1 2 tail fold_fb fb tail}
+        {m9d p 11.25 1 2 tail fold_ref vref tail}
+        {dummy_r p 11.25 1 2 tail tail tail tail}
+        {m20a p 10 1 2 tail_boost boost_dn vref tail_boost}
+        {m21a p 10 1 2 tail_boost boost fb tail_boost}
+        {m21b p 10 1 2 tail_boost boost fb tail_boost}
+        {m20b p 10 1 2 tail_boost boost_dn vref tail_boost}
+    }
+    {
+        {m8 p 2 4 16 VAUX tail pbias VAUX}
+        {m19 p 2 4 9 VAUX tail_boost pbias VAUX}
+        {m17a p 2 4 2 VAUX load_ref mirror VAUX}
+        {m18a p 2 4 2 VAUX load_fb mirror VAUX}
+        {m18b p 2 4 2 VAUX load_fb mirror VAUX}
+        {m17b p 2 4 2 VAUX load_ref mirror VAUX}
+        {m3 p 2 4 2 VAUX pbias pbias VAUX}
+        {m4 p 2 4 2 VAUX ncas pbias VAUX}
+    }
+    {
+        {m15 p 8 1 1 load_ref mirror pcas VAUX}
+        {m16 p 8 1 1 load_fb gate pcas VAUX}
+        {m7 p 8 1 1 pcas_drop pcas pcas VAUX}
+        {m25 p 2 0.5 1 VAUX boost_p boost_p VAUX}
+        {m26 p 2 0.5 20 boost_source gate boost_p VAUX}
+        {m36 p 2 0.5 20 VAUX boost_source pbias VAUX}
+        {m35 p 2 16 2 VAUX boost_p pbias VAUX}
+        {m54 p 2 16 2 VAUX dis_p pbias VAUX}
+    }
+    {
+        {m41 p 1 20 1 VAUX clamp_ref pbias VAUX}
+        {m48 p 4 0.5 2 VAUX dis_p dis_p VAUX}
+        {m49 p 4 0.5 2 VAUX dis_n dis_p VAUX}
+        {m30 p 1 0.5 1 VAUX pbias en_hv VAUX}
+        {m31 p 1 0.5 1 VAUX pcas en_hv VAUX}
+        {m32 p 1 0.5 1 VAUX mirror en_hv VAUX}
+        {m33 p 1 0.5 1 VAUX boost_p en_hv VAUX}
+        {m52 p 1 0.5 1 VAUX dis_p en_hv VAUX}
+    }
+}
+
+# Ports on the spine, east edge; mirror last, next to Cmirror
+set ea_ports {VSS VAUX VIN VOUT gate vref fb ib_ea en_hv enb_hv}
+
+# Strips, vias and stubs of one generated device. Returns the stubs as
+# {net x y direction}.
+proc mos_wiring {entry bounds} {
+    lassign $entry name kind w l nf net_s net_d net_g net_b
+    if {$kind eq "n"} {
+        lassign {0.325 0.16} inset pad_lo
+    } else {
+        lassign {0.475 0.205} inset pad_lo
+    }
+    set pitch [expr {$l + 0.29}]
+    set xc [expr {([lindex $bounds 0] + [lindex $bounds 2]) / 2.0}]
+    set yc [expr {([lindex $bounds 1] + [lindex $bounds 3]) / 2.0}]
+    set x0 [expr {$xc - $nf * $pitch / 2.0}]
+    set yo [expr {$w >= 4 ? 1.0 : ($w >= 2 ? 0.5 : 0.25)}]
+    set stubs {}
+
+    # sources up to a met3 strap, drains each on its own stub
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$x0 + $i * $pitch}]
+        if {$i % 2 == 0} {
+            via_stack $x [expr {$yc + $yo}] [expr {$nf > 1 ? 3 : 2}]
+        } else {
+            via_stack $x [expr {$yc - $yo}] 2
+            lappend stubs [list $net_d $x [expr {$yc - $yo}] down]
+        }
+    }
+    if {$nf > 1} {
+        set last [expr {$x0 + 2 * ($nf / 2) * $pitch}]
+        rect metal3 [expr {$x0 - 0.3}] [expr {$yc + $yo - 0.3}] [expr {$last + 0.3}] [expr {$yc + $yo + 0.3}]
+    }
+    lappend stubs [list $net_s $x0 [expr {$yc + $yo}] down]
+
+    # gate bar over the top pads, via to the west of the first strip
+    set y1 [expr {$yc + $w / 2.0 + $pad_lo}]
+    set xg [expr {$x0 - 0.8}]
+    set xf [expr {$x0 + ($nf - 0.5) * $pitch}]
+    rect metal1 [expr {$xg - 0.23}] $y1 [expr {$xf + 0.23}] [expr {$y1 + 0.23}]
+    rect metal1 [expr {$xg - 0.23}] $y1 [expr {$xg + 0.23}] [expr {$y1 + 0.44}]
+    set yg [expr {$y1 + 0.22}]
+    rect via1 [expr {$xg - 0.13}] [expr {$yg - 0.13}] [expr {$xg + 0.13}] [expr {$yg + 0.13}]
+    rect metal2 [expr {$xg - 0.25}] [expr {$yg - 0.25}] [expr {$xg + 0.25}] [expr {$yg + 0.25}]
+    lappend stubs [list $net_g $xg $yg up]
+
+    # body ring tie on its east column
+    set xr [expr {[lindex $bounds 2] - $inset}]
+    rect viali [expr {$xr - 0.085}] [expr {$yc - 0.13}] [expr {$xr + 0.085}] [expr {$yc + 0.13}]
+    rect metal1 [expr {$xr - 0.2}] [expr {$yc - 0.2}] [expr {$xr + 0.2}] [expr {$yc + 0.2}]
+    rect via1 [expr {$xr - 0.13}] [expr {$yc - 0.13}] [expr {$xr + 0.13}] [expr {$yc + 0.13}]
+    rect metal2 [expr {$xr - 0.2}] [expr {$yc - 0.2}] [expr {$xr + 0.2}] [expr {$yc + 0.2}]
+    lappend stubs [list $net_b $xr $yc down]
+    return $stubs
+}
+
+# Tracks of each channel: nets from the row above at the top, nets shared
+# by both rows in the middle, nets from the row below at the bottom.
+proc channel_tracks {rows} {
+    set count [expr {[llength $rows] + 1}]
+    set tracks {}
+    for {set c 0} {$c < $count} {incr c} {
+        set above {}
+        set below {}
+        if {$c < [llength $rows]} {
+            foreach entry [lindex $rows $c] {
+                foreach net [list [lindex $entry 5] [lindex $entry 6] [lindex $entry 8]] {
+                    if {$net ni $above} { lappend above $net }
+                }
+            }
+        }
+        if {$c == 0} {
+            foreach net {ncas_drop VSS VAUX pcas_drop} {
+                if {$net ni $above} { lappend above $net }
+            }
+        }
+        if {$c > 0} {
+            foreach entry [lindex $rows [expr {$c - 1}]] {
+                set net [lindex $entry 7]
+                if {$net ni $below} { lappend below $net }
+            }
+        }
+        set order {}
+        foreach net $above { if {$net ni $below} { lappend order $net } }
+        foreach net $above { if {$net in $below} { lappend order $net } }
+        foreach net $below { if {$net ni $above} { lappend order $net } }
+        lappend tracks $order
+    }
+    return $tracks
+}
+
+proc draw_ldo_ea {} {
+    global ea_rows ea_ports
+    set pitch 1.0
+    drc off
+    load ldo_ea -force
+    box 0 0 0 0
+    set tracks [channel_tracks $ea_rows]
+
+    # channel 0, then rows and channels upward; track y of each net per channel
+    set y 0.0
+    set track_y {}
+    set rows_y {}
+    for {set c 0} {$c < [llength $tracks]} {incr c} {
+        set order [lindex $tracks $c]
+        set n [llength $order]
+        set yt [expr {$y + 1.0 + $n * $pitch}]
+        foreach net $order {
+            dict set track_y $c $net $yt
+            set yt [expr {$yt - $pitch}]
+        }
+        set y [expr {$y + 2.0 + $n * $pitch + 1.0}]
+        if {$c < [llength $ea_rows]} {
+            lappend rows_y $y
+            set height 0.0
+            foreach entry [lindex $ea_rows $c] {
+                lassign $entry name kind w
+                set height [expr {max($height, $w + ($kind eq "n" ? 2.58 : 3.08))}]
+            }
+            set y [expr {$y + $height + 1.0}]
+        }
+    }
+    set y_top $y
+
+    # bias resistors west of the rows, both chain ends at the bottom
+    set stubs {}
+    set res_y [lindex $rows_y 0]
+    set res_x 0.0
+    set chains {{ncas_drop VSS} {VAUX pcas_drop}}
+    foreach ends $chains tag {a b} {
+        for {set k 0} {$k < 6} {incr k} {
+            set x [expr {$res_x + $k * 2.0}]
+            device res_high_po_0p69 r$tag$k $x $res_y {l 51.9 guard 0}
+            if {$k > 0} {
+                set y1 [expr {$res_y + ($k % 2 ? 53.925 : 0.03)}]
+                rect metal1 [expr {$x - 1.95}] $y1 [expr {$x + 0.64}] [expr {$y1 + 2.105}]
+            }
+        }
+        foreach k {0 5} net $ends {
+            set x [expr {$res_x + $k * 2.0 + 0.345}]
+            via_stack $x [expr {$res_y + 1.08}] 2
+            lappend stubs [list 0 $net $x [expr {$res_y + 1.08}]]
+        }
+        set res_x [expr {$res_x + 14.0}]
+    }
+
+    # device rows
+    set x_east 0.0
+    for {set c 0} {$c < [llength $ea_rows]} {incr c} {
+        set row [lindex $ea_rows $c]
+        set x [expr {$res_x + 2.0}]
+        foreach entry $row {
+            lassign $entry name kind w l nf
+            set model [expr {$kind eq "n" ? "nfet_g5v0d10v5" : "pfet_g5v0d10v5"}]
+            set bounds [device $model $name $x [lindex $rows_y $c] [list w $w l $l nf $nf guard 1]]
+            foreach stub [mos_wiring $entry $bounds] {
+                lassign $stub net xs ys dir
+                lappend stubs [list [expr {$dir eq "down" ? $c : $c + 1}] $net $xs $ys]
+            }
+            set x [expr {[lindex $bounds 2] + ($kind eq "n" ? 1.0 : 2.6)}]
+        }
+        set x_east [expr {max($x_east, $x)}]
+    }
+
+    # spine: nets met in more than one channel, and the ports
+    set seen {}
+    foreach stub $stubs {
+        lassign $stub c net
+        dict lappend seen $net $c
+    }
+    set spine {}
+    foreach net [dict keys $seen] {
+        if {[llength [lsort -unique [dict get $seen $net]]] > 1 || $net in $ea_ports} {
+            lappend spine $net
+        }
+    }
+    foreach net $ea_ports { if {$net ni $spine} { lappend spine $net } }
+    set spine_x {}
+    set k 0
+    foreach net $spine {
+        dict set spine_x $net [expr {$x_east + 2.0 + $k * 1.5}]
+        incr k
+    }
+
+    # stubs down or up to their tracks, then the tracks
+    set extent {}
+    foreach stub $stubs {
+        lassign $stub c net xs ys
+        set yt [dict get $track_y $c $net]
+        rect metal2 [expr {$xs - 0.2}] [expr {min($ys, $yt) - 0.25}] [expr {$xs + 0.2}] [expr {max($ys, $yt) + 0.25}]
+        rect via2 [expr {$xs - 0.15}] [expr {$yt - 0.15}] [expr {$xs + 0.15}] [expr {$yt + 0.15}]
+        set key "$c $net"
+        if {[dict exists $extent $key]} {
+            lassign [dict get $extent $key] a b
+            dict set extent $key [list [expr {min($a, $xs)}] [expr {max($b, $xs)}]]
+        } else {
+            dict set extent $key [list $xs $xs]
+        }
+    }
+    set spans {}
+    dict for {key span} $extent {
+        lassign $key c net
+        lassign $span a b
+        set yt [dict get $track_y $c $net]
+        if {[dict exists $spine_x $net]} {
+            set b [dict get $spine_x $net]
+            via3_at $b $yt
+            dict lappend spans $net $yt
+        }
+        rect metal3 [expr {$a - 0.3}] [expr {$yt - 0.25}] [expr {$b + 0.3}] [expr {$yt + 0.25}]
+    }
+
+    # mirror capacitor above the rows: top plates on mirror, bottoms on VIN
+    set cap_x [expr {$res_x + 2.0}]
+    set cap_y [expr {$y_top + 4.0}]
+    device cap_mim_m3_1 cmirror0 $cap_x $cap_y {w 30 l 30}
+    device cap_mim_m3_1 cmirror1 $cap_x [expr {$cap_y + 33.0}] {w 30 l 30}
+    rect metal4 [expr {$cap_x + 5}] [expr {$cap_y + 0.4}] [expr {$cap_x + 25}] [expr {$cap_y + 63.0}]
+    rect metal3 [expr {$cap_x + 2}] $cap_y [expr {$cap_x + 29}] [expr {$cap_y + 63.4}]
+    set c [expr {[llength $ea_rows] - 1}]
+    set ym [dict get $track_y $c mirror]
+    set xm [lindex [dict get $extent "$c mirror"] 0]
+    via3_at $xm $ym
+    rect metal4 [expr {$xm - 0.3}] [expr {$ym - 0.3}] [expr {$xm + 0.3}] [expr {$cap_y - 1.6}]
+    rect metal4 [expr {$cap_x + 5}] [expr {$cap_y - 2.6}] [expr {$xm + 0.3}] [expr {$cap_y - 1.6}]
+    rect metal4 [expr {$cap_x + 5}] [expr {$cap_y - 2.6}] [expr {$cap_x + 7}] [expr {$cap_y + 1.0}]
+    set xv [dict get $spine_x VIN]
+    rect metal3 [expr {$cap_x + 29}] [expr {$cap_y + 45.0}] [expr {$xv + 0.3}] [expr {$cap_y + 49.0}]
+    via3_at $xv [expr {$cap_y + 47.0}]
+    rect metal4 [expr {$xv - 0.3}] $y_top [expr {$xv + 0.3}] [expr {$cap_y + 49.0}]
+
+    # spine verticals on met4, ports at the top edge
+    dict for {net x} $spine_x {
+        set ys [expr {[dict exists $spans $net] ? [dict get $spans $net] : {}}]
+        set y1 [expr {[llength $ys] ? [tcl::mathfunc::min {*}$ys] : $y_top}]
+        rect metal4 [expr {$x - 0.3}] [expr {$y1 - 0.3}] [expr {$x + 0.3}] [expr {$y_top + 2.0}]
+        if {$net in $ea_ports} {
+            pin $net metal4 [expr {$x - 0.3}] [expr {$y_top + 1.0}] [expr {$x + 0.3}] [expr {$y_top + 2.0}]
+        }
+    }
+
+    save ldo_ea
+    writeall force
+    return $spine_x
+}
+
+if {![info exists ::ldo_core_build]} {
+    draw_ldo_ea
+    check_and_write ldo_ea
+}
