@@ -1,5 +1,8 @@
 ldo_pgood bench
+.param ramp_us=20
+
 * supplies
+* ldo_bias has its own rails, so i(Vauxdut) and i(Vindut) are the comparator's current alone.
 Vaux vaux 0 {vaux}
 Vin vin 0 {vdd}
 Vauxdut vaux_dut vaux 0
@@ -7,31 +10,50 @@ Vindut vin_dut vin 0
 
 * divider on VOUT, pass device held off
 * Drive the pin hard: ldo_pass's D1 (area 12000) leaves VOUT ill-conditioned, and behind 10 ohm it jumps at PG edges.
-Vout vout 0 PWL(0 0.9 20u 1.25 40u 0.9)
+.param t_top={ramp_us*1e-6 + 2e-6} t_end={ramp_us*2e-6 + 2e-6}
+Vout vout 0 PWL(0 0.9 2u 0.9 {t_top} 1.25 {t_end} 0.9)
 Xpass vin vout 0 gate fb pg_rise pg_fall 0 ldo_pass
 Rgate gate 0 10k
 
-* reference, bias and enables
+* reference
 Vref vref_src 0 0.6
 Rref vref_src vref 100
-Iib vaux ib_pg 1u
-Ven en_src 0 {vaux}
-Ren en_src en_hv 1k
-Vok ok_src 0 {vaux}
-Rok ok_src bias_ok 1k
+
+* bias and enables from ldo_bias, EN with a 3 ns edge at 1 us through 1 kohm
+Ven en_drive 0 PWL(0 0 1u 0 1.003u 1.8)
+Ren en_drive en 1k
+Xbias vaux vin 0 en en_hv enb_hv bias_ok run_lv ib_ea ib_pg_src ldo_bias
+Vibpg ib_pg_src ib_pg 0
+
+* next stages of ldo_bias: amplifier bias diode and the gate-hold inverter
+Xload_ea ib_ea ib_ea 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+Xhold_p hold run_lv vin vin sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+Xhold_n hold run_lv 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
 Xdut vaux_dut vin_dut 0 vref pg_rise pg_fall ib_pg en_hv bias_ok pg ldo_pgood
+
+* wire loads of the top level
+Cw_en en_hv 0 40f
+Cw_enb enb_hv 0 40f
+Cw_ok bias_ok 0 30f
+Cw_ib ib_pg 0 30f
+Cw_rise pg_rise 0 20f
+Cw_fall pg_fall 0 20f
 Cpg pg 0 1p
 
 .csparam vin_cs = {vdd}
+.csparam sweep_end = {t_end}
 
 .control
 set num_threads=1
-save v(vout) v(pg) i(Vauxdut) i(Vindut) v(xdut.tap)
+save v(vout) v(pg) i(Vauxdut) i(Vindut) i(Vibpg) v(xdut.tap)
 let vhalf = vin_cs/2
 
-* sweep VOUT slowly up and down
-tran 10n 40u
+* sweep VOUT up and down, each way in ramp_us
+tran 10n $&sweep_end
 meas tran v_rise find v(vout) when v(pg)=vhalf rise=1
 meas tran v_fall find v(vout) when v(pg)=vhalf fall=1
 let high = v(pg) gt vhalf
@@ -52,16 +74,19 @@ meas tran iaux_low avg i(Vauxdut) from=4u to=5u
 meas tran iin_low avg i(Vindut) from=4u to=5u
 meas tran iaux_high avg i(Vauxdut) from=9u to=10u
 meas tran iin_high avg i(Vindut) from=9u to=10u
+meas tran ib_pg avg i(Vibpg) from=4u to=5u
 let t_pg_delay_us = (t_up - 5.005u)*1e6
 let t_pg_fall_delay_us = (t_down - 10.005u)*1e6
 let i_low = -(iaux_low + iin_low)*1e6
 let i_high = -(iaux_high + iin_high)*1e6
 let i_pgood_ua = max(i_low, i_high)
+let ib_pg_ua = ib_pg*1e6
 echo "t_pg_delay_us = $&t_pg_delay_us"
 echo "t_pg_fall_delay_us = $&t_pg_fall_delay_us"
 echo "i_pgood_low_ua = $&i_low"
 echo "i_pgood_high_ua = $&i_high"
 echo "i_pgood_ua = $&i_pgood_ua"
+echo "ib_pg_ua = $&ib_pg_ua"
 
 * step the tap 10 mV past vref
 alter @Vout[pwl] = [ 0 0.9 2u 0.9 3u 1.1 5u 1.1 5.01u 1.1712 10u 1.1712 10.01u 0.9937 15u 0.9937 ]
@@ -73,11 +98,9 @@ let t_pg_fall_delay_10mv_us = (t_down10 - 10.005u)*1e6
 echo "t_pg_delay_10mv_us = $&t_pg_delay_10mv_us"
 echo "t_pg_fall_delay_10mv_us = $&t_pg_fall_delay_10mv_us"
 
-* hold the enables low with VOUT in range
+* hold EN low with VOUT in range
 alter @Vout[pwl] = [ 0 1.2 10u 1.2 ]
-alter Ven dc = 0
-alter Vok dc = 0
-alter Iib dc = 0
+alter @Ven[pwl] = [ 0 0 10u 0 ]
 tran 10n 10u
 meas tran iaux_off avg i(Vauxdut) from=8u to=10u
 meas tran iin_off avg i(Vindut) from=8u to=10u
@@ -86,7 +109,8 @@ let ioff_na = -(iaux_off + iin_off)*1e9
 echo "ioff_na = $&ioff_na"
 echo "pg_off_v = $&pg_off"
 
-* remove VAUX
+* remove VAUX with EN high
+alter @Ven[pwl] = [ 0 0 1u 0 1.003u 1.8 ]
 alter Vaux dc = 0
 tran 10n 5u
 meas tran pg_noaux max v(pg) from=1u to=5u

@@ -56,6 +56,45 @@ PG started high in the step run
    At 1.10 V the input lies inside the hysteresis band, where the operating point has two
    solutions. The step run of bench pgood starts from 0.9 V.
 
+PG gave four edges and the rising trip spread from 94.3 to 98.2% over 20 mismatch samples at tt
+   ``signoff sim signoff/flashstart.toml pgood --corner tt --samples 20`` on the first comparator
+   gave pg_edges of 2 to 4 and pg_rise_pct of 94.32 to 98.21%. The tap switches were driven
+   through a NOR straight from the second stage, with nothing regenerative in the path, so a slow
+   crossing left them half on. The offset came from a 20 um2 input pair and an 8 um2 NMOS mirror,
+   against the kit's threshold mismatch of about 12 mV um per device. Bench pgood now takes ib_pg,
+   en_hv and bias_ok from an instance of ldo_bias, and sweeps VOUT each way in ramp_us (20 us, and
+   100 us for the edge count). Attempts, each on bench pgood at tt:
+
+   1. Input pair W 20 L 8, NMOS mirror W 4 L 20 in strong inversion, a Schmitt trigger ahead of
+      the switch drivers: PG pulsed high for 160 ns at enable with VOUT at 0.9 V, because the
+      mirror's 0.5 pF diode node charged after the output node.
+   2. Mirror W 2 L 10: no pulse, but 96.53% rising and 83.57% falling on the 20 us sweep, since
+      the first stage's output had to slew about 1 V on the small overdrive of the sweep.
+   3. A comparator of three mirrors, the tap side through one NMOS mirror and the vref side through
+      an NMOS and a PMOS mirror onto o2, so that the faster tap path holds o2 low while the mirrors
+      start. Input pair W 40 L 4: 96.54% and 83.70%, and 96.22% and 84.00% on the 100 us sweep, so
+      the error was the slew of o2 across 2.4 V.
+   4. An NMOS second stage on o2: 96.22% and 83.60%. A PMOS diode clamp on the high side of o2
+      gave 83.79% falling, but 6.1 uA with PG high, since the clamp takes the whole vref-side
+      current.
+   5. A PMOS second stage that trips one threshold below VAUX, and two PMOS diodes that hold o2
+      two thresholds below VAUX while PG is low: 96.48% and 84.00% on the 20 us sweep, 96.23% and
+      84.18% on the 100 us sweep, 4.2 uA with PG high and 4.6 uA with PG low. The clamp first drew
+      5.8 uA with EN low through the device that holds o2 low, so a PMOS switch on enb now feeds it.
+
+   Attempt 5 is kept. The static rising trip lies 0.23% above the divider's 96.0%. With the NMOS
+   mirrors at W 4 L 20 and the PMOS mirror at W 2 L 20, to halve their share of the offset, PG
+   pulsed high for 76 ns at enable: the clamp has no pull-down until the tap-side mirror conducts,
+   and the larger mirror conducts later. The W 2 L 10 mirrors are kept. Their start-up margin was
+   not measured beyond the corner, crossing and mismatch runs of bench pgood.
+
+   Over 20 samples at tt the rising trip spans 95.80 to 97.33% on the 20 us sweep, which leaves
+   0.17% to the 97.5% limit, and the falling trip's mean plus 3 sigma is 84.88% (1.019 V). PG has
+   exactly two edges in every sample on both sweeps. At the three corners and the five crossings
+   the nominal trips lie within 96.38 to 96.60% and 83.90 to 84.18%, with ib_pg from 0.72 uA at
+   slow_cold to 1.53 uA at fast_hot. In the whole circuit at tt the undershoot is 143.6 mV
+   (142.5 mV before) and PG rises 1.92 us after EN (1.78 us before).
+
 Test block
 ----------
 

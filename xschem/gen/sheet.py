@@ -27,6 +27,9 @@ class Sheet:
             y = -720 + 20 * (i % 3)
             self.lines.append('C {devices/%s.sym} %d %d 0 0 {name=p%d lab=%s}' % (kind, x, y, i + 1, name))
 
+    def text(self, text, x, y):
+        self.lines.append('T {%s} %d %d 0 0 0.3 0.3 {}' % (text, x, y))
+
     def section(self, text, x, y):
         self.lines.append('T {%s} %d %d 0 0 0.4 0.4 {}' % (text, x, y - 60))
 

@@ -177,7 +177,7 @@ run is almost all.
 
 | path | contents |
 |---|---|
-| `xschem/` | leaf schematics, one block a file; `xschem/gen/` holds the scripts that type out the regular ones |
+| `xschem/` | leaf schematics, one block a file; `xschem/gen/` holds the scripts that type out the regular ones (`ldo_pgood.sch` comes from `python3 xschem/gen/ldo_pgood.py xschem/ldo_pgood.sch`, carries a text line naming its generator, and is changed only through the script) |
 | `spice/` | ldo_core and the top level, hand-written |
 | `rtl/` | the sequencer |
 | `benches/` | ngspice decks, one per figure group |
