@@ -339,7 +339,7 @@ proc draw_ldo_ea {} {
 
     save ldo_ea
     writeall force
-    return $spine_x
+    return [list $spine_x [expr {$y_top + 2.0}]]
 }
 
 if {![info exists ::ldo_core_build]} {
