@@ -3,35 +3,25 @@
 source [file join [file dirname [info script]] common.tcl]
 
 # Rows from the bottom. Each entry: instance, n or p, finger width, length,
-# fingers, then the nets of source, drain, gate and body. Sources sit on the
-# even strips, drains on the odd ones; source, drain and body leave downward,
-# the gate upward, into the channels between rows.
+# fingers, the nets of source, drain, gate and body, and optionally up or
+# down. Sources sit on the even strips, drains on the odd ones. By default
+# source, drain and body leave downward and the gate upward, into the
+# channels between rows. With up or down, terminals on the boost detector's
+# nodes leave that way and all others the other way, so that those nodes
+# share one short channel: their capacitance sets the boost's delay.
 set ea_rows {
     {
         {m27 n 1 0.5 1 VSS ib_ea enb_hv VSS}
         {m28 n 1 0.5 1 VSS ncas enb_hv VSS}
-        {m29 n 1 0.5 1 VSS boost enb_hv VSS}
-        {m40 n 1 0.5 1 VSS boost_dn enb_hv VSS}
         {m46 n 1 0.5 1 VSS clamp_ref enb_hv VSS}
         {m53 n 1 0.5 1 VSS dis_n enb_hv VSS}
         {m43 n 1 0.5 1 VSS clamp_mid clamp_mid VSS}
-        {m44 n 1 0.5 1 boost VAUX clamp_ref VSS}
-        {m45 n 1 1 1 boost_dn VAUX clamp_ref VSS}
         {m42 n 10 0.5 10 clamp_mid clamp_ref clamp_ref VSS}
         {m50 n 4 0.5 1 VSS dis_n dis_n VSS}
         {m51 n 10 0.5 20 VSS VOUT dis_n VSS}
-    }
-    {
-        {m22 n 2.2 4 5 VSS boost ib_ea VSS}
-        {m37 n 2.2 4 5 VSS boost_dn ib_ea VSS}
         {m13 n 4 1 1 fold_ref mirror ncas VSS}
         {m14 n 4 1 1 fold_fb gate ncas VSS}
         {m5 n 4 1 1 ncas_drop ncas ncas VSS}
-        {m23 n 1 0.5 1 VSS boost boost VSS}
-        {m24 n 1 0.5 8 VSS boost_p boost VSS}
-        {m38 n 1 0.5 1 VSS boost_dn boost_dn VSS}
-        {m39 n 6 0.5 4 VSS gate boost_dn VSS}
-        {m47 n 6 0.5 4 VSS dis_p boost_dn VSS}
     }
     {
         {m11a n 2 4 2 VSS fold_ref ib_ea VSS}
@@ -59,10 +49,29 @@ set ea_rows {
         {m10d p 11.25 1 2 tail fold_fb fb tail}
         {m9d p 11.25 1 2 tail fold_ref vref tail}
         {dummy_r p 11.25 1 2 tail tail tail tail}
-        {m20a p 10 1 2 tail_boost boost_dn vref tail_boost}
-        {m21a p 10 1 2 tail_boost boost fb tail_boost}
-        {m21b p 10 1 2 tail_boost boost fb tail_boost}
-        {m20b p 10 1 2 tail_boost boost_dn vref tail_boost}
+    }
+    {
+        {m22 n 11 4 1 VSS boost ib_ea VSS up}
+        {m29 n 1 0.5 1 VSS boost enb_hv VSS up}
+        {m44 n 1 0.5 1 boost VAUX clamp_ref VSS up}
+        {m23 n 1 0.5 1 VSS boost boost VSS up}
+        {m24 n 1 0.5 8 VSS boost_p boost VSS up}
+        {m38 n 1 0.5 1 VSS boost_dn boost_dn VSS up}
+        {m40 n 1 0.5 1 VSS boost_dn enb_hv VSS up}
+        {m45 n 1 1 1 boost_dn VAUX clamp_ref VSS up}
+        {m39 n 6 0.5 4 VSS gate boost_dn VSS up}
+        {m47 n 6 0.5 4 VSS dis_p boost_dn VSS up}
+        {m37 n 11 4 1 VSS boost_dn ib_ea VSS up}
+    }
+    {
+        {m21a p 10 1 2 tail_boost boost fb tail_boost down}
+        {m20a p 10 1 2 tail_boost boost_dn vref tail_boost down}
+        {m20b p 10 1 2 tail_boost boost_dn vref tail_boost down}
+        {m21b p 10 1 2 tail_boost boost fb tail_boost down}
+        {m33 p 1 0.5 1 VAUX boost_p en_hv VAUX down}
+        {m25 p 2 0.5 1 VAUX boost_p boost_p VAUX down}
+        {m26 p 2 0.5 20 boost_source gate boost_p VAUX down}
+        {m35 p 2 16 2 VAUX boost_p pbias VAUX down}
     }
     {
         {m8 p 2 4 16 VAUX tail pbias VAUX}
@@ -73,36 +82,44 @@ set ea_rows {
         {m17b p 2 4 2 VAUX load_ref mirror VAUX}
         {m3 p 2 4 2 VAUX pbias pbias VAUX}
         {m4 p 2 4 2 VAUX ncas pbias VAUX}
+        {m36 p 2 0.5 20 VAUX boost_source pbias VAUX}
     }
     {
         {m15 p 8 1 1 load_ref mirror pcas VAUX}
         {m16 p 8 1 1 load_fb gate pcas VAUX}
         {m7 p 8 1 1 pcas_drop pcas pcas VAUX}
-        {m25 p 2 0.5 1 VAUX boost_p boost_p VAUX}
-        {m26 p 2 0.5 20 boost_source gate boost_p VAUX}
-        {m36 p 2 0.5 20 VAUX boost_source pbias VAUX}
-        {m35 p 2 16 2 VAUX boost_p pbias VAUX}
         {m54 p 2 16 2 VAUX dis_p pbias VAUX}
-    }
-    {
         {m41 p 1 20 1 VAUX clamp_ref pbias VAUX}
         {m48 p 4 0.5 2 VAUX dis_p dis_p VAUX}
         {m49 p 4 0.5 2 VAUX dis_n dis_p VAUX}
         {m30 p 1 0.5 1 VAUX pbias en_hv VAUX}
         {m31 p 1 0.5 1 VAUX pcas en_hv VAUX}
         {m32 p 1 0.5 1 VAUX mirror en_hv VAUX}
-        {m33 p 1 0.5 1 VAUX boost_p en_hv VAUX}
         {m52 p 1 0.5 1 VAUX dis_p en_hv VAUX}
     }
 }
 
+set ea_local {boost boost_dn boost_p}
+
 # Ports on the spine, east edge; mirror last, next to Cmirror
 set ea_ports {VSS VAUX VIN VOUT gate vref fb ib_ea en_hv enb_hv}
+
+proc terminal_way {way term net} {
+    global ea_local
+    if {$way eq ""} {
+        return [expr {$term eq "g" ? "up" : "down"}]
+    }
+    if {$net in $ea_local} { return $way }
+    return [expr {$way eq "up" ? "down" : "up"}]
+}
 
 # Strips, vias and stubs of one generated device. Returns the stubs as
 # {net x y direction}.
 proc mos_wiring {entry bounds} {
-    lassign $entry name kind w l nf net_s net_d net_g net_b
+    lassign $entry name kind w l nf net_s net_d net_g net_b way
+    foreach term {s d g b} {
+        set dir($term) [terminal_way $way $term [set net_$term]]
+    }
     if {$kind eq "n"} {
         lassign {0.325 0.16} inset pad_lo
     } else {
@@ -122,14 +139,14 @@ proc mos_wiring {entry bounds} {
             via_stack $x [expr {$yc + $yo}] [expr {$nf > 1 ? 3 : 2}]
         } else {
             via_stack $x [expr {$yc - $yo}] 2
-            lappend stubs [list $net_d $x [expr {$yc - $yo}] down]
+            lappend stubs [list $net_d $x [expr {$yc - $yo}] $dir(d)]
         }
     }
     if {$nf > 1} {
         set last [expr {$x0 + 2 * ($nf / 2) * $pitch}]
         rect metal3 [expr {$x0 - 0.3}] [expr {$yc + $yo - 0.3}] [expr {$last + 0.3}] [expr {$yc + $yo + 0.3}]
     }
-    lappend stubs [list $net_s $x0 [expr {$yc + $yo}] down]
+    lappend stubs [list $net_s $x0 [expr {$yc + $yo}] $dir(s)]
 
     # gate bar over the top pads, via to the west of the first strip
     set y1 [expr {$yc + $w / 2.0 + $pad_lo}]
@@ -140,7 +157,7 @@ proc mos_wiring {entry bounds} {
     set yg [expr {$y1 + 0.22}]
     rect via1 [expr {$xg - 0.13}] [expr {$yg - 0.13}] [expr {$xg + 0.13}] [expr {$yg + 0.13}]
     rect metal2 [expr {$xg - 0.25}] [expr {$yg - 0.25}] [expr {$xg + 0.25}] [expr {$yg + 0.25}]
-    lappend stubs [list $net_g $xg $yg up]
+    lappend stubs [list $net_g $xg $yg $dir(g)]
 
     # body ring tie on its east column
     set xr [expr {[lindex $bounds 2] - $inset}]
@@ -148,40 +165,39 @@ proc mos_wiring {entry bounds} {
     rect metal1 [expr {$xr - 0.2}] [expr {$yc - 0.2}] [expr {$xr + 0.2}] [expr {$yc + 0.2}]
     rect via1 [expr {$xr - 0.13}] [expr {$yc - 0.13}] [expr {$xr + 0.13}] [expr {$yc + 0.13}]
     rect metal2 [expr {$xr - 0.2}] [expr {$yc - 0.2}] [expr {$xr + 0.2}] [expr {$yc + 0.2}]
-    lappend stubs [list $net_b $xr $yc down]
+    lappend stubs [list $net_b $xr $yc $dir(b)]
     return $stubs
 }
 
-# Tracks of each channel: nets from the row above at the top, nets shared
-# by both rows in the middle, nets from the row below at the bottom.
+# Tracks of each channel: nets reached from the row above at the top (/a),
+# then nets reached from the row below (/b), so that no stub from above
+# passes one from below. A net with both gets two tracks, joined at the east.
 proc channel_tracks {rows} {
     set count [expr {[llength $rows] + 1}]
-    set tracks {}
-    for {set c 0} {$c < $count} {incr c} {
-        set above {}
-        set below {}
-        if {$c < [llength $rows]} {
-            foreach entry [lindex $rows $c] {
-                foreach net [list [lindex $entry 5] [lindex $entry 6] [lindex $entry 8]] {
-                    if {$net ni $above} { lappend above $net }
+    set above [lrepeat $count {}]
+    set below [lrepeat $count {}]
+    for {set c 0} {$c < [llength $rows]} {incr c} {
+        foreach entry [lindex $rows $c] {
+            lassign $entry name kind w l nf net_s net_d net_g net_b way
+            foreach term {s d g b} {
+                set net [set net_$term]
+                if {[terminal_way $way $term $net] eq "down"} {
+                    lset above $c [lsort -unique [concat [lindex $above $c] $net]]
+                } else {
+                    set up [expr {$c + 1}]
+                    lset below $up [lsort -unique [concat [lindex $below $up] $net]]
                 }
             }
         }
-        if {$c == 0} {
-            foreach net {ncas_drop VSS VAUX pcas_drop} {
-                if {$net ni $above} { lappend above $net }
-            }
-        }
-        if {$c > 0} {
-            foreach entry [lindex $rows [expr {$c - 1}]] {
-                set net [lindex $entry 7]
-                if {$net ni $below} { lappend below $net }
-            }
-        }
+    }
+    lset above 0 [lsort -unique [concat [lindex $above 0] {ncas_drop VSS VAUX pcas_drop}]]
+    set tracks {}
+    for {set c 0} {$c < $count} {incr c} {
+        set up [lindex $above $c]
+        set down [lindex $below $c]
         set order {}
-        foreach net $above { if {$net ni $below} { lappend order $net } }
-        foreach net $above { if {$net in $below} { lappend order $net } }
-        foreach net $below { if {$net ni $above} { lappend order $net } }
+        foreach net $up { lappend order $net/a }
+        foreach net $down { lappend order $net/b }
         lappend tracks $order
     }
     return $tracks
@@ -202,6 +218,10 @@ proc draw_ldo_ea {} {
     for {set c 0} {$c < [llength $tracks]} {incr c} {
         set order [lindex $tracks $c]
         set n [llength $order]
+        set pitch 1.0
+        if {[llength [lmap key $order {expr {[file dirname $key] in $::ea_local ? [continue] : $key}}]] == 0} {
+            set pitch 2.0
+        }
         set yt [expr {$y + 1.0 + $n * $pitch}]
         foreach net $order {
             dict set track_y $c $net $yt
@@ -237,7 +257,7 @@ proc draw_ldo_ea {} {
         foreach k {0 5} net $ends {
             set x [expr {$res_x + $k * 2.0 + 0.345}]
             via_stack $x [expr {$res_y + 1.08}] 2
-            lappend stubs [list 0 $net $x [expr {$res_y + 1.08}]]
+            lappend stubs [list 0 $net/a $x [expr {$res_y + 1.08}] r$tag]
         }
         set res_x [expr {$res_x + 14.0}]
     }
@@ -253,7 +273,11 @@ proc draw_ldo_ea {} {
             set bounds [device $model $name $x [lindex $rows_y $c] [list w $w l $l nf $nf guard 1]]
             foreach stub [mos_wiring $entry $bounds] {
                 lassign $stub net xs ys dir
-                lappend stubs [list [expr {$dir eq "down" ? $c : $c + 1}] $net $xs $ys]
+                if {$dir eq "down"} {
+                    lappend stubs [list $c $net/a $xs $ys $name]
+                } else {
+                    lappend stubs [list [expr {$c + 1}] $net/b $xs $ys $name]
+                }
             }
             set x [expr {[lindex $bounds 2] + ($kind eq "n" ? 1.0 : 2.6)}]
         }
@@ -262,50 +286,93 @@ proc draw_ldo_ea {} {
 
     # spine: nets met in more than one channel, and the ports
     set seen {}
+    set both {}
     foreach stub $stubs {
-        lassign $stub c net
+        lassign $stub c key
+        set net [file dirname $key]
         dict lappend seen $net $c
+        dict lappend both "$c $net" $key
     }
     set spine {}
-    foreach net [dict keys $seen] {
-        if {[llength [lsort -unique [dict get $seen $net]]] > 1 || $net in $ea_ports} {
-            lappend spine $net
-        }
+    dict for {net channels} $seen {
+        if {[llength [lsort -unique $channels]] > 1 || $net in $ea_ports} { lappend spine $net }
     }
     foreach net $ea_ports { if {$net ni $spine} { lappend spine $net } }
+    set joins {}
+    dict for {cn keys} $both {
+        if {[llength [lsort -unique $keys]] > 1} { lappend joins $cn }
+    }
+    set join_x {}
+    set per_channel {}
+    foreach cn $joins {
+        set c [lindex $cn 0]
+        dict incr per_channel $c
+        dict set join_x $cn [expr {$x_east + [dict get $per_channel $c] * 0.8}]
+    }
     set spine_x {}
     set k 0
     foreach net $spine {
-        dict set spine_x $net [expr {$x_east + 2.0 + $k * 1.5}]
+        dict set spine_x $net [expr {$x_east + 16.0 + $k * 1.5}]
         incr k
     }
 
-    # stubs down or up to their tracks, then the tracks
-    set extent {}
+    # report stubs of different nets that would touch
+    set spans {}
     foreach stub $stubs {
-        lassign $stub c net xs ys
-        set yt [dict get $track_y $c $net]
-        rect metal2 [expr {$xs - 0.2}] [expr {min($ys, $yt) - 0.25}] [expr {$xs + 0.2}] [expr {max($ys, $yt) + 0.25}]
-        rect via2 [expr {$xs - 0.15}] [expr {$yt - 0.15}] [expr {$xs + 0.15}] [expr {$yt + 0.15}]
-        set key "$c $net"
-        if {[dict exists $extent $key]} {
-            lassign [dict get $extent $key] a b
-            dict set extent $key [list [expr {min($a, $xs)}] [expr {max($b, $xs)}]]
-        } else {
-            dict set extent $key [list $xs $xs]
+        lassign $stub c key xs ys name
+        set yt [dict get $track_y $c $key]
+        lappend spans [list [file dirname $key] $xs [expr {min($ys, $yt) - 0.25}] [expr {max($ys, $yt) + 0.25}] $name]
+    }
+    set spans [lsort -real -index 1 $spans]
+    for {set i 0} {$i < [llength $spans]} {incr i} {
+        lassign [lindex $spans $i] n1 x1 a1 b1 d1
+        for {set j [expr {$i + 1}]} {$j < [llength $spans]} {incr j} {
+            lassign [lindex $spans $j] n2 x2 a2 b2 d2
+            if {$x2 - $x1 >= 0.54} break
+            if {$n1 ne $n2 && $a1 < $b2 && $a2 < $b1} {
+                puts "ldo_ea: stub clash $n1 ($d1) and $n2 ($d2) at x $x1"
+            }
         }
     }
+
+    # stubs down or up to their tracks
+    set extent {}
+    foreach stub $stubs {
+        lassign $stub c key xs ys
+        set yt [dict get $track_y $c $key]
+        rect metal2 [expr {$xs - 0.2}] [expr {min($ys, $yt) - 0.25}] [expr {$xs + 0.2}] [expr {max($ys, $yt) + 0.25}]
+        rect via2 [expr {$xs - 0.15}] [expr {$yt - 0.15}] [expr {$xs + 0.15}] [expr {$yt + 0.15}]
+        if {[dict exists $extent "$c $key"]} {
+            lassign [dict get $extent "$c $key"] a b
+            dict set extent "$c $key" [list [expr {min($a, $xs)}] [expr {max($b, $xs)}]]
+        } else {
+            dict set extent "$c $key" [list $xs $xs]
+        }
+    }
+
+    # tracks, their joins at the east end and their reach to the spine
     set spans {}
-    dict for {key span} $extent {
-        lassign $key c net
+    dict for {ck span} $extent {
+        lassign $ck c key
+        set net [file dirname $key]
         lassign $span a b
-        set yt [dict get $track_y $c $net]
-        if {[dict exists $spine_x $net]} {
+        set yt [dict get $track_y $c $key]
+        if {[dict exists $join_x "$c $net"]} {
+            set b [dict get $join_x "$c $net"]
+            rect via2 [expr {$b - 0.15}] [expr {$yt - 0.15}] [expr {$b + 0.15}] [expr {$yt + 0.15}]
+        }
+        if {[dict exists $spine_x $net] && [string match */a $key] || [dict exists $spine_x $net] && ![dict exists $join_x "$c $net"]} {
             set b [dict get $spine_x $net]
             via3_at $b $yt
             dict lappend spans $net $yt
         }
         rect metal3 [expr {$a - 0.3}] [expr {$yt - 0.25}] [expr {$b + 0.3}] [expr {$yt + 0.25}]
+    }
+    dict for {cn x} $join_x {
+        lassign $cn c net
+        set ya [dict get $track_y $c $net/a]
+        set yb [dict get $track_y $c $net/b]
+        rect metal2 [expr {$x - 0.2}] [expr {min($ya, $yb) - 0.25}] [expr {$x + 0.2}] [expr {max($ya, $yb) + 0.25}]
     }
 
     # mirror capacitor above the rows: top plates on mirror, bottoms on VIN
@@ -316,8 +383,8 @@ proc draw_ldo_ea {} {
     rect metal4 [expr {$cap_x + 5}] [expr {$cap_y + 0.4}] [expr {$cap_x + 25}] [expr {$cap_y + 63.0}]
     rect metal3 [expr {$cap_x + 2}] $cap_y [expr {$cap_x + 29}] [expr {$cap_y + 63.4}]
     set c [expr {[llength $ea_rows] - 1}]
-    set ym [dict get $track_y $c mirror]
-    set xm [lindex [dict get $extent "$c mirror"] 0]
+    set ym [dict get $track_y $c mirror/a]
+    set xm [lindex [dict get $extent "$c mirror/a"] 0]
     via3_at $xm $ym
     rect metal4 [expr {$xm - 0.3}] [expr {$ym - 0.3}] [expr {$xm + 0.3}] [expr {$cap_y - 1.6}]
     rect metal4 [expr {$cap_x + 5}] [expr {$cap_y - 2.6}] [expr {$xm + 0.3}] [expr {$cap_y - 1.6}]
