@@ -13,7 +13,7 @@ MAIN_CONFIG := signoff/flashstart.toml
 
 .PHONY: all netlist rtl layout main test signoff pytest plots crossings clean
 
-all: netlist rtl $(BUILD)/core/ldo_core.spice
+all: netlist rtl $(BUILD)/core/ldo_core.spice layout
 
 # netlist the leaf schematics
 netlist: $(NETLISTS)

@@ -86,6 +86,14 @@ proc draw_ldo_pass {} {
     box ${cx}um ${cy}um ${cx}um ${cy}um
     sky130::guard_ring [expr {$wx2 - $wx1}] [expr {$wy2 - $wy1}] $ring
 
+    # tie the n-well ring to the VIN straps where they cross its east side
+    for {set r 0} {$r < $rows} {incr r} {
+        set yc [expr {$r * $row_step + 5.965}]
+        rect viali [expr {$wx2 - 0.085}] [expr {$yc + 1.0}] [expr {$wx2 + 0.085}] [expr {$yc + 4.0}]
+        rect metal1 [expr {$wx2 - 0.2}] [expr {$yc + 0.75}] [expr {$wx2 + 0.2}] [expr {$yc + 4.25}]
+        rect via1 [expr {$wx2 - 0.13}] [expr {$yc + 0.8}] [expr {$wx2 + 0.13}] [expr {$yc + 4.2}]
+    }
+
     # busses: gate and VOUT to the west, VIN to the east
     rect metal3 -3.0 -1.0 -1.5 [expr {$top + 0.5}]
     rect metal3 -14.0 -1.0 -4.5 [expr {$top + 0.5}]
