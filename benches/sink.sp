@@ -49,15 +49,29 @@ let i10 = 0.1*ion
 let i90 = 0.9*ion
 meas tran t10 when i(Vsense)=i10 rise=1
 meas tran t90 when i(Vsense)=i90 rise=1
+meas tran t90_fall when i(Vsense)=i90 fall=1 from=4u
+meas tran t10_fall when i(Vsense)=i10 fall=1 from=4u
+
+* find the largest current before the ramp starts
+* Take the start as the last rise of the ramp through 1%: the amplifier's tail couples a bump of
+* some 20 mV onto the held ramp when SINK_EN rises, which has mostly decayed when the ramp starts.
+meas tran ramp_final avg v(xdut.ramp) from=3.5u to=4u
+let ramp_1pct = 0.01*ramp_final
+meas tran t_ramp when v(xdut.ramp)=ramp_1pct rise=last
+meas tran ipre max i(Vsense) from=1.0015u to=$&t_ramp
 let isink_ma = ion*1e3
 let t_edge_ns = (t90 - t10)*1e9
 let t_start_ns = (t10 - 1.0015u)*1e9
+let t_fall_ns = (t10_fall - t90_fall)*1e9
+let isink_pre_ma = ipre*1e3
 let ioff_na = -(iaux_off + iin_off)*1e9
 let i_vaux_on_ua = -iaux_on*1e6
 let i_sink_off_2us_na = i_after*1e9
 echo "isink_ma = $&isink_ma"
 echo "t_edge_ns = $&t_edge_ns"
 echo "t_start_ns = $&t_start_ns"
+echo "t_fall_ns = $&t_fall_ns"
+echo "isink_pre_ma = $&isink_pre_ma"
 echo "ioff_na = $&ioff_na"
 echo "i_vaux_on_ua = $&i_vaux_on_ua"
 let i_vref_ua = -iref_on*1e6

@@ -27,8 +27,8 @@ xat atest 0 board_atest
 cpg pg 0 1p
 
 * Drive the amplifier's ramp input with a current into its own node. The
-* amplifier follows the ramp with unity feedback from vs, so the ratio of the
-* two nodes gives the loop gain.
+* amplifier follows the ramp with unity feedback from sense, the shifted copy
+* of vs, so the ratio of the two nodes gives the loop gain.
 iinj 0 xdut.xtop.xtest.ramp dc 0 ac 1
 
 xdut vin vaux 0 vout vref en pg sink_en sel0 sel1 atest flashstart_ldo
@@ -37,7 +37,7 @@ xdut vin vaux 0 vout vref en pg sink_en sel0 sel1 atest flashstart_ldo
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xdut.xtop.xtest.ramp xdut.xtop.xtest.vs vout
+save xdut.xtop.xtest.ramp xdut.xtop.xtest.vs xdut.xtop.xtest.sense vout
 
 op
 let vs_op = v(xdut.xtop.xtest.vs)
@@ -48,8 +48,8 @@ echo "ramp_op_v = $&ramp_op"
 ac dec 40 1k 1e9
 let re_in = real(v(xdut.xtop.xtest.ramp))
 let im_in = imag(v(xdut.xtop.xtest.ramp))
-let re_out = real(v(xdut.xtop.xtest.vs))
-let im_out = imag(v(xdut.xtop.xtest.vs))
+let re_out = real(v(xdut.xtop.xtest.sense))
+let im_out = imag(v(xdut.xtop.xtest.sense))
 wrdata follower.txt re_in im_in re_out im_out
 .endc
 .end

@@ -104,14 +104,61 @@ Sink current 9.39 mA at ss, 85 C and 13.15 mA at ff, -40 C; edge 45.5 to 112.7 n
    is left at each end of the 9.5 to 13 mA window. The sink draws 40 uA from VAUX while it runs
    at tt (14 uA before), none while off.
 
-   The load step is easier than before, and this is open. The faster amplifier holds vs at its
-   offset of about 35 mV as soon as SINK_EN rises, so the sink draws 0.5 to 0.9 mA for the 100 ns
-   before the ramp starts, and VOUT has already fallen about 25 mV at fast_hot when the edge
-   begins. Bench load_step reads 129.2 mV at tt, 116.7 mV at slow_cold and 101.2 mV at fast_hot,
-   where the first sink gave 142.5, 126.7 and 140.4 mV, although the edge itself is steeper (peak
-   256 mA/us at tt against 193 mA/us). Attempt 3, with the smaller offset, gave 132.7 mV at tt
-   and 113.3 mV at fast_hot. The gate must wait below threshold until the ramp starts before the
-   undershoot figures count.
+   The load step was easier than before. The faster amplifier held vs at its offset of about
+   35 mV as soon as SINK_EN rose, so the sink drew 0.5 to 0.9 mA for the 100 ns before the ramp
+   started, and VOUT had already fallen about 25 mV at fast_hot when the edge began. Bench
+   load_step read 129.2 mV at tt, 116.7 mV at slow_cold and 101.2 mV at fast_hot, where the first
+   sink gave 142.5, 126.7 and 140.4 mV. The next two notes close this.
+
+Sink current of 0.5 to 0.9 mA before its ramp starts
+   The sink must draw nothing until the ramp starts, so that the load step is the one of the
+   undershoot row. The gate is now held by a full-size replica of the sink device (M62, 6 uA)
+   through the preset switches, the amplifier's output stage stays switched off (M94, M95) until
+   the ramp starts, and sense, the amplifier's input from vs, sits a small share of the way from
+   vs to vref, so the ramp starts below the amplifier's offset and the current rises from zero.
+   Attempts on bench sink at tt and fast_hot:
+
+   1. A 60 mV shift at sense with the 1/33 replica: 0.17 mA before the ramp at tt.
+   2. The replica at full size: 57 uA at tt and 0.12 mA at fast_hot. The pull-up was enabled one
+      stage before the pull-down while the slow delay node crossed, and pushed the gate up 120 mV
+      before the ramp started.
+   3. The pull-up enabled one stage after the pull-down (M100, M101): 11.5 uA at tt, 15.2 uA at
+      fast_hot with -40 C.
+
+   Attempt 3 is kept. Bench sink prints the largest current from SINK_EN rising to the last rise
+   of the ramp through 1% of its final value as isink_pre_ma. The amplifier's tail couples a bump
+   of about 20 mV onto the held ramp when SINK_EN rises, which has mostly decayed when the ramp
+   starts, so the first crossing would end the window too early.
+
+Sink current fell from 10 mA to zero in under 20 ns when SINK_EN fell
+   The gate was pulled to VSS at once, and the regulator, which can only source, overshot. The
+   amplifier now stays on until the delay node falls (active, M82 to M87), the ramp is emptied
+   through R2 and R3 (M92 with its break-before-make logic M88 to M91 and M96 to M99), the current
+   follows the ramp down, and the gate is parked at VSS about 200 ns after SINK_EN falls. The
+   current's zero lies a little above the ramp's end, so the fall is shorter than the rise by an
+   amount set by that distance. Attempts on bench sink, 1 and 5 at the three corners and the five
+   corners of ``crossings/crossings.toml``, 2 to 4 at ss_low_rc and ff_high_rc, where the edges are
+   shortest and longest:
+
+   1. 60 mV shift with the 21 to 15 finger pair: fall 55.6 ns at ss_low_rc and 56.9 ns at fast_hot
+      with -40 C, 91.8 ns at ff_high_rc. The pair's offset rises with temperature, so the distance
+      between the zero and the ramp's end, and the fall with it, changed from cold to hot.
+   2. 45 mV shift: rise 58.8 to 91.6 ns, fall 59.6 to 98.5 ns.
+   3. Output stage at four times the tail (M57, M58): rise 59.1 and fall 60.4 ns at ss_low_rc, so
+      the loop's tracking lag, not its slew, shapes the edges.
+   4. Matched input pair (M51 at 15 fingers) and a 20 mV shift: the fall's spread against the ramp
+      fell from 6.5% to 2.6%, but the residual offset of about 15 mV left only 5 mV of shift.
+   5. A 35 mV shift, the ramp capacitor M77 at W 10.55 and R12 (3.6 kohm) in the discharge path:
+      current 9.56 to 12.90 mA, rise 61.7 to 95.9 ns, fall 61.6 to 97.4 ns.
+
+   Attempt 5 is kept. The sink's current window now has 0.6 to 0.8% left at its ends (9.62 to
+   12.85 mA before), since the offset's temperature coefficient no longer offsets R5's. The sink
+   draws up to 53 uA from VAUX while it runs, at fast_hot, and none while off.
+
+   With both edges defined, bench load_step reads an undershoot of 134.0 mV at tt, 107.5 mV at
+   slow_cold and 156.1 mV at fast_hot (162.3 mV at ff_hot_low), and a release overshoot of 89.8,
+   78.0 and 94.7 mV (100.8 mV at ff_hot_low). The undershoot row is missed at fast_hot and at the
+   fast crossing with low supply, now that the step starts from the base load.
 
 Amplifier and loop
 ------------------
