@@ -51,7 +51,7 @@ set ea_rows {
         {dummy_r p 11.25 1 2 tail tail tail tail}
     }
     {
-        {m22 n 11 4 1 VSS boost ib_ea VSS up}
+        {m22 n 2.2 4 5 VSS boost ib_ea VSS up}
         {m29 n 1 0.5 1 VSS boost enb_hv VSS up}
         {m44 n 1 0.5 1 boost VAUX clamp_ref VSS up}
         {m23 n 1 0.5 1 VSS boost boost VSS up}
@@ -61,7 +61,7 @@ set ea_rows {
         {m45 n 1 1 1 boost_dn VAUX clamp_ref VSS up}
         {m39 n 6 0.5 4 VSS gate boost_dn VSS up}
         {m47 n 6 0.5 4 VSS dis_p boost_dn VSS up}
-        {m37 n 11 4 1 VSS boost_dn ib_ea VSS up}
+        {m37 n 2.2 4 5 VSS boost_dn ib_ea VSS up}
     }
     {
         {m21a p 10 1 2 tail_boost boost fb tail_boost down}

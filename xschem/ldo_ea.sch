@@ -263,7 +263,7 @@ C {devices/lab_pin.sym} 1640 -160 0 0 {name=l88 lab=fb}
 C {devices/lab_pin.sym} 1680 -130 0 1 {name=l89 lab=boost}
 C {devices/lab_pin.sym} 1680 -160 0 1 {name=l90 lab=tail_boost}
 T {matched to M20} 1760 -180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 -20 0 0 {name=M22 L=4 W=11 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 -20 0 0 {name=M22 L=4 W=11 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -395,7 +395,7 @@ C {devices/lab_pin.sym} 2360 400 0 0 {name=l144 lab=en_hv}
 C {devices/lab_pin.sym} 2400 430 0 1 {name=l145 lab=boost_p}
 C {devices/lab_pin.sym} 2400 400 0 1 {name=l146 lab=VAUX}
 T {switch, boost output off} 2480 380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 960 0 0 {name=M37 L=4 W=11 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 960 0 0 {name=M37 L=4 W=11 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
