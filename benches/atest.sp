@@ -30,6 +30,12 @@ cpg pg 0 1p
 
 xdut vin vaux 0 vout vref en pg sink_en sel0 sel1 atest flashstart_ldo
 
+* start PG high
+* The power-good comparator selects its own threshold tap, so it is a latch
+* within its hysteresis band, which gmin and source stepping pass through.
+* At VOUT = 1.2 V the solution is unique and PG is high.
+.nodeset v(pg)={vdd}
+
 .control
 set num_threads=1
 save vout vin pg atest

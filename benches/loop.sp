@@ -32,6 +32,12 @@ iinj 0 fb dc 0 ac {inj_i}
 
 xdut vin vaux 0 vout vref en pg sink_en sel0 sel1 atest fb fb_ea flashstart_ldo_open
 
+* start PG high
+* The power-good comparator selects its own threshold tap, so it is a latch
+* within its hysteresis band, which gmin and source stepping pass through.
+* At VOUT = 1.2 V the solution is unique and PG is high.
+.nodeset v(pg)={vdd}
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -42,8 +42,25 @@ Enable took 315 ns at slow_cold and needed VIN of 1.42 V at fs, -40 C, VAUX 3.6 
    The level-shift pull-down was L 8. It is now L 5.
 
 run_lv glitched high and fell up to 1.4 us after EN went low
-   The weak pull-up on the VIN-side node was slow. A static NAND of en_hv and bias_ok on VIN
-   replaced it, so run_lv has no static current.
+   The weak pull-up on the VIN-side node was slow. A static gate on VIN replaced it, so run_lv
+   has no static current.
+
+No operating point converged without the transient fallback
+   The kick was switched by bias_ok, whose detector has hysteresis, and bias_ok also released
+   the gate through run_lv. On the way to the solution, gmin and source stepping reached the point
+   where bias_ok snaps high, ended the kick and let the gate go in a single step, and they failed
+   there. Benches dc, loop, psrr, load_step and atest then fell back to a transient operating
+   point, which left PG and the bias logic unsettled (PG at 1.454 V with VIN at 1.45 V in dc at
+   slow_cold, and 0.5 mV more VOUT excursion in atest at tt). The kick now has its own sense node,
+   pulled up by 0.4 uA from four L 20 PMOS and pulled down by a copy of the nbias diode, so it
+   fades as the bias current rises and has no latch. run_lv follows en_hv alone, as the
+   amplifier's power-down already does. The benches start PG high with a .nodeset, because the
+   power-good comparator is a latch within its hysteresis band. Every operating point of those
+   five benches now converges by gmin stepping at tt, slow_cold and fast_hot. Bias start-up takes
+   0.46 to 0.76 us instead of 0.28 to 0.54 us, with no output current overshoot, and enable to
+   regulation takes 1.73 to 3.31 us instead of 1.54 to 3.00 us. The copy sinks 1.4 times the
+   pull-up current at slow_cold with VAUX at 3.6 V, the smallest ratio of the corners and
+   crossings that were run, so start stays low in regulation.
 
 Devices longer than 20 um did not simulate
    The kit's bins stop at L 20 ("could not find a valid modelname"). Long devices are stacks of

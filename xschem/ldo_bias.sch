@@ -166,31 +166,15 @@ C {devices/lab_pin.sym} 520 -490 0 1 {name=l41s lab=VIN}
 C {devices/lab_pin.sym} 480 -460 0 0 {name=l41g lab=en_hv}
 C {devices/lab_pin.sym} 520 -430 0 1 {name=l41d lab=y}
 C {devices/lab_pin.sym} 520 -460 0 1 {name=l41b lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -460 0 0 {name=M42 L=0.5 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 720 -490 0 1 {name=l42s lab=VIN}
-C {devices/lab_pin.sym} 680 -460 0 0 {name=l42g lab=bias_ok}
-C {devices/lab_pin.sym} 720 -430 0 1 {name=l42d lab=y}
-C {devices/lab_pin.sym} 720 -460 0 1 {name=l42b lab=VIN}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -340 0 0 {name=M43 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -370 0 1 {name=l43d lab=y}
 C {devices/lab_pin.sym} 580 -340 0 0 {name=l43g lab=en_hv}
-C {devices/lab_pin.sym} 620 -310 0 1 {name=l43s lab=y1}
+C {devices/lab_pin.sym} 620 -310 0 1 {name=l43s lab=VSS}
 C {devices/lab_pin.sym} 620 -340 0 1 {name=l43b lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -220 0 0 {name=M44 L=0.5 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -250 0 1 {name=l44d lab=y1}
-C {devices/lab_pin.sym} 580 -220 0 0 {name=l44g lab=bias_ok}
-C {devices/lab_pin.sym} 620 -190 0 1 {name=l44s lab=VSS}
-C {devices/lab_pin.sym} 620 -220 0 1 {name=l44b lab=VSS}
-T {NAND on VIN of the VAUX-level en_hv and bias_ok:
+T {inverter on VIN of the VAUX-level en_hv:
 y sits at VIN while VAUX is absent, no static current} 440 -140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -460 0 0 {name=M45 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -270,50 +254,98 @@ C {devices/lab_pin.sym} -680 470 0 1 {name=l23s lab=VSS}
 C {devices/lab_pin.sym} -680 440 0 1 {name=l23b lab=VSS}
 T {power-down: pbias to VAUX
 and nbias to VSS} -740 360 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 300 0 0 {name=M23 L=20 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -180 270 0 1 {name=ls23s lab=VAUX}
+C {devices/lab_pin.sym} -220 300 0 0 {name=ls23g lab=enb_hv}
+C {devices/lab_pin.sym} -180 330 0 1 {name=ls23d lab=start1}
+C {devices/lab_pin.sym} -180 300 0 1 {name=ls23b lab=VAUX}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 400 0 0 {name=M24 L=20 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -180 370 0 1 {name=ls24s lab=start1}
+C {devices/lab_pin.sym} -220 400 0 0 {name=ls24g lab=enb_hv}
+C {devices/lab_pin.sym} -180 430 0 1 {name=ls24d lab=start2}
+C {devices/lab_pin.sym} -180 400 0 1 {name=ls24b lab=VAUX}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 500 0 0 {name=M25 L=20 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -180 470 0 1 {name=ls25s lab=start2}
+C {devices/lab_pin.sym} -220 500 0 0 {name=ls25g lab=enb_hv}
+C {devices/lab_pin.sym} -180 530 0 1 {name=ls25d lab=start3}
+C {devices/lab_pin.sym} -180 500 0 1 {name=ls25b lab=VAUX}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 600 0 0 {name=M26 L=20 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -180 570 0 1 {name=ls26s lab=start3}
+C {devices/lab_pin.sym} -220 600 0 0 {name=ls26g lab=enb_hv}
+C {devices/lab_pin.sym} -180 630 0 1 {name=ls26d lab=start}
+C {devices/lab_pin.sym} -180 600 0 1 {name=ls26b lab=VAUX}
+T {weak pull-up, 4 x L 20: 0.4 uA,
+drawn only while enabled} -160 300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 720 0 0 {name=M47 L=1 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 690 0 1 {name=ls47d lab=start}
+C {devices/lab_pin.sym} -20 720 0 0 {name=ls47g lab=nbias}
+C {devices/lab_pin.sym} 20 750 0 1 {name=ls47s lab=VSS}
+C {devices/lab_pin.sym} 20 720 0 1 {name=ls47b lab=VSS}
+T {copy of M18: 2.5x the pull-up at 1 uA,
+so start falls once the bias passes
+about 40% and rises again if it stops} 40 740 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 720 0 0 {name=M48 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -180 690 0 1 {name=ls48s lab=VAUX}
+C {devices/lab_pin.sym} -220 720 0 0 {name=ls48g lab=en_hv}
+C {devices/lab_pin.sym} -180 750 0 1 {name=ls48d lab=start}
+C {devices/lab_pin.sym} -180 720 0 1 {name=ls48b lab=VAUX}
+T {presets start high while disabled,
+so the kick acts at once} -300 780 0 0 0.25 0.25 {}
+T {kick off while disabled} -560 220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -400 200 0 0 {name=M51 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -380 170 0 1 {name=ls51s lab=VAUX}
+C {devices/lab_pin.sym} -420 200 0 0 {name=ls51g lab=enb_hv}
+C {devices/lab_pin.sym} -380 230 0 1 {name=ls51d lab=kick_source}
+C {devices/lab_pin.sym} -380 200 0 1 {name=ls51b lab=VAUX}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -400 300 0 0 {name=M22 L=10 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} -380 270 0 1 {name=l24s lab=VAUX}
-C {devices/lab_pin.sym} -420 300 0 0 {name=l24g lab=kb}
-C {devices/lab_pin.sym} -380 330 0 1 {name=l24d lab=nbias}
-C {devices/lab_pin.sym} -380 300 0 1 {name=l24b lab=VAUX}
-T {kick of about 2 uA into nbias while en_hv is high
-and d is low; L 10 holds the output overshoot near 1.5x} -460 360 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 440 0 0 {name=M23 L=0.5 W=0.42 nf=1 mult=1
+C {devices/lab_pin.sym} -380 270 0 1 {name=ls22s lab=kick_source}
+C {devices/lab_pin.sym} -420 300 0 0 {name=ls22g lab=kick}
+C {devices/lab_pin.sym} -380 330 0 1 {name=ls22d lab=nbias}
+C {devices/lab_pin.sym} -380 300 0 1 {name=ls22b lab=VAUX}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -400 540 0 0 {name=M49 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} -180 410 0 1 {name=l25s lab=VAUX}
-C {devices/lab_pin.sym} -220 440 0 0 {name=l25g lab=en_hv}
-C {devices/lab_pin.sym} -180 470 0 1 {name=l25d lab=kb}
-C {devices/lab_pin.sym} -180 440 0 1 {name=l25b lab=VAUX}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 440 0 0 {name=M24 L=0.5 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 410 0 1 {name=l26s lab=VAUX}
-C {devices/lab_pin.sym} -20 440 0 0 {name=l26g lab=db}
-C {devices/lab_pin.sym} 20 470 0 1 {name=l26d lab=kb}
-C {devices/lab_pin.sym} 20 440 0 1 {name=l26b lab=VAUX}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -100 560 0 0 {name=M25 L=0.5 W=0.42 nf=1 mult=1
+C {devices/lab_pin.sym} -380 510 0 1 {name=ls49s lab=VAUX}
+C {devices/lab_pin.sym} -420 540 0 0 {name=ls49g lab=start}
+C {devices/lab_pin.sym} -380 570 0 1 {name=ls49d lab=kick}
+C {devices/lab_pin.sym} -380 540 0 1 {name=ls49b lab=VAUX}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -400 640 0 0 {name=M50 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} -80 530 0 1 {name=l27d lab=kb}
-C {devices/lab_pin.sym} -120 560 0 0 {name=l27g lab=en_hv}
-C {devices/lab_pin.sym} -80 590 0 1 {name=l27s lab=k1}
-C {devices/lab_pin.sym} -80 560 0 1 {name=l27b lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -100 680 0 0 {name=M26 L=0.5 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} -80 650 0 1 {name=l28d lab=k1}
-C {devices/lab_pin.sym} -120 680 0 0 {name=l28g lab=db}
-C {devices/lab_pin.sym} -80 710 0 1 {name=l28s lab=VSS}
-C {devices/lab_pin.sym} -80 680 0 1 {name=l28b lab=VSS}
-T {NAND: static, so the start-up
-draws nothing once bias_ok is up} -460 720 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} -380 610 0 1 {name=ls50d lab=kick}
+C {devices/lab_pin.sym} -420 640 0 0 {name=ls50g lab=start}
+C {devices/lab_pin.sym} -380 670 0 1 {name=ls50s lab=VSS}
+C {devices/lab_pin.sym} -380 640 0 1 {name=ls50b lab=VSS}
+T {kick of about 2 uA into nbias while start is high.
+It fades as the bias current rises and has no latch,
+so the operating point is unique at DC and is reached
+without a transient operating point} -460 360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 300 0 0 {name=M27 L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
