@@ -73,6 +73,8 @@ plots: all
 	signoff sim $(MAIN_CONFIG) startup --corner tt
 	signoff sim $(MAIN_CONFIG) load_step --corner tt
 	$(PYTHON) scripts/plot_figures.py
+	$${PYTHON_EXE:-python3} scripts/layout_png.py $(BUILD)/layout/ldo_core.gds doc/img/ldo_core_layout.png \
+	  --layers $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # block benches at the crossings, outside CI
 crossings: all

@@ -309,6 +309,48 @@ VOUT overshoot of 149.5 mV at tt and 162 mV at fast_hot when the sink lets go (r
    at every corner, and the overshoot to 143.7 mV at tt, but at fast_hot it stayed at 160 mV:
    the sink then turned off in under 20 ns, faster than any loop here can act.
 
+   The sink's ramped release (test block) then took the release overshoot to 78.0 to 100.8 mV
+   at the three corners and five crossings on the schematic.
+
+Undershoot of 157 mV at fast_hot with the full step (row undershoot, at most 150)
+   Once the test sink drew nothing before its ramp, the step became the full one, and on bench
+   load_step the schematic gave 135.0 mV at tt, 157.5 mV at fast_hot and 163.3 mV fast and hot at
+   low supply. At fast_hot VOUT falls 143 mV in the first 24 ns of the ramp, since the pass array's
+   VGS rises steeply while its current is still small, and the boost takes 16 to 20 ns from fb's
+   first movement to its full 300 uA. Attempts, each on bench load_step at fast_hot and tt on the
+   schematic:
+
+   Attempts 1 to 4 ran on a netlist with M22 and M37 in one finger (see Layout), which gave 174.9
+   and 150.0 mV without any of them.
+
+   1. Boost limit of about 600 uA (M36 at W 80): 171.5 mV at fast_hot and 148.0 mV at tt.
+   2. Boost gain of 40 (M26 and M36 at W 80): 173.1 and 150.0 mV.
+   3. Cp of 18 pF (ten units): 177.2 and 153.4 mV.
+   4. Feed-forward capacitor of 4.8 pF: 170.7 and 147.0 mV.
+   5. Boost tail and sinks at 1.5 times (M19 at W 27, M22 and M37 at W 16.5): 169.8 and 143.6 mV
+      against 157.2 and 135.0 mV without, and 78.3 uA from VAUX at fast_hot against the row's 80.
+      The clamps then hold the nodes lower, since they supply a larger deficit.
+   6. Attempts 4 and 5 with a 450 uA limit: 162.8 and 138.7 mV.
+
+   None is kept. The detector's speed is set by about 3.5 uA of excess current into its nodes,
+   and the VAUX row leaves no room to raise it. The undershoot rows stand in signoff/pending.
+
+Undershoot of 168 mV at tt and 198 mV at fast_hot on the extracted core
+   The drawn core added 70 to 170 fF of wiring to the boost detector's nodes (boost, boost_dn,
+   boost_p), against a few tens of fF of device capacitance, and every fF there delays the
+   boost: the schematic with 170, 165 and 137 fF added on those nodes gave 174.1 mV at tt.
+   Attempts in layout/ldo_ea.tcl, each extracted with ``signoff extract``:
+
+   1. Rows as first drawn, every net on channel tracks and the spine: 172, 166 and 137 fF.
+   2. The detector's devices in two rows facing one channel, every terminal into it: 112, 111 and
+      99 fF.
+   3. Only the detector's nodes into that channel, all other terminals the other way, and a
+      2 um track pitch there: 84, 92 and 83 fF, of which 16 to 30 fF is coupling between the
+      three nodes.
+
+   Attempt 3 is kept. On the extracted core bench load_step gives 167.8 mV at tt, 129.7 mV at
+   slow_cold and 198.0 mV at fast_hot.
+
 PSRR at 100 kHz of 24.9 dB at slow_cold (row psrr_100k, at least 26)
    VIN ripple reaches the gate through the pass device's Cgd, divided by the gate's total
    capacitance, and the loop removes it by Gm/(omega Ctot), so Cp cancels and only the amplifier's
@@ -356,6 +398,26 @@ VOUT rose to 1.317 V at tt and 1.418 V at fast_hot leaving dropout (row sequenci
 
    Attempt 6 is kept with the pull-down boost of attempt 2; without the pull-down boost the
    undershoot at tt was 138.5 mV instead of 129.7 mV.
+
+Layout
+------
+
+Cp and the feed-forward pair shorted to their top plates
+   Each cap_mim_m3_1 unit from the kit's generator ties its bottom plate to met4 along its east
+   edge, even with bconnect 0, so met4 straps that crossed from one unit to the next joined both
+   plates (Cp to the gate, the feed-forward capacitor to VOUT). ``signoff extract`` showed both
+   terminals on one net. The top plates are now joined by met4 only inside the units and in the
+   gaps between rows of units.
+
+Deep n-well of the pass array left floating
+   The n-well ring around the array was drawn but not tied, and the extracted netlist carried a
+   separate well net of 1.86 pF. LVS passed, since the schematic has no well diodes. The ring is
+   now tied to each row's VIN strap where the strap crosses it.
+
+Boost sinks changed current in one finger
+   M22 and M37 drawn as one 11 um finger (for a shorter detector node) shifted their current
+   against the tail by the narrow-width effect, and bench load_step went from 157.2 to 174.9 mV
+   at fast_hot. They are back to five fingers.
 
 Measurement code
 ----------------

@@ -222,9 +222,9 @@ proc draw_ldo_pass {} {
     set x0 [expr {$xc - 10 * $pitch}]
     for {set i 0} {$i <= 20} {incr i} {
         set x [expr {$x0 + $i * $pitch}]
-        set ya [expr {$i % 2 ? $yc + 0.75 : $yc - 4.25}]
-        rect metal1 [expr {$x - 0.13}] $ya [expr {$x + 0.13}] [expr {$ya + 3.5}]
-        rect via1 [expr {$x - 0.13}] [expr {$ya + 0.05}] [expr {$x + 0.13}] [expr {$ya + 3.45}]
+        set y_strip [expr {$i % 2 ? $yc + 0.75 : $yc - 4.25}]
+        rect metal1 [expr {$x - 0.13}] $y_strip [expr {$x + 0.13}] [expr {$y_strip + 3.5}]
+        rect via1 [expr {$x - 0.13}] [expr {$y_strip + 0.05}] [expr {$x + 0.13}] [expr {$y_strip + 3.45}]
     }
     rect metal2 [expr {$x0 - 0.2}] [expr {$yc - 4.25}] [expr {$x9 + 11.0}] [expr {$yc - 0.75}]
     rect via2 [expr {$x9 + 1.7}] [expr {$yc - 4.05}] [expr {$x9 + 10.8}] [expr {$yc - 0.95}]

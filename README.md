@@ -7,16 +7,25 @@ the auxiliary rail VAUX from 3.0 to 3.6 V, over -40 to 85 C. The bench supplies 
 reference and a 10 MHz tester clock.
 
 The pass device is an NMOS source follower (nfet_g5v0d10v5 in an isolated p-well, body tied to
-VOUT). A PMOS-input folded-cascode error amplifier on VAUX drives its gate above VIN, and a
-capacitor Cp of 25 pF from gate to ground is the only compensation. A dead-zone boost in the
-amplifier adds up to about 300 uA into the gate while fb lies more than about 16 mV below vref,
-and a matching pull-down acts while fb lies well above it, so Cp slews fast at start-up and after
-a load step while the small-signal Gm stays modest. A 3.2 pF feed-forward capacitor across the
-upper divider makes fb lead VOUT, so the boost acts early on a load step and lets go before
-start-up overshoots. A diode from the gate to VIN keeps the gate within about 1 V of VIN in
-dropout, so VOUT leaves dropout without overshoot when VIN rises after VAUX. A power-good
-comparator, a test block with a switched sink and an analog mux, and a small SystemVerilog
-sequencer let a tester measure the enable-to-regulation time in clock cycles.
+VOUT). A PMOS-input folded-cascode error amplifier on VAUX drives its gate above VIN. A capacitor
+Cp of 25 pF from gate to ground sets the dominant pole, and a 3.2 pF feed-forward capacitor
+across the upper divider adds a zero near crossover, so fb leads VOUT. Both shape the loop: Cp
+for the phase margin, the feed-forward capacitor for the phase margin and for how early the boost
+sees a load step. A dead-zone boost in the amplifier adds up to about 300 uA into the gate while fb
+lies more than about 16 mV below vref, and a matching pull-down acts while fb lies well above it,
+so Cp slews fast at start-up and after a load step while the small-signal Gm stays modest. The
+boost detector's nodes are clamped just under conduction, so the boost starts within a few ns of
+leaving the dead zone. While fb lies well above vref, the pull-down also discharges VOUT by up to
+a few mA, since the follower can only source. A 3.6 pF capacitor from VIN into the load mirror's
+diode cancels the VIN ripple that the pass array's Cgd injects into the gate. A diode from the
+gate to VIN keeps the gate within about 1 V of VIN in dropout, so VOUT leaves dropout without
+overshoot when VIN rises after VAUX. A power-good comparator, a test block with a switched sink
+and an analog mux, and a small SystemVerilog sequencer let a tester measure the
+enable-to-regulation time in clock cycles.
+
+The regulation loop (ldo_core: amplifier, pass array, divider, Cp and the feed-forward capacitor)
+is drawn, and its extracted netlist is what the sign-off simulates. The other blocks are
+simulated from their schematics.
 
 ## Block diagram
 
@@ -167,6 +176,8 @@ that everything that failed is listed in `signoff/pending`.
 | `make main` | netlists the schematics, compiles the sequencer, runs start-up and the self-test of the whole circuit at typical and prints their figures |
 | `make test` | runs the measurement tests (pytest), then `signoff run` on every configuration in `signoff/` |
 | `make plots` | reruns start-up and the load step at typical and redraws `doc/img/` |
+| `make layout` | draws ldo_core with Magic into `build/layout/` (part of `make all`) |
+| `make crossings` | runs each block's shortest bench at the crossing corners and writes `doc/crossings.rst` (outside CI) |
 | `python3 scripts/results_table.py --run TEXT` | rewrites the results table above from the last `signoff run signoff/flashstart.toml` in `build/signoff/flashstart`, naming the run as TEXT |
 
 CI runs `.ci/run`, which installs the Python packages, prints `signoff/pending` and calls
@@ -177,12 +188,14 @@ run is almost all.
 
 | path | contents |
 |---|---|
-| `xschem/` | leaf schematics, one block a file; `xschem/gen/` holds the scripts that type out the regular ones (`ldo_pgood.sch` comes from `python3 xschem/gen/ldo_pgood.py xschem/ldo_pgood.sch`, carries a text line naming its generator, and is changed only through the script) |
-| `spice/` | ldo_core and the top level, hand-written |
+| `xschem/` | leaf schematics, one block a file; `xschem/gen/` holds the scripts that type out the regular ones (`ldo_pgood.sch` comes from `python3 xschem/gen/ldo_pgood.py xschem/ldo_pgood.sch` and `ldo_pass.sch` from `python3 xschem/gen/ldo_pass.py`; each carries a text line naming its generator and is changed only through the script) |
+| `layout/` | the Magic script of the drawn core (`ldo_core.tcl`, which sources `ldo_pass.tcl` and `ldo_ea.tcl`) and the check configurations of the two cells |
+| `crossings/` | the configuration of the crossing corners, outside `signoff/` so that CI does not run it whole |
+| `spice/` | ldo_core and the top level, hand-written; `make` assembles the drawn core's schematic from `spice/ldo_core.spice` and the two leaf netlists |
 | `rtl/` | the sequencer |
 | `benches/` | ngspice decks, one per figure group |
 | `flashstart/` | measurement code used by the benches' post-processing |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes and plots |
-| `scripts/` | the results table and the plots |
+| `scripts/` | the results table, the plots and the crossings run |
 | `tests/` | tests of the measurement code and of the results table; `tests/cases/` holds the project's own test decks |
