@@ -35,14 +35,19 @@ $(BUILD)/core/ldo_%.spice: $(BUILD)/xschem/ldo_%.spice
 	@mkdir -p $(dir $@)
 	grep -v '^C[0-9]' $< > $@
 
-# draw the regulation core
-layout: $(BUILD)/layout/ldo_core.gds
+# draw the regulation core and extract it with parallel fingers merged
+layout: $(BUILD)/layout/ldo_core.gds $(BUILD)/layout/ldo_core.extracted.spice
 
 $(BUILD)/layout/ldo_core.gds: $(wildcard layout/*.tcl)
 	@mkdir -p $(dir $@)
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  $(CURDIR)/layout/ldo_core.tcl < /dev/null
 	@test -s $@ || { echo "layout $@ missing"; exit 1; }
+
+$(BUILD)/layout/ldo_core.extracted.spice: $(BUILD)/layout/ldo_core.gds layout/extract.tcl scripts/core_netlist.py $(BUILD)/core/ldo_core.spice
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  $(CURDIR)/layout/extract.tcl < /dev/null
+	$(PYTHON) scripts/core_netlist.py $(BUILD)/layout/ldo_core_flat.spice $(BUILD)/core/ldo_core.spice $@
 
 # compile the sequencer for d_cosim
 rtl: $(SEQUENCER)
