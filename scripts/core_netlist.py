@@ -1,7 +1,40 @@
 """Drawn core's merged extraction, with the schematic's ports"""
 
 import argparse
+import re
 import sys
+
+AREAS = ("ad", "as", "pd", "ps")
+
+
+def as_fingers(line):
+    """One MOS line with M=N parallel copies as one device of N fingers.
+
+    The kit draws one mismatch sample for all M copies, sized by one copy's
+    area, which overstates the offset of a merged pair by the root of N. As
+    fingers of one device, the sample is sized by the whole area, as in the
+    schematic.
+    """
+    words = line.split()
+    if not words or not words[0].upper().startswith("X") or "fet_" not in line:
+        return line
+    params = {}
+    for word in words:
+        if "=" in word:
+            key, value = word.split("=", 1)
+            params[key.lower()] = value
+    copies = int(params.pop("m", "1"))
+    if copies == 1:
+        return line
+    if "nf" in params:
+        raise SystemExit(f"core_netlist: fingers and copies together: {line.strip()}")
+    params["w"] = f"{float(params['w']) * copies:g}"
+    params["nf"] = str(copies)
+    for key in AREAS:
+        if key in params:
+            params[key] = f"{float(params[key]) * copies:g}"
+    head = [word for word in words if "=" not in word]
+    return " ".join(head + [f"{key}={value}" for key, value in params.items()]) + "\n"
 
 
 def main(argv=None):
@@ -29,7 +62,7 @@ def main(argv=None):
                 raise SystemExit(f"core_netlist: more than one subcircuit in {args.extracted}")
             header = words
             continue
-        body.append(line)
+        body.append(as_fingers(line))
     if header is None:
         raise SystemExit(f"core_netlist: no subcircuit in {args.extracted}")
     text = "".join(body)
