@@ -75,6 +75,7 @@ signoff: all
 
 # datasheet plots from fresh typical runs
 plots: all
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	signoff sim $(MAIN_CONFIG) startup --corner tt
 	signoff sim $(MAIN_CONFIG) load_step --corner tt
 	$(PYTHON) scripts/plot_figures.py

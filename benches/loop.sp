@@ -42,16 +42,26 @@ xdut vin vaux 0 vout vref en pg sink_en sel0 sel1 atest fb fb_ea ib_bias ib_ea f
 * At VOUT = 1.2 V the solution is unique and PG is high.
 .nodeset v(pg)={vdd}
 
+* state the AC run linearises about
+.csparam vin_cs={vdd}
+.csparam vaux_cs={vaux}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save fb i(vinj) vout
+save fb i(vinj) vout pg xdut.gate xdut.bias_ok
 
 * voltage injection
 op
 let vout_op = v(vout)
 echo "vout_loop = $&vout_op"
+let op_gate = v(xdut.gate)
+let op_pg = v(pg) gt vin_cs/2
+let op_ok = v(xdut.bias_ok) gt vaux_cs/2
+echo "op_gate_v = $&op_gate"
+echo "op_pg_high = $&op_pg"
+echo "op_bias_ok = $&op_ok"
 ac dec 40 100 1e9
 let i_v = i(vinj)
 let v_v = v(fb)

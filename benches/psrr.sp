@@ -33,12 +33,22 @@ xdut vin vaux 0 vout vref en pg sink_en sel0 sel1 atest flashstart_ldo
 * At VOUT = 1.2 V the solution is unique and PG is high.
 .nodeset v(pg)={vdd}
 
+* state the AC run linearises about
+.csparam vin_cs={vdd}
+.csparam vaux_cs={vaux}
+
 .control
 set num_threads=1
-save vout
+save vout pg xdut.xtop.gate xdut.xtop.bias_ok
 op
 let vout_op = v(vout)
 echo "vout_psrr = $&vout_op"
+let op_gate = v(xdut.xtop.gate)
+let op_pg = v(pg) gt vin_cs/2
+let op_ok = v(xdut.xtop.bias_ok) gt vaux_cs/2
+echo "op_gate_v = $&op_gate"
+echo "op_pg_high = $&op_pg"
+echo "op_bias_ok = $&op_ok"
 ac dec 20 1e3 1e8
 let rej = -db(v(vout))
 meas ac psrr_100k_db find rej at=100e3

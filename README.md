@@ -154,14 +154,29 @@ Notes of the same run:
 
 ## Curves
 
-Start-up and the sink's load step at the typical corner, 10 mA into 500 pF, on the schematic
-netlists. `make plots` made both from its own `signoff sim signoff/flashstart.toml startup
---corner tt` and `... load_step --corner tt` runs on the sources of this commit
-(`scripts/plot_figures.py` draws them).
+Start-up and the sink's load step and release at the typical corner, 10 mA into 500 pF, with the
+drawn core as extracted and the other blocks from their schematics. `make plots` made both from
+its own `signoff sim signoff/flashstart.toml startup --corner tt` and `... load_step --corner tt`
+runs on the sources of this commit (`scripts/plot_figures.py` draws them).
 
 ![Start-up at tt: EN, gate, VOUT and PG](doc/img/startup_tt.png)
 
 ![Load step at tt: VOUT, SINK_EN and PG](doc/img/load_step_tt.png)
+
+## Layout
+
+ldo_core is drawn by `layout/ldo_core.tcl` in Magic from the kit's device generators, placed and
+wired by hand coordinates. The amplifier (west) is in rows of devices with routing channels
+between them and a met4 spine on its east side. Its input pair is a common centroid of eight
+two-finger units per side with a dummy at each end, and the boost pair and the mirrors are
+interdigitated. The boost detector's nodes keep to one short channel, since their capacitance
+sets the boost's delay. The pass stage (east) holds the pass array in ten rows of 60 fingers in
+its deep n-well, with the p-well on VOUT and an n-well ring on VIN. Cp is placed over the array
+and north of it, the divider is 96 equal units in two rows with dummies at both ends, and the
+gate clamp and hold sit south of it. `make layout` writes the GDS and a flat extraction with
+parallel fingers merged under `build/layout/`. `make plots` draws the picture below.
+
+![ldo_core layout: amplifier west, pass stage east](doc/img/ldo_core_layout.png)
 
 ## Building and testing
 
