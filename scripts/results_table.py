@@ -34,9 +34,29 @@ def load_rows(config):
         rows.update(more_rows)
         corners += more_corners
     for spec in data.get("spec", []):
-        rows[spec["name"]] = {key: spec.get(key) for key in ("min", "max", "unit")}
+        rows[spec["name"]] = {key: spec.get(key) for key in ("min", "max", "unit", "figure")}
     corners += [corner["name"] for corner in data.get("corner", [])]
     return rows, corners
+
+
+def drawn_benches(config):
+    """Benches whose deck holds a cell that the configuration simulates from its layout.
+
+    Returns {bench name: [drawn cells]}.
+    """
+    with open(config, "rb") as handle:
+        data = tomllib.load(handle)
+    drawn = [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+    benches = {}
+    for bench in data.get("bench", []):
+        if "deck" not in bench:
+            continue
+        with open(bench["deck"]) as handle:
+            text = handle.read()
+        cells = [cell for cell in drawn if cell in text]
+        if cells:
+            benches[bench["name"]] = cells
+    return benches
 
 
 def load_values(path):
@@ -99,7 +119,7 @@ def statuses(report):
     return result
 
 
-def table(rows, values, status, corners):
+def table(rows, values, status, corners, drawn=None):
     head = "| row | limit | " + " | ".join(corners) + " | view | status |"
     lines = [head, "|" + "---|" * (len(corners) + 4)]
     for name, row in rows.items():
@@ -115,6 +135,9 @@ def table(rows, values, status, corners):
             else:
                 cells.append("not run")
         view = ", ".join(sorted(views)) if views else "none"
+        bench = (row.get("figure") or "").split(".")[0]
+        if views and drawn and bench in drawn:
+            view = "extracted " + ", ".join(drawn[bench]) + ", other blocks " + view
         state = status[name]
         if not views and state.startswith("missed, "):
             state = "not built" + state[len("missed"):]
@@ -137,7 +160,7 @@ def main(argv=None):
     if not corners:
         raise ValueError("no corners in the configuration")
     values = load_values(os.path.join(args.report, "spec", "values.csv"))
-    body = table(rows, values, statuses(report), corners)
+    body = table(rows, values, statuses(report), corners, drawn_benches(args.config))
     notes = [f"- {note}" for note in report["checks"]["spec"].get("notes", [])
              if not note.startswith("stretch row ")]
     block = "\n".join([BEGIN, "", f"Figures of {args.run}; last line `SIGNOFF {report['verdict']}`.", "",

@@ -124,3 +124,19 @@ def test_missing_report_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         results_table.main(["--report", str(tmp_path / "none"), "--config", "x.toml",
                             "--readme", str(tmp_path / "README.md"), "--run", "x"])
+
+
+# rows of benches that hold a drawn cell name it as extracted
+def test_bench_with_a_drawn_cell_is_marked_extracted(tmp_path):
+    run = project(tmp_path, 'undershoot,"tt",140,mV,schematic\npsrr_100k,"tt",30,dB,schematic\n'
+                            'vout,"tt",1.2,V,schematic\n')
+    (tmp_path / "step.sp").write_text("step\nxdut a b ldo_core\n.end\n")
+    (tmp_path / "psrr.sp").write_text("psrr\nxdut a b ldo_bias\n.end\n")
+    (tmp_path / "config.toml").write_text(
+        f'include = "{tmp_path / "limits.toml"}"\n'
+        '[[cell]]\nname = "ldo_core"\nlayout = "core.gds"\n'
+        f'[[bench]]\nname = "load_step"\ndeck = "{tmp_path / "step.sp"}"\n'
+        f'[[bench]]\nname = "psrr"\ndeck = "{tmp_path / "psrr.sp"}"\n')
+    text = render(tmp_path, run)
+    assert row(text, "undershoot").endswith("| extracted ldo_core, other blocks schematic | missed, on signoff/pending: a reason |")
+    assert "| schematic | met |" in row(text, "psrr_100k")
