@@ -37,7 +37,8 @@ def write(path, results):
            "Each block's shortest bench ran once at each crossing corner of crossings/crossings.toml,",
            "on the schematic netlists with nominal devices, by the command shown. The lines are",
            "what ``signoff sim`` printed: the bench's figures, then each row's verdict at that corner.",
-           "A run that failed shows its exit code and the end of its error output.", ""]
+           "Where a row missed or the run failed, the exit code of ``signoff sim`` follows, with the",
+           "end of its error output.", ""]
     out += ["Corners", "-------", ""]
     out += [f"``{name}``\n   {text}" for name, text in CORNERS.items()]
     out.append("")
@@ -67,7 +68,7 @@ def main(argv=None):
             bench, corner, lines = future.result()
             results[(bench, corner)] = lines
             failed = any(line.startswith("exit code") for line in lines)
-            print(f"crossings: {bench} at {corner} {'FAILED' if failed else 'done'}", flush=True)
+            print(f"crossings: {bench} at {corner} {'exit code not 0' if failed else 'done'}", flush=True)
 
     write(args.output, results)
     print(f"crossings: wrote {args.output}")
