@@ -35,7 +35,8 @@ def write(path, results):
     out = [title, "=" * len(title), "",
            "This file is written by ``make crossings`` (scripts/crossings.py) and is not edited by hand.",
            "Each block's shortest bench ran once at each crossing corner of crossings/crossings.toml,",
-           "on the schematic netlists with nominal devices, by the command shown. The lines are",
+           "with nominal devices, by the command shown: ldo_core from its extracted layout and the",
+           "other blocks from their schematics, as in signoff/flashstart.toml. The lines are",
            "what ``signoff sim`` printed: the bench's figures, then each row's verdict at that corner.",
            "Where a row missed or the run failed, the exit code of ``signoff sim`` follows, with the",
            "end of its error output.", ""]
