@@ -4,7 +4,8 @@ Design review
 The plan of flashstart-ldo was reviewed before any design work, against the requirements and the
 plan alone. Each finding below names the case that failed on paper, the change made to the plan,
 and the bench row that now covers it. The result column gives the figures of the sign-off run named
-in the README's results table, on the schematic.
+in the README's results table, with ldo_core from its extracted layout and the other blocks from
+their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -99,3 +100,102 @@ in the README's results table, on the schematic.
      - Met: PASS latched at every corner; count within 0.18, 0.21 and 0.14 cycles at tt, slow_cold
        and fast_hot (limit 1). The Icarus cases and the model's LIMIT are open (sequencer-bench,
        model).
+
+Review of the first cut
+-----------------------
+
+The first cut, with every block as transistors and met at the three corners on the schematic, was
+then read block by block and run at the crossings that the specification's ranges allow. Its
+findings are R10 to R20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 24 20 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R10
+     - PSRR at 100 kHz of 24.9 dB slow and hot at low supply (ss, 85 C, VIN 1.45 V, VAUX 3.0 V),
+       with the pass array at the edge of saturation.
+     - high
+     - A 3.6 pF capacitor from VIN into the load mirror's diode cancels the ripple that the pass
+       array's Cgd injects into the gate, at no quiescent current.
+     - Rows psrr_100k, psrr_100k_slow_hot (slow_cold at 85 C) and psrr_100k_fast_low_supply
+       (fast_hot at VIN 1.45 V, VAUX 3.0 V); bench psrr at the five crossings.
+     - @R10
+   * - R11
+     - Undershoot of 142.5 mV at tt and 147.6 mV fast and hot at low supply, no margin for
+       extraction, up to 150.5 mV over mismatch.
+     - high
+     - Clamps that rest the boost detector's nodes just under conduction; the detector's nodes
+       kept to one short channel in the layout. Not enough: see the open rows.
+     - Rows undershoot, undershoot_fast_low_supply and undershoot_mismatch (20 samples at tt) on
+       the extracted core; bench load_step at the five crossings.
+     - @R11
+   * - R12
+     - The test sink left its window at the crossings (9.39 to 13.15 mA, 45.5 to 112.7 ns), and
+       then drew 0.5 to 0.9 mA before its ramp.
+     - medium
+     - Degeneration of short res_high_po segments, a gate-oxide ramp capacitor, a faster
+       amplifier, the gate held below threshold and the amplifier's output off until the ramp.
+     - Rows sink_current_min, sink_current_max, sink_edge, sink_precurrent and their hot and cold
+       rows; bench sink at the five crossings.
+     - @R12
+   * - R13
+     - No operating point converged without ngspice's transient fallback.
+     - medium
+     - The bias kick now fades with the bias current and run_lv follows en_hv; PG starts from a
+       .nodeset. The boost detector's clamps still defeat gmin and source stepping.
+     - Rows loop_state_* and psrr_state_* hold the state the AC benches linearise about.
+     - @R13
+   * - R14
+     - The Gm sweep of R3 was not built.
+     - medium
+     - Bench loop scales the amplifier's bias line by gm_scale through a current-controlled source.
+     - Row phase_margin_gm_sweep (bias 20% low and high, 0.5 and 10 mA, every corner).
+     - @R14
+   * - R15
+     - A test skipped when ngspice was missing.
+     - low
+     - The skip is gone; the test fails without ngspice.
+     - pytest.
+     - Done.
+   * - R16
+     - A generated schematic did not say so.
+     - low
+     - Each typed-out schematic carries a line naming its generator; the README says which.
+     - Reading xschem/ldo_pgood.sch and xschem/ldo_pass.sch.
+     - Done.
+   * - R17
+     - The README called Cp the only compensation.
+     - low
+     - The README describes Cp's pole and the feed-forward capacitor's zero.
+     - Reading the README.
+     - Done.
+   * - R18
+     - Power-good glitched and its trips spread under mismatch; the bench fed it an ideal bias.
+     - medium
+     - A comparator of three current mirrors with a 160 um2 input pair, a Schmitt trigger ahead of
+       the tap switches, and bench pgood fed by ldo_bias.
+     - Rows pg_rise_trip_mismatch, pg_fall_trip_mismatch (3 sigma) and pg_edges over 20 samples
+       at tt; the nominal pg rows at every corner and crossing.
+     - @R18
+   * - R19
+     - VOUT overshot 149.5 mV at tt and 170.7 mV at fast_hot when the sink let go.
+     - medium
+     - A VOUT discharge path driven by the pull-down boost, and the sink's release ramped over 60
+       to 100 ns.
+     - Rows release_overshoot and sink_fall_edge with its hot and cold rows.
+     - @R19
+   * - R20
+     - The sink's amplifier and the fb follower had no stability row.
+     - medium
+     - Benches sink_loop and follower_loop inject at each amplifier's input on the whole macro with
+       its board loads and take the loop gain from the closed-loop ratio.
+     - Rows sink_amp_phase_margin and follower_phase_margin, at least 45 degrees, every corner.
+     - @R20
+
