@@ -46,11 +46,16 @@ Cpg pg 0 1p
 
 .csparam vin_cs = {vdd}
 .csparam sweep_end = {t_end}
+.csparam vaux_cs = {vaux}
 
 .control
 set num_threads=1
-save v(vout) v(pg) i(Vauxdut) i(Vindut) i(Vibpg) v(xdut.tap)
+save v(vout) v(pg) i(Vauxdut) i(Vindut) i(Vibpg) v(xdut.tap) v(xdut.o3) v(xdut.hold)
 let vhalf = vin_cs/2
+
+let startup_max = 0
+let startup_o3 = vaux_cs
+let hold_max = 0
 
 * sweep VOUT up and down, each way in ramp_us
 tran 10n $&sweep_end
@@ -97,6 +102,24 @@ let t_pg_delay_10mv_us = (t_up10 - 5.005u)*1e6
 let t_pg_fall_delay_10mv_us = (t_down10 - 10.005u)*1e6
 echo "t_pg_delay_10mv_us = $&t_pg_delay_10mv_us"
 echo "t_pg_fall_delay_10mv_us = $&t_pg_fall_delay_10mv_us"
+
+* raise EN with VOUT held below the rising trip
+* PG must stay low through the bias start and the comparator's own start-up, which
+* the self-test sequencer would otherwise count as an early EN-to-PG time.
+foreach level 0 0.6 1.0 1.14
+  alter @Vout[pwl] = [ 0 $level 10u $level ]
+  tran 10n 10u
+  meas tran pg_start max v(pg) from=1u to=10u
+  meas tran o3_start min v(xdut.o3) from=1u to=10u
+  meas tran hold_area integ v(xdut.hold) from=1u to=10u
+  let const.startup_max = max(const.startup_max, pg_start)
+  let const.startup_o3 = min(const.startup_o3, o3_start)
+  let const.hold_max = max(const.hold_max, hold_area/vaux_cs)
+end
+let t_hold_us = const.hold_max*1e6
+echo "pg_startup_glitch_v = $&const.startup_max"
+echo "o3_startup_min_v = $&const.startup_o3"
+echo "t_hold_us = $&t_hold_us"
 
 * hold EN low with VOUT in range
 alter @Vout[pwl] = [ 0 1.2 10u 1.2 ]

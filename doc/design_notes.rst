@@ -95,6 +95,43 @@ PG gave four edges and the rising trip spread from 94.3 to 98.2% over 20 mismatc
    slow_cold to 1.53 uA at fast_hot. In the whole circuit at tt the undershoot is 143.6 mV
    (142.5 mV before) and PG rises 1.92 us after EN (1.78 us before).
 
+PG went high at enable with the larger mirrors, and stayed high with VOUT at 1.14 V
+   The clamp of o2 was fed as soon as en rose, while the only pull-down on o2 was the tap-side
+   mirror, whose diode node charges from the pair after en. With NMOS mirrors of W 4 L 20 and
+   PMOS mirrors of W 2 L 20, bench pgood at tt with VOUT held at 1.14 V gave PG high 0.3 us after
+   en, and PG then stayed high, because the tap had already switched to pg_fall. Now o2 is held at
+   VSS and the clamp's feed is off until hold falls. hold is the inverse of ready, a node that a
+   0.5 uA copy of ib_pg charges into the gate of an NMOS of W 8 L 8. The hold thus scales with the
+   same bias current and gate oxide as the mirrors' own time constants. At tt it releases 0.59 us
+   after en, once the tap-side diode node has settled. With a quarter of that capacitor (release
+   0.27 us after en) PG still stayed low. Bench pgood now raises EN with VOUT held at 0, 0.6, 1.0
+   and 1.14 V and prints the peak of PG after EN (pg_startup_glitch_v), the lowest o3, which is
+   the Schmitt trigger's input and rests near VAUX while PG is low (o3_startup_min_v), and the
+   hold time from EN (t_hold_us).
+
+Rising trip 0.5% above the divider on the 20 us sweep with the larger mirrors
+   The larger mirrors brought the static rising trip (500 us sweep) from 96.23 to 96.05%, but the
+   lag on the 20 us sweep grew to 0.49%, because o2 rested at 0.77 V, about 1 V under its trip,
+   and carried more drain capacitance. Attempts, each on bench pgood at tt with sweeps of 20 and
+   500 us (rising and falling trips):
+
+   1. Second stage W 0.5 L 10, at the current density of the PMOS mirror diode, so that o2 trips
+      where turn sits: 96.54% and 83.43% at 20 us, 96.05% and 84.12% at 500 us.
+   2. The lower clamp diode with its body on its source, which removes its body effect and lifts
+      the rest of o2 to 1.07 V: 96.28% and 83.41% at 20 us, 95.90% and 84.04% at 500 us. Clamp
+      diodes of W 4 gave the same trips. Over 20 samples at 20 us the rising trip spanned 95.72 to
+      97.28% (mean 96.28%, sigma 0.33%), and 95.43 to 96.96% at 100 us (mean 95.99%).
+   3. Attempt 2 with a 3 uA tail: 96.28% at 20 us, so the tail current is not what limits the
+      lag, and it would cost 1 uA.
+   4. Attempt 2 with the second stage and its load doubled (W 1 L 10, 1 uA): 96.09% and 83.22% at
+      20 us, 95.73% and 83.88% at 500 us, at 0.5 uA more with PG low.
+   5. Attempt 2 with the second stage at W 0.5 L 12, which trips o2 slightly lower: 96.12% and
+      83.25% at 20 us, 95.73% and 83.86% at 500 us. L 14 moved both trips 0.4% down.
+
+   Attempt 5 is kept. The static trip now lies 0.27% under the divider's 96.0%, so that the lag
+   of o2 is offset on the 20 us sweep of the rows. The mirror sizes took the sample spread only
+   from a sigma of 0.365% to 0.33%, so the input pair and the divider set most of it.
+
 Test block
 ----------
 
