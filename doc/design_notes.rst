@@ -113,24 +113,43 @@ Rising trip 0.5% above the divider on the 20 us sweep with the larger mirrors
    The larger mirrors brought the static rising trip (500 us sweep) from 96.23 to 96.05%, but the
    lag on the 20 us sweep grew to 0.49%, because o2 rested at 0.77 V, about 1 V under its trip,
    and carried more drain capacitance. Attempts, each on bench pgood at tt with sweeps of 20 and
-   500 us (rising and falling trips):
+   500 us (rising and falling trips), all with the start-up hold:
 
-   1. Second stage W 0.5 L 10, at the current density of the PMOS mirror diode, so that o2 trips
-      where turn sits: 96.54% and 83.43% at 20 us, 96.05% and 84.12% at 500 us.
-   2. The lower clamp diode with its body on its source, which removes its body effect and lifts
-      the rest of o2 to 1.07 V: 96.28% and 83.41% at 20 us, 95.90% and 84.04% at 500 us. Clamp
-      diodes of W 4 gave the same trips. Over 20 samples at 20 us the rising trip spanned 95.72 to
-      97.28% (mean 96.28%, sigma 0.33%), and 95.43 to 96.96% at 100 us (mean 95.99%).
-   3. Attempt 2 with a 3 uA tail: 96.28% at 20 us, so the tail current is not what limits the
-      lag, and it would cost 1 uA.
-   4. Attempt 2 with the second stage and its load doubled (W 1 L 10, 1 uA): 96.09% and 83.22% at
-      20 us, 95.73% and 83.88% at 500 us, at 0.5 uA more with PG low.
-   5. Attempt 2 with the second stage at W 0.5 L 12, which trips o2 slightly lower: 96.12% and
-      83.25% at 20 us, 95.73% and 83.86% at 500 us. L 14 moved both trips 0.4% down.
+   1. Larger mirrors and the second stage at W 0.5 L 10, the current density of the PMOS mirror
+      diode, so that o2 trips where turn sits: 96.54% and 83.43% at 20 us, 96.05% and 84.12% at
+      500 us.
+   2. Attempt 1 with the lower clamp diode's body on its source, which removes its body effect
+      and lifts the rest of o2 to 1.07 V: 96.28% and 83.41% at 20 us, 95.90% and 84.04% at
+      500 us. Clamp diodes of W 4 gave the same trips, and so did a 3 uA tail. Over 20 samples
+      at 20 us the rising trip spanned 95.72 to 97.28% (mean 96.28%, sigma 0.33%).
+   3. Attempt 2 with the second stage at W 0.5 L 12, which trips o2 a little lower: 96.12% and
+      83.25% at 20 us, 95.73% and 83.86% at 500 us, and over 20 samples 95.52 to 97.18%. At the
+      crossings ff_hot_low, ff_high_rc and ss_hot the falling step of the bench no longer crossed
+      the falling trip, and at ff_high_rc the trips were 92.77% and 79.84%, with 14 uA while PG
+      was low. The long second stage and the body-tied clamp both leak when hot, and o2 then sits
+      near its trip. With the clamp's body back on VAUX and L 14 the trips at ff_high_rc were
+      still 94.93% and 82.06%, and at L 10 95.95%.
+   4. Larger mirrors, body-tied clamp, and the first second stage (W 1 L 2): 96.57% at tt and
+      96.43% at ff_high_rc on the 20 us sweep.
+   5. The first mirrors (NMOS W 2 L 10, PMOS W 1 L 10), body-tied clamp and the first second
+      stage: 96.42% and 84.02% at tt, 96.32% and 84.15% at ff_high_rc.
 
-   Attempt 5 is kept. The static trip now lies 0.27% under the divider's 96.0%, so that the lag
-   of o2 is offset on the 20 us sweep of the rows. The mirror sizes took the sample spread only
-   from a sigma of 0.365% to 0.33%, so the input pair and the divider set most of it.
+   Attempt 5 is kept. The larger mirrors no longer glitch at enable, but over 20 samples they
+   took the rising trip's sigma only from 0.365% to 0.33%, and their capacitance on o2 added
+   0.15% of lag. With the smaller mirrors the nominal 20 us trip still lies 0.4% above the
+   divider's 96.0%, so the centre of the spread moves only 0.06% from the first cut. The lag of o2 across
+   its swing sets it, and a further cut needs a second stage whose trip lies nearer the clamp
+   and holds there when hot.
+
+   With attempt 5, ``signoff sim signoff/flashstart.toml pgood load_step startup selftest`` gave
+   a rising trip over 20 samples of 95.61 to 97.41% at tt (sigma 0.38%), 95.63 to 97.56% at
+   slow_cold, where one sample lies above the 97.5% limit, and 95.62 to 97.32% at fast_hot. The
+   falling trip's mean plus 3 sigma was 84.97% at tt, 84.92% at slow_cold and 85.09% at fast_hot.
+   PG had exactly two edges in every sample, and stayed low after EN in every sample at all three
+   corners and in the nominal circuit at the five crossings. The hold ends 0.57 us after EN at
+   fast_hot, 0.86 us at tt and 1.24 us at slow_cold, while PG rises 1.35, 2.13 and 3.24 us after
+   EN in bench startup. The rising-trip margin at tt is therefore smaller than the first cut's, and
+   the slow_cold sample is listed as open.
 
 Test block
 ----------

@@ -54,7 +54,7 @@ add('p', p('tail', 'pbias', 'VAUX'), 'tail, 4 units: 2 uA', L=4, W=4, nf=4)
 section('start-up hold', 380)
 add('p', p('ready', 'pbias', 'VAUX'), 'charges the hold capacitor from ib_pg: 0.5 uA, tracks the mirrors', L=4, W=1)
 add('n', n('VSS', 'ready', 'VSS'),
-    'hold capacitor, gate oxide like the mirrors: about 0.2 pF, so the hold lasts about three mirror time constants',
+    'hold capacitor, gate oxide like the mirrors: about 0.2 pF, so the hold is several times their settling',
     L=8, W=8)
 add('n', n('ready', 'enb', 'VSS'), 'empties the hold capacitor when off', L=0.5, W=1)
 add('p', p('hold', 'ready', 'VAUX'), 'inverter to hold, minimum size', L=0.5, W=1)
@@ -65,25 +65,26 @@ add('p', p('dtap', 'tap', 'tail'),
     'input pair, 160 um2 each: 1.3 mV offset (1 sigma) for the pair; weak inversion at 1 uA', L=4, W=40, nf=8)
 add('p', p('dref', 'vref', 'tail'), 'input pair, matched', L=4, W=40, nf=8)
 add('n', n('dtap', 'dtap', 'VSS'),
-    'diode load, W/L 0.2 in strong inversion keeps its gm a fifth of the pair\'s; 80 um2 for matching',
-    L=20, W=4)
-add('n', n('dref', 'dref', 'VSS'), 'diode load, matches the tap side', L=20, W=4)
-add('n', n('o2', 'dtap', 'VSS'), 'mirrors the tap side onto o2, matches the diode', L=20, W=4)
-add('n', n('turn', 'dref', 'VSS'), 'mirrors the vref side to the PMOS mirror, matches the diode', L=20, W=4)
-add('p', p('turn', 'turn', 'VAUX'), 'PMOS mirror diode, W/L 0.1 for the same reason as the NMOS diodes', L=20, W=2)
-add('p', p('o2', 'turn', 'VAUX'), 'vref side onto o2, matches its diode', L=20, W=2)
+    'diode load, W/L 0.2: strong inversion keeps its gm a fifth of the pair\'s, so its offset counts a fifth',
+    L=10, W=2)
+add('n', n('dref', 'dref', 'VSS'), 'diode load, matches the tap side', L=10, W=2)
+add('n', n('o2', 'dtap', 'VSS'),
+    'mirrors the tap side onto o2, matches the diode; W 4 L 20 added more lag on o2 than it removed offset', L=10, W=2)
+add('n', n('turn', 'dref', 'VSS'), 'mirrors the vref side to the PMOS mirror, matches the diode', L=10, W=2)
+add('p', p('turn', 'turn', 'VAUX'), 'PMOS mirror diode, W/L 0.1 for the same reason as the NMOS diodes', L=10, W=1)
+add('p', p('o2', 'turn', 'VAUX'), 'vref side onto o2, matches its diode', L=10, W=1)
 add('p', p('turn', 'en', 'VAUX'), 'parks the PMOS mirror when off', L=0.5, W=1)
 add('n', n('o2', 'hold', 'VSS'), 'holds o2 low until the mirrors are up, so the comparator starts from PG low', L=0.5, W=1)
 add('p', p('feed', 'hold', 'VAUX'), 'feeds the clamp only after the hold', L=0.5, W=1)
 add('p', p('clamp', 'clamp', 'feed'), 'clamp of o2, upper diode', L=1, W=1)
 add('p', p('o2', 'o2', 'clamp', 'clamp'),
-    'clamp of o2, lower diode, body on its source: o2 rests about 0.4 V under the trip, not 0.9 V', L=1, W=1)
+    'clamp of o2, lower diode, body on its source: no body effect, so o2 rests nearer its trip', L=1, W=1)
 add('w', {'p': 'tap', 'm': 'VSS'}, 'wire load estimate, tap', value='20f')
 
 section('second stage', 1260)
 add('p', p('o3', 'o2', 'VAUX'),
-    'second stage near the PMOS mirror\'s current density, so o2 trips near turn; L 12, not 10, '
-    'trips 0.2% early to offset the lag of o2 on the 20 us sweep', L=12, W=0.5)
+    'second stage: trips one threshold below VAUX, half-way in the swing of o2; longer, narrower ones shift the trip when hot',
+    L=2, W=1)
 add('n', n('o3', 'ib_pg', 'VSS'), 'second-stage load, half of ib_pg', L=4, W=1)
 add('p', p('o3', 'en', 'VAUX'), 'holds o3 high when off', L=0.5, W=1)
 
