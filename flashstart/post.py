@@ -20,6 +20,15 @@ def _supply():
         raise measure.MeasureError("SIGNOFF_VDD is not set to a number") from error
 
 
+def _margin_figures(frequency, gain):
+    margin, crossover = measure.phase_margin(frequency, gain)
+    return {
+        "pm_deg": margin,
+        "ugf_mhz": crossover / 1e6,
+        "dc_gain_db": 20 * np.log10(abs(gain[0])),
+    }
+
+
 def loop():
     names = ["frequency", "re_i_v", "im_i_v", "re_v_v", "im_v_v", "re_i_i", "im_i_i", "re_v_i", "im_v_i"]
     data = _table("loop.txt", names)
@@ -27,12 +36,7 @@ def loop():
         data["re_v_v"] + 1j * data["im_v_v"],
         data["re_i_i"] + 1j * data["im_i_i"],
     )
-    margin, crossover = measure.phase_margin(data["frequency"], gain)
-    return {
-        "pm_deg": margin,
-        "ugf_mhz": crossover / 1e6,
-        "dc_gain_db": 20 * np.log10(abs(gain[0])),
-    }
+    return _margin_figures(data["frequency"], gain)
 
 
 def follower():
@@ -42,12 +46,7 @@ def follower():
         data["re_in"] + 1j * data["im_in"],
         data["re_out"] + 1j * data["im_out"],
     )
-    margin, crossover = measure.phase_margin(data["frequency"], gain)
-    return {
-        "pm_deg": margin,
-        "ugf_mhz": crossover / 1e6,
-        "dc_gain_db": 20 * np.log10(abs(gain[0])),
-    }
+    return _margin_figures(data["frequency"], gain)
 
 
 def startup():
