@@ -24,31 +24,31 @@ their schematics.
      - Dead-zone boost in ldo_ea (up to about 300 uA into the gate while fb is more than about 16 mV
        low, none in regulation); pass array kept near 6 mm.
      - Row undershoot at every corner (bench load_step).
-     - Met: 142.5 mV at tt, 126.7 at slow_cold, 140.4 at fast_hot (limit 150).
+     - Missed: 167.7 mV at tt, 129.3 at slow_cold and 198.6 at fast_hot on the extracted core
+       (limit 150); on signoff/pending with R11.
    * - R2
      - The sink's spread made the undershoot row test a different step at each corner.
      - medium
      - Sink of at least 9.5 mA and at most 13 mA, with a 60 to 100 ns edge, at every corner.
      - Rows sink_current_min, sink_current_max and sink_edge (bench sink).
-     - Met: 11.0, 9.75 and 12.7 mA at tt, slow_cold and fast_hot (limits 9.5 and 13); edge 80.4,
-       84.0 and 68.3 ns (limits 60 and 100).
+     - Met: 9.89 to 12.50 mA over the three corners (limits 9.5 and 13), 9.56 mA slow and hot and
+       12.90 mA fast and cold; edge 66.4 to 89.5 ns (limits 60 and 100).
    * - R3
      - Phase margin of 52 to 58 degrees at fast_hot and 0.5 mA against a 62 degree budget.
      - medium
      - Weak-inversion bias so that Gm goes as 1/R, Cp of 25 pF, 120 kohm divider with a
        feed-forward capacitor, CGS counted in the pole budget.
      - Row phase_margin at every corner (bench loop); project row phase_margin_mismatch, 20
-       mismatch samples at every corner. The Gm sweep of 20% is not built yet.
-     - Met: 90.9, 93.9 and 86.8 degrees at tt, slow_cold and fast_hot (limit 55); at least 86.2
-       degrees in all 120 mismatch samples. The Gm sweep (signoff/pending gm-sweep) and the
-       extracted core (layout-core) are open.
+       mismatch samples at every corner; row phase_margin_gm_sweep (R14).
+     - Met: 75.7, 79.3 and 71.6 degrees at tt, slow_cold and fast_hot on the extracted core (limit
+       55), at least 71.0 degrees in all 120 mismatch samples and 70.5 with the Gm moved by 20%.
    * - R4
      - Slew, ground-current and VAUX budgets could not all hold at slow_cold and fast_hot.
      - medium
      - Amplifier quiescent current of about 40 uA at tt, large-signal current from the boost, VAUX
        budgeted at fast_hot.
      - Rows ground_current (bench iq, tt) and vaux_current (bench iq, every corner).
-     - Met: ground current 54.0 uA at tt (limit 120); VAUX current 44.0, 30.9 and 67.7 uA at tt,
+     - Met: ground current 57.2 uA at tt (limit 120); VAUX current 47.1, 33.5 and 71.0 uA at tt,
        slow_cold and fast_hot (limit 80).
    * - R5
      - Start-up budget used a 1.9 V gate target and the typical slew, so it missed 4 us at
@@ -57,8 +57,9 @@ their schematics.
      - The boost slews Cp at start-up; the budget is set at slow_cold.
      - Rows enable_to_regulation and enable_to_regulation_4us; bench startup also prints the gate
        slew, the overshoot and t_pg.
-     - Met: EN to regulation 2.18, 3.00 and 1.54 us at tt, slow_cold and fast_hot (limit 10,
-       stretch 4); overshoot below 0.001 mV; EN to PG 1.78, 2.53 and 1.16 us.
+     - Met: EN to regulation 3.14, 4.63 and 2.14 us at tt, slow_cold and fast_hot (limit 10); the
+       4 us stretch row misses at slow_cold. Overshoot below 0.04 mV; EN to PG 2.75, 4.39 and
+       1.59 us.
    * - R6
      - Changing the test mux select disturbed the loop: ATEST's 10 pF shared charge with Cp, and a
        10 Mohm pin load shifted VOUT.
@@ -66,7 +67,7 @@ their schematics.
      - 1 Mohm isolating resistor in each mux path, ATEST read with at least 1 Gohm.
      - Rows atest_vout and atest_pg (bench atest, SEL stepped with ATEST precharged to 0 V and to
        VAUX, at 0.5 and 10 mA); row vout_sel10 (bench dc).
-     - Met: VOUT excursion 6.3, 7.0 and 5.2 mV at tt, slow_cold and fast_hot (limit 24), PG held in
+     - Met: VOUT excursion 6.4, 7.2 and 5.3 mV at tt, slow_cold and fast_hot (limit 24), PG held in
        every case; VOUT with SEL = 10 at 1.200 V at every corner.
    * - R7
      - With VAUX up and VIN absent the level shifter's state was undefined, so VOUT could follow
@@ -76,9 +77,9 @@ their schematics.
        side holds the gate low whenever the VAUX side is not running.
      - Rows sequencing_off and sequencing_on (bench sequencing at every corner, either
        rail first, 1 and 100 us ramps, EN low and high); row shutdown_current.
-     - Met: VOUT peak with EN low 1.6, 1.7 and 1.9 mV (limit 100 mV), with EN high 1.208, 1.203 and
-       1.204 V (limit 1.26) at tt, slow_cold and fast_hot; shutdown current 0.094, 0.039 and 0.228
-       uA (limit 1).
+     - Met: VOUT peak with EN low 5.7, 4.8 and 7.0 mV (limit 100 mV), with EN high 1.208, 1.202 and
+       1.204 V (limit 1.26) at tt, slow_cold and fast_hot; shutdown current 0.095, 0.039 and
+       0.232 uA (limit 1).
    * - R8
      - A falling power-good trip at 92% fell on every in-spec load step.
      - medium
@@ -86,8 +87,8 @@ their schematics.
        output; the sequencer keeps a sticky pg_drop flag.
      - Rows pg_rise_trip, pg_fall_trip and pg_delay (bench pgood), pg_through_step (bench
        load_step). The Icarus glitch cases are not built yet.
-     - Met: rising trip 96.11, 96.11 and 96.12%, falling trip 84.03, 84.06 and 84.02%, tap to PG
-       0.032, 0.046 and 0.028 us, PG held through the step at every corner. The Icarus cases are
+     - Met: rising trip 96.41, 96.53 and 96.36%, falling trip 84.02, 83.91 and 84.17%, tap to PG
+       0.091, 0.132 and 0.066 us, PG held through the step at every corner. The Icarus cases are
        open (sequencer-bench).
    * - R9
      - The sequencer could pass before regulation, wrap its count, or ignore the gap between PG
@@ -97,7 +98,7 @@ their schematics.
        subtraction; LIMIT to come from the model's reading of the startup bench.
      - Rows selftest_pass and selftest_count (bench selftest); bench startup prints
        pg_to_settle_us. The Icarus cases and the model's LIMIT are not built yet.
-     - Met: PASS latched at every corner; count within 0.18, 0.21 and 0.14 cycles at tt, slow_cold
+     - Met: PASS latched at every corner; count within 0.24, 0.44 and 0.01 cycles at tt, slow_cold
        and fast_hot (limit 1). The Icarus cases and the model's LIMIT are open (sequencer-bench,
        model).
 
@@ -126,7 +127,9 @@ findings are R10 to R20.
        array's Cgd injects into the gate, at no quiescent current.
      - Rows psrr_100k, psrr_100k_slow_hot (slow_cold at 85 C) and psrr_100k_fast_low_supply
        (fast_hot at VIN 1.45 V, VAUX 3.0 V); bench psrr at the five crossings.
-     - @R10
+     - Met: 43.5, 36.4 and 46.7 dB at tt, slow_cold and fast_hot on the extracted core, 32.6 dB slow
+       and hot and 31.8 dB fast and hot at low supply (limit 26). The 1 MHz stretch row misses
+       (17.4 dB at slow_cold).
    * - R11
      - Undershoot of 142.5 mV at tt and 147.6 mV fast and hot at low supply, no margin for
        extraction, up to 150.5 mV over mismatch.
@@ -135,7 +138,9 @@ findings are R10 to R20.
        kept to one short channel in the layout. Not enough: see the open rows.
      - Rows undershoot, undershoot_fast_low_supply and undershoot_mismatch (20 samples at tt) on
        the extracted core; bench load_step at the five crossings.
-     - @R11
+     - Missed: 167.7, 129.3 and 198.6 mV at tt, slow_cold and fast_hot, 200.9 mV fast and hot at low
+       supply, 160.5 to 175.0 mV over 20 samples at tt, all on the extracted core; on
+       signoff/pending with the attempts in the design notes.
    * - R12
      - The test sink left its window at the crossings (9.39 to 13.15 mA, 45.5 to 112.7 ns), and
        then drew 0.5 to 0.9 mA before its ramp.
@@ -144,20 +149,24 @@ findings are R10 to R20.
        amplifier, the gate held below threshold and the amplifier's output off until the ramp.
      - Rows sink_current_min, sink_current_max, sink_edge, sink_precurrent and their hot and cold
        rows; bench sink at the five crossings.
-     - @R12
+     - Met: the current, edge, fall and pre-ramp rows at the three corners and the two crossing
+       rows (9.56 to 12.90 mA, rise 64.7 to 91.4 ns, fall 63.0 to 95.1 ns, at most 14.9 uA
+       before the ramp); the five crossings are in doc/crossings.rst.
    * - R13
      - No operating point converged without ngspice's transient fallback.
      - medium
      - The bias kick now fades with the bias current and run_lv follows en_hv; PG starts from a
        .nodeset. The boost detector's clamps still defeat gmin and source stepping.
      - Rows loop_state_* and psrr_state_* hold the state the AC benches linearise about.
-     - @R13
+     - Open: seven benches still take the transient operating point (signoff/pending
+       operating-point); the state rows are met at every corner (VOUT 1.200 V, PG and bias_ok
+       high).
    * - R14
      - The Gm sweep of R3 was not built.
      - medium
      - Bench loop scales the amplifier's bias line by gm_scale through a current-controlled source.
      - Row phase_margin_gm_sweep (bias 20% low and high, 0.5 and 10 mA, every corner).
-     - @R14
+     - Met: at least 75.2, 79.2 and 70.5 degrees at tt, slow_cold and fast_hot (limit 55).
    * - R15
      - A test skipped when ngspice was missing.
      - low
@@ -183,19 +192,23 @@ findings are R10 to R20.
        the tap switches, and bench pgood fed by ldo_bias.
      - Rows pg_rise_trip_mismatch, pg_fall_trip_mismatch (3 sigma) and pg_edges over 20 samples
        at tt; the nominal pg rows at every corner and crossing.
-     - @R18
+     - Met: rising trip 95.91 to 97.16% and falling trip mean and 3 sigma 83.24 to 84.86% over 20
+       samples, exactly two edges in every sample, PG at most 80 nV after EN with VOUT below the
+       trip.
    * - R19
      - VOUT overshot 149.5 mV at tt and 170.7 mV at fast_hot when the sink let go.
      - medium
      - A VOUT discharge path driven by the pull-down boost, and the sink's release ramped over 60
        to 100 ns.
      - Rows release_overshoot and sink_fall_edge with its hot and cold rows.
-     - @R19
+     - Met: release overshoot 118.2, 97.5 and 126.0 mV at tt, slow_cold and fast_hot (limit 150);
+       fall 67.9 to 95.1 ns.
    * - R20
      - The sink's amplifier and the fb follower had no stability row.
      - medium
      - Benches sink_loop and follower_loop inject at each amplifier's input on the whole macro with
        its board loads and take the loop gain from the closed-loop ratio.
      - Rows sink_amp_phase_margin and follower_phase_margin, at least 45 degrees, every corner.
-     - @R20
+     - Met: sink amplifier 62.8, 59.4 and 67.0 degrees, follower 92.7, 92.5 and 93.0 degrees at tt,
+       slow_cold and fast_hot (limit 45).
 

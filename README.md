@@ -88,8 +88,11 @@ high, the count is at most LIMIT and no time-out occurred (count saturates at 25
 
 Each row of the specification and of the design review, at each corner: the worst figure against
 the row's limit (both ends for a two-sided row), the netlist it was simulated on, and its status.
-No layout is drawn yet, so every figure is from the schematic, including the rows that the
-specification judges on the extracted core. `signoff/pending` lists what is open.
+Every bench that holds the whole circuit simulates ldo_core from its extracted layout and the
+other blocks from their schematics; signoff then labels the figure "schematic", and the view
+column names the extracted core. The drawn core alone passes DRC, LVS and its own row in
+`signoff/ldo_core.toml`. `signoff/pending` lists what is open, among them the undershoot rows,
+which the extracted core misses.
 
 <!-- RESULTS_TABLE begin: written by scripts/results_table.py, do not edit -->
 
