@@ -475,6 +475,28 @@ Boost sinks changed current in one finger
    against the tail by the narrow-width effect, and bench load_step went from 157.2 to 174.9 mV
    at fast_hot. They are back to five fingers.
 
+Whole circuit 2.5 times slower on the extracted core
+   Magic extracts every finger of the generated devices on its own, so the pass array alone
+   simulated as 600 transistors, and bench dc took 34 s a run at tt against 7 s on the schematic,
+   with the vout_accuracy row alone at 480 runs. The core is now extracted flat with parallel
+   devices merged (layout/extract.tcl), and scripts/core_netlist.py puts the ports in the
+   schematic's order: 16 s a run. LVS and the capacitance check of signoff/ldo_core.toml pass on
+   this netlist.
+
+VOUT accuracy of 1.243 V at 3 sigma and phase margin down to -35 degrees over mismatch
+   The merged extraction first wrote each merged device as M copies of one finger. The kit draws
+   one mismatch sample for all copies, sized for one finger, so the input pair's offset came out
+   about the root of eight too large (sigma 14 mV at VOUT against 4.9 mV on the schematic), and
+   in some samples the boost ran in regulation. Copies are now written as fingers of one device
+   with their total width, as the schematic has them: 1.184 to 1.215 V and at least 71.0 degrees.
+
+Operating point found only by the transient fallback with the boost clamps
+   With the clamps of the boost detector's nodes (M44, M45) in place, gmin and source stepping
+   fail in the benches that hold the whole circuit, on the schematic too; without both clamps they
+   converge. A 0.5 uA clamp reference (M41 at L 4, M42 at W 500, M43 at five fingers) did not
+   help, nor did nodesets on VOUT, the gate and fb. The AC benches now print the state they
+   linearise about, held by rows, and the item stands in signoff/pending.
+
 Measurement code
 ----------------
 
