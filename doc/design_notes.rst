@@ -475,7 +475,7 @@ Boost sinks changed current in one finger
    against the tail by the narrow-width effect, and bench load_step went from 157.2 to 174.9 mV
    at fast_hot. They are back to five fingers.
 
-Whole circuit 2.5 times slower on the extracted core
+Whole circuit five times slower on the extracted core
    Magic extracts every finger of the generated devices on its own, so the pass array alone
    simulated as 600 transistors, and bench dc took 34 s a run at tt against 7 s on the schematic,
    with the vout_accuracy row alone at 480 runs. The core is now extracted flat with parallel
