@@ -3,9 +3,11 @@ Crossings
 
 This file is written by ``make crossings`` (scripts/crossings.py) and is not edited by hand.
 Each block's shortest bench ran once at each crossing corner of crossings/crossings.toml,
-on the schematic netlists with nominal devices, by the command shown. The lines are
+with nominal devices, by the command shown: ldo_core from its extracted layout and the
+other blocks from their schematics, as in signoff/flashstart.toml. The lines are
 what ``signoff sim`` printed: the bench's figures, then each row's verdict at that corner.
-A run that failed shows its exit code and the end of its error output.
+Where a row missed or the run failed, the exit code of ``signoff sim`` follows, with the
+end of its error output.
 
 Corners
 -------
@@ -71,7 +73,7 @@ dc
 
 ::
 
-   dc ss_hot: vout=1.1998, pg_v=1.4566, vout_sel10=1.1998
+   dc ss_hot: vout=1.1998, pg_v=1.45, vout_sel10=1.1998
    row vout_sel10, met on the schematic: 1.19976 V (at least 1.176, at most 1.224) at ss_hot
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/dc.ss_hot/spec
 
@@ -79,15 +81,15 @@ dc
 
 ::
 
-   dc ff_hot_low: vout=1.1997, pg_v=1.4489, vout_sel10=1.1996
-   row vout_sel10, met on the schematic: 1.19964 V (at least 1.176, at most 1.224) at ff_hot_low
+   dc ff_hot_low: vout=1.1997, pg_v=1.4384, vout_sel10=1.1997
+   row vout_sel10, met on the schematic: 1.19965 V (at least 1.176, at most 1.224) at ff_hot_low
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/dc.ff_hot_low/spec
 
 ``signoff sim crossings/crossings.toml dc --corner ff_cold_high --samples 0 -j 1 --out build/crossings/dc.ff_cold_high``
 
 ::
 
-   dc ff_cold_high: vout=1.2, pg_v=1.9415, vout_sel10=1.2
+   dc ff_cold_high: vout=1.2, pg_v=1.9571, vout_sel10=1.2
    row vout_sel10, met on the schematic: 1.19999 V (at least 1.176, at most 1.224) at ff_cold_high
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/dc.ff_cold_high/spec
 
@@ -95,7 +97,7 @@ dc
 
 ::
 
-   dc ss_low_rc: vout=1.1999, pg_v=1.4435, vout_sel10=1.1999
+   dc ss_low_rc: vout=1.1999, pg_v=1.4565, vout_sel10=1.1999
    row vout_sel10, met on the schematic: 1.19992 V (at least 1.176, at most 1.224) at ss_low_rc
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/dc.ss_low_rc/spec
 
@@ -103,8 +105,8 @@ dc
 
 ::
 
-   dc ff_high_rc: vout=1.1997, pg_v=1.9394, vout_sel10=1.1997
-   row vout_sel10, met on the schematic: 1.19968 V (at least 1.176, at most 1.224) at ff_high_rc
+   dc ff_high_rc: vout=1.1997, pg_v=1.9403, vout_sel10=1.1997
+   row vout_sel10, met on the schematic: 1.19967 V (at least 1.176, at most 1.224) at ff_high_rc
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/dc.ff_high_rc/spec
 
 loop
@@ -116,10 +118,10 @@ loop
 
    loop ss_hot iload=0.0005: vout_loop=1.1998, op_gate_v=1.8822, op_pg_high=1, op_bias_ok=1, pm_deg=77.553, ugf_mhz=0.25095, dc_gain_db=62.858
    loop ss_hot iload=0.01: vout_loop=1.1989, op_gate_v=2.0839, op_pg_high=1, op_bias_ok=1, pm_deg=85.297, ugf_mhz=0.24719, dc_gain_db=35.395
-   loop ss_hot gm_scale=0.8 iload=0.0005: vout_loop=1.1997, op_gate_v=1.8822, op_pg_high=1, op_bias_ok=1, pm_deg=78.085, ugf_mhz=0.19816, dc_gain_db=60.886
-   loop ss_hot gm_scale=0.8 iload=0.01: vout_loop=1.1986, op_gate_v=2.0836, op_pg_high=1, op_bias_ok=1, pm_deg=84.748, ugf_mhz=0.19477, dc_gain_db=33.419
+   loop ss_hot gm_scale=0.8 iload=0.0005: vout_loop=1.1997, op_gate_v=1.8821, op_pg_high=1, op_bias_ok=1, pm_deg=78.084, ugf_mhz=0.19818, dc_gain_db=60.882
+   loop ss_hot gm_scale=0.8 iload=0.01: vout_loop=1.1986, op_gate_v=2.0836, op_pg_high=1, op_bias_ok=1, pm_deg=84.748, ugf_mhz=0.19476, dc_gain_db=33.418
    loop ss_hot gm_scale=1.2 iload=0.0005: vout_loop=1.1998, op_gate_v=1.8822, op_pg_high=1, op_bias_ok=1, pm_deg=76.92, ugf_mhz=0.3003, dc_gain_db=64.262
-   loop ss_hot gm_scale=1.2 iload=0.01: vout_loop=1.199, op_gate_v=2.084, op_pg_high=1, op_bias_ok=1, pm_deg=85.759, ugf_mhz=0.29662, dc_gain_db=36.882
+   loop ss_hot gm_scale=1.2 iload=0.01: vout_loop=1.199, op_gate_v=2.084, op_pg_high=1, op_bias_ok=1, pm_deg=85.759, ugf_mhz=0.29662, dc_gain_db=36.883
    row phase_margin, met on the schematic: 77.553 deg (at least 55) at ss_hot iload=0.0005; 2 values from 77.553 to 85.297
    row phase_margin_gm_sweep, met on the schematic: 76.9197 deg (at least 55) at ss_hot gm_scale=1.2 iload=0.0005; 4 values from 76.92 to 85.759
    row loop_state_vout, met on the schematic: 1.19889 V (at least 1.176, at most 1.224) at ss_hot iload=0.01; 2 values from 1.1989 to 1.1998
@@ -131,15 +133,15 @@ loop
 
 ::
 
-   loop ff_hot_low iload=0.0005: vout_loop=1.1997, op_gate_v=1.7817, op_pg_high=1, op_bias_ok=1, pm_deg=73.7, ugf_mhz=0.38998, dc_gain_db=62.79
-   loop ff_hot_low iload=0.01: vout_loop=1.1988, op_gate_v=1.9809, op_pg_high=1, op_bias_ok=1, pm_deg=83.172, ugf_mhz=0.38675, dc_gain_db=35.38
-   loop ff_hot_low gm_scale=0.8 iload=0.0005: vout_loop=1.1996, op_gate_v=1.7816, op_pg_high=1, op_bias_ok=1, pm_deg=74.579, ugf_mhz=0.31157, dc_gain_db=61.14
-   loop ff_hot_low gm_scale=0.8 iload=0.01: vout_loop=1.1986, op_gate_v=1.9807, op_pg_high=1, op_bias_ok=1, pm_deg=82.699, ugf_mhz=0.30784, dc_gain_db=33.476
+   loop ff_hot_low iload=0.0005: vout_loop=1.1996, op_gate_v=1.7816, op_pg_high=1, op_bias_ok=1, pm_deg=73.699, ugf_mhz=0.39001, dc_gain_db=62.792
+   loop ff_hot_low iload=0.01: vout_loop=1.1988, op_gate_v=1.9809, op_pg_high=1, op_bias_ok=1, pm_deg=83.172, ugf_mhz=0.38674, dc_gain_db=35.379
+   loop ff_hot_low gm_scale=0.8 iload=0.0005: vout_loop=1.1996, op_gate_v=1.7816, op_pg_high=1, op_bias_ok=1, pm_deg=74.578, ugf_mhz=0.3116, dc_gain_db=61.14
+   loop ff_hot_low gm_scale=0.8 iload=0.01: vout_loop=1.1986, op_gate_v=1.9807, op_pg_high=1, op_bias_ok=1, pm_deg=82.697, ugf_mhz=0.30789, dc_gain_db=33.479
    loop ff_hot_low gm_scale=1.2 iload=0.0005: vout_loop=1.1997, op_gate_v=1.7816, op_pg_high=1, op_bias_ok=1, pm_deg=72.791, ugf_mhz=0.46169, dc_gain_db=63.879
    loop ff_hot_low gm_scale=1.2 iload=0.01: vout_loop=1.1989, op_gate_v=1.981, op_pg_high=1, op_bias_ok=1, pm_deg=83.567, ugf_mhz=0.45967, dc_gain_db=36.801
-   row phase_margin, met on the schematic: 73.7004 deg (at least 55) at ff_hot_low iload=0.0005; 2 values from 73.7 to 83.172
+   row phase_margin, met on the schematic: 73.6993 deg (at least 55) at ff_hot_low iload=0.0005; 2 values from 73.699 to 83.172
    row phase_margin_gm_sweep, met on the schematic: 72.7907 deg (at least 55) at ff_hot_low gm_scale=1.2 iload=0.0005; 4 values from 72.791 to 83.567
-   row loop_state_vout, met on the schematic: 1.19878 V (at least 1.176, at most 1.224) at ff_hot_low iload=0.01; 2 values from 1.1988 to 1.1997
+   row loop_state_vout, met on the schematic: 1.19878 V (at least 1.176, at most 1.224) at ff_hot_low iload=0.01; 2 values from 1.1988 to 1.1996
    row loop_state_pg, met on the schematic: 1 (at least 1) at ff_hot_low iload=0.0005; 2 values from 1 to 1
    row loop_state_bias_ok, met on the schematic: 1 (at least 1) at ff_hot_low iload=0.0005; 2 values from 1 to 1
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/loop.ff_hot_low/spec
@@ -148,14 +150,14 @@ loop
 
 ::
 
-   loop ff_cold_high iload=0.0005: vout_loop=1.2, op_gate_v=1.9506, op_pg_high=1, op_bias_ok=1, pm_deg=74.025, ugf_mhz=0.46029, dc_gain_db=73.657
-   loop ff_cold_high iload=0.01: vout_loop=1.2, op_gate_v=2.0862, op_pg_high=1, op_bias_ok=1, pm_deg=81.032, ugf_mhz=0.46579, dc_gain_db=73.717
-   loop ff_cold_high gm_scale=0.8 iload=0.0005: vout_loop=1.2, op_gate_v=1.9506, op_pg_high=1, op_bias_ok=1, pm_deg=74.246, ugf_mhz=0.36524, dc_gain_db=71.688
-   loop ff_cold_high gm_scale=0.8 iload=0.01: vout_loop=1.2, op_gate_v=2.0862, op_pg_high=1, op_bias_ok=1, pm_deg=79.823, ugf_mhz=0.36863, dc_gain_db=71.752
-   loop ff_cold_high gm_scale=1.2 iload=0.0005: vout_loop=1.2, op_gate_v=1.9506, op_pg_high=1, op_bias_ok=1, pm_deg=73.61, ugf_mhz=0.54827, dc_gain_db=75.107
+   loop ff_cold_high iload=0.0005: vout_loop=1.2, op_gate_v=1.9506, op_pg_high=1, op_bias_ok=1, pm_deg=74.023, ugf_mhz=0.46018, dc_gain_db=73.655
+   loop ff_cold_high iload=0.01: vout_loop=1.2, op_gate_v=2.0862, op_pg_high=1, op_bias_ok=1, pm_deg=81.036, ugf_mhz=0.46585, dc_gain_db=73.719
+   loop ff_cold_high gm_scale=0.8 iload=0.0005: vout_loop=1.2, op_gate_v=1.9507, op_pg_high=1, op_bias_ok=1, pm_deg=74.25, ugf_mhz=0.36526, dc_gain_db=71.688
+   loop ff_cold_high gm_scale=0.8 iload=0.01: vout_loop=1.2, op_gate_v=2.0863, op_pg_high=1, op_bias_ok=1, pm_deg=79.822, ugf_mhz=0.36859, dc_gain_db=71.752
+   loop ff_cold_high gm_scale=1.2 iload=0.0005: vout_loop=1.2, op_gate_v=1.9506, op_pg_high=1, op_bias_ok=1, pm_deg=73.609, ugf_mhz=0.54832, dc_gain_db=75.108
    loop ff_cold_high gm_scale=1.2 iload=0.01: vout_loop=1.2, op_gate_v=2.0862, op_pg_high=1, op_bias_ok=1, pm_deg=81.938, ugf_mhz=0.55682, dc_gain_db=75.17
-   row phase_margin, met on the schematic: 74.0249 deg (at least 55) at ff_cold_high iload=0.0005; 2 values from 74.025 to 81.032
-   row phase_margin_gm_sweep, met on the schematic: 73.61 deg (at least 55) at ff_cold_high gm_scale=1.2 iload=0.0005; 4 values from 73.61 to 81.938
+   row phase_margin, met on the schematic: 74.0228 deg (at least 55) at ff_cold_high iload=0.0005; 2 values from 74.023 to 81.036
+   row phase_margin_gm_sweep, met on the schematic: 73.6085 deg (at least 55) at ff_cold_high gm_scale=1.2 iload=0.0005; 4 values from 73.609 to 81.938
    row loop_state_vout, met on the schematic: 1.19998 V (at least 1.176, at most 1.224) at ff_cold_high iload=0.01; 2 values from 1.2 to 1.2
    row loop_state_pg, met on the schematic: 1 (at least 1) at ff_cold_high iload=0.0005; 2 values from 1 to 1
    row loop_state_bias_ok, met on the schematic: 1 (at least 1) at ff_cold_high iload=0.0005; 2 values from 1 to 1
@@ -165,15 +167,15 @@ loop
 
 ::
 
-   loop ss_low_rc iload=0.0005: vout_loop=1.1999, op_gate_v=2.0766, op_pg_high=1, op_bias_ok=1, pm_deg=76.232, ugf_mhz=0.38831, dc_gain_db=71.41
-   loop ss_low_rc iload=0.01: vout_loop=1.1999, op_gate_v=2.2109, op_pg_high=1, op_bias_ok=1, pm_deg=81.938, ugf_mhz=0.38507, dc_gain_db=66.918
-   loop ss_low_rc gm_scale=0.8 iload=0.0005: vout_loop=1.1999, op_gate_v=2.0766, op_pg_high=1, op_bias_ok=1, pm_deg=76.615, ugf_mhz=0.30351, dc_gain_db=69.134
-   loop ss_low_rc gm_scale=0.8 iload=0.01: vout_loop=1.1999, op_gate_v=2.2108, op_pg_high=1, op_bias_ok=1, pm_deg=81.119, ugf_mhz=0.3005, dc_gain_db=64.644
-   loop ss_low_rc gm_scale=1.2 iload=0.0005: vout_loop=1.1999, op_gate_v=2.0766, op_pg_high=1, op_bias_ok=1, pm_deg=75.801, ugf_mhz=0.46661, dc_gain_db=73.083
-   loop ss_low_rc gm_scale=1.2 iload=0.01: vout_loop=1.1999, op_gate_v=2.2109, op_pg_high=1, op_bias_ok=1, pm_deg=82.609, ugf_mhz=0.46401, dc_gain_db=68.604
-   row phase_margin, met on the schematic: 76.2321 deg (at least 55) at ss_low_rc iload=0.0005; 2 values from 76.232 to 81.938
-   row phase_margin_gm_sweep, met on the schematic: 75.8006 deg (at least 55) at ss_low_rc gm_scale=1.2 iload=0.0005; 4 values from 75.801 to 82.609
-   row loop_state_vout, met on the schematic: 1.1999 V (at least 1.176, at most 1.224) at ss_low_rc iload=0.01; 2 values from 1.1999 to 1.1999
+   loop ss_low_rc iload=0.0005: vout_loop=1.1999, op_gate_v=2.0766, op_pg_high=1, op_bias_ok=1, pm_deg=76.232, ugf_mhz=0.38829, dc_gain_db=71.409
+   loop ss_low_rc iload=0.01: vout_loop=1.1999, op_gate_v=2.2109, op_pg_high=1, op_bias_ok=1, pm_deg=81.932, ugf_mhz=0.38514, dc_gain_db=66.919
+   loop ss_low_rc gm_scale=0.8 iload=0.0005: vout_loop=1.1999, op_gate_v=2.0766, op_pg_high=1, op_bias_ok=1, pm_deg=76.612, ugf_mhz=0.30351, dc_gain_db=69.134
+   loop ss_low_rc gm_scale=0.8 iload=0.01: vout_loop=1.1999, op_gate_v=2.2108, op_pg_high=1, op_bias_ok=1, pm_deg=81.119, ugf_mhz=0.30049, dc_gain_db=64.644
+   loop ss_low_rc gm_scale=1.2 iload=0.0005: vout_loop=1.1999, op_gate_v=2.0766, op_pg_high=1, op_bias_ok=1, pm_deg=75.798, ugf_mhz=0.46672, dc_gain_db=73.085
+   loop ss_low_rc gm_scale=1.2 iload=0.01: vout_loop=1.1999, op_gate_v=2.2109, op_pg_high=1, op_bias_ok=1, pm_deg=82.609, ugf_mhz=0.46393, dc_gain_db=68.603
+   row phase_margin, met on the schematic: 76.2323 deg (at least 55) at ss_low_rc iload=0.0005; 2 values from 76.232 to 81.932
+   row phase_margin_gm_sweep, met on the schematic: 75.7978 deg (at least 55) at ss_low_rc gm_scale=1.2 iload=0.0005; 4 values from 75.798 to 82.609
+   row loop_state_vout, met on the schematic: 1.19989 V (at least 1.176, at most 1.224) at ss_low_rc iload=0.01; 2 values from 1.1999 to 1.1999
    row loop_state_pg, met on the schematic: 1 (at least 1) at ss_low_rc iload=0.0005; 2 values from 1 to 1
    row loop_state_bias_ok, met on the schematic: 1 (at least 1) at ss_low_rc iload=0.0005; 2 values from 1 to 1
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/loop.ss_low_rc/spec
@@ -182,14 +184,14 @@ loop
 
 ::
 
-   loop ff_high_rc iload=0.0005: vout_loop=1.1997, op_gate_v=1.751, op_pg_high=1, op_bias_ok=1, pm_deg=75.541, ugf_mhz=0.2998, dc_gain_db=67.91
-   loop ff_high_rc iload=0.01: vout_loop=1.1996, op_gate_v=1.9545, op_pg_high=1, op_bias_ok=1, pm_deg=83.83, ugf_mhz=0.30532, dc_gain_db=68.02
-   loop ff_high_rc gm_scale=0.8 iload=0.0005: vout_loop=1.1997, op_gate_v=1.751, op_pg_high=1, op_bias_ok=1, pm_deg=76.103, ugf_mhz=0.24043, dc_gain_db=66.488
+   loop ff_high_rc iload=0.0005: vout_loop=1.1997, op_gate_v=1.751, op_pg_high=1, op_bias_ok=1, pm_deg=75.543, ugf_mhz=0.29979, dc_gain_db=67.916
+   loop ff_high_rc iload=0.01: vout_loop=1.1996, op_gate_v=1.9545, op_pg_high=1, op_bias_ok=1, pm_deg=83.829, ugf_mhz=0.30533, dc_gain_db=68.026
+   loop ff_high_rc gm_scale=0.8 iload=0.0005: vout_loop=1.1997, op_gate_v=1.751, op_pg_high=1, op_bias_ok=1, pm_deg=76.104, ugf_mhz=0.24047, dc_gain_db=66.482
    loop ff_high_rc gm_scale=0.8 iload=0.01: vout_loop=1.1996, op_gate_v=1.9545, op_pg_high=1, op_bias_ok=1, pm_deg=82.776, ugf_mhz=0.24388, dc_gain_db=66.584
-   loop ff_high_rc gm_scale=1.2 iload=0.0005: vout_loop=1.1997, op_gate_v=1.751, op_pg_high=1, op_bias_ok=1, pm_deg=74.778, ugf_mhz=0.35566, dc_gain_db=68.812
+   loop ff_high_rc gm_scale=1.2 iload=0.0005: vout_loop=1.1997, op_gate_v=1.751, op_pg_high=1, op_bias_ok=1, pm_deg=74.779, ugf_mhz=0.35566, dc_gain_db=68.812
    loop ff_high_rc gm_scale=1.2 iload=0.01: vout_loop=1.1996, op_gate_v=1.9545, op_pg_high=1, op_bias_ok=1, pm_deg=84.568, ugf_mhz=0.36399, dc_gain_db=68.941
-   row phase_margin, met on the schematic: 75.5407 deg (at least 55) at ff_high_rc iload=0.0005; 2 values from 75.541 to 83.83
-   row phase_margin_gm_sweep, met on the schematic: 74.7784 deg (at least 55) at ff_high_rc gm_scale=1.2 iload=0.0005; 4 values from 74.778 to 84.568
+   row phase_margin, met on the schematic: 75.5434 deg (at least 55) at ff_high_rc iload=0.0005; 2 values from 75.543 to 83.829
+   row phase_margin_gm_sweep, met on the schematic: 74.7786 deg (at least 55) at ff_high_rc gm_scale=1.2 iload=0.0005; 4 values from 74.779 to 84.568
    row loop_state_vout, met on the schematic: 1.19962 V (at least 1.176, at most 1.224) at ff_high_rc iload=0.01; 2 values from 1.1996 to 1.1997
    row loop_state_pg, met on the schematic: 1 (at least 1) at ff_high_rc iload=0.0005; 2 values from 1 to 1
    row loop_state_bias_ok, met on the schematic: 1 (at least 1) at ff_high_rc iload=0.0005; 2 values from 1 to 1
@@ -202,13 +204,13 @@ psrr
 
 ::
 
-   psrr ss_hot iload=0.01: vout_psrr=1.1989, op_gate_v=2.0839, op_pg_high=1, op_bias_ok=1, psrr_100k_db=32.547..32.547, psrr_1m_db=16.239
-   psrr ss_hot iload=0.01 temp=85: vout_psrr=1.1989, op_gate_v=2.0839, op_pg_high=1, op_bias_ok=1, psrr_100k_db=32.547..32.547, psrr_1m_db=16.239
-   psrr ss_hot iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1989, op_gate_v=2.0839, op_pg_high=1, op_bias_ok=1, psrr_100k_db=32.547..32.547, psrr_1m_db=16.239
-   row psrr_100k, met on the schematic: 32.54715 dB (at least 26) at ss_hot iload=0.01; 2 values from 32.547 to 32.547
-   row psrr_1m, missed on the schematic: 16.2389 dB (at least 20) at ss_hot iload=0.01
-   row psrr_100k_slow_hot, met on the schematic: 32.54715 dB (at least 26) at ss_hot iload=0.01 temp=85; 2 values from 32.547 to 32.547
-   row psrr_100k_fast_low_supply, met on the schematic: 32.54715 dB (at least 26) at ss_hot iload=0.01 vaux=3.0 vdd=1.45; 2 values from 32.547 to 32.547
+   psrr ss_hot iload=0.01: vout_psrr=1.1989, op_gate_v=2.0839, op_pg_high=1, op_bias_ok=1, psrr_100k_db=32.548..32.548, psrr_1m_db=16.239..16.239
+   psrr ss_hot iload=0.01 temp=85: vout_psrr=1.1989, op_gate_v=2.0839, op_pg_high=1, op_bias_ok=1, psrr_100k_db=32.548..32.548, psrr_1m_db=16.239..16.239
+   psrr ss_hot iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1989, op_gate_v=2.0839, op_pg_high=1, op_bias_ok=1, psrr_100k_db=32.548..32.548, psrr_1m_db=16.239..16.239
+   row psrr_100k, met on the schematic: 32.54797 dB (at least 26) at ss_hot iload=0.01; 2 values from 32.548 to 32.548
+   row psrr_1m, missed on the schematic: 16.23907 dB (at least 20) at ss_hot iload=0.01; 2 values from 16.239 to 16.239, 2 outside
+   row psrr_100k_slow_hot, met on the schematic: 32.54797 dB (at least 26) at ss_hot iload=0.01 temp=85; 2 values from 32.548 to 32.548
+   row psrr_100k_fast_low_supply, met on the schematic: 32.54797 dB (at least 26) at ss_hot iload=0.01 vaux=3.0 vdd=1.45; 2 values from 32.548 to 32.548
    row psrr_state_vout, met on the schematic: 1.1989 V (at least 1.176, at most 1.224) at ss_hot iload=0.01
    row psrr_state_pg, met on the schematic: 1 (at least 1) at ss_hot iload=0.01
    row psrr_state_bias_ok, met on the schematic: 1 (at least 1) at ss_hot iload=0.01
@@ -218,14 +220,14 @@ psrr
 
 ::
 
-   psrr ff_hot_low iload=0.01: vout_psrr=1.1988, op_gate_v=1.9809, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.754..31.754, psrr_1m_db=15.403..15.404
-   psrr ff_hot_low iload=0.01 temp=85: vout_psrr=1.1988, op_gate_v=1.9809, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.754..31.754, psrr_1m_db=15.403..15.404
-   psrr ff_hot_low iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1988, op_gate_v=1.9809, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.754..31.754, psrr_1m_db=15.403..15.404
-   row psrr_100k, met on the schematic: 31.7542 dB (at least 26) at ff_hot_low iload=0.01; 2 values from 31.754 to 31.754
-   row psrr_1m, missed on the schematic: 15.4035 dB (at least 20) at ff_hot_low iload=0.01; 2 values from 15.403 to 15.404, 2 outside
-   row psrr_100k_slow_hot, met on the schematic: 31.7542 dB (at least 26) at ff_hot_low iload=0.01 temp=85; 2 values from 31.754 to 31.754
-   row psrr_100k_fast_low_supply, met on the schematic: 31.7542 dB (at least 26) at ff_hot_low iload=0.01 vaux=3.0 vdd=1.45; 2 values from 31.754 to 31.754
-   row psrr_state_vout, met on the schematic: 1.19879 V (at least 1.176, at most 1.224) at ff_hot_low iload=0.01
+   psrr ff_hot_low iload=0.01: vout_psrr=1.1988, op_gate_v=1.9809, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.756..31.756, psrr_1m_db=15.404..15.404
+   psrr ff_hot_low iload=0.01 temp=85: vout_psrr=1.1988, op_gate_v=1.9809, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.756..31.756, psrr_1m_db=15.404..15.404
+   psrr ff_hot_low iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1988, op_gate_v=1.9809, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.756..31.756, psrr_1m_db=15.404..15.404
+   row psrr_100k, met on the schematic: 31.75609 dB (at least 26) at ff_hot_low iload=0.01; 2 values from 31.756 to 31.756
+   row psrr_1m, missed on the schematic: 15.4041 dB (at least 20) at ff_hot_low iload=0.01; 2 values from 15.404 to 15.404, 2 outside
+   row psrr_100k_slow_hot, met on the schematic: 31.75609 dB (at least 26) at ff_hot_low iload=0.01 temp=85; 2 values from 31.756 to 31.756
+   row psrr_100k_fast_low_supply, met on the schematic: 31.75609 dB (at least 26) at ff_hot_low iload=0.01 vaux=3.0 vdd=1.45; 2 values from 31.756 to 31.756
+   row psrr_state_vout, met on the schematic: 1.19878 V (at least 1.176, at most 1.224) at ff_hot_low iload=0.01
    row psrr_state_pg, met on the schematic: 1 (at least 1) at ff_hot_low iload=0.01
    row psrr_state_bias_ok, met on the schematic: 1 (at least 1) at ff_hot_low iload=0.01
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/psrr.ff_hot_low/spec
@@ -234,13 +236,13 @@ psrr
 
 ::
 
-   psrr ff_cold_high iload=0.01: vout_psrr=1.2, op_gate_v=2.0862, op_pg_high=1, op_bias_ok=1, psrr_100k_db=48.246..48.246, psrr_1m_db=19.683..19.683
-   psrr ff_cold_high iload=0.01 temp=85: vout_psrr=1.1996, op_gate_v=1.9545, op_pg_high=1, op_bias_ok=1, psrr_100k_db=46.733..46.733, psrr_1m_db=19.336..19.336
+   psrr ff_cold_high iload=0.01: vout_psrr=1.2, op_gate_v=2.0862, op_pg_high=1, op_bias_ok=1, psrr_100k_db=48.248..48.248, psrr_1m_db=19.683..19.683
+   psrr ff_cold_high iload=0.01 temp=85: vout_psrr=1.1996, op_gate_v=1.9545, op_pg_high=1, op_bias_ok=1, psrr_100k_db=46.734..46.734, psrr_1m_db=19.335
    psrr ff_cold_high iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1999, op_gate_v=2.1082, op_pg_high=1, op_bias_ok=1, psrr_100k_db=35.958..35.958, psrr_1m_db=16.232..16.232
-   row psrr_100k, met on the schematic: 48.2463 dB (at least 26) at ff_cold_high iload=0.01; 2 values from 48.246 to 48.246
-   row psrr_1m, missed on the schematic: 19.68315 dB (at least 20) at ff_cold_high iload=0.01; 2 values from 19.683 to 19.683, 2 outside
-   row psrr_100k_slow_hot, met on the schematic: 46.7332 dB (at least 26) at ff_cold_high iload=0.01 temp=85; 2 values from 46.733 to 46.733
-   row psrr_100k_fast_low_supply, met on the schematic: 35.95768 dB (at least 26) at ff_cold_high iload=0.01 vaux=3.0 vdd=1.45; 2 values from 35.958 to 35.958
+   row psrr_100k, met on the schematic: 48.2476 dB (at least 26) at ff_cold_high iload=0.01; 2 values from 48.248 to 48.248
+   row psrr_1m, missed on the schematic: 19.68335 dB (at least 20) at ff_cold_high iload=0.01; 2 values from 19.683 to 19.683, 2 outside
+   row psrr_100k_slow_hot, met on the schematic: 46.7339 dB (at least 26) at ff_cold_high iload=0.01 temp=85; 2 values from 46.734 to 46.734
+   row psrr_100k_fast_low_supply, met on the schematic: 35.9577 dB (at least 26) at ff_cold_high iload=0.01 vaux=3.0 vdd=1.45; 2 values from 35.958 to 35.958
    row psrr_state_vout, met on the schematic: 1.19998 V (at least 1.176, at most 1.224) at ff_cold_high iload=0.01
    row psrr_state_pg, met on the schematic: 1 (at least 1) at ff_cold_high iload=0.01
    row psrr_state_bias_ok, met on the schematic: 1 (at least 1) at ff_cold_high iload=0.01
@@ -253,11 +255,11 @@ psrr
    psrr ss_low_rc iload=0.01: vout_psrr=1.1999, op_gate_v=2.2109, op_pg_high=1, op_bias_ok=1, psrr_100k_db=37.131..37.131, psrr_1m_db=16.872..16.872
    psrr ss_low_rc iload=0.01 temp=85: vout_psrr=1.1991, op_gate_v=2.0841, op_pg_high=1, op_bias_ok=1, psrr_100k_db=32.917..32.917, psrr_1m_db=15.781..15.781
    psrr ss_low_rc iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1999, op_gate_v=2.2109, op_pg_high=1, op_bias_ok=1, psrr_100k_db=37.131..37.131, psrr_1m_db=16.872..16.872
-   row psrr_100k, met on the schematic: 37.1311 dB (at least 26) at ss_low_rc iload=0.01; 2 values from 37.131 to 37.131
-   row psrr_1m, missed on the schematic: 16.87218 dB (at least 20) at ss_low_rc iload=0.01; 2 values from 16.872 to 16.872, 2 outside
-   row psrr_100k_slow_hot, met on the schematic: 32.91685 dB (at least 26) at ss_low_rc iload=0.01 temp=85; 2 values from 32.917 to 32.917
-   row psrr_100k_fast_low_supply, met on the schematic: 37.1311 dB (at least 26) at ss_low_rc iload=0.01 vaux=3.0 vdd=1.45; 2 values from 37.131 to 37.131
-   row psrr_state_vout, met on the schematic: 1.1999 V (at least 1.176, at most 1.224) at ss_low_rc iload=0.01
+   row psrr_100k, met on the schematic: 37.13118 dB (at least 26) at ss_low_rc iload=0.01; 2 values from 37.131 to 37.131
+   row psrr_1m, missed on the schematic: 16.8717 dB (at least 20) at ss_low_rc iload=0.01; 2 values from 16.872 to 16.872, 2 outside
+   row psrr_100k_slow_hot, met on the schematic: 32.9166 dB (at least 26) at ss_low_rc iload=0.01 temp=85; 2 values from 32.917 to 32.917
+   row psrr_100k_fast_low_supply, met on the schematic: 37.13118 dB (at least 26) at ss_low_rc iload=0.01 vaux=3.0 vdd=1.45; 2 values from 37.131 to 37.131
+   row psrr_state_vout, met on the schematic: 1.19989 V (at least 1.176, at most 1.224) at ss_low_rc iload=0.01
    row psrr_state_pg, met on the schematic: 1 (at least 1) at ss_low_rc iload=0.01
    row psrr_state_bias_ok, met on the schematic: 1 (at least 1) at ss_low_rc iload=0.01
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/psrr.ss_low_rc/spec
@@ -266,14 +268,14 @@ psrr
 
 ::
 
-   psrr ff_high_rc iload=0.01: vout_psrr=1.1996, op_gate_v=1.9545, op_pg_high=1, op_bias_ok=1, psrr_100k_db=42.47..42.47, psrr_1m_db=19.666..19.666
-   psrr ff_high_rc iload=0.01 temp=85: vout_psrr=1.1996, op_gate_v=1.9545, op_pg_high=1, op_bias_ok=1, psrr_100k_db=42.47..42.47, psrr_1m_db=19.666..19.666
-   psrr ff_high_rc iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1986, op_gate_v=1.9807, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.133..31.133, psrr_1m_db=15.829
-   row psrr_100k, met on the schematic: 42.4696 dB (at least 26) at ff_high_rc iload=0.01; 2 values from 42.47 to 42.47
-   row psrr_1m, missed on the schematic: 19.66586 dB (at least 20) at ff_high_rc iload=0.01; 2 values from 19.666 to 19.666, 2 outside
-   row psrr_100k_slow_hot, met on the schematic: 42.4696 dB (at least 26) at ff_high_rc iload=0.01 temp=85; 2 values from 42.47 to 42.47
-   row psrr_100k_fast_low_supply, met on the schematic: 31.13335 dB (at least 26) at ff_high_rc iload=0.01 vaux=3.0 vdd=1.45; 2 values from 31.133 to 31.133
-   row psrr_state_vout, met on the schematic: 1.19962 V (at least 1.176, at most 1.224) at ff_high_rc iload=0.01
+   psrr ff_high_rc iload=0.01: vout_psrr=1.1996, op_gate_v=1.9545, op_pg_high=1, op_bias_ok=1, psrr_100k_db=42.469..42.469, psrr_1m_db=19.666..19.666
+   psrr ff_high_rc iload=0.01 temp=85: vout_psrr=1.1996, op_gate_v=1.9545, op_pg_high=1, op_bias_ok=1, psrr_100k_db=42.469..42.469, psrr_1m_db=19.666..19.666
+   psrr ff_high_rc iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1986, op_gate_v=1.9806, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.134..31.134, psrr_1m_db=15.829..15.829
+   row psrr_100k, met on the schematic: 42.46949 dB (at least 26) at ff_high_rc iload=0.01; 2 values from 42.469 to 42.469
+   row psrr_1m, missed on the schematic: 19.6658 dB (at least 20) at ff_high_rc iload=0.01; 2 values from 19.666 to 19.666, 2 outside
+   row psrr_100k_slow_hot, met on the schematic: 42.46949 dB (at least 26) at ff_high_rc iload=0.01 temp=85; 2 values from 42.469 to 42.469
+   row psrr_100k_fast_low_supply, met on the schematic: 31.13408 dB (at least 26) at ff_high_rc iload=0.01 vaux=3.0 vdd=1.45; 2 values from 31.134 to 31.134
+   row psrr_state_vout, met on the schematic: 1.19963 V (at least 1.176, at most 1.224) at ff_high_rc iload=0.01
    row psrr_state_pg, met on the schematic: 1 (at least 1) at ff_high_rc iload=0.01
    row psrr_state_bias_ok, met on the schematic: 1 (at least 1) at ff_high_rc iload=0.01
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/psrr.ff_high_rc/spec
@@ -285,60 +287,60 @@ startup
 
 ::
 
-   startup ss_hot iload=0.01: t_settle_us=3.6954, t_pg_us=3.4328, pg_to_settle_us=0.26261, overshoot_mv=1.59e-05, gate_slew_v_per_us=4.8582, vout_final_v=1.1989
-   row enable_to_regulation, met on the schematic: 3.69538 us (at most 10) at ss_hot iload=0.01
-   row enable_to_regulation_tt, met on the schematic: 3.69538 us (at most 10) at ss_hot iload=0.01
-   row enable_to_regulation_4us, met on the schematic: 3.69538 us (at most 4) at ss_hot iload=0.01
-   row startup_overshoot, met on the schematic: 1.59e-05 mV (at most 24) at ss_hot iload=0.01
-   row power_good_time, met on the schematic: 3.43277 us (at most 10) at ss_hot iload=0.01
+   startup ss_hot iload=0.01: t_settle_us=3.6936, t_pg_us=3.4007, pg_to_settle_us=0.29286, overshoot_mv=1.6379e-05, gate_slew_v_per_us=4.8586, vout_final_v=1.1989
+   row enable_to_regulation, met on the schematic: 3.69358 us (at most 10) at ss_hot iload=0.01
+   row enable_to_regulation_tt, met on the schematic: 3.69358 us (at most 10) at ss_hot iload=0.01
+   row enable_to_regulation_4us, met on the schematic: 3.69358 us (at most 4) at ss_hot iload=0.01
+   row startup_overshoot, met on the schematic: 1.63789e-05 mV (at most 24) at ss_hot iload=0.01
+   row power_good_time, met on the schematic: 3.40072 us (at most 10) at ss_hot iload=0.01
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/startup.ss_hot/spec
 
 ``signoff sim crossings/crossings.toml startup --corner ff_hot_low --samples 0 -j 1 --out build/crossings/startup.ff_hot_low``
 
 ::
 
-   startup ff_hot_low iload=0.01: t_settle_us=2.3474, t_pg_us=2.1443, pg_to_settle_us=0.20312, overshoot_mv=0.010238, gate_slew_v_per_us=7.454, vout_final_v=1.1988
-   row enable_to_regulation, met on the schematic: 2.3474 us (at most 10) at ff_hot_low iload=0.01
-   row enable_to_regulation_tt, met on the schematic: 2.3474 us (at most 10) at ff_hot_low iload=0.01
-   row enable_to_regulation_4us, met on the schematic: 2.3474 us (at most 4) at ff_hot_low iload=0.01
-   row startup_overshoot, met on the schematic: 0.0102378 mV (at most 24) at ff_hot_low iload=0.01
-   row power_good_time, met on the schematic: 2.14428 us (at most 10) at ff_hot_low iload=0.01
+   startup ff_hot_low iload=0.01: t_settle_us=2.3476, t_pg_us=2.1143, pg_to_settle_us=0.23329, overshoot_mv=0.010031, gate_slew_v_per_us=7.4538, vout_final_v=1.1988
+   row enable_to_regulation, met on the schematic: 2.34757 us (at most 10) at ff_hot_low iload=0.01
+   row enable_to_regulation_tt, met on the schematic: 2.34757 us (at most 10) at ff_hot_low iload=0.01
+   row enable_to_regulation_4us, met on the schematic: 2.34757 us (at most 4) at ff_hot_low iload=0.01
+   row startup_overshoot, met on the schematic: 0.0100309 mV (at most 24) at ff_hot_low iload=0.01
+   row power_good_time, met on the schematic: 2.11428 us (at most 10) at ff_hot_low iload=0.01
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/startup.ff_hot_low/spec
 
 ``signoff sim crossings/crossings.toml startup --corner ff_cold_high --samples 0 -j 1 --out build/crossings/startup.ff_cold_high``
 
 ::
 
-   startup ff_cold_high iload=0.01: t_settle_us=2.7495, t_pg_us=1.8975, pg_to_settle_us=0.85202, overshoot_mv=0.12272, gate_slew_v_per_us=8.127, vout_final_v=1.2
-   row enable_to_regulation, met on the schematic: 2.74948 us (at most 10) at ff_cold_high iload=0.01
-   row enable_to_regulation_tt, met on the schematic: 2.74948 us (at most 10) at ff_cold_high iload=0.01
-   row enable_to_regulation_4us, met on the schematic: 2.74948 us (at most 4) at ff_cold_high iload=0.01
-   row startup_overshoot, met on the schematic: 0.122723 mV (at most 24) at ff_cold_high iload=0.01
-   row power_good_time, met on the schematic: 1.89746 us (at most 10) at ff_cold_high iload=0.01
+   startup ff_cold_high iload=0.01: t_settle_us=2.6361, t_pg_us=1.8842, pg_to_settle_us=0.75197, overshoot_mv=0.0821, gate_slew_v_per_us=8.1261, vout_final_v=1.2
+   row enable_to_regulation, met on the schematic: 2.63613 us (at most 10) at ff_cold_high iload=0.01
+   row enable_to_regulation_tt, met on the schematic: 2.63613 us (at most 10) at ff_cold_high iload=0.01
+   row enable_to_regulation_4us, met on the schematic: 2.63613 us (at most 4) at ff_cold_high iload=0.01
+   row startup_overshoot, met on the schematic: 0.0820997 mV (at most 24) at ff_cold_high iload=0.01
+   row power_good_time, met on the schematic: 1.88416 us (at most 10) at ff_cold_high iload=0.01
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/startup.ff_cold_high/spec
 
 ``signoff sim crossings/crossings.toml startup --corner ss_low_rc --samples 0 -j 1 --out build/crossings/startup.ss_low_rc``
 
 ::
 
-   startup ss_low_rc iload=0.01: t_settle_us=3.2708, t_pg_us=3.1854, pg_to_settle_us=0.085341, overshoot_mv=0.011965, gate_slew_v_per_us=6.3493, vout_final_v=1.1999
-   row enable_to_regulation, met on the schematic: 3.27075 us (at most 10) at ss_low_rc iload=0.01
-   row enable_to_regulation_tt, met on the schematic: 3.27075 us (at most 10) at ss_low_rc iload=0.01
-   row enable_to_regulation_4us, met on the schematic: 3.27075 us (at most 4) at ss_low_rc iload=0.01
-   row startup_overshoot, met on the schematic: 0.0119653 mV (at most 24) at ss_low_rc iload=0.01
-   row power_good_time, met on the schematic: 3.18541 us (at most 10) at ss_low_rc iload=0.01
+   startup ss_low_rc iload=0.01: t_settle_us=3.2705, t_pg_us=3.1601, pg_to_settle_us=0.11039, overshoot_mv=0.011371, gate_slew_v_per_us=6.3494, vout_final_v=1.1999
+   row enable_to_regulation, met on the schematic: 3.27054 us (at most 10) at ss_low_rc iload=0.01
+   row enable_to_regulation_tt, met on the schematic: 3.27054 us (at most 10) at ss_low_rc iload=0.01
+   row enable_to_regulation_4us, met on the schematic: 3.27054 us (at most 4) at ss_low_rc iload=0.01
+   row startup_overshoot, met on the schematic: 0.0113712 mV (at most 24) at ss_low_rc iload=0.01
+   row power_good_time, met on the schematic: 3.16015 us (at most 10) at ss_low_rc iload=0.01
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/startup.ss_low_rc/spec
 
 ``signoff sim crossings/crossings.toml startup --corner ff_high_rc --samples 0 -j 1 --out build/crossings/startup.ff_high_rc``
 
 ::
 
-   startup ff_high_rc iload=0.01: t_settle_us=2.8785, t_pg_us=2.1514, pg_to_settle_us=0.72709, overshoot_mv=0.0018051, gate_slew_v_per_us=5.107, vout_final_v=1.1996
-   row enable_to_regulation, met on the schematic: 2.87852 us (at most 10) at ff_high_rc iload=0.01
-   row enable_to_regulation_tt, met on the schematic: 2.87852 us (at most 10) at ff_high_rc iload=0.01
-   row enable_to_regulation_4us, met on the schematic: 2.87852 us (at most 4) at ff_high_rc iload=0.01
-   row startup_overshoot, met on the schematic: 0.00180515 mV (at most 24) at ff_high_rc iload=0.01
-   row power_good_time, met on the schematic: 2.15143 us (at most 10) at ff_high_rc iload=0.01
+   startup ff_high_rc iload=0.01: t_settle_us=2.8905, t_pg_us=1.9642, pg_to_settle_us=0.92632, overshoot_mv=0.0018726, gate_slew_v_per_us=5.107, vout_final_v=1.1996
+   row enable_to_regulation, met on the schematic: 2.89054 us (at most 10) at ff_high_rc iload=0.01
+   row enable_to_regulation_tt, met on the schematic: 2.89054 us (at most 10) at ff_high_rc iload=0.01
+   row enable_to_regulation_4us, met on the schematic: 2.89054 us (at most 4) at ff_high_rc iload=0.01
+   row startup_overshoot, met on the schematic: 0.00187262 mV (at most 24) at ff_high_rc iload=0.01
+   row power_good_time, met on the schematic: 1.96421 us (at most 10) at ff_high_rc iload=0.01
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/startup.ff_high_rc/spec
 
 load_step
@@ -348,12 +350,12 @@ load_step
 
 ::
 
-   load_step ss_hot: undershoot_mv=182.23, release_overshoot_mv=125.31, release_rebound_mv=1.1022, pg_held=1, vout_before_v=1.1998, vout_loaded_v=1.1985
-   load_step ss_hot vaux=3.0 vdd=1.45: undershoot_mv=182.23, release_overshoot_mv=125.31, release_rebound_mv=1.1022, pg_held=1, vout_before_v=1.1998, vout_loaded_v=1.1985
-   row undershoot, missed on the schematic: 182.227 mV (at most 150) at ss_hot
+   load_step ss_hot: undershoot_mv=182.15, release_overshoot_mv=126.52, release_rebound_mv=1.1039, pg_held=1, vout_before_v=1.1998, vout_loaded_v=1.1985
+   load_step ss_hot vaux=3.0 vdd=1.45: undershoot_mv=182.15, release_overshoot_mv=126.52, release_rebound_mv=1.1039, pg_held=1, vout_before_v=1.1998, vout_loaded_v=1.1985
+   row undershoot, missed on the schematic: 182.149 mV (at most 150) at ss_hot
    row pg_through_step, met on the schematic: 1 (at least 1) at ss_hot
-   row undershoot_fast_low_supply, missed on the schematic: 182.227 mV (at most 150) at ss_hot vaux=3.0 vdd=1.45
-   row release_overshoot, met on the schematic: 125.31 mV (at most 150) at ss_hot
+   row undershoot_fast_low_supply, missed on the schematic: 182.149 mV (at most 150) at ss_hot vaux=3.0 vdd=1.45
+   row release_overshoot, met on the schematic: 126.52 mV (at most 150) at ss_hot
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/load_step.ss_hot/spec
    exit code 1
 
@@ -361,12 +363,12 @@ load_step
 
 ::
 
-   load_step ff_hot_low: undershoot_mv=200.77, release_overshoot_mv=130.82, release_rebound_mv=1.7181, pg_held=1, vout_before_v=1.1997, vout_loaded_v=1.1979
-   load_step ff_hot_low vaux=3.0 vdd=1.45: undershoot_mv=200.77, release_overshoot_mv=130.82, release_rebound_mv=1.7181, pg_held=1, vout_before_v=1.1997, vout_loaded_v=1.1979
-   row undershoot, missed on the schematic: 200.771 mV (at most 150) at ff_hot_low
+   load_step ff_hot_low: undershoot_mv=200.88, release_overshoot_mv=129.88, release_rebound_mv=1.7184, pg_held=1, vout_before_v=1.1997, vout_loaded_v=1.1979
+   load_step ff_hot_low vaux=3.0 vdd=1.45: undershoot_mv=200.88, release_overshoot_mv=129.88, release_rebound_mv=1.7184, pg_held=1, vout_before_v=1.1997, vout_loaded_v=1.1979
+   row undershoot, missed on the schematic: 200.879 mV (at most 150) at ff_hot_low
    row pg_through_step, met on the schematic: 1 (at least 1) at ff_hot_low
-   row undershoot_fast_low_supply, missed on the schematic: 200.771 mV (at most 150) at ff_hot_low vaux=3.0 vdd=1.45
-   row release_overshoot, met on the schematic: 130.816 mV (at most 150) at ff_hot_low
+   row undershoot_fast_low_supply, missed on the schematic: 200.879 mV (at most 150) at ff_hot_low vaux=3.0 vdd=1.45
+   row release_overshoot, met on the schematic: 129.877 mV (at most 150) at ff_hot_low
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/load_step.ff_hot_low/spec
    exit code 1
 
@@ -375,10 +377,10 @@ load_step
 ::
 
    load_step ff_cold_high: undershoot_mv=143.07, release_overshoot_mv=99.539, release_rebound_mv=1.914, pg_held=1, vout_before_v=1.2, vout_loaded_v=1.1995
-   load_step ff_cold_high vaux=3.0 vdd=1.45: undershoot_mv=143.87, release_overshoot_mv=103.53, release_rebound_mv=1.2792, pg_held=1, vout_before_v=1.2, vout_loaded_v=1.1994
+   load_step ff_cold_high vaux=3.0 vdd=1.45: undershoot_mv=143.82, release_overshoot_mv=104.06, release_rebound_mv=1.261, pg_held=1, vout_before_v=1.2, vout_loaded_v=1.1994
    row undershoot, met on the schematic: 143.074 mV (at most 150) at ff_cold_high
    row pg_through_step, met on the schematic: 1 (at least 1) at ff_cold_high
-   row undershoot_fast_low_supply, met on the schematic: 143.869 mV (at most 150) at ff_cold_high vaux=3.0 vdd=1.45
+   row undershoot_fast_low_supply, met on the schematic: 143.821 mV (at most 150) at ff_cold_high vaux=3.0 vdd=1.45
    row release_overshoot, met on the schematic: 99.5389 mV (at most 150) at ff_cold_high
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/load_step.ff_cold_high/spec
 
@@ -404,7 +406,7 @@ load_step
    row undershoot, missed on the schematic: 167.878 mV (at most 150) at ff_high_rc
    row pg_through_step, met on the schematic: 1 (at least 1) at ff_high_rc
    row undershoot_fast_low_supply, missed on the schematic: 172.339 mV (at most 150) at ff_high_rc vaux=3.0 vdd=1.45
-   row release_overshoot, met on the schematic: 108.887 mV (at most 150) at ff_high_rc
+   row release_overshoot, met on the schematic: 108.886 mV (at most 150) at ff_high_rc
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/load_step.ff_high_rc/spec
    exit code 1
 
@@ -524,8 +526,8 @@ iq
 ::
 
    iq ss_hot iload=0.0005: i_vin=-0.00050861, i_vaux=-4.7133e-05, i_load=0.0004999, vout_iq=1.1998..1.1998, ignd_ua=55.84, ivaux_ua=47.133, ivin_ua=8.7074
-   row ground_current, met on the schematic: 55.8401 uA (at most 120) at ss_hot iload=0.0005
-   row vaux_current, met on the schematic: 47.1327 uA (at most 80) at ss_hot iload=0.0005
+   row ground_current, met on the schematic: 55.8402 uA (at most 120) at ss_hot iload=0.0005
+   row vaux_current, met on the schematic: 47.1328 uA (at most 80) at ss_hot iload=0.0005
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/iq.ss_hot/spec
 
 ``signoff sim crossings/crossings.toml iq --corner ff_hot_low --samples 0 -j 1 --out build/crossings/iq.ff_hot_low``
@@ -533,8 +535,8 @@ iq
 ::
 
    iq ff_hot_low iload=0.0005: i_vin=-0.00051123, i_vaux=-6.3873e-05, i_load=0.00049985, vout_iq=1.1996..1.1996, ignd_ua=75.251, ivaux_ua=63.873, ivin_ua=11.378
-   row ground_current, met on the schematic: 75.2508 uA (at most 120) at ff_hot_low iload=0.0005
-   row vaux_current, met on the schematic: 63.8729 uA (at most 80) at ff_hot_low iload=0.0005
+   row ground_current, met on the schematic: 75.251 uA (at most 120) at ff_hot_low iload=0.0005
+   row vaux_current, met on the schematic: 63.8731 uA (at most 80) at ff_hot_low iload=0.0005
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/iq.ff_hot_low/spec
 
 ``signoff sim crossings/crossings.toml iq --corner ff_cold_high --samples 0 -j 1 --out build/crossings/iq.ff_cold_high``
@@ -559,9 +561,9 @@ iq
 
 ::
 
-   iq ff_high_rc iload=0.0005: i_vin=-0.00050846, i_vaux=-5.4484e-05, i_load=0.00049986, vout_iq=1.1997..1.1997, ignd_ua=63.084, ivaux_ua=54.483, ivin_ua=8.6005
-   row ground_current, met on the schematic: 63.084 uA (at most 120) at ff_high_rc iload=0.0005
-   row vaux_current, met on the schematic: 54.4835 uA (at most 80) at ff_high_rc iload=0.0005
+   iq ff_high_rc iload=0.0005: i_vin=-0.00050846, i_vaux=-5.4484e-05, i_load=0.00049986, vout_iq=1.1997..1.1997, ignd_ua=63.084, ivaux_ua=54.484, ivin_ua=8.6005
+   row ground_current, met on the schematic: 63.0843 uA (at most 120) at ff_high_rc iload=0.0005
+   row vaux_current, met on the schematic: 54.4838 uA (at most 80) at ff_high_rc iload=0.0005
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/iq.ff_high_rc/spec
 
 pgood
@@ -571,50 +573,55 @@ pgood
 
 ::
 
-   pgood ss_hot: v_rise=1.1579, v_fall=1.0085, pg_rise_pct=96.494, pg_fall_pct=84.041, pg_edges=2, t_up=5.1126e-06, t_down=1.0091e-05, iaux_low=-4.4248e-06, iin_low=-2.156e-11, iaux_high=-3.9723e-06, iin_high=-2.566e-11, ib_pg=1.0171e-06, t_pg_delay_us=0.10759, t_pg_fall_delay_us=0.08599, i_pgood_low_ua=4.4248, i_pgood_high_ua=3.9723, i_pgood_ua=4.4248, ib_pg_ua=1.0171, t_up10=5.1296e-06, t_down10=1.0093e-05, t_pg_delay_10mv_us=0.12458, t_pg_fall_delay_10mv_us=0.0884, iaux_off=-1.235e-10, iin_off=-2.156e-11, pg_off=6.4434e-09, ioff_na=0.14506, pg_off_v=6.4434e-09, pg_noaux=6.4478e-09, pg_no_vaux_v=6.4478e-09
-   row pg_rise_trip, met on the schematic: 96.4937 % (at least 94.5, at most 97.5) at ss_hot
-   row pg_fall_trip, met on the schematic: 84.0414 % (at least 82, at most 86) at ss_hot
-   row pg_delay, met on the schematic: 0.107595 us (at most 0.5) at ss_hot
+   pgood ss_hot: v_rise=1.1568, v_fall=1.0087, pg_rise_pct=96.402, pg_fall_pct=84.055, pg_edges=2, t_up=5.1066e-06, t_down=1.009e-05, iaux_low=-4.4295e-06, iin_low=-2.156e-11, iaux_high=-3.9723e-06, iin_high=-2.5664e-11, ib_pg=1.0171e-06, t_pg_delay_us=0.10159, t_pg_fall_delay_us=0.08535, i_pgood_low_ua=4.4296, i_pgood_high_ua=3.9724, i_pgood_ua=4.4296, ib_pg_ua=1.0171, t_up10=5.1206e-06, t_down10=1.0092e-05, t_pg_delay_10mv_us=0.11558, t_pg_fall_delay_10mv_us=0.08733, pg_start=2.8848e-08..2.8882e-08, o3_start=2.9606..2.9748, hold_area=3.6734e-06..3.6734e-06, pg_startup_glitch_v=2.8882e-08, o3_startup_min_v=2.9606, t_hold_us=1.2245, iaux_off=-1.5871e-10, iin_off=-2.156e-11 and 5 more
+   row pg_rise_trip, met on the schematic: 96.4021 % (at least 94.5, at most 97.5) at ss_hot
+   row pg_fall_trip, met on the schematic: 84.0554 % (at least 82, at most 86) at ss_hot
+   row pg_delay, met on the schematic: 0.101587 us (at most 0.5) at ss_hot
+   row pg_startup_glitch, met on the schematic: 2.88822e-08 V (at most 0.1) at ss_hot
    Not a sign-off. Schematic of ldo_pass, ldo_bias, ldo_pgood; runs in build/crossings/pgood.ss_hot/spec
 
 ``signoff sim crossings/crossings.toml pgood --corner ff_hot_low --samples 0 -j 1 --out build/crossings/pgood.ff_hot_low``
 
 ::
 
-   pgood ff_hot_low: v_rise=1.1573, v_fall=1.0098, pg_rise_pct=96.443, pg_fall_pct=84.147, pg_edges=2, t_up=5.0806e-06, t_down=1.007e-05, iaux_low=-6.8085e-06, iin_low=-1.2243e-10, iaux_high=-6.1067e-06, iin_high=-1.3405e-10, ib_pg=1.389e-06, t_pg_delay_us=0.075608, t_pg_fall_delay_us=0.0655, i_pgood_low_ua=6.8086, i_pgood_high_ua=6.1068, i_pgood_ua=6.8086, ib_pg_ua=1.389, t_up10=5.0936e-06, t_down10=1.0072e-05, t_pg_delay_10mv_us=0.088607, t_pg_fall_delay_10mv_us=0.06656, iaux_off=-3.7891e-10, iin_off=-1.2243e-10, pg_off=9.564e-09, ioff_na=0.50135, pg_off_v=9.564e-09, pg_noaux=9.5693e-09, pg_no_vaux_v=9.5693e-09
-   row pg_rise_trip, met on the schematic: 96.4427 % (at least 94.5, at most 97.5) at ff_hot_low
-   row pg_fall_trip, met on the schematic: 84.1471 % (at least 82, at most 86) at ff_hot_low
-   row pg_delay, met on the schematic: 0.075608 us (at most 0.5) at ff_hot_low
+   pgood ff_hot_low: v_rise=1.1566, v_fall=1.0099, pg_rise_pct=96.38, pg_fall_pct=84.162, pg_edges=2, t_up=5.0766e-06, t_down=1.007e-05, iaux_low=-6.8143e-06, iin_low=-1.2243e-10, iaux_high=-6.1069e-06, iin_high=-1.3406e-10, ib_pg=1.389e-06, t_pg_delay_us=0.071607, t_pg_fall_delay_us=0.06496, i_pgood_low_ua=6.8144, i_pgood_high_ua=6.107, i_pgood_ua=6.8144, ib_pg_ua=1.389, t_up10=5.0875e-06, t_down10=1.0072e-05, t_pg_delay_10mv_us=0.082536, t_pg_fall_delay_10mv_us=0.06656, pg_start=3.2813e-08..3.3036e-08, o3_start=2.9368..2.9664, hold_area=2.4732e-06..2.5387e-06, pg_startup_glitch_v=3.3036e-08, o3_startup_min_v=2.9368, t_hold_us=0.84622, iaux_off=-5.9869e-10, iin_off=-1.2243e-10 and 5 more
+   row pg_rise_trip, met on the schematic: 96.3804 % (at least 94.5, at most 97.5) at ff_hot_low
+   row pg_fall_trip, met on the schematic: 84.1617 % (at least 82, at most 86) at ff_hot_low
+   row pg_delay, met on the schematic: 0.071607 us (at most 0.5) at ff_hot_low
+   row pg_startup_glitch, met on the schematic: 3.30363e-08 V (at most 0.1) at ff_hot_low
    Not a sign-off. Schematic of ldo_pass, ldo_bias, ldo_pgood; runs in build/crossings/pgood.ff_hot_low/spec
 
 ``signoff sim crossings/crossings.toml pgood --corner ff_cold_high --samples 0 -j 1 --out build/crossings/pgood.ff_cold_high``
 
 ::
 
-   pgood ff_cold_high: v_rise=1.1575, v_fall=1.0081, pg_rise_pct=96.458, pg_fall_pct=84.008, pg_edges=2, t_up=5.0874e-06, t_down=1.006e-05, iaux_low=-5.2679e-06, iin_low=-3.9488e-12, iaux_high=-4.7397e-06, iin_high=-3.8071e-12, ib_pg=1.0784e-06, t_pg_delay_us=0.082406, t_pg_fall_delay_us=0.05481, i_pgood_low_ua=5.2679, i_pgood_high_ua=4.7397, i_pgood_ua=5.2679, ib_pg_ua=1.0784, t_up10=5.0994e-06, t_down10=1.0062e-05, t_pg_delay_10mv_us=0.094407, t_pg_fall_delay_10mv_us=0.05681, iaux_off=-8.8756e-11, iin_off=-3.9488e-12, pg_off=2.6351e-09, ioff_na=0.092705, pg_off_v=2.6351e-09, pg_noaux=2.6411e-09, pg_no_vaux_v=2.6411e-09
-   row pg_rise_trip, met on the schematic: 96.4579 % (at least 94.5, at most 97.5) at ff_cold_high
+   pgood ff_cold_high: v_rise=1.1568, v_fall=1.0081, pg_rise_pct=96.397, pg_fall_pct=84.008, pg_edges=2, t_up=5.0834e-06, t_down=1.0059e-05, iaux_low=-5.2716e-06, iin_low=-3.9488e-12, iaux_high=-4.7397e-06, iin_high=-3.8137e-12, ib_pg=1.0784e-06, t_pg_delay_us=0.078406, t_pg_fall_delay_us=0.05431, i_pgood_low_ua=5.2716, i_pgood_high_ua=4.7397, i_pgood_ua=5.2716, ib_pg_ua=1.0784, t_up10=5.0934e-06, t_down10=1.0061e-05, t_pg_delay_10mv_us=0.088407, t_pg_fall_delay_10mv_us=0.05581, pg_start=1.9318e-08..1.9427e-08, o3_start=3.5697..3.5774, hold_area=3.4613e-06..3.4613e-06, pg_startup_glitch_v=1.9427e-08, o3_startup_min_v=3.5697, t_hold_us=0.96147, iaux_off=-9.1701e-11, iin_off=-3.9488e-12 and 5 more
+   row pg_rise_trip, met on the schematic: 96.3972 % (at least 94.5, at most 97.5) at ff_cold_high
    row pg_fall_trip, met on the schematic: 84.0084 % (at least 82, at most 86) at ff_cold_high
-   row pg_delay, met on the schematic: 0.082406 us (at most 0.5) at ff_cold_high
+   row pg_delay, met on the schematic: 0.078406 us (at most 0.5) at ff_cold_high
+   row pg_startup_glitch, met on the schematic: 1.94268e-08 V (at most 0.1) at ff_cold_high
    Not a sign-off. Schematic of ldo_pass, ldo_bias, ldo_pgood; runs in build/crossings/pgood.ff_cold_high/spec
 
 ``signoff sim crossings/crossings.toml pgood --corner ss_low_rc --samples 0 -j 1 --out build/crossings/pgood.ss_low_rc``
 
 ::
 
-   pgood ss_low_rc: v_rise=1.1589, v_fall=1.0071, pg_rise_pct=96.575, pg_fall_pct=83.925, pg_edges=2, t_up=5.1244e-06, t_down=1.008e-05, iaux_low=-3.8607e-06, iin_low=-2.9024e-12, iaux_high=-3.4966e-06, iin_high=-4.1052e-12, ib_pg=9.4978e-07, t_pg_delay_us=0.11939, t_pg_fall_delay_us=0.07505, i_pgood_low_ua=3.8607, i_pgood_high_ua=3.4966, i_pgood_ua=3.8607, ib_pg_ua=0.94978, t_up10=5.1434e-06, t_down10=1.0083e-05, t_pg_delay_10mv_us=0.13839, t_pg_fall_delay_10mv_us=0.07805, iaux_off=-6.9975e-11, iin_off=-2.9024e-12, pg_off=3.9554e-09, ioff_na=0.072878, pg_off_v=3.9554e-09, pg_noaux=3.9577e-09, pg_no_vaux_v=3.9577e-09
-   row pg_rise_trip, met on the schematic: 96.5753 % (at least 94.5, at most 97.5) at ss_low_rc
-   row pg_fall_trip, met on the schematic: 83.9252 % (at least 82, at most 86) at ss_low_rc
-   row pg_delay, met on the schematic: 0.11939 us (at most 0.5) at ss_low_rc
+   pgood ss_low_rc: v_rise=1.1582, v_fall=1.0073, pg_rise_pct=96.513, pg_fall_pct=83.94, pg_edges=2, t_up=5.1164e-06, t_down=1.0079e-05, iaux_low=-3.8941e-06, iin_low=-2.9024e-12, iaux_high=-3.4966e-06, iin_high=-4.1044e-12, ib_pg=9.4978e-07, t_pg_delay_us=0.11139, t_pg_fall_delay_us=0.07392, i_pgood_low_ua=3.8941, i_pgood_high_ua=3.4966, i_pgood_ua=3.8941, ib_pg_ua=0.94978, t_up10=5.1314e-06, t_down10=1.0081e-05, t_pg_delay_10mv_us=0.12639, t_pg_fall_delay_10mv_us=0.07605, pg_start=1.6996e-08..9.6894e-08, o3_start=2.9797..2.9867, hold_area=3.8824e-06..3.9029e-06, pg_startup_glitch_v=9.6894e-08, o3_startup_min_v=2.9797, t_hold_us=1.301, iaux_off=-7.2488e-11, iin_off=-2.9024e-12 and 5 more
+   row pg_rise_trip, met on the schematic: 96.5132 % (at least 94.5, at most 97.5) at ss_low_rc
+   row pg_fall_trip, met on the schematic: 83.9398 % (at least 82, at most 86) at ss_low_rc
+   row pg_delay, met on the schematic: 0.11139 us (at most 0.5) at ss_low_rc
+   row pg_startup_glitch, met on the schematic: 9.68937e-08 V (at most 0.1) at ss_low_rc
    Not a sign-off. Schematic of ldo_pass, ldo_bias, ldo_pgood; runs in build/crossings/pgood.ss_low_rc/spec
 
 ``signoff sim crossings/crossings.toml pgood --corner ff_high_rc --samples 0 -j 1 --out build/crossings/pgood.ff_high_rc``
 
 ::
 
-   pgood ff_high_rc: v_rise=1.1567, v_fall=1.0096, pg_rise_pct=96.388, pg_fall_pct=84.137, pg_edges=2, t_up=5.0887e-06, t_down=1.0071e-05, iaux_low=-5.8541e-06, iin_low=-1.5468e-10, iaux_high=-5.2648e-06, iin_high=-1.6881e-10, ib_pg=1.1641e-06, t_pg_delay_us=0.083707, t_pg_fall_delay_us=0.0657, i_pgood_low_ua=5.8542, i_pgood_high_ua=5.265, i_pgood_ua=5.8542, ib_pg_ua=1.1641, t_up10=5.1007e-06, t_down10=1.0072e-05, t_pg_delay_10mv_us=0.095707, t_pg_fall_delay_10mv_us=0.0667, iaux_off=-4.4421e-10, iin_off=-1.5468e-10, pg_off=8.4649e-09, ioff_na=0.59888, pg_off_v=8.4649e-09, pg_noaux=8.4756e-09, pg_no_vaux_v=8.4756e-09
-   row pg_rise_trip, met on the schematic: 96.3885 % (at least 94.5, at most 97.5) at ff_high_rc
-   row pg_fall_trip, met on the schematic: 84.1372 % (at least 82, at most 86) at ff_high_rc
-   row pg_delay, met on the schematic: 0.083707 us (at most 0.5) at ff_high_rc
+   pgood ff_high_rc: v_rise=1.1558, v_fall=1.0098, pg_rise_pct=96.316, pg_fall_pct=84.152, pg_edges=2, t_up=5.0837e-06, t_down=1.007e-05, iaux_low=-5.8564e-06, iin_low=-1.5468e-10, iaux_high=-5.2651e-06, iin_high=-1.6882e-10, ib_pg=1.1641e-06, t_pg_delay_us=0.078707, t_pg_fall_delay_us=0.0647, i_pgood_low_ua=5.8566, i_pgood_high_ua=5.2653, i_pgood_ua=5.8566, ib_pg_ua=1.1641, t_up10=5.0937e-06, t_down10=1.0071e-05, t_pg_delay_10mv_us=0.088707, t_pg_fall_delay_10mv_us=0.06571, pg_start=3.4383e-08..3.4632e-08, o3_start=3.5473..3.5634, hold_area=3.3205e-06..3.3205e-06, pg_startup_glitch_v=3.4632e-08, o3_startup_min_v=3.5473, t_hold_us=0.92237, iaux_off=-7.0675e-10, iin_off=-1.5468e-10 and 5 more
+   row pg_rise_trip, met on the schematic: 96.3156 % (at least 94.5, at most 97.5) at ff_high_rc
+   row pg_fall_trip, met on the schematic: 84.1518 % (at least 82, at most 86) at ff_high_rc
+   row pg_delay, met on the schematic: 0.078707 us (at most 0.5) at ff_high_rc
+   row pg_startup_glitch, met on the schematic: 3.46324e-08 V (at most 0.1) at ff_high_rc
    Not a sign-off. Schematic of ldo_pass, ldo_bias, ldo_pgood; runs in build/crossings/pgood.ff_high_rc/spec
 
 sequencing
@@ -625,13 +632,13 @@ sequencing
 ::
 
    sequencing ss_hot en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0049249..0.0049249, vout_end_v=8.4986e-05, i_aux_alone=6.3024e-08, i_vin_alone=-1.0005e-07, i_one_rail_ua=0.10005
-   sequencing ss_hot en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0048388..0.0048388, vout_end_v=8.5079e-05, i_aux_alone=-7.0023e-08, i_vin_alone=2.2778e-09, i_one_rail_ua=0.070023
+   sequencing ss_hot en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0048388..0.0048388, vout_end_v=8.5079e-05, i_aux_alone=-7.0061e-08, i_vin_alone=2.2779e-09, i_one_rail_ua=0.070061
    sequencing ss_hot en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00018239..0.00018239, vout_end_v=8.5111e-05, i_aux_alone=2.9429e-08, i_vin_alone=-6.6353e-08, i_one_rail_ua=0.066353
-   sequencing ss_hot en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00019329..0.00019329, vout_end_v=8.5297e-05, i_aux_alone=-2.4791e-08, i_vin_alone=1.0052e-09, i_one_rail_ua=0.024791
+   sequencing ss_hot en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00019329..0.00019329, vout_end_v=8.5297e-05, i_aux_alone=-2.4826e-08, i_vin_alone=1.0052e-09, i_one_rail_ua=0.024826
    sequencing ss_hot en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.1998..1.1998, vout_end_v=1.1998, i_aux_alone=6.3024e-08, i_vin_alone=-1.0005e-07, i_one_rail_ua=0.10005
-   sequencing ss_hot en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.1998..1.1998, vout_end_v=1.1998, i_aux_alone=-7.0028e-08, i_vin_alone=2.2791e-09, i_one_rail_ua=0.070028
+   sequencing ss_hot en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.1998..1.1998, vout_end_v=1.1998, i_aux_alone=-7.0067e-08, i_vin_alone=2.2792e-09, i_one_rail_ua=0.070067
    sequencing ss_hot en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2018..1.2018, vout_end_v=1.1998, i_aux_alone=2.943e-08, i_vin_alone=-6.6353e-08, i_one_rail_ua=0.066353
-   sequencing ss_hot en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2055..1.2055, vout_end_v=1.1998, i_aux_alone=-2.4791e-08, i_vin_alone=1.0054e-09, i_one_rail_ua=0.024791
+   sequencing ss_hot en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2055..1.2055, vout_end_v=1.1998, i_aux_alone=-2.4826e-08, i_vin_alone=1.0054e-09, i_one_rail_ua=0.024826
    row sequencing_off, met on the schematic: 0.004924922 V (at most 0.1) at ss_hot en_level=0 ramp_us=1 vaux_first=0; 8 values from 0.00018239 to 0.0049249
    row sequencing_on, met on the schematic: 1.20552 V (at most 1.26) at ss_hot en_level=1 ramp_us=100 vaux_first=1; 8 values from 1.1998 to 1.2055
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/sequencing.ss_hot/spec
@@ -640,15 +647,15 @@ sequencing
 
 ::
 
-   sequencing ff_hot_low en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0052819..0.0052819, vout_end_v=0.00039709, i_aux_alone=5.5596e-08, i_vin_alone=-2.3107e-07, i_one_rail_ua=0.23107
-   sequencing ff_hot_low en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.005196..0.005196, vout_end_v=0.0003972, i_aux_alone=-1.2225e-07, i_vin_alone=3.185e-09, i_one_rail_ua=0.12225
+   sequencing ff_hot_low en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0052819..0.0052819, vout_end_v=0.00039709, i_aux_alone=5.5597e-08, i_vin_alone=-2.3107e-07, i_one_rail_ua=0.23107
+   sequencing ff_hot_low en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.005196, vout_end_v=0.0003972, i_aux_alone=-1.2248e-07, i_vin_alone=3.1854e-09, i_one_rail_ua=0.12248
    sequencing ff_hot_low en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00047528..0.00047528, vout_end_v=0.00039733, i_aux_alone=2.4043e-08, i_vin_alone=-1.9926e-07, i_one_rail_ua=0.19926
-   sequencing ff_hot_low en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.0004807..0.0004807, vout_end_v=0.0003975, i_aux_alone=-4.7721e-08, i_vin_alone=1.2544e-09, i_one_rail_ua=0.047721
-   sequencing ff_hot_low en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.1999..1.1999, vout_end_v=1.1996, i_aux_alone=5.5589e-08, i_vin_alone=-2.3106e-07, i_one_rail_ua=0.23106
-   sequencing ff_hot_low en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.1998..1.1998, vout_end_v=1.1996, i_aux_alone=-1.2225e-07, i_vin_alone=3.1884e-09, i_one_rail_ua=0.12225
+   sequencing ff_hot_low en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.0004807..0.0004807, vout_end_v=0.0003975, i_aux_alone=-4.794e-08, i_vin_alone=1.2544e-09, i_one_rail_ua=0.04794
+   sequencing ff_hot_low en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.1999..1.1999, vout_end_v=1.1996, i_aux_alone=5.559e-08, i_vin_alone=-2.3106e-07, i_one_rail_ua=0.23106
+   sequencing ff_hot_low en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.1998..1.1998, vout_end_v=1.1996, i_aux_alone=-1.2248e-07, i_vin_alone=3.1888e-09, i_one_rail_ua=0.12248
    sequencing ff_hot_low en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2009..1.2009, vout_end_v=1.1996, i_aux_alone=2.4042e-08, i_vin_alone=-1.9925e-07, i_one_rail_ua=0.19925
-   sequencing ff_hot_low en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.202..1.202, vout_end_v=1.1996, i_aux_alone=-4.7721e-08, i_vin_alone=1.2545e-09, i_one_rail_ua=0.047721
-   row sequencing_off, met on the schematic: 0.005281924 V (at most 0.1) at ff_hot_low en_level=0 ramp_us=1 vaux_first=0; 8 values from 0.00047528 to 0.0052819
+   sequencing ff_hot_low en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.202..1.202, vout_end_v=1.1996, i_aux_alone=-4.794e-08, i_vin_alone=1.2545e-09, i_one_rail_ua=0.04794
+   row sequencing_off, met on the schematic: 0.005281924 V (at most 0.1) at ff_hot_low en_level=0 ramp_us=1 vaux_first=0; 7 values from 0.00047528 to 0.0052819
    row sequencing_on, met on the schematic: 1.201981 V (at most 1.26) at ff_hot_low en_level=1 ramp_us=100 vaux_first=1; 8 values from 1.1998 to 1.202
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/sequencing.ff_hot_low/spec
 
@@ -656,31 +663,31 @@ sequencing
 
 ::
 
-   sequencing ff_cold_high en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0066258..0.0066258, vout_end_v=-3.4147e-08, i_aux_alone=5.1965e-08, i_vin_alone=-5.1335e-08, i_one_rail_ua=0.051335
-   sequencing ff_cold_high en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0065039..0.0065039, vout_end_v=-1.2506e-08, i_aux_alone=-2.3179e-07, i_vin_alone=2.4323e-09, i_one_rail_ua=0.23179
-   sequencing ff_cold_high en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00013859..0.00013859, vout_end_v=-1.6761e-08, i_aux_alone=2.329e-08, i_vin_alone=-2.2834e-08, i_one_rail_ua=0.022834
-   sequencing ff_cold_high en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00015257, vout_end_v=6.0095e-08, i_aux_alone=-9.6992e-08, i_vin_alone=8.8146e-10, i_one_rail_ua=0.096992
+   sequencing ff_cold_high en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0066258..0.0066258, vout_end_v=-3.4155e-08, i_aux_alone=5.1966e-08, i_vin_alone=-5.1335e-08, i_one_rail_ua=0.051335
+   sequencing ff_cold_high en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0065049..0.0065049, vout_end_v=-1.2541e-08, i_aux_alone=-2.3157e-07, i_vin_alone=2.4286e-09, i_one_rail_ua=0.23157
+   sequencing ff_cold_high en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00013859..0.00013859, vout_end_v=-1.6762e-08, i_aux_alone=2.329e-08, i_vin_alone=-2.2834e-08, i_one_rail_ua=0.022834
+   sequencing ff_cold_high en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00015258..0.00015258, vout_end_v=6.0095e-08, i_aux_alone=-9.6995e-08, i_vin_alone=8.8146e-10, i_one_rail_ua=0.096995
    sequencing ff_cold_high en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.2003..1.2003, vout_end_v=1.2, i_aux_alone=5.1964e-08, i_vin_alone=-5.1334e-08, i_one_rail_ua=0.051334
-   sequencing ff_cold_high en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.2001..1.2001, vout_end_v=1.2, i_aux_alone=-2.3174e-07, i_vin_alone=2.4318e-09, i_one_rail_ua=0.23174
+   sequencing ff_cold_high en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.2001..1.2001, vout_end_v=1.2, i_aux_alone=-2.3175e-07, i_vin_alone=2.4319e-09, i_one_rail_ua=0.23175
    sequencing ff_cold_high en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2014..1.2014, vout_end_v=1.2, i_aux_alone=2.329e-08, i_vin_alone=-2.2834e-08, i_one_rail_ua=0.022834
-   sequencing ff_cold_high en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.202..1.202, vout_end_v=1.2, i_aux_alone=-9.6992e-08, i_vin_alone=8.8147e-10, i_one_rail_ua=0.096992
-   row sequencing_off, met on the schematic: 0.006625834 V (at most 0.1) at ff_cold_high en_level=0 ramp_us=1 vaux_first=0; 7 values from 0.00013859 to 0.0066258
-   row sequencing_on, met on the schematic: 1.202014 V (at most 1.26) at ff_cold_high en_level=1 ramp_us=100 vaux_first=1; 8 values from 1.2001 to 1.202
+   sequencing ff_cold_high en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.202..1.202, vout_end_v=1.2, i_aux_alone=-9.6995e-08, i_vin_alone=8.8147e-10, i_one_rail_ua=0.096995
+   row sequencing_off, met on the schematic: 0.006625834 V (at most 0.1) at ff_cold_high en_level=0 ramp_us=1 vaux_first=0; 8 values from 0.00013859 to 0.0066258
+   row sequencing_on, met on the schematic: 1.202025 V (at most 1.26) at ff_cold_high en_level=1 ramp_us=100 vaux_first=1; 8 values from 1.2001 to 1.202
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/sequencing.ff_cold_high/spec
 
 ``signoff sim crossings/crossings.toml sequencing --corner ss_low_rc --samples 0 -j 1 --out build/crossings/sequencing.ss_low_rc``
 
 ::
 
-   sequencing ss_low_rc en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0054583..0.0054583, vout_end_v=-2.7567e-08, i_aux_alone=6.4229e-08, i_vin_alone=-6.2796e-08, i_one_rail_ua=0.062796
-   sequencing ss_low_rc en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0053558, vout_end_v=-1.4272e-08, i_aux_alone=-4.0058e-08, i_vin_alone=1.7238e-09, i_one_rail_ua=0.040058
-   sequencing ss_low_rc en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00014084..0.00014084, vout_end_v=-1.4618e-08, i_aux_alone=2.1807e-08, i_vin_alone=-2.1135e-08, i_one_rail_ua=0.021135
-   sequencing ss_low_rc en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00014617..0.00014617, vout_end_v=1.6678e-08, i_aux_alone=-2.1286e-08, i_vin_alone=7.2931e-10, i_one_rail_ua=0.021286
+   sequencing ss_low_rc en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0054583..0.0054583, vout_end_v=-2.7583e-08, i_aux_alone=6.4229e-08, i_vin_alone=-6.2796e-08, i_one_rail_ua=0.062796
+   sequencing ss_low_rc en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0053683..0.0053683, vout_end_v=-1.4265e-08, i_aux_alone=-4.0128e-08, i_vin_alone=1.7262e-09, i_one_rail_ua=0.040128
+   sequencing ss_low_rc en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00014134..0.00014134, vout_end_v=-1.4619e-08, i_aux_alone=2.1807e-08, i_vin_alone=-2.1135e-08, i_one_rail_ua=0.021135
+   sequencing ss_low_rc en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00014617..0.00014617, vout_end_v=1.6678e-08, i_aux_alone=-2.1288e-08, i_vin_alone=7.2931e-10, i_one_rail_ua=0.021288
    sequencing ss_low_rc en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.2001..1.2001, vout_end_v=1.1999, i_aux_alone=6.4229e-08, i_vin_alone=-6.2796e-08, i_one_rail_ua=0.062796
-   sequencing ss_low_rc en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.2..1.2, vout_end_v=1.1999, i_aux_alone=-4.0013e-08, i_vin_alone=1.719e-09, i_one_rail_ua=0.040013
+   sequencing ss_low_rc en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.2..1.2, vout_end_v=1.1999, i_aux_alone=-4.0082e-08, i_vin_alone=1.7238e-09, i_one_rail_ua=0.040082
    sequencing ss_low_rc en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2011..1.2011, vout_end_v=1.1999, i_aux_alone=2.1807e-08, i_vin_alone=-2.1135e-08, i_one_rail_ua=0.021135
-   sequencing ss_low_rc en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2023..1.2023, vout_end_v=1.1999, i_aux_alone=-2.1286e-08, i_vin_alone=7.2932e-10, i_one_rail_ua=0.021286
-   row sequencing_off, met on the schematic: 0.005458322 V (at most 0.1) at ss_low_rc en_level=0 ramp_us=1 vaux_first=0; 7 values from 0.00014084 to 0.0054583
+   sequencing ss_low_rc en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2023..1.2023, vout_end_v=1.1999, i_aux_alone=-2.1288e-08, i_vin_alone=7.2932e-10, i_one_rail_ua=0.021288
+   row sequencing_off, met on the schematic: 0.005458324 V (at most 0.1) at ss_low_rc en_level=0 ramp_us=1 vaux_first=0; 8 values from 0.00014134 to 0.0054583
    row sequencing_on, met on the schematic: 1.20227 V (at most 1.26) at ss_low_rc en_level=1 ramp_us=100 vaux_first=1; 8 values from 1.2 to 1.2023
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/sequencing.ss_low_rc/spec
 
@@ -688,14 +695,14 @@ sequencing
 
 ::
 
-   sequencing ff_high_rc en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0060995..0.0060995, vout_end_v=0.00050264, i_aux_alone=7.0507e-08, i_vin_alone=-2.9131e-07, i_one_rail_ua=0.29131
-   sequencing ff_high_rc en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0060214..0.0060214, vout_end_v=0.00050275, i_aux_alone=-1.4265e-07, i_vin_alone=3.1325e-09, i_one_rail_ua=0.14265
+   sequencing ff_high_rc en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0060995..0.0060995, vout_end_v=0.00050264, i_aux_alone=7.0508e-08, i_vin_alone=-2.9131e-07, i_one_rail_ua=0.29131
+   sequencing ff_high_rc en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0060214..0.0060214, vout_end_v=0.00050275, i_aux_alone=-1.4291e-07, i_vin_alone=3.1323e-09, i_one_rail_ua=0.14291
    sequencing ff_high_rc en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.0006048..0.0006048, vout_end_v=0.00050289, i_aux_alone=3.523e-08, i_vin_alone=-2.5594e-07, i_one_rail_ua=0.25594
-   sequencing ff_high_rc en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00060479..0.00060479, vout_end_v=0.00050307, i_aux_alone=-5.8911e-08, i_vin_alone=1.3064e-09, i_one_rail_ua=0.058911
-   sequencing ff_high_rc en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.1997..1.1997, vout_end_v=1.1997, i_aux_alone=7.0425e-08, i_vin_alone=-2.9126e-07, i_one_rail_ua=0.29126
-   sequencing ff_high_rc en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.2003..1.2003, vout_end_v=1.1997, i_aux_alone=-1.4265e-07, i_vin_alone=3.1369e-09, i_one_rail_ua=0.14266
+   sequencing ff_high_rc en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00060479..0.00060479, vout_end_v=0.00050307, i_aux_alone=-5.9173e-08, i_vin_alone=1.3064e-09, i_one_rail_ua=0.059173
+   sequencing ff_high_rc en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.1997..1.1997, vout_end_v=1.1997, i_aux_alone=7.0426e-08, i_vin_alone=-2.9127e-07, i_one_rail_ua=0.29126
+   sequencing ff_high_rc en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.2003..1.2003, vout_end_v=1.1997, i_aux_alone=-1.4291e-07, i_vin_alone=3.1367e-09, i_one_rail_ua=0.14291
    sequencing ff_high_rc en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2021..1.2021, vout_end_v=1.1997, i_aux_alone=3.523e-08, i_vin_alone=-2.5597e-07, i_one_rail_ua=0.25597
-   sequencing ff_high_rc en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2058, vout_end_v=1.1997, i_aux_alone=-5.8911e-08, i_vin_alone=1.3064e-09, i_one_rail_ua=0.058911
+   sequencing ff_high_rc en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2057..1.2058, vout_end_v=1.1997, i_aux_alone=-5.9173e-08, i_vin_alone=1.3064e-09, i_one_rail_ua=0.059173
    row sequencing_off, met on the schematic: 0.006099541 V (at most 0.1) at ff_high_rc en_level=0 ramp_us=1 vaux_first=0; 8 values from 0.00060479 to 0.0060995
-   row sequencing_on, met on the schematic: 1.20575 V (at most 1.26) at ff_high_rc en_level=1 ramp_us=100 vaux_first=1; 7 values from 1.1997 to 1.2058
+   row sequencing_on, met on the schematic: 1.20575 V (at most 1.26) at ff_high_rc en_level=1 ramp_us=100 vaux_first=1; 8 values from 1.1997 to 1.2058
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/sequencing.ff_high_rc/spec
