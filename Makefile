@@ -74,10 +74,12 @@ signoff: all
 	done
 
 # datasheet plots from fresh typical runs
+# A missed row makes signoff sim exit 1 after its runs are written, so the
+# plots go on; plot_figures.py fails if a run is missing.
 plots: all
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
-	signoff sim $(MAIN_CONFIG) startup --corner tt
-	signoff sim $(MAIN_CONFIG) load_step --corner tt
+	-signoff sim $(MAIN_CONFIG) startup --corner tt
+	-signoff sim $(MAIN_CONFIG) load_step --corner tt
 	$(PYTHON) scripts/plot_figures.py
 	$${PYTHON_EXE:-python3} scripts/layout_png.py $(BUILD)/layout/ldo_core.gds doc/img/ldo_core_layout.png \
 	  --layers $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp

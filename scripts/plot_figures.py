@@ -51,7 +51,7 @@ def plot_load_step():
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 3.6), dpi=100, sharex=True)
     top.plot(time, data["vvout"] * 1e3)
     top.set_ylabel("VOUT (mV)")
-    top.set_title("Load step from the on-chip sink, tt (schematic)")
+    top.set_title("Load step from the on-chip sink, tt (extracted core)")
     top.grid(True, alpha=0.3)
     bottom.plot(time, data["vsink"], label="SINK_EN")
     bottom.plot(time, data["vpg"], label="PG", linestyle="--")
