@@ -37,7 +37,7 @@ def plot_startup():
     axis.plot(time, data["vpg"], label="PG", linestyle="--")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
-    axis.set_title("Start-up, tt, 10 mA, 500 pF (schematic)")
+    axis.set_title("Start-up, tt, 10 mA, 500 pF (extracted core)")
     axis.set_xlim(0.5, 4.5)
     axis.grid(True, alpha=0.3)
     axis.legend(loc="lower right", fontsize=8)
