@@ -184,8 +184,9 @@ parallel fingers merged under `build/layout/`. `make plots` draws the picture be
 ## Building and testing
 
 The project needs the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice 45 with
-the d_cosim code model, Icarus Verilog, Python 3 with numpy, scipy and pytest (matplotlib for the
-plots), and the sign-off command `signoff`. `signoff` judges every figure against the
+the d_cosim code model, Icarus Verilog, Magic (the core's layout and its extraction), Python 3
+with numpy, scipy and pytest (matplotlib and the klayout module for the plots), and the sign-off
+command `signoff`. `signoff` judges every figure against the
 specification's limits; only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is listed in `signoff/pending`.
 
@@ -216,4 +217,4 @@ run is almost all.
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes and plots |
 | `scripts/` | the results table, the plots and the crossings run |
-| `tests/` | tests of the measurement code and of the results table; `tests/cases/` holds the project's own test decks |
+| `tests/` | tests of the measurement code and of the results table; `tests/cases/` holds the project's own test decks and `tests/faults/` the planted faults, each a patch whose first lines say it is a deliberate test bug |
