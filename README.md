@@ -96,48 +96,76 @@ which the extracted core misses.
 
 <!-- RESULTS_TABLE begin: written by scripts/results_table.py, do not edit -->
 
-Figures of a full `signoff run signoff/flashstart.toml` (signoff 1.6c) on the sources of the commit that carries this table, schematic netlists, fixed seeds; CI reruns the same command; last line `SIGNOFF OPEN`.
+Figures of a full `signoff run signoff/flashstart.toml` (signoff 1.6c) in a clean clone with an empty HOME, on the sources of the commit that carries this table, fixed seeds; CI reruns the same command; last line `SIGNOFF OPEN`.
 
 | row | limit | tt | slow_cold | fast_hot | view | status |
 |---|---|---|---|---|---|---|
-| vout_accuracy | ≥ 1.176 and ≤ 1.224 V | 1.184 to 1.213 | 1.184 to 1.214 | 1.183 to 1.213 | schematic | met |
-| phase_margin | ≥ 55 deg | 90.88 | 93.93 | 86.78 | schematic | met |
-| psrr_100k | ≥ 26 dB | 30.27 | 26.66 | 32.63 | schematic | met |
-| enable_to_regulation | ≤ 10 us | 2.178 | 2.997 | 1.542 | schematic | met |
-| undershoot | ≤ 150 mV | 142.5 | 126.7 | 140.4 | schematic | met |
-| ground_current | ≤ 120 uA | 54.02 | not run | not run | schematic | met |
-| shutdown_current | ≤ 1 uA | 0.0935 | 0.03867 | 0.228 | schematic | met |
-| enable_to_regulation_tt | ≤ 10 us | 2.178 | not run | not run | schematic | met |
-| bias_startup | ≤ 2 us | 0.3898 | 0.5384 | 0.2756 | schematic | met |
-| selftest_pass | ≥ 1 | 1 | 1 | 1 | schematic | met |
-| selftest_count | ≤ 1 cycles | 0.179 | 0.2105 | 0.1407 | schematic | met |
+| vout_accuracy | ≥ 1.176 and ≤ 1.224 V | 1.185 to 1.215 | 1.184 to 1.215 | 1.184 to 1.215 | extracted ldo_core, other blocks schematic | met |
+| phase_margin | ≥ 55 deg | 75.73 | 79.32 | 71.64 | extracted ldo_core, other blocks schematic | met |
+| psrr_100k | ≥ 26 dB | 43.54 | 36.42 | 46.73 | extracted ldo_core, other blocks schematic | met |
+| enable_to_regulation | ≤ 10 us | 3.142 | 4.628 | 2.144 | extracted ldo_core, other blocks schematic | met |
+| undershoot | ≤ 150 mV | 167.7 | 129.3 | 198.6 | extracted ldo_core, other blocks schematic | missed, on signoff/pending: 198 mV at fast_hot and 168 mV at tt on the extracted core (130 mV at slow_cold), 157 mV at fast_hot on the schematic: the boost detector reaches full current 16 to 20 ns after fb moves, on about 3.5 uA of excess current into its nodes, and the layout adds 80 to 90 fF to them; six circuit attempts and three layout attempts are recorded in doc/design_notes.rst (Amplifier and loop) |
+| ground_current | ≤ 120 uA | 57.16 | not run | not run | extracted ldo_core, other blocks schematic | met |
+| shutdown_current | ≤ 1 uA | 0.09496 | 0.03931 | 0.2315 | extracted ldo_core, other blocks schematic | met |
+| enable_to_regulation_tt | ≤ 10 us | 3.142 | not run | not run | extracted ldo_core, other blocks schematic | met |
+| bias_startup | ≤ 2 us | 0.5887 | 0.7611 | 0.4573 | schematic | met |
+| selftest_pass | ≥ 1 | 1 | 1 | 1 | extracted ldo_core, other blocks schematic | met |
+| selftest_count | ≤ 1 cycles | 0.2399 | 0.4363 | 0.005174 | extracted ldo_core, other blocks schematic | met |
 | model_agreement | ≤ 3 mV | not run | not run | not run | none | not built, on signoff/pending: the DC output-error model and its command bench are not built yet |
 | sequencer_bench | ≤ 0 | not run | not run | not run | none | not built, on signoff/pending: the sequencer's self-checking Icarus bench and reset test are not built yet |
 | sequencer_setup_slack | ≥ 0 ns | not run | not run | not run | none | not built, on signoff/pending: the sequencer's OpenROAD flow script is not built yet |
 | sequencer_hold_slack | ≥ 0 ns | not run | not run | not run | none | not built, on signoff/pending: the sequencer's OpenROAD flow script is not built yet |
 | sequencer_route | ≤ 0 | not run | not run | not run | none | not built, on signoff/pending: the sequencer's OpenROAD flow script is not built yet |
-| enable_to_regulation_4us | ≤ 4 us | 2.178 | 2.997 | 1.542 | schematic | stretch, met |
-| psrr_1m | ≥ 20 dB | 19.95 | 18.03 | 20.11 | schematic | stretch, missed |
-| sink_current_min | ≥ 9.5 mA | 11 | 9.75 | 12.69 | schematic | met |
-| sink_current_max | ≤ 13 mA | 11 | 9.753 | 12.7 | schematic | met |
-| sink_edge | ≥ 60 and ≤ 100 ns | 80.36 | 84.02 | 68.28 | schematic | met |
-| phase_margin_mismatch | ≥ 55 deg | 90.46 | 93.38 | 86.24 | schematic | met |
-| vaux_current | ≤ 80 uA | 44.02 | 30.94 | 67.65 | schematic | met |
-| startup_overshoot | ≤ 24 mV | 6.338e-06 | 2.478e-07 | 9.732e-05 | schematic | met |
-| power_good_time | ≤ 10 us | 1.776 | 2.531 | 1.157 | schematic | met |
-| pg_through_step | ≥ 1 | 1 | 1 | 1 | schematic | met |
-| pg_rise_trip | ≥ 94.5 and ≤ 97.5 % | 96.11 | 96.11 | 96.12 | schematic | met |
-| pg_fall_trip | ≥ 82 and ≤ 86 % | 84.03 | 84.06 | 84.02 | schematic | met |
-| pg_delay | ≤ 0.5 us | 0.0319 | 0.04643 | 0.02775 | schematic | met |
-| atest_vout | ≤ 24 mV | 6.289 | 7.039 | 5.161 | schematic | met |
-| atest_pg | ≥ 1 | 1 | 1 | 1 | schematic | met |
-| vout_sel10 | ≥ 1.176 and ≤ 1.224 V | 1.2 | 1.2 | 1.2 | schematic | met |
-| sequencing_off | ≤ 0.1 V | 0.001631 | 0.001707 | 0.001915 | schematic | met |
-| sequencing_on | ≤ 1.26 V | 1.208 | 1.203 | 1.204 | schematic | met |
+| enable_to_regulation_4us | ≤ 4 us | 3.142 | 4.628 | 2.144 | extracted ldo_core, other blocks schematic | stretch, missed |
+| psrr_1m | ≥ 20 dB | 19.11 | 17.38 | 19.34 | extracted ldo_core, other blocks schematic | stretch, missed |
+| sink_current_min | ≥ 9.5 mA | 11 | 9.889 | 12.49 | schematic | met |
+| sink_current_max | ≤ 13 mA | 11 | 9.893 | 12.5 | schematic | met |
+| sink_edge | ≥ 60 and ≤ 100 ns | 77.9 | 89.48 | 66.39 | schematic | met |
+| sink_precurrent | ≤ 0.02 mA | 0.01152 | 0.008486 | 0.01489 | schematic | met |
+| sink_fall_edge | ≥ 60 and ≤ 100 ns | 78.32 | 88.57 | 67.85 | schematic | met |
+| sink_current_min_hot | ≥ 9.5 mA | not run | 9.562 | not run | schematic | met |
+| sink_current_max_cold | ≤ 13 mA | not run | not run | 12.9 | schematic | met |
+| sink_edge_hot | ≥ 60 and ≤ 100 ns | not run | 91.37 | not run | schematic | met |
+| sink_edge_cold | ≥ 60 and ≤ 100 ns | not run | not run | 64.67 | schematic | met |
+| sink_fall_edge_hot | ≥ 60 and ≤ 100 ns | not run | 95.07 | not run | schematic | met |
+| sink_fall_edge_cold | ≥ 60 and ≤ 100 ns | not run | not run | 63.03 | schematic | met |
+| sink_precurrent_cold | ≤ 0.02 mA | not run | not run | 0.01519 | schematic | met |
+| sink_amp_phase_margin | ≥ 45 deg | 62.83 | 59.36 | 66.96 | extracted ldo_core, other blocks schematic | met |
+| follower_phase_margin | ≥ 45 deg | 92.74 | 92.49 | 93.01 | extracted ldo_core, other blocks schematic | met |
+| phase_margin_mismatch | ≥ 55 deg | 74.98 | 78.11 | 70.96 | extracted ldo_core, other blocks schematic | met |
+| vaux_current | ≤ 80 uA | 47.13 | 33.46 | 71.04 | extracted ldo_core, other blocks schematic | met |
+| startup_overshoot | ≤ 24 mV | 0.0002528 | 2.41e-05 | 0.03449 | extracted ldo_core, other blocks schematic | met |
+| power_good_time | ≤ 10 us | 2.745 | 4.385 | 1.592 | extracted ldo_core, other blocks schematic | met |
+| pg_through_step | ≥ 1 | 1 | 1 | 1 | extracted ldo_core, other blocks schematic | met |
+| pg_rise_trip | ≥ 94.5 and ≤ 97.5 % | 96.41 | 96.53 | 96.36 | schematic | met |
+| pg_fall_trip | ≥ 82 and ≤ 86 % | 84.02 | 83.91 | 84.17 | schematic | met |
+| pg_delay | ≤ 0.5 us | 0.09089 | 0.1324 | 0.06571 | schematic | met |
+| pg_startup_glitch | ≤ 0.1 V | 2.332e-08 | 7.975e-08 | 3.444e-08 | schematic | met |
+| pg_rise_trip_mismatch | ≥ 94.5 and ≤ 97.5 % | 95.91 to 97.16 | not run | not run | schematic | met |
+| pg_fall_trip_mismatch | ≥ 82 and ≤ 85.5 % | 83.24 to 84.86 | not run | not run | schematic | met |
+| pg_startup_glitch_mismatch | ≤ 0.1 V | 2.376e-08 | not run | not run | schematic | met |
+| pg_edges | ≥ 2 and ≤ 2 | 2 | not run | not run | schematic | met |
+| atest_vout | ≤ 24 mV | 6.425 | 7.188 | 5.299 | extracted ldo_core, other blocks schematic | met |
+| atest_pg | ≥ 1 | 1 | 1 | 1 | extracted ldo_core, other blocks schematic | met |
+| vout_sel10 | ≥ 1.176 and ≤ 1.224 V | 1.2 | 1.2 | 1.2 | extracted ldo_core, other blocks schematic | met |
+| sequencing_off | ≤ 0.1 V | 0.005744 | 0.004775 | 0.006985 | extracted ldo_core, other blocks schematic | met |
+| sequencing_on | ≤ 1.26 V | 1.208 | 1.202 | 1.204 | extracted ldo_core, other blocks schematic | met |
+| phase_margin_gm_sweep | ≥ 55 deg | 75.16 | 79.2 | 70.54 | extracted ldo_core, other blocks schematic | met |
+| psrr_100k_slow_hot | ≥ 26 dB | not run | 32.55 | not run | extracted ldo_core, other blocks schematic | met |
+| psrr_100k_fast_low_supply | ≥ 26 dB | not run | not run | 31.76 | extracted ldo_core, other blocks schematic | met |
+| undershoot_fast_low_supply | ≤ 150 mV | not run | not run | 200.9 | extracted ldo_core, other blocks schematic | missed, on signoff/pending: the same cause as undershoot: 200 mV at fast_hot with VIN 1.45 V and VAUX 3.0 V on the extracted core |
+| undershoot_mismatch | ≤ 150 mV | 175 | not run | not run | extracted ldo_core, other blocks schematic | missed, on signoff/pending: the same cause as undershoot: 162 to 175 mV over 20 mismatch samples at tt on the extracted core |
+| release_overshoot | ≤ 150 mV | 118.2 | 97.53 | 126 | extracted ldo_core, other blocks schematic | met |
+| loop_state_vout | ≥ 1.176 and ≤ 1.224 V | 1.2 | 1.2 | 1.2 | extracted ldo_core, other blocks schematic | met |
+| loop_state_pg | ≥ 1 | 1 | 1 | 1 | extracted ldo_core, other blocks schematic | met |
+| loop_state_bias_ok | ≥ 1 | 1 | 1 | 1 | extracted ldo_core, other blocks schematic | met |
+| psrr_state_vout | ≥ 1.176 and ≤ 1.224 V | 1.2 | 1.2 | 1.2 | extracted ldo_core, other blocks schematic | met |
+| psrr_state_pg | ≥ 1 | 1 | 1 | 1 | extracted ldo_core, other blocks schematic | met |
+| psrr_state_bias_ok | ≥ 1 | 1 | 1 | 1 | extracted ldo_core, other blocks schematic | met |
 
 Notes of the same run:
 
-- ldo_bias, ldo_pgood, ldo_test, ldo_ea, ldo_pass: simulated from the SPICE netlist, with no layout extracted
+- ldo_bias, ldo_pgood, ldo_test: simulated from the SPICE netlist, with no layout extracted
 - ground_current: the specification sets ground current at the typical corner only
 - enable_to_regulation_tt: the main function on transistors at the typical corner alone, held from the first whole circuit on
 - ldo_bias: simulated from the SPICE netlist, with no layout extracted
@@ -146,11 +174,29 @@ Notes of the same run:
 - sequencer_hold_slack: the flow script times its own slow and fast Liberty corners
 - sequencer_route: the flow script runs the stock flow once
 - ldo_test: simulated from the SPICE netlist, with no layout extracted
-- ldo_pass, ldo_pgood: simulated from the SPICE netlist, with no layout extracted
+- sink_current_min_hot: the sink's resistor is highest at 85 C with high passives, which only slow_cold carries
+- sink_current_max_cold: the sink's resistor is lowest at -40 C with low passives, which only fast_hot carries
+- sink_edge_hot: the ramp's resistor is highest at 85 C with high passives, which only slow_cold carries
+- sink_edge_cold: the ramp's resistor is lowest at -40 C with low passives, which only fast_hot carries
+- sink_fall_edge_hot: the ramp's resistor is highest at 85 C with high passives, which only slow_cold carries
+- sink_fall_edge_cold: the ramp's resistor is lowest at -40 C with low passives, which only fast_hot carries
+- sink_precurrent_cold: the preset replica draws most with fast transistors, and -40 C moves only the fast corner's temperature
+- ldo_pass, ldo_bias, ldo_pgood: simulated from the SPICE netlist, with no layout extracted
+- pg_rise_trip_mismatch: mismatch at the typical corner; the nominal trips hold at every corner in pg_rise_trip
+- pg_fall_trip_mismatch: mismatch at the typical corner; the nominal trips hold at every corner in pg_fall_trip
+- pg_startup_glitch_mismatch: mismatch at the typical corner; the nominal case holds at every corner in pg_startup_glitch
+- pg_edges: mismatch at the typical corner
+- pg_edges is 2 in every sample
+- psrr_100k_slow_hot: the slow and hot crossing moves only the slow corner's temperature
+- psrr_100k_fast_low_supply: the fast and hot crossing at low supply moves only the fast corner's supplies
+- undershoot_fast_low_supply: the fast and hot crossing at low supply moves only the fast corner's supplies
+- undershoot_mismatch: mismatch is drawn about the typical corner
 - bench dc: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
 - bench loop: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
 - bench psrr: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
 - bench load_step: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
+- bench sink_loop: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
+- bench follower_loop: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
 - bench atest: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
 
 <!-- RESULTS_TABLE end -->
@@ -200,8 +246,9 @@ that everything that failed is listed in `signoff/pending`.
 | `python3 scripts/results_table.py --run TEXT` | rewrites the results table above from the last `signoff run signoff/flashstart.toml` in `build/signoff/flashstart`, naming the run as TEXT |
 
 CI runs `.ci/run`, which installs the Python packages, prints `signoff/pending` and calls
-`make test`. In a clean clone with an empty HOME on 8 cores it took 367 s (369 s in a clone with nothing beside it), of which the full sign-off
-run is almost all.
+`make test`. In a clean clone with an empty HOME on 8 cores `make test` took 889 s (15 minutes
+for the whole script), of which the sign-off run of `signoff/flashstart.toml` is about 12
+minutes and that of `signoff/ldo_core.toml` about 2.
 
 ## Layout of the repository
 
