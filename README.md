@@ -255,7 +255,7 @@ and the whole run of `signoff/ldo_core.toml` under a minute.
 | path | contents |
 |---|---|
 | `xschem/` | leaf schematics, one block a file; `xschem/gen/` holds the scripts that type out the regular ones (`ldo_pgood.sch` comes from `python3 xschem/gen/ldo_pgood.py xschem/ldo_pgood.sch` and `ldo_pass.sch` from `python3 xschem/gen/ldo_pass.py`; each carries a text line naming its generator and is changed only through the script) |
-| `layout/` | the Magic script of the drawn core (`ldo_core.tcl`, which sources `ldo_pass.tcl` and `ldo_ea.tcl`) and the check configurations of the two cells |
+| `layout/` | the Magic script of the drawn core (`ldo_core.tcl`, which sources `ldo_pass.tcl` and `ldo_ea.tcl`), the extraction script, and a check configuration for each cell alone (`ldo_pass.check.toml`, `ldo_ea.check.toml`), for DRC and LVS of that cell's GDS after its script is run by itself in `build/layout/` |
 | `crossings/` | the configuration of the crossing corners, outside `signoff/` so that CI does not run it whole |
 | `spice/` | ldo_core and the top level, hand-written; `make` assembles the drawn core's schematic from `spice/ldo_core.spice` and the two leaf netlists |
 | `rtl/` | the sequencer |
