@@ -246,7 +246,8 @@ that everything that failed is listed in `signoff/pending`.
 | `python3 scripts/results_table.py --run TEXT` | rewrites the results table above from the last `signoff run signoff/flashstart.toml` in `build/signoff/flashstart`, naming the run as TEXT |
 
 CI runs `.ci/run`, which installs the Python packages, prints `signoff/pending` and calls
-`make test`. In a clean clone with an empty HOME on 8 cores `make test` took 889 s (15 minutes
+`make test`. In a clean clone with an empty HOME on 8 cores `make test` took 889 s (825 s in a
+clone with nothing beside it; 15 minutes
 for the whole script), of which the specification rows of `signoff/flashstart.toml` took 849 s
 and the whole run of `signoff/ldo_core.toml` under a minute.
 
