@@ -247,9 +247,9 @@ that everything that failed is listed in `signoff/pending`.
 
 CI runs `.ci/run`, which installs the Python packages, prints `signoff/pending` and calls
 `make test`. In a clean clone with an empty HOME on 8 cores `make test` took 889 s (825 s in a
-clone with nothing beside it; 15 minutes
-for the whole script), of which the specification rows of `signoff/flashstart.toml` took 849 s
-and the whole run of `signoff/ldo_core.toml` under a minute.
+clone with nothing beside it, 15 minutes for the whole script), of which the specification rows
+of `signoff/flashstart.toml` took 849 s and the whole run of `signoff/ldo_core.toml` under a
+minute.
 
 ## Layout of the repository
 
