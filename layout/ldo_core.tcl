@@ -49,7 +49,6 @@ foreach net $shared {
     set y_over [expr {$spine_top + 80.0 + 2.0 * $k}]
     set x_down [expr {$channel_x + 2.0 * $k}]
     lassign [dict get $pass_pins $net] layer y1 y2
-    set y_pin [expr {$pass_y + ($y1 + $y2) / 2.0}]
     rect metal4 [expr {$x_spine - 0.3}] [expr {$spine_top - 1.0}] [expr {$x_spine + 0.3}] [expr {$y_over + 0.5}]
     via3_at $x_spine $y_over
     rect metal3 [expr {$x_spine - 0.3}] [expr {$y_over - 0.5}] [expr {$x_down + 0.3}] [expr {$y_over + 0.5}]

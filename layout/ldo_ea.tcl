@@ -204,8 +204,7 @@ proc channel_tracks {rows} {
 }
 
 proc draw_ldo_ea {} {
-    global ea_rows ea_ports
-    set pitch 1.0
+    global ea_rows ea_ports ea_local
     drc off
     load ldo_ea -force
     box 0 0 0 0
@@ -218,9 +217,9 @@ proc draw_ldo_ea {} {
     for {set c 0} {$c < [llength $tracks]} {incr c} {
         set order [lindex $tracks $c]
         set n [llength $order]
-        set pitch 1.0
-        if {[llength [lmap key $order {expr {[file dirname $key] in $::ea_local ? [continue] : $key}}]] == 0} {
-            set pitch 2.0
+        set pitch 2.0
+        foreach key $order {
+            if {[file dirname $key] ni $ea_local} { set pitch 1.0 }
         }
         set yt [expr {$y + 1.0 + $n * $pitch}]
         foreach net $order {

@@ -9,6 +9,16 @@ proc pad {y end} {
     return [list [expr {$y + 0.03}] [expr {$y + 2.135}]]
 }
 
+# Via each finger's strip onto its strap: sources to the lower, drains to the upper
+proc strip_vias {x0 yc fingers pitch} {
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set x [expr {$x0 + $i * $pitch}]
+        set y_strip [expr {$i % 2 ? $yc + 0.75 : $yc - 4.25}]
+        rect metal1 [expr {$x - 0.13}] $y_strip [expr {$x + 0.13}] [expr {$y_strip + 3.5}]
+        rect via1 [expr {$x - 0.13}] [expr {$y_strip + 0.05}] [expr {$x + 0.13}] [expr {$y_strip + 3.45}]
+    }
+}
+
 proc draw_ldo_pass {} {
     set rows 10
     set fingers 60
@@ -29,16 +39,7 @@ proc draw_ldo_pass {} {
         set x9 [expr {$x0 + $fingers * $pitch}]
 
         # drains up to the VIN strap, sources down to the VOUT strap
-        for {set i 0} {$i <= $fingers} {incr i} {
-            set x [expr {$x0 + $i * $pitch}]
-            if {$i % 2 == 0} {
-                set ya [expr {$yc - 4.25}]
-            } else {
-                set ya [expr {$yc + 0.75}]
-            }
-            rect metal1 [expr {$x - 0.13}] $ya [expr {$x + 0.13}] [expr {$ya + 3.5}]
-            rect via1 [expr {$x - 0.13}] [expr {$ya + 0.05}] [expr {$x + 0.13}] [expr {$ya + 3.45}]
-        }
+        strip_vias $x0 $yc $fingers $pitch
         rect metal2 [expr {$x0 - 6.0}] [expr {$yc - 4.25}] [expr {$x9 + 0.2}] [expr {$yc - 0.75}]
         rect metal2 [expr {$x0 - 0.2}] [expr {$yc + 0.75}] [expr {$x9 + 6.0}] [expr {$yc + 4.25}]
 
@@ -220,12 +221,7 @@ proc draw_ldo_pass {} {
     set xc [expr {([lindex $bounds 0] + [lindex $bounds 2]) / 2.0}]
     set yc [expr {([lindex $bounds 1] + [lindex $bounds 3]) / 2.0}]
     set x0 [expr {$xc - 10 * $pitch}]
-    for {set i 0} {$i <= 20} {incr i} {
-        set x [expr {$x0 + $i * $pitch}]
-        set y_strip [expr {$i % 2 ? $yc + 0.75 : $yc - 4.25}]
-        rect metal1 [expr {$x - 0.13}] $y_strip [expr {$x + 0.13}] [expr {$y_strip + 3.5}]
-        rect via1 [expr {$x - 0.13}] [expr {$y_strip + 0.05}] [expr {$x + 0.13}] [expr {$y_strip + 3.45}]
-    }
+    strip_vias $x0 $yc 20 $pitch
     rect metal2 [expr {$x0 - 0.2}] [expr {$yc - 4.25}] [expr {$x9 + 11.0}] [expr {$yc - 0.75}]
     rect via2 [expr {$x9 + 1.7}] [expr {$yc - 4.05}] [expr {$x9 + 10.8}] [expr {$yc - 0.95}]
     rect metal2 -3.0 [expr {$yc + 0.75}] [expr {$x0 + 20 * $pitch + 0.2}] [expr {$yc + 4.25}]
