@@ -96,7 +96,7 @@ which the extracted core misses.
 
 <!-- RESULTS_TABLE begin: written by scripts/results_table.py, do not edit -->
 
-Figures of a full `signoff run signoff/flashstart.toml` (signoff 1.6c) in a clean clone with an empty HOME, on the sources of the commit that carries this table, fixed seeds; CI reruns the same command; last line `SIGNOFF OPEN`.
+Figures of a full `signoff run signoff/flashstart.toml` (signoff 1.6c) in a fresh clone with an empty HOME and nothing beside it, on the sources of the commit that carries this table, fixed seeds; CI reruns the same command; last line `SIGNOFF OPEN`.
 
 | row | limit | tt | slow_cold | fast_hot | view | status |
 |---|---|---|---|---|---|---|
@@ -110,7 +110,7 @@ Figures of a full `signoff run signoff/flashstart.toml` (signoff 1.6c) in a clea
 | enable_to_regulation_tt | ≤ 10 us | 3.142 | not run | not run | extracted ldo_core, other blocks schematic | met |
 | bias_startup | ≤ 2 us | 0.5887 | 0.7611 | 0.4573 | schematic | met |
 | selftest_pass | ≥ 1 | 1 | 1 | 1 | extracted ldo_core, other blocks schematic | met |
-| selftest_count | ≤ 1 cycles | 0.2399 | 0.4363 | 0.005174 | extracted ldo_core, other blocks schematic | met |
+| selftest_count | ≤ 1 cycles | 0.2395 | 0.4363 | 0.005174 | extracted ldo_core, other blocks schematic | met |
 | model_agreement | ≤ 3 mV | not run | not run | not run | none | not built, on signoff/pending: the DC output-error model and its command bench are not built yet |
 | sequencer_bench | ≤ 0 | not run | not run | not run | none | not built, on signoff/pending: the sequencer's self-checking Icarus bench and reset test are not built yet |
 | sequencer_setup_slack | ≥ 0 ns | not run | not run | not run | none | not built, on signoff/pending: the sequencer's OpenROAD flow script is not built yet |
@@ -130,12 +130,12 @@ Figures of a full `signoff run signoff/flashstart.toml` (signoff 1.6c) in a clea
 | sink_fall_edge_hot | ≥ 60 and ≤ 100 ns | not run | 95.07 | not run | schematic | met |
 | sink_fall_edge_cold | ≥ 60 and ≤ 100 ns | not run | not run | 63.03 | schematic | met |
 | sink_precurrent_cold | ≤ 0.02 mA | not run | not run | 0.01519 | schematic | met |
-| sink_amp_phase_margin | ≥ 45 deg | 62.83 | 59.36 | 66.96 | extracted ldo_core, other blocks schematic | met |
+| sink_amp_phase_margin | ≥ 45 deg | 62.83 | 59.32 | 66.96 | extracted ldo_core, other blocks schematic | met |
 | follower_phase_margin | ≥ 45 deg | 92.74 | 92.49 | 93.01 | extracted ldo_core, other blocks schematic | met |
 | phase_margin_mismatch | ≥ 55 deg | 74.98 | 78.11 | 70.96 | extracted ldo_core, other blocks schematic | met |
 | vaux_current | ≤ 80 uA | 47.13 | 33.46 | 71.04 | extracted ldo_core, other blocks schematic | met |
-| startup_overshoot | ≤ 24 mV | 0.0002528 | 2.41e-05 | 0.03449 | extracted ldo_core, other blocks schematic | met |
-| power_good_time | ≤ 10 us | 2.745 | 4.385 | 1.592 | extracted ldo_core, other blocks schematic | met |
+| startup_overshoot | ≤ 24 mV | 0.0002528 | 1.292e-05 | 0.03449 | extracted ldo_core, other blocks schematic | met |
+| power_good_time | ≤ 10 us | 2.745 | 4.387 | 1.592 | extracted ldo_core, other blocks schematic | met |
 | pg_through_step | ≥ 1 | 1 | 1 | 1 | extracted ldo_core, other blocks schematic | met |
 | pg_rise_trip | ≥ 94.5 and ≤ 97.5 % | 96.41 | 96.53 | 96.36 | schematic | met |
 | pg_fall_trip | ≥ 82 and ≤ 86 % | 84.02 | 83.91 | 84.17 | schematic | met |
@@ -246,9 +246,9 @@ that everything that failed is listed in `signoff/pending`.
 | `python3 scripts/results_table.py --run TEXT` | rewrites the results table above from the last `signoff run signoff/flashstart.toml` in `build/signoff/flashstart`, naming the run as TEXT |
 
 CI runs `.ci/run`, which installs the Python packages, prints `signoff/pending` and calls
-`make test`. In a clean clone with an empty HOME on 8 cores `make test` took 889 s (825 s in a
-clone with nothing beside it, 15 minutes for the whole script), of which the specification rows
-of `signoff/flashstart.toml` took 849 s and the whole run of `signoff/ldo_core.toml` under a
+`make test`. In a fresh clone with an empty HOME and nothing beside it, on 8 cores, `make test`
+took 778 s (13 minutes for the whole script), of which the specification rows of
+`signoff/flashstart.toml` took 741 s and the whole run of `signoff/ldo_core.toml` under a
 minute.
 
 ## Layout of the repository
