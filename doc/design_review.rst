@@ -209,6 +209,6 @@ findings are R10 to R20.
      - Benches sink_loop and follower_loop inject at each amplifier's input on the whole macro with
        its board loads and take the loop gain from the closed-loop ratio.
      - Rows sink_amp_phase_margin and follower_phase_margin, at least 45 degrees, every corner.
-     - Met: sink amplifier 62.8, 59.4 and 67.0 degrees, follower 92.7, 92.5 and 93.0 degrees at tt,
+     - Met: sink amplifier 62.8, 59.3 and 67.0 degrees, follower 92.7, 92.5 and 93.0 degrees at tt,
        slow_cold and fast_hot (limit 45).
 
