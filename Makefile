@@ -52,9 +52,11 @@ $(BUILD)/layout/ldo_core.extracted.spice: $(BUILD)/layout/ldo_core.gds layout/ex
 # compile the sequencer for d_cosim
 rtl: $(SEQUENCER)
 
-$(SEQUENCER): rtl/ldo_selftest.sv
+RTL := rtl/ldo_selftest_limits.sv rtl/ldo_selftest.sv
+
+$(SEQUENCER): $(RTL)
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -o $@ $(RTL)
 
 # start-up and self-test at the typical corner
 main: all

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module ldo_selftest #(
-    parameter int LIMIT = 90,
+    parameter int LIMIT = ldo_selftest_limits::LIMIT,
     parameter int WINDOW = 32
 ) (
     input  logic       clk,
