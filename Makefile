@@ -11,7 +11,7 @@ SEQUENCER := $(BUILD)/rtl/ldo_selftest.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 MAIN_CONFIG := signoff/flashstart.toml
 
-.PHONY: all netlist rtl layout main test signoff pytest plots crossings clean
+.PHONY: all netlist rtl layout main test signoff pytest plots crossings limits clean
 
 all: netlist rtl $(BUILD)/core/ldo_core.spice layout
 
@@ -92,3 +92,7 @@ crossings: all
 
 clean:
 	rm -rf $(BUILD)
+
+# tester limits and the sequencer's LIMIT from the model and the start-up bench, outside CI
+limits: all
+	$(PYTHON) -m flashstart.limits --doc doc/tester_limits.rst --rtl rtl/ldo_selftest_limits.sv
