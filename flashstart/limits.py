@@ -104,7 +104,8 @@ def collect():
         for load in LOADS:
             models[(corner, load)] = read_figures(
                 os.path.join(run_folder("model", corner, f"{corner}_iload_{load}"), "command.log"),
-                ["vout_model_v", "vout_transistor_v", "error_mv", "offset_mv", "gain_db", "gm_us", "load_term_mv"])
+                ["vout_model_v", "vout_transistor_v", "error_mv", "offset_mv", "gain_db", "gm_us",
+                 "load_regulation_mv", "line_regulation_mv_per_v"])
     for corner in MISMATCH_CORNERS:
         offsets[corner] = [
             read_figures(
@@ -166,10 +167,14 @@ def write_doc(path, startup, models, offsets, limit, windows, guards):
                      f"{low:.4f}", f"{high:.4f}"])
     out += rst_table(["load", "model error (mV)", "span (mV)", "tester (mV)", "low (V)", "high (V)"], rows)
     rows = [[corner, f"{float(load) * 1e3:g}", f"{m['vout_model_v']:.5f}", f"{m['vout_transistor_v']:.5f}",
-             f"{m['error_mv']:.4f}", f"{m['offset_mv']:.3f}", f"{m['gain_db']:.1f}", f"{m['gm_us']:.1f}"]
+             f"{m['error_mv']:.4f}", f"{m['offset_mv']:.3f}", f"{m['gain_db']:.1f}", f"{m['gm_us']:.1f}",
+             f"{m['load_regulation_mv']:.3f}", f"{m['line_regulation_mv_per_v']:.3f}"]
             for (corner, load), m in models.items()]
+    out += ["The model's parameters and its VOUT against the transistor loop at each corner. Load",
+            "regulation is the model's VOUT at 10 mA less that at 0.5 mA, line regulation its change",
+            "from VIN 1.45 to 1.95 V at the load of the line, both from the model alone.", ""]
     out += rst_table(["corner", "load (mA)", "VOUT model (V)", "VOUT transistors (V)", "error (mV)",
-                      "offset (mV)", "gain (dB)", "Gm (uS)"], rows)
+                      "offset (mV)", "gain (dB)", "Gm (uS)", "load regulation (mV)", "line regulation (mV/V)"], rows)
 
     out += ["Mismatch", "--------", "",
             "The model's VOUT over mismatch, from the amplifier's offset and the divider ratio of each",

@@ -18,6 +18,7 @@ GATE_SWEEP = (1.3, 3.0, 0.002)
 COARSE_STEPS_MV = (-30, -20, -10, -5, -2, -1, 0, 1, 2, 5, 10, 20, 30)
 FINE_STEPS_MV = (-0.5, -0.2, 0, 0.2, 0.5)
 TABLE_LOADS = (0.1e-3, 20e-3)
+VIN_RANGE = (1.45, 1.95)
 
 PASS_DECK = """\
 pass stage: divider ratio, VGS against load and VIN, gate leakage
@@ -243,6 +244,13 @@ def main(argv=None):
                  VOUT_REF + stage.vgs(10e-3, corner["vin"] - VOUT_REF)]
         amp = amplifier(folder, corner, gates)
         terms = model.output(VREF, load, corner["vin"], divider, amp, stage, LOAD_REF)
+
+        # load and line regulation from the model alone
+        def vout(load_a, vin_v):
+            return model.output(VREF, load_a, vin_v, divider, amp, stage, LOAD_REF).vout_v
+
+        load_regulation = vout(10e-3, corner["vin"]) - vout(LOAD_REF, corner["vin"])
+        line_regulation = (vout(load, VIN_RANGE[1]) - vout(load, VIN_RANGE[0])) / (VIN_RANGE[1] - VIN_RANGE[0])
         figures = {
             "vout_model_v": terms.vout_v,
             "beta": divider.beta,
@@ -255,6 +263,8 @@ def main(argv=None):
             "load_term_mv": terms.load_v * 1e3,
             "line_term_mv": terms.line_v * 1e3,
             "leak_term_mv": terms.leak_v * 1e3,
+            "load_regulation_mv": load_regulation * 1e3,
+            "line_regulation_mv_per_v": line_regulation * 1e3,
         }
         if not args.blocks_only:
             vout = transistor_loop(folder, corner, load, root)
