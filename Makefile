@@ -11,7 +11,7 @@ SEQUENCER := $(BUILD)/rtl/ldo_selftest.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 MAIN_CONFIG := signoff/flashstart.toml
 
-.PHONY: all netlist rtl layout main test signoff pytest plots crossings clean
+.PHONY: all netlist rtl layout main test signoff pytest plots crossings sequencer clean
 
 all: netlist rtl $(BUILD)/core/ldo_core.spice layout
 
@@ -57,6 +57,10 @@ RTL := rtl/ldo_selftest_limits.sv rtl/ldo_selftest.sv
 $(SEQUENCER): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
+
+# sequencer testbench and reset test in Icarus, into build/sequencer
+sequencer:
+	$(PYTHON) scripts/sequencer_bench.py
 
 # start-up and self-test at the typical corner
 main: all

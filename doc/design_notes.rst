@@ -497,6 +497,30 @@ Operating point found only by the transient fallback with the boost clamps
    help, nor did nodesets on VOUT, the gate and fb. The AC benches now print the state they
    linearise about, held by rows, and the item stands in signoff/pending.
 
+Sequencer
+---------
+
+Figures in this section come from ``python3 scripts/sequencer_bench.py`` (bench sequencer) and
+``signoff sim signoff/flashstart.toml selftest --corner tt --samples 0``.
+
+PASS with a PG dip in the last two cycles of the sink window
+   The asynchronous capture of a PG fall was cleared when the window was disarmed, on the same
+   clock edge as the sample, while a fall in the last two cycles was still in its two-flop
+   synchroniser. A 30 ns dip in cycle 30 or 31 of the window, or 5 ns before its end, gave pass
+   high and pg_drop low. The sequencer now turns the sink off at the end of the window as
+   before, waits two more cycles (state CLOSE) for the capture to pass the synchroniser, and
+   then sets done and pass. The capture is cleared only in reset, so done comes 34 cycles after
+   sink_en rises instead of 32.
+
+pass unknown in the whole-circuit run after the first fix
+   The first fix cleared the capture directly from rst_n. In the d_cosim run rst_n is low from
+   time 0 with no edge on it, so that flop never left x and pass sat at half the rail (row
+   selftest_pass missed at tt). The capture is now cleared by drop_hold, a clocked flop that
+   takes its reset on clock edges like the others, and the whole-circuit run gives pass 1 with
+   count 22 against 22.24 cycles (error 0.24 cycles). The testbench holds reset from time 0
+   with no edge and its macro model drives pg without one, so Icarus covers this case, and the
+   reset test runs both with and without an edge at time 0.
+
 Measurement code
 ----------------
 

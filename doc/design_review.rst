@@ -86,7 +86,9 @@ their schematics.
      - Rising trip at 96% and falling trip at 84%, each a divider tap selected by the comparator's
        output; the sequencer keeps a sticky pg_drop flag.
      - Rows pg_rise_trip, pg_fall_trip and pg_delay (bench pgood), pg_through_step (bench
-       load_step). The Icarus glitch cases are not built yet.
+       load_step). Row sequencer_bench (bench sequencer): a 30 ns PG dip in each of the 32
+       cycles of the sink window, dips of 1, 3, 5 and 99 ns, a 450 ns drop, and two dips after
+       the window that must not count.
      - Met: rising trip 96.41, 96.53 and 96.36%, falling trip 84.02, 83.91 and 84.17%, tap to PG
        0.091, 0.132 and 0.066 us, PG held through the step at every corner. The Icarus cases are
        open (sequencer-bench).
@@ -97,7 +99,11 @@ their schematics.
      - PG held low until bias_ok; start taken only while idle and with pg low; saturating
        subtraction; LIMIT to come from the model's reading of the startup bench.
      - Rows selftest_pass and selftest_count (bench selftest); bench startup prints
-       pg_to_settle_us. The Icarus cases and the model's LIMIT are not built yet.
+       pg_to_settle_us. Row sequencer_bench (bench sequencer): start with PG already high and
+       while busy, reset while waiting and while sinking, PG that never comes, count within
+       one cycle and pass exactly when count <= LIMIT over 31 delays on both sides of LIMIT,
+       and the reset test with and without an edge at time 0. The model's LIMIT is not built
+       yet.
      - Met: PASS latched at every corner; count within 0.24, 0.44 and 0.01 cycles at tt, slow_cold
        and fast_hot (limit 1). The Icarus cases and the model's LIMIT are open (sequencer-bench,
        model).

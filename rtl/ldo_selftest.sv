@@ -17,10 +17,11 @@ module ldo_selftest #(
     output logic [7:0] count
 );
 
-    typedef enum logic [1:0] {
+    typedef enum logic [2:0] {
         IDLE,
         WAIT_PG,
         SINK,
+        CLOSE,
         FINISH
     } state_t;
 
@@ -32,6 +33,7 @@ module ldo_selftest #(
     logic [5:0] window;
     logic       timeout;
     logic       armed;
+    logic       drop_hold;
     logic       drop_event;
     logic       drop_meta, drop_sync;
 
@@ -47,9 +49,12 @@ module ldo_selftest #(
     end
 
     // catch any fall of pg while the window is armed, however short
-    always_ff @(negedge pg or negedge armed) begin
-        if (!armed) drop_event <= 1'b0;
-        else        drop_event <= 1'b1;
+    // Only drop_hold, which falls in reset, clears the capture. A clear on disarm would lose
+    // a fall in the last two cycles of the window before it passes the synchroniser, and a
+    // clear straight from rst_n misses a reset that is low from time 0 with no edge.
+    always_ff @(negedge pg or negedge drop_hold) begin
+        if (!drop_hold) drop_event <= 1'b0;
+        else if (armed) drop_event <= 1'b1;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -69,6 +74,7 @@ module ldo_selftest #(
             en      <= 1'b0;
             sink_en <= 1'b0;
             armed   <= 1'b0;
+            drop_hold <= 1'b0;
             done    <= 1'b0;
             pass    <= 1'b0;
             pg_drop <= 1'b0;
@@ -91,6 +97,7 @@ module ldo_selftest #(
                         state   <= SINK;
                         sink_en <= 1'b1;
                         armed   <= 1'b1;
+                        drop_hold <= 1'b1;
                         window  <= '0;
                         count   <= (cycles > SYNC_CYCLES) ? cycles - SYNC_CYCLES : '0;
                     end else if (cycles == 8'hff) begin
@@ -107,12 +114,21 @@ module ldo_selftest #(
                     if (drop_sync || !pg_sync) pg_drop <= 1'b1;
                     window <= window + 1'b1;
                     if (window == WINDOW - 1) begin
-                        state   <= FINISH;
+                        state   <= CLOSE;
                         sink_en <= 1'b0;
                         armed   <= 1'b0;
-                        done    <= 1'b1;
-                        pass    <= pg_sync && !pg_drop && !drop_sync && !timeout
-                                   && (count <= LIMIT);
+                        window  <= '0;
+                    end
+                end
+
+                // wait for a late capture to pass the synchroniser
+                CLOSE: begin
+                    if (drop_sync) pg_drop <= 1'b1;
+                    window <= window + 1'b1;
+                    if (window == SYNC_CYCLES - 1) begin
+                        state <= FINISH;
+                        done  <= 1'b1;
+                        pass  <= !pg_drop && !drop_sync && !timeout && (count <= LIMIT);
                     end
                 end
 

@@ -242,6 +242,7 @@ that everything that failed is listed in `signoff/pending`.
 | `make test` | runs the measurement tests (pytest), then `signoff run` on every configuration in `signoff/` |
 | `make plots` | reruns start-up and the load step at typical and redraws `doc/img/` |
 | `make layout` | draws ldo_core with Magic into `build/layout/` (part of `make all`) |
+| `make sequencer` | runs the sequencer's Icarus testbench and reset test into `build/sequencer/` and prints `failures = N` (bench sequencer of the sign-off) |
 | `make crossings` | runs each block's shortest bench at the crossing corners and writes `doc/crossings.rst` (outside CI) |
 | `python3 scripts/results_table.py --run TEXT` | rewrites the results table above from the last `signoff run signoff/flashstart.toml` in `build/signoff/flashstart`, naming the run as TEXT |
 
@@ -260,9 +261,9 @@ minute.
 | `crossings/` | the configuration of the crossing corners, outside `signoff/` so that CI does not run it whole |
 | `spice/` | ldo_core and the top level, hand-written; `make` assembles the drawn core's schematic from `spice/ldo_core.spice` and the two leaf netlists |
 | `rtl/` | the sequencer |
-| `benches/` | ngspice decks, one per figure group |
+| `benches/` | ngspice decks, one per figure group; `benches/sequencer/` holds the sequencer's Icarus testbench, its reset test and a behavioural model of the macro's EN-to-PG response |
 | `flashstart/` | measurement code used by the benches' post-processing |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes and plots |
-| `scripts/` | the results table, the plots and the crossings run |
-| `tests/` | tests of the measurement code and of the results table; `tests/cases/` holds the project's own test decks and `tests/faults/` the planted faults, each a patch whose first lines say it is a deliberate test bug |
+| `scripts/` | the results table, the plots, the crossings run and the sequencer bench |
+| `tests/` | tests of the measurement code, of the results table and of the sequencer bench's log parser; `tests/cases/` holds the project's own test decks and `tests/faults/` the planted faults, each a patch whose first lines say it is a deliberate test bug |
