@@ -99,4 +99,4 @@ clean:
 
 # tester limits and the sequencer's LIMIT from the model and the start-up bench, outside CI
 limits: all
-	$(PYTHON) -m flashstart.limits --doc doc/tester_limits.rst --rtl rtl/ldo_selftest_limits.sv
+	$(PYTHON) -m flashstart.limits --doc doc/tester_limits.rst --rtl rtl/ldo_selftest_limits.sv --datasheet doc/datasheet.rst

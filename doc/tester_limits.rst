@@ -41,17 +41,17 @@ within 10 us at any corner the bench covers:
      - 3.694
      - 0.293
    * - ff_hot_low
-     - 2.114
+     - 2.116
      - 2.348
-     - 0.233
+     - 0.232
    * - ff_cold_high
      - 1.884
      - 2.636
      - 0.752
    * - ss_low_rc
-     - 3.157
+     - 3.160
      - 3.271
-     - 0.114
+     - 0.110
    * - ff_high_rc
      - 1.964
      - 2.891
@@ -89,6 +89,10 @@ accuracy of 2 mV.
      - 1.1793
      - 1.2207
 
+The model's parameters and its VOUT against the transistor loop at each corner. Load
+regulation is the model's VOUT at 10 mA less that at 0.5 mA, line regulation its change
+from VIN 1.45 to 1.95 V at the load of the line, both from the model alone.
+
 .. list-table::
    :header-rows: 1
 
@@ -100,6 +104,8 @@ accuracy of 2 mV.
      - offset (mV)
      - gain (dB)
      - Gm (uS)
+     - load regulation (mV)
+     - line regulation (mV/V)
    * - tt
      - 0.5
      - 1.19991
@@ -108,6 +114,8 @@ accuracy of 2 mV.
      - 0.044
      - 84.6
      - 137.5
+     - -0.020
+     - 0.006
    * - tt
      - 10
      - 1.19989
@@ -116,6 +124,8 @@ accuracy of 2 mV.
      - 0.044
      - 84.6
      - 137.5
+     - -0.020
+     - 0.005
    * - slow_cold
      - 0.5
      - 1.19992
@@ -124,6 +134,8 @@ accuracy of 2 mV.
      - 0.040
      - 86.1
      - 120.9
+     - -0.024
+     - 0.006
    * - slow_cold
      - 10
      - 1.19990
@@ -132,6 +144,8 @@ accuracy of 2 mV.
      - 0.040
      - 86.1
      - 120.9
+     - -0.024
+     - 0.006
    * - fast_hot
      - 0.5
      - 1.19968
@@ -140,6 +154,8 @@ accuracy of 2 mV.
      - 0.159
      - 78.1
      - 175.2
+     - -0.051
+     - 0.012
    * - fast_hot
      - 10
      - 1.19963
@@ -148,6 +164,8 @@ accuracy of 2 mV.
      - 0.159
      - 78.1
      - 175.2
+     - -0.051
+     - 0.010
    * - ss_hot
      - 0.5
      - 1.19976
@@ -156,6 +174,8 @@ accuracy of 2 mV.
      - 0.110
      - 80.9
      - 118.9
+     - -0.889
+     - 0.013
    * - ss_hot
      - 10
      - 1.19887
@@ -164,6 +184,8 @@ accuracy of 2 mV.
      - 0.110
      - 80.9
      - 118.9
+     - -0.889
+     - 0.014
    * - ff_hot_low
      - 0.5
      - 1.19964
@@ -172,6 +194,8 @@ accuracy of 2 mV.
      - 0.167
      - 78.0
      - 157.9
+     - -0.883
+     - 0.020
    * - ff_hot_low
      - 10
      - 1.19876
@@ -180,6 +204,8 @@ accuracy of 2 mV.
      - 0.167
      - 78.0
      - 157.9
+     - -0.883
+     - 0.020
    * - ff_cold_high
      - 0.5
      - 1.19999
@@ -188,6 +214,8 @@ accuracy of 2 mV.
      - 0.006
      - 89.5
      - 179.9
+     - -0.009
+     - 0.003
    * - ff_cold_high
      - 10
      - 1.19998
@@ -196,6 +224,8 @@ accuracy of 2 mV.
      - 0.006
      - 89.5
      - 179.9
+     - -0.009
+     - 0.002
    * - ss_low_rc
      - 0.5
      - 1.19992
@@ -204,6 +234,8 @@ accuracy of 2 mV.
      - 0.041
      - 85.0
      - 152.2
+     - -0.024
+     - 0.007
    * - ss_low_rc
      - 10
      - 1.19989
@@ -212,6 +244,8 @@ accuracy of 2 mV.
      - 0.041
      - 85.0
      - 152.2
+     - -0.024
+     - 0.006
    * - ff_high_rc
      - 0.5
      - 1.19967
@@ -220,6 +254,8 @@ accuracy of 2 mV.
      - 0.163
      - 78.5
      - 139.7
+     - -0.049
+     - 0.011
    * - ff_high_rc
      - 10
      - 1.19962
@@ -228,6 +264,8 @@ accuracy of 2 mV.
      - 0.163
      - 78.5
      - 139.7
+     - -0.049
+     - 0.010
 
 Mismatch
 --------

@@ -119,7 +119,7 @@ def rst_table(header, rows):
     out = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
         out.append(f"   * - {row[0]}")
-        out += [f"     - {cell}" for cell in row[1:]]
+        out += [f"     - {cell}".rstrip() for cell in row[1:]]
     return out + [""]
 
 
@@ -192,11 +192,59 @@ def write_doc(path, startup, models, offsets, limit, windows, guards):
         handle.write("\n".join(out))
 
 
+def replace_block(path, name, lines):
+    begin, end = f".. {name} begin", f".. {name} end"
+    with open(path) as handle:
+        text = handle.read()
+    if begin not in text or end not in text:
+        raise LimitsError(f"{path} has no {name} markers")
+    start = text.index(begin)
+    stop = text.index(end) + len(end)
+    block = [f"{begin}: written by make limits (flashstart/limits.py), do not edit", ""] + lines + ["", end]
+    with open(path, "w") as handle:
+        handle.write(text[:start] + "\n".join(block) + text[stop:])
+
+
+def datasheet_blocks(startup, models, offsets, limit, windows):
+    """The model's figures and the tester limits, for the datasheet."""
+    worst_gap = max(startup.items(), key=lambda item: item[1]["pg_to_settle_us"])
+    tester = [f"The limits come from ``make limits``, which runs the start-up bench and the model at the",
+              "three sign-off corners and the five crossings and writes doc/tester_limits.rst.", ""]
+    rows = [[f"VOUT at {float(load) * 1e3:g} mA", f"{windows[load][0]:.4f}", f"{windows[load][1]:.4f}", "V",
+             "the specification's window less the model's error, the model's span over the corners and "
+             f"{TESTER_ACCURACY_MV:g} mV of tester accuracy on each side"] for load in LOADS]
+    rows.append(["count", "", str(limit), "cycles",
+                 f"{SETTLE_MAX_US:g} us less one clock, less the largest gap from PG rising to VOUT within 2% "
+                 f"({worst_gap[1]['pg_to_settle_us']:.3f} us at {worst_gap[0]}); it is LIMIT of the sequencer"])
+    rows.append(["pass", "1", "", "", "PG held through the sink window, count at most LIMIT, no time-out"])
+    tester += rst_table(["measurement", "low", "high", "unit", "derivation"], rows)
+    tester += ["A count within LIMIT proves EN to 2% within 10 us at the corners the start-up bench covers,",
+               "because the count reads EN to PG within one cycle and VOUT settles at most that gap after PG."]
+
+    model_lines = rst_table(
+        ["corner", "VOUT at 0.5 mA (V)", "VOUT at 10 mA (V)", "load regulation (mV)", "line regulation (mV/V)",
+         "model error (mV)"],
+        [[corner, f"{models[(corner, LOADS[0])]['vout_model_v']:.5f}", f"{models[(corner, LOADS[1])]['vout_model_v']:.5f}",
+          f"{models[(corner, LOADS[1])]['load_regulation_mv']:.3f}",
+          f"{models[(corner, LOADS[1])]['line_regulation_mv_per_v']:.3f}",
+          f"{max(models[(corner, load)]['error_mv'] for load in LOADS):.4f}"] for corner in CORNERS])
+    model_lines += ["Over 30 fixed-seed mismatch samples of the amplifier and the divider, the model's VOUT at",
+                    "0.5 mA spreads by the 3-sigma figures below; the accuracy row above is judged on the",
+                    "transistors instead.", ""]
+    model_lines += rst_table(
+        ["corner", "offset sigma (mV)", "VOUT 3 sigma (mV)"],
+        [[corner, f"{np.std([s['offset_mv'] for s in samples], ddof=1):.3f}",
+          f"{3e3 * np.std([s['vout_model_v'] for s in samples], ddof=1):.2f}"] for corner, samples in offsets.items()])
+    return model_lines, tester
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="guard-banded tester limits from the model and the start-up bench")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--reuse", action="store_true", help="derive from the runs already in build/limits")
     parser.add_argument("--doc", default="doc/tester_limits.rst")
     parser.add_argument("--rtl", default="rtl/ldo_selftest_limits.sv")
+    parser.add_argument("--datasheet", default="doc/datasheet.rst")
     args = parser.parse_args(argv)
 
     # simulate start-up and the model at every corner, the offset over mismatch
@@ -204,6 +252,8 @@ def main(argv=None):
     jobs += [(CONFIG, "model", corner, 0) for corner in CORNERS]
     jobs += [(MISMATCH_CONFIG, "offset", corner, SAMPLES) for corner in MISMATCH_CORNERS]
     failed = []
+    if args.reuse:
+        jobs = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         for bench, corner, code, text in pool.map(lambda job: simulate(*job), jobs):
             print(f"limits: {bench} at {corner} {'done' if code == 0 else f'exit code {code}'}", flush=True)
@@ -231,7 +281,14 @@ def main(argv=None):
 
     write_rtl(args.rtl, limit)
     write_doc(args.doc, startup, models, offsets, limit, windows, guards)
-    print(f"limits: LIMIT = {limit}, wrote {args.rtl} and {args.doc}")
+    model_lines, tester = datasheet_blocks(startup, models, offsets, limit, windows)
+    try:
+        replace_block(args.datasheet, "MODEL", model_lines)
+        replace_block(args.datasheet, "TESTER", tester)
+    except LimitsError as error:
+        print(f"limits: {error}", file=sys.stderr)
+        return 1
+    print(f"limits: LIMIT = {limit}, wrote {args.rtl}, {args.doc} and the datasheet's limits")
     return 0
 
 
