@@ -2,6 +2,8 @@
 
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD := build
@@ -11,7 +13,7 @@ SEQUENCER := $(BUILD)/rtl/ldo_selftest.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 MAIN_CONFIG := signoff/flashstart.toml
 
-.PHONY: all netlist rtl layout main test signoff pytest plots crossings clean
+.PHONY: all netlist rtl layout main test signoff pytest plots crossings flow flow-png clean
 
 all: netlist rtl $(BUILD)/core/ldo_core.spice layout
 
@@ -85,6 +87,21 @@ plots: all
 	$(PYTHON) scripts/plot_figures.py
 	$${PYTHON_EXE:-python3} scripts/layout_png.py $(BUILD)/layout/ldo_core.gds doc/img/ldo_core_layout.png \
 	  --layers $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+# sequencer through the stock OpenROAD flow, the run of bench sequencer_flow
+FLOW_WORK := $(BUILD)/flow
+FLOW_GDS := $(FLOW_WORK)/results/sky130hd/ldo_selftest/base/6_final.gds
+
+flow:
+	$(PYTHON) scripts/sequencer_flow.py --work $(FLOW_WORK)
+
+$(FLOW_GDS): $(RTL) $(wildcard flow/ldo_selftest/*) scripts/sequencer_flow.py flashstart/flow_reports.py
+	$(PYTHON) scripts/sequencer_flow.py --work $(FLOW_WORK)
+
+# picture of the routed sequencer
+flow-png: $(FLOW_GDS)
+	$${PYTHON_EXE:-python3} scripts/layout_png.py $(FLOW_GDS) doc/img/ldo_selftest_layout.png \
+	  --layers $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp --size 600
 
 # block benches at the crossings, outside CI
 crossings: all

@@ -232,8 +232,9 @@ parallel fingers merged under `build/layout/`. `make plots` draws the picture be
 The project needs the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice 45 with
 the d_cosim code model, Icarus Verilog, Magic (the core's layout and its extraction), Python 3
 with numpy, scipy and pytest (matplotlib and the klayout module for the plots), and the sign-off
-command `signoff`. `signoff` judges every figure against the
-specification's limits; only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+command `signoff`. The sequencer's flow needs OpenROAD-flow-scripts in `$FLOW_HOME` (default
+`/opt/orfs/flow`) with OpenROAD, Yosys and KLayout (see Sequencer flow, Running the flow).
+`signoff` judges every figure against the specification's limits; only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is listed in `signoff/pending`.
 
 | command | what it does |
@@ -242,6 +243,8 @@ that everything that failed is listed in `signoff/pending`.
 | `make test` | runs the measurement tests (pytest), then `signoff run` on every configuration in `signoff/` |
 | `make plots` | reruns start-up and the load step at typical and redraws `doc/img/` |
 | `make layout` | draws ldo_core with Magic into `build/layout/` (part of `make all`) |
+| `make flow` | runs the sequencer through the stock OpenROAD flow in `build/flow` and prints its slack and violations, as bench sequencer_flow does (80 s on two threads) |
+| `make flow-png` | draws the routed sequencer into `doc/img/ldo_selftest_layout.png`, running the flow first if needed |
 | `make crossings` | runs each block's shortest bench at the crossing corners and writes `doc/crossings.rst` (outside CI) |
 | `python3 scripts/results_table.py --run TEXT` | rewrites the results table above from the last `signoff run signoff/flashstart.toml` in `build/signoff/flashstart`, naming the run as TEXT |
 
@@ -260,9 +263,10 @@ minute.
 | `crossings/` | the configuration of the crossing corners, outside `signoff/` so that CI does not run it whole |
 | `spice/` | ldo_core and the top level, hand-written; `make` assembles the drawn core's schematic from `spice/ldo_core.spice` and the two leaf netlists |
 | `rtl/` | the sequencer |
+| `flow/` | the sequencer's design configuration for OpenROAD-flow-scripts, its SDC and its timing script |
 | `benches/` | ngspice decks, one per figure group |
-| `flashstart/` | measurement code used by the benches' post-processing |
+| `flashstart/` | measurement code used by the benches' post-processing, and the parser of the flow's reports |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes and plots |
-| `scripts/` | the results table, the plots and the crossings run |
+| `scripts/` | the results table, the plots, the crossings run and the sequencer's flow |
 | `tests/` | tests of the measurement code and of the results table; `tests/cases/` holds the project's own test decks and `tests/faults/` the planted faults, each a patch whose first lines say it is a deliberate test bug |
