@@ -5,8 +5,9 @@ The self-test sequencer ldo_selftest is synthesised, placed and routed on sky130
 stock OpenROAD-flow-scripts in ``$FLOW_HOME``, which is used as installed. Its design
 configuration lives in ``flow/ldo_selftest/``, and ``scripts/sequencer_flow.py`` runs the flow
 from RTL to GDS, times the routed block at the slow and the fast Liberty corner, counts what the
-route left, and prints three figures for bench sequencer_flow. The block has 36 flip-flops and
-262 cells (fill cells aside) on a die of 72.6 by 72.6 um.
+route left, and prints three figures for bench sequencer_flow. Synthesis gives 175 cells, of which
+38 are flip-flops, and the routed block holds 270 instances (fill cells aside) on a die of
+75.1 by 75.1 um.
 
 Running the flow
 ----------------
@@ -15,7 +16,7 @@ You run the flow by hand with ``make flow``, which writes everything under ``bui
 the bench with ``signoff sim signoff/flashstart.toml sequencer_flow --corner tt``, which runs it
 in the bench's own folder (``$SIGNOFF_DIR``). Each run empties the flow's folders first, so that
 no step is reused from an older run. Nothing is written under ``$FLOW_HOME``. The flow uses two
-threads (``NUM_CORES = 2``) and took 80 s on this machine. The bench ignores the analog corner,
+threads (``NUM_CORES = 2``) and took 96 s on this machine. The bench ignores the analog corner,
 because the script times its own Liberty corners.
 
 The script reports each step on stderr and prints the figures on stdout. It exits non-zero when a
@@ -68,8 +69,8 @@ start, outputs 20 ns max, 0 ns min, from the mean    tester timing, driven by bu
 pg             clock of its own, max delay 10 ns     asynchronous to clk; two-flop synchroniser and a
                into clk, no hold check               flop clocked by its fall that catches a glitch
                                                      of any width
-armed          max delay 10 ns to the drop flop's    asynchronous clear of that flop
-               clear, no removal check
+armed,         max delay 10 ns into the drop flop,    data and asynchronous clear of that flop,
+drop_hold      no hold or removal check              from the clk domain
 rst_n          max delay 10 ns, no removal check,    asynchronous reset with no synchroniser
                no input delay
 ============== ===================================== ================================================
@@ -90,20 +91,20 @@ reports, and the slew, capacitance and fanout violations in the flow's final met
 Results
 -------
 
-The printed figures below come from ``signoff sim signoff/flashstart.toml sequencer_flow --corner
-tt``, and ``make flow`` printed the same values. The slow and fast columns are the script's
-progress lines of the same runs, in ns.
+The figures below come from ``make flow`` on the sources that hold this file. The slow and fast
+columns are the script's progress lines of the same run, in ns, and the last whole sign-off run
+of bench sequencer_flow printed the same figures.
 
 =================== ========== ========== ========== ==========
 figure              slow       fast       printed    limit
 =================== ========== ========== ========== ==========
-setup_slack_ns      8.858      9.494      8.858      at least 0
-hold_slack_ns       0.493      0.143      0.143      at least 0
+setup_slack_ns      8.010      9.459      8.010      at least 0
+hold_slack_ns       0.439      0.127      0.127      at least 0
 violations                                0          at most 0
 =================== ========== ========== ========== ==========
 
 The setup figure is set by the 10 ns bound on rst_n, not by the clock. The worst path between
-clk registers and ports has 76.9 ns of setup slack at the slow corner (``timing_slow.log`` in
+clk registers and ports has 77.2 ns of setup slack at the slow corner (``timing_slow.log`` in
 the run folder).
 
 What is not covered

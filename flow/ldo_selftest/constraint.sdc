@@ -39,9 +39,10 @@ set_output_delay {*}$outside -min 0 $outputs
 set_max_delay 10 -ignore_clock_latency -from [get_clocks pg] -to [get_clocks clk]
 set_false_path -hold -from [get_clocks pg] -to [get_clocks clk]
 
-# armed clears drop_event asynchronously. A fall of pg right at its release
-# may or may not be caught, and a fall that lasts is seen through pg_sync as
-# well, so recovery is only bounded and removal is not checked.
+# clk into pg: armed is the data and drop_hold the asynchronous clear of
+# drop_event. A fall of pg right at a change of either may or may not be
+# caught, and a fall that lasts is seen through pg_sync as well, so these
+# paths are only bounded, and hold and removal are not checked.
 set_max_delay 10 -ignore_clock_latency -from [get_clocks clk] -to [get_clocks pg]
 set_false_path -hold -from [get_clocks clk] -to [get_clocks pg]
 
