@@ -11,7 +11,7 @@ SEQUENCER := $(BUILD)/rtl/ldo_selftest.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 MAIN_CONFIG := signoff/flashstart.toml
 
-.PHONY: all netlist rtl layout main test signoff pytest plots crossings clean
+.PHONY: all netlist rtl layout main test signoff pytest plots crossings noise clean
 
 all: netlist rtl $(BUILD)/core/ldo_core.spice layout
 
@@ -80,8 +80,11 @@ signoff: all
 # plots go on; plot_figures.py fails if a run is missing.
 plots: all
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
-	-signoff sim $(MAIN_CONFIG) startup --corner tt
-	-signoff sim $(MAIN_CONFIG) load_step --corner tt
+	-signoff sim $(MAIN_CONFIG) startup --corner tt --samples 0 -j 2
+	-signoff sim $(MAIN_CONFIG) load_step --corner tt --samples 0 -j 2
+	-signoff sim $(MAIN_CONFIG) psrr --corner tt --samples 0 -j 2
+	-signoff sim $(MAIN_CONFIG) loop --corner tt --samples 0 -j 2
+	-signoff sim noise/noise.toml noise --corner tt --samples 0 -j 2
 	$(PYTHON) scripts/plot_figures.py
 	$${PYTHON_EXE:-python3} scripts/layout_png.py $(BUILD)/layout/ldo_core.gds doc/img/ldo_core_layout.png \
 	  --layers $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
@@ -89,6 +92,10 @@ plots: all
 # block benches at the crossings, outside CI
 crossings: all
 	$(PYTHON) scripts/crossings.py --output doc/crossings.rst
+
+# output noise estimate at three corners, outside CI
+noise: all
+	$(PYTHON) scripts/noise_report.py --output doc/noise.rst
 
 clean:
 	rm -rf $(BUILD)

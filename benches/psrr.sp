@@ -39,6 +39,8 @@ xdut vin vaux 0 vout vref en pg sink_en sel0 sel1 atest flashstart_ldo
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save vout pg xdut.xtop.gate xdut.xtop.bias_ok
 op
 let vout_op = v(vout)
@@ -55,5 +57,8 @@ meas ac psrr_100k_db find rej at=100e3
 meas ac psrr_1m_db find rej at=1e6
 echo "psrr_100k_db = $&psrr_100k_db"
 echo "psrr_1m_db = $&psrr_1m_db"
+
+* curve for the datasheet
+wrdata psrr.txt rej
 .endc
 .end

@@ -178,6 +178,32 @@ def edge_10_90(time, value, after=None):
     return t90 - t10
 
 
+def read_figures(path, names):
+    """Figures printed as "name = number" in a log, the last of each name."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    found = {}
+    for line in lines:
+        words = line.split("=")
+        if len(words) != 2 or words[0].strip() not in names:
+            continue
+        name, text = words[0].strip(), words[1].strip()
+        try:
+            number = float(text)
+        except ValueError as error:
+            raise MeasureError(f"{path}: {name} is not a number: {text!r}") from error
+        if not math.isfinite(number):
+            raise MeasureError(f"{path}: {name} is not finite")
+        found[name] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: no figure {', '.join(missing)}")
+    return found
+
+
 def print_figures(figures):
     for name, number in figures.items():
         if not math.isfinite(number):

@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from flashstart import measure
+from flashstart import noise as noise_table
 
 
 def _table(name, columns):
@@ -94,7 +95,45 @@ def load_step():
     }
 
 
-COMMANDS = {"loop": loop, "follower": follower, "startup": startup, "load_step": load_step}
+def noise():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    header, table = noise_table.read_table(os.path.join(folder, "noise_devices.txt"))
+    try:
+        with open(os.path.join(folder, "cells.spice")) as handle:
+            cells = noise_table.subckt_instances(handle.read())
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read the cells of the run: {error}") from error
+    if "ldo_core" not in cells:
+        raise measure.MeasureError("cells.spice holds no ldo_core")
+    core = ("xdut.xtop.xcore", "ldo_core")
+    result = noise_table.breakdown(header, table, cells, core, "sky130_fd_pr__res_high_po_1p41", [1e4, 1e5, 1e6])
+    reference = measure.read_figures(os.path.join(folder, "run.log"), ["noise_rms_uv"])["noise_rms_uv"]
+
+    # every device's share at 10 kHz and the negative generators, for the report
+    ranked = sorted(result["devices"].items(), key=lambda item: -item[1])
+    with open(os.path.join(folder, "noise_shares.txt"), "w") as handle:
+        for device, share in ranked:
+            found = noise_table.resolve(device, cells, core)
+            model, sizes = found if found else ("outside", "")
+            handle.write(f"{device} {share:.6g} {model} {sizes}".rstrip() + "\n")
+    with open(os.path.join(folder, "noise_negative.txt"), "w") as handle:
+        handle.writelines(f"{name}\n" for name in result["negative"])
+
+    rms = result["rms"] * 1e6
+    return {
+        "noise_10k_nv": result["density"][0] * 1e9,
+        "noise_100k_nv": result["density"][1] * 1e9,
+        "noise_1m_nv": result["density"][2] * 1e9,
+        "rms_check_uv": rms,
+        "rms_mismatch_pct": abs(rms - reference) / reference * 100,
+        "rms_positive_uv": result["rms_positive"] * 1e6,
+        "negative_share_ppm": result["negative_share"] * 1e6,
+        "negative_generators": float(len(result["negative"])),
+        "divider_share_10k_pct": result["divider_share"] * 100,
+    }
+
+
+COMMANDS = {"noise": noise, "loop": loop, "follower": follower, "startup": startup, "load_step": load_step}
 
 
 def main(argv=None):

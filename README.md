@@ -203,14 +203,27 @@ Notes of the same run:
 
 ## Curves
 
-Start-up and the sink's load step and release at the typical corner, 10 mA into 500 pF, with the
-drawn core as extracted and the other blocks from their schematics. `make plots` made both from
-its own `signoff sim signoff/flashstart.toml startup --corner tt` and `... load_step --corner tt`
-runs on the sources of this commit (`scripts/plot_figures.py` draws them).
+Typical curves at the tt corner into 500 pF, with the drawn core as extracted and the other
+blocks from their schematics. `make plots` made them from its own
+`signoff sim signoff/flashstart.toml BENCH --corner tt --samples 0` runs of startup, load_step,
+psrr and loop, and `signoff sim noise/noise.toml noise --corner tt --samples 0`, on the sources
+of this commit (`scripts/plot_figures.py` draws them). Start-up and PSRR are at 10 mA, and the
+loop gain and the noise at 0.5 and 10 mA.
 
 ![Start-up at tt: EN, gate, VOUT and PG](doc/img/startup_tt.png)
 
 ![Load step at tt: VOUT, SINK_EN and PG](doc/img/load_step_tt.png)
+
+![PSRR from VIN at tt, 10 mA](doc/img/psrr_tt.png)
+
+![Loop gain and phase at tt, 0.5 and 10 mA](doc/img/loop_tt.png)
+
+The output noise is an estimate from ngspice's `.noise` analysis of the settled loop, since
+ngspice has no periodic noise analysis and its devices are silent in transient. `make noise`
+runs it at tt, slow_cold and fast_hot and writes the figures, the largest contributors and the
+check of the poly resistors' noise into *Output noise* in `doc/`.
+
+![Output noise density at tt, 0.5 and 10 mA](doc/img/noise_tt.png)
 
 ## Layout
 
@@ -240,9 +253,10 @@ that everything that failed is listed in `signoff/pending`.
 |---|---|
 | `make main` | netlists the schematics, compiles the sequencer, runs start-up and the self-test of the whole circuit at typical and prints their figures |
 | `make test` | runs the measurement tests (pytest), then `signoff run` on every configuration in `signoff/` |
-| `make plots` | reruns start-up and the load step at typical and redraws `doc/img/` |
+| `make plots` | reruns start-up, the load step, PSRR, the loop gain and the noise at typical and redraws `doc/img/` |
 | `make layout` | draws ldo_core with Magic into `build/layout/` (part of `make all`) |
 | `make crossings` | runs each block's shortest bench at the crossing corners and writes `doc/crossings.rst` (outside CI) |
+| `make noise` | runs the `.noise` estimate and the poly resistor check at tt, slow_cold and fast_hot and writes *Output noise* in `doc/` (outside CI) |
 | `python3 scripts/results_table.py --run TEXT` | rewrites the results table above from the last `signoff run signoff/flashstart.toml` in `build/signoff/flashstart`, naming the run as TEXT |
 
 CI runs `.ci/run`, which installs the Python packages, prints `signoff/pending` and calls
@@ -258,11 +272,12 @@ minute.
 | `xschem/` | leaf schematics, one block a file; `xschem/gen/` holds the scripts that type out the regular ones (`ldo_pgood.sch` comes from `python3 xschem/gen/ldo_pgood.py xschem/ldo_pgood.sch` and `ldo_pass.sch` from `python3 xschem/gen/ldo_pass.py`; each carries a text line naming its generator and is changed only through the script) |
 | `layout/` | the Magic script of the drawn core (`ldo_core.tcl`, which sources `ldo_pass.tcl` and `ldo_ea.tcl`), the extraction script, and a check configuration for each cell alone (`ldo_pass.check.toml`, `ldo_ea.check.toml`), for DRC and LVS of that cell's GDS after its script is run by itself in `build/layout/` |
 | `crossings/` | the configuration of the crossing corners, outside `signoff/` so that CI does not run it whole |
+| `noise/` | the configuration of the noise benches, which includes `signoff/flashstart.toml`, outside `signoff/` so that CI does not run it |
 | `spice/` | ldo_core and the top level, hand-written; `make` assembles the drawn core's schematic from `spice/ldo_core.spice` and the two leaf netlists |
 | `rtl/` | the sequencer |
 | `benches/` | ngspice decks, one per figure group |
 | `flashstart/` | measurement code used by the benches' post-processing |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes and plots |
-| `scripts/` | the results table, the plots and the crossings run |
+| `doc/` | design review, design notes, the crossings and noise reports, and plots |
+| `scripts/` | the results table, the plots, the crossings run and the noise report |
 | `tests/` | tests of the measurement code and of the results table; `tests/cases/` holds the project's own test decks and `tests/faults/` the planted faults, each a patch whose first lines say it is a deliberate test bug |
