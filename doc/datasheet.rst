@@ -291,11 +291,78 @@ from their schematics, from runs that ``make plots`` starts on the same sources.
 
    Load step from 0.5 mA with the test sink, and its release: VOUT, SINK_EN and PG.
 
+.. figure:: img/psrr_tt.png
+
+   Rejection of VIN ripple at 10 mA.
+
+.. figure:: img/loop_tt.png
+
+   Loop gain and phase at 0.5 and 10 mA, loop broken at fb.
+
 Output noise
 ------------
 
-.. NOISE begin
-.. NOISE end
+The output noise is an estimate from ngspice's small-signal ``.noise`` analysis about the
+settled loop, with EN high, the sink off and the mux open. ngspice has no periodic noise
+analysis and its devices are silent in transient, so no figure here comes from a transient run.
+The figures below come from ``make noise`` on the extracted core with the other blocks as
+schematics, and exclude the noise of your reference. The output noise document (doc/noise.rst)
+gives the commands, the contributors and the check that the res_high_po divider units make
+4kTR of noise (ratio 1.00 at -40, 27 and 85 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - load
+     - 10 kHz (nV/sqrt(Hz))
+     - 100 kHz (nV/sqrt(Hz))
+     - 1 MHz (nV/sqrt(Hz))
+     - 10 Hz to 1 MHz (uV rms)
+   * - tt
+     - 0.5 mA
+     - 83.2
+     - 59.9
+     - 24.4
+     - 46.5
+   * - tt
+     - 10 mA
+     - 83.2
+     - 59.4
+     - 23.9
+     - 44.7
+   * - slow_cold
+     - 0.5 mA
+     - 78.8
+     - 55.3
+     - 18.5
+     - 39.6
+   * - slow_cold
+     - 10 mA
+     - 78.8
+     - 54.6
+     - 18.0
+     - 38.3
+   * - fast_hot
+     - 0.5 mA
+     - 84.4
+     - 60.6
+     - 32.9
+     - 52.3
+   * - fast_hot
+     - 10 mA
+     - 84.4
+     - 60.1
+     - 30.7
+     - 49.4
+
+At 10 kHz about half of the noise power comes from the amplifier's folding current sources, a
+fifth from its input pair and 29% from the divider. The reference noise reaches VOUT with a
+gain of two inside the loop bandwidth, so add it to these figures.
+
+.. figure:: img/noise_tt.png
+
+   Output noise density at tt, 0.5 and 10 mA.
 
 Test procedure
 --------------
