@@ -407,6 +407,24 @@ Undershoot of 168 mV at tt and 198 mV at fast_hot on the extracted core
    Attempt 3 is kept. On the extracted core bench load_step gives 167.8 mV at tt, 129.7 mV at
    slow_cold and 198.0 mV at fast_hot.
 
+   Two checks followed once every other part of the design was built. Neither is a design
+   change.
+
+   1. Share of the test step. At fast_hot the sink gives 12.5 mA with a 66 ns edge, a harsher
+      step than the specification's 0.5 to 10 mA in 100 ns, which the design review chose so
+      that no corner tests an easier step. A trial copy of the test block with the degeneration
+      at W 33.9 and the ramp divider 1.5 times longer gave 9.53 mA with a 109 ns edge at
+      fast_hot. On the extracted core, bench load_step at fast_hot then read 162.0 mV (165.4 mV
+      at VIN 1.45 V and VAUX 3.0 V), against 198.6 mV with the real sink. The sink's spread
+      accounts for about 37 mV, and the core still misses the row with the specified step.
+   2. A detector on VOUT itself. A common-gate device from VOUT into the boost's output mirror,
+      biased from a replica whose gate is held by a capacitor, needs no input pair and no dead
+      zone. Its current rises as exp(dV/UT), so reaching the 15 uA that the mirror of gain 20
+      needs for 300 uA from a rest current of 0.25 uA takes a droop of about 130 mV at 85 C, and
+      a lower rest current or a wider device puts the boost on in regulation under mismatch
+      (the 0.5 uA threshold of M35). It would act later than the present detector, so it was
+      not built.
+
 PSRR at 100 kHz of 24.9 dB at slow_cold (row psrr_100k, at least 26)
    VIN ripple reaches the gate through the pass device's Cgd, divided by the gate's total
    capacitance, and the loop removes it by Gm/(omega Ctot), so Cp cancels and only the amplifier's
