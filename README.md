@@ -27,6 +27,15 @@ The regulation loop (ldo_core: amplifier, pass array, divider, Cp and the feed-f
 is drawn, and its extracted netlist is what the sign-off simulates. The other blocks are
 simulated from their schematics.
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide: pins, operating
+conditions, the electrical characteristics of the last whole run, typical curves, the output
+noise estimate and the production test procedure with its guard-banded limits. A Python model
+of the DC output error (`flashstart/model.py`) takes its parameters from block simulations of
+the amplifier and the pass stage at each corner, and bench model compares it with the whole
+circuit. `make limits` derives the tester's VOUT windows and the sequencer's LIMIT from it and
+from the start-up bench, and writes them to `doc/tester_limits.rst`, the datasheet and
+`rtl/ldo_selftest_limits.sv`.
+
 ## Block diagram
 
 ```
@@ -260,7 +269,9 @@ that everything that failed is listed in `signoff/pending`.
 | `make flow` | runs the sequencer through the stock OpenROAD flow in `build/flow` and prints its slack and violations, as bench sequencer_flow does (about 100 s on two threads) |
 | `make flow-png` | draws the routed sequencer into `doc/img/ldo_selftest_layout.png`, running the flow first if needed |
 | `make crossings` | runs each block's shortest bench at the crossing corners and writes `doc/crossings.rst` (outside CI) |
+| `make limits` | runs start-up and the model at the three corners and five crossings and the model's block simulations over 30 mismatch samples, then writes `doc/tester_limits.rst`, the datasheet's limits and `rtl/ldo_selftest_limits.sv` (outside CI) |
 | `make noise` | runs the `.noise` estimate and the poly resistor check at tt, slow_cold and fast_hot and writes *Output noise* in `doc/` (outside CI) |
+| `python3 scripts/datasheet_tables.py --run TEXT` | rewrites the datasheet's electrical characteristics from the last `signoff run` of both configurations |
 | `python3 scripts/results_table.py --run TEXT` | rewrites the results table above from the last `signoff run signoff/flashstart.toml` in `build/signoff/flashstart`, naming the run as TEXT |
 
 CI runs `.ci/run`, which installs the Python packages, prints `signoff/pending` and calls
