@@ -22,12 +22,6 @@ import results_table  # noqa: E402
 BEGIN = ".. CHARACTERISTICS begin: written by scripts/datasheet_tables.py, do not edit"
 END = ".. CHARACTERISTICS end"
 
-COMMAND_VIEWS = {
-    "model": "model against the extracted core",
-    "sequencer": "RTL in Icarus",
-    "sequencer_flow": "routed sequencer, sky130hd",
-}
-
 
 def abouts(config):
     with open(config, "rb") as handle:
@@ -56,8 +50,8 @@ def spread(numbers):
 
 def view_of(name, row, values, drawn):
     bench = (row.get("figure") or "").split(".")[0]
-    if bench in COMMAND_VIEWS:
-        return COMMAND_VIEWS[bench]
+    if bench in results_table.COMMAND_VIEWS:
+        return results_table.COMMAND_VIEWS[bench]
     views = set()
     for numbers_and_views in values.get(name, {}).values():
         views |= numbers_and_views[1]

@@ -16,6 +16,12 @@ import os
 import sys
 import tomllib
 
+COMMAND_VIEWS = {
+    "model": "model against the extracted core",
+    "sequencer": "RTL in Icarus",
+    "sequencer_flow": "routed sequencer, sky130hd",
+}
+
 BEGIN = "<!-- RESULTS_TABLE begin: written by scripts/results_table.py, do not edit -->"
 END = "<!-- RESULTS_TABLE end -->"
 
@@ -138,6 +144,8 @@ def table(rows, values, status, corners, drawn=None):
         bench = (row.get("figure") or "").split(".")[0]
         if views and drawn and bench in drawn:
             view = "extracted " + ", ".join(drawn[bench]) + ", other blocks " + view
+        if views and bench in COMMAND_VIEWS:
+            view = COMMAND_VIEWS[bench]
         state = status[name]
         if not views and state.startswith("missed, "):
             state = "not built" + state[len("missed"):]
