@@ -109,26 +109,24 @@ module tb_ldo_selftest;
         repeat (cycles) @(negedge clk);
     endtask
 
-    task automatic wait_done(output bit seen);
+    // wait for done, or for sink_en when sink is set
+    task automatic wait_output(input bit sink, output bit seen);
         seen = 1'b0;
         repeat (DONE_CYCLES) begin
             @(negedge clk);
-            if (done === 1'b1) begin
+            if ((sink ? sink_en : done) === 1'b1) begin
                 seen = 1'b1;
                 break;
             end
         end
     endtask
 
+    task automatic wait_done(output bit seen);
+        wait_output(1'b0, seen);
+    endtask
+
     task automatic wait_sink(output bit seen);
-        seen = 1'b0;
-        repeat (DONE_CYCLES) begin
-            @(negedge clk);
-            if (sink_en === 1'b1) begin
-                seen = 1'b1;
-                break;
-            end
-        end
+        wait_output(1'b1, seen);
     endtask
 
     // assert reset between clock edges and release it again
