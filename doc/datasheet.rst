@@ -188,6 +188,541 @@ sequencer. Rows marked missed are not met, and are listed with their reasons in
 signoff/pending.
 
 .. CHARACTERISTICS begin: written by scripts/datasheet_tables.py, do not edit
+
+Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit 4e898ae (later commits change documentation and test code only), fixed seeds; its last line was ``SIGNOFF OPEN``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: auto
+
+   * - row
+     - conditions
+     - tt
+     - slow_cold
+     - fast_hot
+     - limit
+     - view
+     - status
+   * - vout_accuracy
+     - VOUT, systematic plus 3 sigma mismatch, untrimmed, exact 0.6 V reference, both load ends and both supply ends (schematic transistors)
+     - 1.185 / 1.2 / 1.215
+     - 1.184 / 1.2 / 1.215
+     - 1.184 / 1.199 / 1.215
+     - ≥ 1.176 and ≤ 1.224 V
+     - extracted ldo_core, other blocks schematic
+     - met
+   * - phase_margin
+     - regulation loop phase margin at 0.5 and 10 mA into 500 pF (extracted core)
+     - 75.73 / 79.11 / 82.49
+     - 79.32 / 81.63 / 83.94
+     - 71.64 / 76.68 / 81.73
+     - ≥ 55 deg
+     - extracted ldo_core, other blocks schematic
+     - met
+   * - psrr_100k
+     - rejection of VIN ripple at 100 kHz, 10 mA (extracted core)
+     - 43.54
+     - 36.42
+     - 46.73
+     - ≥ 26 dB
+     - extracted ldo_core, other blocks schematic
+     - met
+   * - enable_to_regulation
+     - EN to VOUT within 2% of its final value, 10 mA load (whole circuit, transistors)
+     - 3.142
+     - 4.628
+     - 2.144
+     - ≤ 10 us
+     - extracted ldo_core, other blocks schematic
+     - met
+   * - undershoot
+     - VOUT undershoot for a 0.5 to 10 mA step with a 100 ns edge from the on-chip sink (extracted core)
+     - 167.7
+     - 129.3
+     - 198.6
+     - ≤ 150 mV
+     - extracted ldo_core, other blocks schematic
+     - missed, on signoff/pending: 198 mV at fast_hot and 168 mV at tt on the extracted core (130 mV at slow_cold), 157 mV at fast_hot on the schematic: the boost detector reaches full current 16 to 20 ns after fb moves, on about 3.5 uA of excess current into its nodes, and the layout adds 80 to 90 fF to them; six circuit attempts and three layout attempts are recorded in doc/design_notes.rst (Amplifier and loop)
+   * - ground_current
+     - current from VIN and VAUX less the load current, 0.5 mA load (transistors)
+     - 57.16
+     - not run
+     - not run
+     - ≤ 120 uA
+     - extracted ldo_core, other blocks schematic
+     - met
+   * - shutdown_current
+     - current from VIN and VAUX with EN low, at 85 C (transistors)
+     - 0.09496
+     - 0.03931
+     - 0.2315
+     - ≤ 1 uA
+     - extracted ldo_core, other blocks schematic
+     - met
+   * - enable_to_regulation_tt
+     - EN to VOUT within 2% of its final value, 10 mA load, whole circuit at the typical corner
+     - 3.142
+     - not run
+     - not run
+     - ≤ 10 us
+     - extracted ldo_core, other blocks schematic
+     - met
+   * - bias_startup
+     - beta-multiplier bias current within 5% of its final value after EN, rails already up
+     - 0.5887
+     - 0.7611
+     - 0.4573
+     - ≤ 2 us
+     - schematic
+     - met
+   * - selftest_pass
+     - whole circuit and sequencer: PASS latched after EN, power-good, sink step and sample
+     - 1
+     - 1
+     - 1
+     - ≥ 1
+     - extracted ldo_core, other blocks schematic
+     - met
+   * - selftest_count
+     - sequencer count against the transistor-level EN to power-good time
+     - 0.2399
+     - 0.4363
+     - 0.005174
+     - ≤ 1 cycles
+     - extracted ldo_core, other blocks schematic
+     - met
+   * - model_agreement
+     - DC output error model against the transistor-level loop, at 0.5 and 10 mA
+     - 0.0007346 / 0.0009679 / 0.001201
+     - 0.0004241 / 0.002561 / 0.004698
+     - 0.0007354 / 0.001057 / 0.001378
+     - ≤ 3 mV
+     - model against the extracted core
+     - met
+   * - sequencer_bench
+     - self-checking bench around the model and reset test in Icarus: failures and unknown outputs
+     - 0
+     - not run
+     - not run
+     - ≤ 0
+     - RTL in Icarus
+     - met
+   * - sequencer_setup_slack
+     - worst setup slack of the routed sequencer, slow and fast Liberty corners, 5% derate
+     - 8.01
+     - not run
+     - not run
+     - ≥ 0 ns
+     - routed sequencer, sky130hd
+     - met
+   * - sequencer_hold_slack
+     - worst hold slack of the routed sequencer, slow and fast Liberty corners, 5% derate
+     - 0.1265
+     - not run
+     - not run
+     - ≥ 0 ns
+     - routed sequencer, sky130hd
+     - met
+   * - sequencer_route
+     - routing and DRC violations left in the routed sequencer
+     - 0
+     - not run
+     - not run
+     - ≤ 0
+     - routed sequencer, sky130hd
+     - met
+   * - enable_to_regulation_4us
+     - 
+     - 3.142
+     - 4.628
+     - 2.144
+     - ≤ 4 us
+     - extracted ldo_core, other blocks schematic
+     - stretch, missed
+   * - psrr_1m
+     - 
+     - 19.11
+     - 17.38
+     - 19.34
+     - ≥ 20 dB
+     - extracted ldo_core, other blocks schematic
+     - stretch, missed
+   * - sink_current_min
+     - sink current with VOUT at 1.0 V
+     - 11
+     - 9.889
+     - 12.49
+     - ≥ 9.5 mA
+     - schematic
+     - met
+   * - sink_current_max
+     - sink current with VOUT at 1.2 V
+     - 11
+     - 9.893
+     - 12.5
+     - ≤ 13 mA
+     - schematic
+     - met
+   * - sink_edge
+     - 10 to 90% edge of the sink current
+     - 77.9
+     - 89.48
+     - 66.39
+     - ≥ 60 and ≤ 100 ns
+     - schematic
+     - met
+   * - sink_precurrent
+     - largest sink current from SINK_EN rising to the start of the ramp
+     - 0.01152
+     - 0.008486
+     - 0.01489
+     - ≤ 0.02 mA
+     - schematic
+     - met
+   * - sink_fall_edge
+     - 90 to 10% fall of the sink current after SINK_EN falls
+     - 78.32
+     - 88.57
+     - 67.85
+     - ≥ 60 and ≤ 100 ns
+     - schematic
+     - met
+   * - sink_current_min_hot
+     - sink current with VOUT at 1.0 V, slow and hot at low supply
+     - not run
+     - 9.562
+     - not run
+     - ≥ 9.5 mA
+     - schematic
+     - met
+   * - sink_current_max_cold
+     - sink current with VOUT at 1.2 V, fast and cold at high supply
+     - not run
+     - not run
+     - 12.9
+     - ≤ 13 mA
+     - schematic
+     - met
+   * - sink_edge_hot
+     - 10 to 90% edge of the sink current, slow and hot at low supply
+     - not run
+     - 91.37
+     - not run
+     - ≥ 60 and ≤ 100 ns
+     - schematic
+     - met
+   * - sink_edge_cold
+     - 10 to 90% edge of the sink current, fast and cold at high supply
+     - not run
+     - not run
+     - 64.67
+     - ≥ 60 and ≤ 100 ns
+     - schematic
+     - met
+   * - sink_fall_edge_hot
+     - 90 to 10% fall of the sink current, slow and hot at low supply
+     - not run
+     - 95.07
+     - not run
+     - ≥ 60 and ≤ 100 ns
+     - schematic
+     - met
+   * - sink_fall_edge_cold
+     - 90 to 10% fall of the sink current, fast and cold at high supply
+     - not run
+     - not run
+     - 63.03
+     - ≥ 60 and ≤ 100 ns
+     - schematic
+     - met
+   * - sink_precurrent_cold
+     - largest sink current before the ramp starts, fast and cold at high supply
+     - not run
+     - not run
+     - 0.01519
+     - ≤ 0.02 mA
+     - schematic
+     - met
+   * - sink_amp_phase_margin
+     - phase margin of the sink's amplifier with its sink device and degeneration, sink on VOUT with 500 pF held by the regulator
+     - 62.83
+     - 59.33
+     - 66.96
+     - ≥ 45 deg
+     - extracted ldo_core, other blocks schematic
+     - met
+   * - follower_phase_margin
+     - phase margin of the fb follower driving 10 pF and 1 Gohm on ATEST through the mux
+     - 92.74
+     - 92.49
+     - 93.01
+     - ≥ 45 deg
+     - extracted ldo_core, other blocks schematic
+     - met
+   * - phase_margin_mismatch
+     - phase margin in every one of 20 mismatch samples at 0.5 and 10 mA, so that no sample runs the boost in regulation
+     - 74.98 / 79.41 / 84.18
+     - 78.11 / 81.85 / 85.86
+     - 70.96 / 77.04 / 82.72
+     - ≥ 55 deg
+     - extracted ldo_core, other blocks schematic
+     - met
+   * - vaux_current
+     - VAUX load at 0.5 mA, so that a later charge pump can supply it
+     - 47.13
+     - 33.46
+     - 71.04
+     - ≤ 80 uA
+     - extracted ldo_core, other blocks schematic
+     - met
+   * - startup_overshoot
+     - VOUT overshoot after EN at 10 mA
+     - 0.0002528
+     - 1.29e-05
+     - 0.03449
+     - ≤ 24 mV
+     - extracted ldo_core, other blocks schematic
+     - met
+   * - power_good_time
+     - EN to PG rising at 10 mA
+     - 2.745
+     - 4.387
+     - 1.592
+     - ≤ 10 us
+     - extracted ldo_core, other blocks schematic
+     - met
+   * - pg_through_step
+     - PG stays high through the sink's load step
+     - 1
+     - 1
+     - 1
+     - ≥ 1
+     - extracted ldo_core, other blocks schematic
+     - met
+   * - pg_rise_trip
+     - PG rising threshold as a share of 1.2 V
+     - 96.41
+     - 96.53
+     - 96.36
+     - ≥ 94.5 and ≤ 97.5 %
+     - schematic
+     - met
+   * - pg_fall_trip
+     - PG falling threshold as a share of 1.2 V
+     - 84.02
+     - 83.91
+     - 84.17
+     - ≥ 82 and ≤ 86 %
+     - schematic
+     - met
+   * - pg_delay
+     - tap crossing to PG
+     - 0.09089
+     - 0.1324
+     - 0.06571
+     - ≤ 0.5 us
+     - schematic
+     - met
+   * - pg_startup_glitch
+     - PG peak after EN with VOUT held at 0, 0.6, 1.0 and 1.14 V, below the rising trip
+     - 2.332e-08
+     - 7.975e-08
+     - 3.444e-08
+     - ≤ 0.1 V
+     - schematic
+     - met
+   * - pg_rise_trip_mismatch
+     - PG rising threshold in every one of 20 mismatch samples
+     - 95.91 / 96.43 / 97.16
+     - not run
+     - not run
+     - ≥ 94.5 and ≤ 97.5 %
+     - schematic
+     - met
+   * - pg_fall_trip_mismatch
+     - PG falling threshold, mean and 3 sigma over 20 mismatch samples: below 1.026 V, the lowest VOUT of an in-spec load step
+     - 83.24 / 84.05 / 84.86
+     - not run
+     - not run
+     - ≥ 82 and ≤ 85.5 %
+     - schematic
+     - met
+   * - pg_startup_glitch_mismatch
+     - PG peak after EN with VOUT held below the rising trip, in every one of 20 mismatch samples
+     - 1.583e-08 / 2.333e-08 / 2.376e-08
+     - not run
+     - not run
+     - ≤ 0.1 V
+     - schematic
+     - met
+   * - pg_edges
+     - PG edges while VOUT sweeps up and down through both trips in 20 and in 100 us, in every one of 20 mismatch samples
+     - 2
+     - not run
+     - not run
+     - ≥ 2 and ≤ 2
+     - schematic
+     - met
+   * - atest_vout
+     - VOUT excursion while SEL steps 00, 01, 00, 10, 01, 10 with ATEST precharged to 0 V or VAUX
+     - 4.409 / 5.425 / 6.425
+     - 3.318 / 5.243 / 7.188
+     - 4.34 / 5.048 / 5.299
+     - ≤ 24 mV
+     - extracted ldo_core, other blocks schematic
+     - met
+   * - atest_pg
+     - PG stays high while SEL steps
+     - 1
+     - 1
+     - 1
+     - ≥ 1
+     - extracted ldo_core, other blocks schematic
+     - met
+   * - vout_sel10
+     - VOUT with fb on the mux, SEL = 10
+     - 1.2
+     - 1.2
+     - 1.2
+     - ≥ 1.176 and ≤ 1.224 V
+     - extracted ldo_core, other blocks schematic
+     - met
+   * - sequencing_off
+     - VOUT peak with EN low, either rail first, 1 and 100 us ramps
+     - 0.0001282 / 0.002883 / 0.005744
+     - 0.0001248 / 0.002405 / 0.004775
+     - 0.0006026 / 0.006894 / 0.006985
+     - ≤ 0.1 V
+     - extracted ldo_core, other blocks schematic
+     - met
+   * - sequencing_on
+     - VOUT peak with EN high, either rail first, 1 and 100 us ramps
+     - 1.2 / 1.202 / 1.208
+     - 1.2 / 1.201 / 1.202
+     - 1.2 / 1.201 / 1.204
+     - ≤ 1.26 V
+     - extracted ldo_core, other blocks schematic
+     - met
+   * - phase_margin_gm_sweep
+     - phase margin with the amplifier's bias current 20% low and 20% high, at 0.5 and 10 mA
+     - 75.16 / 78.86 / 83.23
+     - 79.2 / 81.1 / 84.74
+     - 70.54 / 76.79 / 82.33
+     - ≥ 55 deg
+     - extracted ldo_core, other blocks schematic
+     - met
+   * - psrr_100k_slow_hot
+     - rejection of VIN ripple at 100 kHz, 10 mA, slow transistors at 85 C and the lowest supplies
+     - not run
+     - 32.55
+     - not run
+     - ≥ 26 dB
+     - extracted ldo_core, other blocks schematic
+     - met
+   * - psrr_100k_fast_low_supply
+     - rejection of VIN ripple at 100 kHz, 10 mA, fast transistors at 85 C with VIN 1.45 V and VAUX 3.0 V
+     - not run
+     - not run
+     - 31.76
+     - ≥ 26 dB
+     - extracted ldo_core, other blocks schematic
+     - met
+   * - undershoot_fast_low_supply
+     - undershoot of the sink's load step, fast transistors at 85 C with VIN 1.45 V and VAUX 3.0 V
+     - not run
+     - not run
+     - 200.9
+     - ≤ 150 mV
+     - extracted ldo_core, other blocks schematic
+     - missed, on signoff/pending: the same cause as undershoot: 200 mV at fast_hot with VIN 1.45 V and VAUX 3.0 V on the extracted core
+   * - undershoot_mismatch
+     - undershoot of the sink's load step in every one of 20 mismatch samples
+     - 160.5 / 169.2 / 175
+     - not run
+     - not run
+     - ≤ 150 mV
+     - extracted ldo_core, other blocks schematic
+     - missed, on signoff/pending: the same cause as undershoot: 162 to 175 mV over 20 mismatch samples at tt on the extracted core
+   * - release_overshoot
+     - VOUT overshoot when the sink lets go, 10 to 0.5 mA
+     - 118.2
+     - 97.53
+     - 126
+     - ≤ 150 mV
+     - extracted ldo_core, other blocks schematic
+     - met
+   * - loop_state_vout
+     - VOUT at the operating point of the loop bench
+     - 1.2
+     - 1.2
+     - 1.2
+     - ≥ 1.176 and ≤ 1.224 V
+     - extracted ldo_core, other blocks schematic
+     - met
+   * - loop_state_pg
+     - PG high at the operating point of the loop bench
+     - 1
+     - 1
+     - 1
+     - ≥ 1
+     - extracted ldo_core, other blocks schematic
+     - met
+   * - loop_state_bias_ok
+     - bias_ok high at the operating point of the loop bench
+     - 1
+     - 1
+     - 1
+     - ≥ 1
+     - extracted ldo_core, other blocks schematic
+     - met
+   * - psrr_state_vout
+     - VOUT at the operating point of the PSRR bench
+     - 1.2
+     - 1.2
+     - 1.2
+     - ≥ 1.176 and ≤ 1.224 V
+     - extracted ldo_core, other blocks schematic
+     - met
+   * - psrr_state_pg
+     - PG high at the operating point of the PSRR bench
+     - 1
+     - 1
+     - 1
+     - ≥ 1
+     - extracted ldo_core, other blocks schematic
+     - met
+   * - psrr_state_bias_ok
+     - bias_ok high at the operating point of the PSRR bench
+     - 1
+     - 1
+     - 1
+     - ≥ 1
+     - extracted ldo_core, other blocks schematic
+     - met
+
+The drawn regulation core on its own, extracted, in the same run (``signoff run signoff/ldo_core.toml``, last line ``SIGNOFF PASS``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: auto
+
+   * - row
+     - conditions
+     - tt
+     - slow_cold
+     - fast_hot
+     - limit
+     - view
+     - status
+   * - core_phase_margin
+     - phase margin of the regulation core alone, bench bias and enables, 0.5 and 10 mA into 500 pF
+     - 76.42 / 79.8 / 83.19
+     - 79.69 / 82.93 / 86.18
+     - 74.04 / 77.37 / 80.69
+     - ≥ 55 deg
+     - layout
+     - met
+
 .. CHARACTERISTICS end
 
 The DC model (flashstart/model.py) adds the figures below at every corner and crossing, from
@@ -435,6 +970,16 @@ dummies at both ends. Cp lies over the pass array in its deep n-well.
    :width: 50%
 
    The drawn regulation core, amplifier on the west and pass stage on the east.
+
+The sequencer is routed on sky130hd cells by the kit's stock OpenROAD flow in a block of 75 by
+75 um, with no violation and positive setup and hold slack at the slow and the fast Liberty
+corner with a 5% derate (see the sequencer flow document, doc/sequencer_flow.rst). In your chip
+it is placed and routed with the rest of the digital domain.
+
+.. figure:: img/ldo_selftest_layout.png
+   :width: 40%
+
+   ldo_selftest routed on sky130hd.
 
 Limitations
 -----------

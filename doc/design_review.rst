@@ -90,23 +90,25 @@ their schematics.
        cycles of the sink window, dips of 1, 3, 5 and 99 ns, a 450 ns drop, and two dips after
        the window that must not count.
      - Met: rising trip 96.41, 96.53 and 96.36%, falling trip 84.02, 83.91 and 84.17%, tap to PG
-       0.091, 0.132 and 0.066 us, PG held through the step at every corner. The Icarus cases are
-       open (sequencer-bench).
+       0.091, 0.132 and 0.066 us, PG held through the step at every corner. Bench sequencer: no
+       failure in 129 checks and the reset test. It found that a dip in the last two cycles of
+       the window was lost, and the sequencer now waits two cycles before it decides (design
+       notes, Sequencer).
    * - R9
      - The sequencer could pass before regulation, wrap its count, or ignore the gap between PG
        and settling.
      - medium
      - PG held low until bias_ok; start taken only while idle and with pg low; saturating
-       subtraction; LIMIT to come from the model's reading of the startup bench.
+       subtraction; LIMIT derived from the largest gap that the startup bench shows.
      - Rows selftest_pass and selftest_count (bench selftest); bench startup prints
        pg_to_settle_us. Row sequencer_bench (bench sequencer): start with PG already high and
        while busy, reset while waiting and while sinking, PG that never comes, count within
        one cycle and pass exactly when count <= LIMIT over 31 delays on both sides of LIMIT,
-       and the reset test with and without an edge at time 0. The model's LIMIT is not built
-       yet.
+       and the reset test with and without an edge at time 0. ``make limits`` derives LIMIT
+       from bench startup at the three corners and five crossings (doc/tester_limits.rst).
      - Met: PASS latched at every corner; count within 0.24, 0.44 and 0.01 cycles at tt, slow_cold
-       and fast_hot (limit 1). The Icarus cases and the model's LIMIT are open (sequencer-bench,
-       model).
+       and fast_hot (limit 1). Bench sequencer: no failure. LIMIT is 89 cycles, from a largest
+       gap of 0.926 us at the crossing ff_high_rc.
 
 Review of the first cut
 -----------------------

@@ -105,7 +105,7 @@ which the extracted core misses.
 
 <!-- RESULTS_TABLE begin: written by scripts/results_table.py, do not edit -->
 
-Figures of a full `signoff run signoff/flashstart.toml` (signoff 1.6c) in a fresh clone with an empty HOME and nothing beside it, on the sources of the commit that carries this table, fixed seeds; CI reruns the same command; last line `SIGNOFF OPEN`.
+Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit 4e898ae (later commits change documentation and test code only), fixed seeds; last line `SIGNOFF OPEN`.
 
 | row | limit | tt | slow_cold | fast_hot | view | status |
 |---|---|---|---|---|---|---|
@@ -119,12 +119,12 @@ Figures of a full `signoff run signoff/flashstart.toml` (signoff 1.6c) in a fres
 | enable_to_regulation_tt | ≤ 10 us | 3.142 | not run | not run | extracted ldo_core, other blocks schematic | met |
 | bias_startup | ≤ 2 us | 0.5887 | 0.7611 | 0.4573 | schematic | met |
 | selftest_pass | ≥ 1 | 1 | 1 | 1 | extracted ldo_core, other blocks schematic | met |
-| selftest_count | ≤ 1 cycles | 0.2395 | 0.4363 | 0.005174 | extracted ldo_core, other blocks schematic | met |
-| model_agreement | ≤ 3 mV | not run | not run | not run | none | not built, on signoff/pending: the DC output-error model and its command bench are not built yet |
-| sequencer_bench | ≤ 0 | not run | not run | not run | none | not built, on signoff/pending: the sequencer's self-checking Icarus bench and reset test are not built yet |
-| sequencer_setup_slack | ≥ 0 ns | not run | not run | not run | none | not built, on signoff/pending: the sequencer's OpenROAD flow script is not built yet |
-| sequencer_hold_slack | ≥ 0 ns | not run | not run | not run | none | not built, on signoff/pending: the sequencer's OpenROAD flow script is not built yet |
-| sequencer_route | ≤ 0 | not run | not run | not run | none | not built, on signoff/pending: the sequencer's OpenROAD flow script is not built yet |
+| selftest_count | ≤ 1 cycles | 0.2399 | 0.4363 | 0.005174 | extracted ldo_core, other blocks schematic | met |
+| model_agreement | ≤ 3 mV | 0.001201 | 0.004698 | 0.001378 | model against the extracted core | met |
+| sequencer_bench | ≤ 0 | 0 | not run | not run | RTL in Icarus | met |
+| sequencer_setup_slack | ≥ 0 ns | 8.01 | not run | not run | routed sequencer, sky130hd | met |
+| sequencer_hold_slack | ≥ 0 ns | 0.1265 | not run | not run | routed sequencer, sky130hd | met |
+| sequencer_route | ≤ 0 | 0 | not run | not run | routed sequencer, sky130hd | met |
 | enable_to_regulation_4us | ≤ 4 us | 3.142 | 4.628 | 2.144 | extracted ldo_core, other blocks schematic | stretch, missed |
 | psrr_1m | ≥ 20 dB | 19.11 | 17.38 | 19.34 | extracted ldo_core, other blocks schematic | stretch, missed |
 | sink_current_min | ≥ 9.5 mA | 11 | 9.889 | 12.49 | schematic | met |
@@ -139,11 +139,11 @@ Figures of a full `signoff run signoff/flashstart.toml` (signoff 1.6c) in a fres
 | sink_fall_edge_hot | ≥ 60 and ≤ 100 ns | not run | 95.07 | not run | schematic | met |
 | sink_fall_edge_cold | ≥ 60 and ≤ 100 ns | not run | not run | 63.03 | schematic | met |
 | sink_precurrent_cold | ≤ 0.02 mA | not run | not run | 0.01519 | schematic | met |
-| sink_amp_phase_margin | ≥ 45 deg | 62.83 | 59.32 | 66.96 | extracted ldo_core, other blocks schematic | met |
+| sink_amp_phase_margin | ≥ 45 deg | 62.83 | 59.33 | 66.96 | extracted ldo_core, other blocks schematic | met |
 | follower_phase_margin | ≥ 45 deg | 92.74 | 92.49 | 93.01 | extracted ldo_core, other blocks schematic | met |
 | phase_margin_mismatch | ≥ 55 deg | 74.98 | 78.11 | 70.96 | extracted ldo_core, other blocks schematic | met |
 | vaux_current | ≤ 80 uA | 47.13 | 33.46 | 71.04 | extracted ldo_core, other blocks schematic | met |
-| startup_overshoot | ≤ 24 mV | 0.0002528 | 1.292e-05 | 0.03449 | extracted ldo_core, other blocks schematic | met |
+| startup_overshoot | ≤ 24 mV | 0.0002528 | 1.29e-05 | 0.03449 | extracted ldo_core, other blocks schematic | met |
 | power_good_time | ≤ 10 us | 2.745 | 4.387 | 1.592 | extracted ldo_core, other blocks schematic | met |
 | pg_through_step | ≥ 1 | 1 | 1 | 1 | extracted ldo_core, other blocks schematic | met |
 | pg_rise_trip | ≥ 94.5 and ≤ 97.5 % | 96.41 | 96.53 | 96.36 | schematic | met |
@@ -178,6 +178,7 @@ Notes of the same run:
 - ground_current: the specification sets ground current at the typical corner only
 - enable_to_regulation_tt: the main function on transistors at the typical corner alone, held from the first whole circuit on
 - ldo_bias: simulated from the SPICE netlist, with no layout extracted
+- ldo_bias, ldo_ea, ldo_pass, ldo_pgood, ldo_test: simulated from the SPICE netlist, with no layout extracted
 - sequencer_bench: an RTL simulation does not depend on the analog corner
 - sequencer_setup_slack: the flow script times its own slow and fast Liberty corners
 - sequencer_hold_slack: the flow script times its own slow and fast Liberty corners
@@ -207,6 +208,8 @@ Notes of the same run:
 - bench sink_loop: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
 - bench follower_loop: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
 - bench atest: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
+- commands that simulate no corner: sequencer (an RTL simulation does not depend on the analog corner), sequencer_flow (the script routes the sequencer once and times it at its own slow and fast Liberty corners, which no analog corner moves)
+- the project's own commands, whose figures are taken as printed: model, sequencer, sequencer_flow
 
 <!-- RESULTS_TABLE end -->
 
@@ -276,9 +279,9 @@ that everything that failed is listed in `signoff/pending`.
 
 CI runs `.ci/run`, which installs the Python packages, prints `signoff/pending` and calls
 `make test`. In a fresh clone with an empty HOME and nothing beside it, on 8 cores, `make test`
-took 778 s (13 minutes for the whole script), of which the specification rows of
-`signoff/flashstart.toml` took 741 s and the whole run of `signoff/ldo_core.toml` under a
-minute.
+took 807 s (about 14 minutes for the whole script), of which the specification rows of
+`signoff/flashstart.toml` took 745 s, its three planted faults 28 s, and the whole run of
+`signoff/ldo_core.toml` under a minute.
 
 ## Layout of the repository
 
