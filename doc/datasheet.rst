@@ -907,7 +907,7 @@ unit for VOUT. Run the steps in this order at room temperature, with VIN and VAU
 typical values and VREF from a source accurate to 0.1 mV.
 
 1. Hold EN, SINK_EN, SEL0 and SEL1 low and measure the current from VIN and VAUX together. It
-   is the shutdown current (at most 1 uA at 85 C, a few hundred nA at room temperature).
+   is the shutdown current, which the specification bounds at 1 uA at 85 C.
 2. Load VOUT with 0.5 mA, reset the sequencer, clock it at 10 MHz and pulse start. The
    sequencer raises en, counts clock cycles until the synchronised PG, switches the sink on for
    32 cycles, watches PG, and raises done two cycles after the sink is off. Read pass, pg_drop
@@ -986,6 +986,8 @@ Limitations
 
 The undershoot rows are not met on the extracted core (see the table above). The boost reaches
 its full current 16 to 20 ns after fb leaves its window, which lets VOUT fall too far during
-the 60 to 100 ns edge of the sink at tt and at fast and hot corners. The stretch rows for
+the edge of the sink at tt and at fast and hot corners. At fast_hot the sink also gives a
+harsher step than the specification's (12.5 mA in 66 ns), and a trial sink of exactly 9.5 mA in
+109 ns still gave 162 mV there. The design notes record the attempts. The stretch rows for
 start-up within 4 us and PSRR of 20 dB at 1 MHz are not met at every corner. Noise figures are
 an estimate, as explained above.
