@@ -424,6 +424,12 @@ Undershoot of 168 mV at tt and 198 mV at fast_hot on the extracted core
       a lower rest current or a wider device puts the boost on in regulation under mismatch
       (the 0.5 uA threshold of M35). It would act later than the present detector, so it was
       not built.
+   3. Output capacitance. With 100 pF and 200 pF of cap_mim_m3_1 added on VOUT in a trial copy
+      of bench load_step, the extracted core gave 194.8 and 191.4 mV at fast_hot against
+      198.6 mV. VOUT follows the gate one VGS lower through the step, so the undershoot is the
+      pass device's VGS step (at least n UT ln(13/0.5), about 140 mV at 85 C, at any width) plus
+      the gate's dip from Cgs, less what the boost lifts the gate within the edge. More
+      capacitance on VOUT, inside the macro or on the bench, does not move it.
 
 PSRR at 100 kHz of 24.9 dB at slow_cold (row psrr_100k, at least 26)
    VIN ripple reaches the gate through the pass device's Cgd, divided by the gate's total
