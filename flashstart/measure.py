@@ -9,14 +9,20 @@ class MeasureError(ValueError):
     pass
 
 
-def read_columns(path, names):
-    """Read a whitespace table written by ngspice's wrdata with wr_vecnames set."""
+def read_words(path):
+    """Header and rows of a whitespace table, split into words."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
+    return header, rows
+
+
+def read_columns(path, names):
+    """Read a whitespace table written by ngspice's wrdata with wr_vecnames set."""
+    header, rows = read_words(path)
     missing = [name for name in names if name not in header]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)}")

@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from flashstart.measure import MeasureError
+from flashstart.measure import MeasureError, read_words
 
 TOTAL = "onoise_spectrum"
 MOS_GENERATORS = ("1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs")
@@ -19,12 +19,7 @@ def read_table(path):
     generator that the model makes negative reads nan. nan is kept; any
     other unreadable entry fails.
     """
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
+    header, rows = read_words(path)
     if not header or header[0] != "frequency":
         raise MeasureError(f"{path}: no frequency column")
     if not rows:
