@@ -189,7 +189,7 @@ signoff/pending.
 
 .. CHARACTERISTICS begin: written by scripts/datasheet_tables.py, do not edit
 
-Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit 4e898ae (later commits change documentation and test code only), fixed seeds; its last line was ``SIGNOFF OPEN``.
+Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit b25694d (the commit that carries these tables changes documentation only), fixed seeds; its last line was ``SIGNOFF OPEN``.
 
 .. list-table::
    :header-rows: 1
@@ -242,7 +242,7 @@ Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_cor
      - 198.6
      - ≤ 150 mV
      - extracted ldo_core, other blocks schematic
-     - missed, on signoff/pending: 198 mV at fast_hot and 168 mV at tt on the extracted core (130 mV at slow_cold), 157 mV at fast_hot on the schematic: the boost detector reaches full current 16 to 20 ns after fb moves, on about 3.5 uA of excess current into its nodes, and the layout adds 80 to 90 fF to them; six circuit attempts and three layout attempts are recorded in doc/design_notes.rst (Amplifier and loop)
+     - missed, on signoff/pending: 198 mV at fast_hot and 168 mV at tt on the extracted core (130 mV at slow_cold), 157 mV at fast_hot on the schematic: the boost detector reaches full current 16 to 20 ns after fb moves, on about 3.5 uA of excess current into its nodes, and the layout adds 80 to 90 fF to them; six circuit attempts and three layout attempts are recorded in doc/design_notes.rst (Amplifier and loop); a trial sink of exactly the specified step (9.5 mA, 109 ns) still gave 162 mV at fast_hot, and 200 pF more on VOUT gave 191 mV
    * - ground_current
      - current from VIN and VAUX less the load current, 0.5 mA load (transistors)
      - 57.16
@@ -446,7 +446,7 @@ Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_cor
    * - sink_amp_phase_margin
      - phase margin of the sink's amplifier with its sink device and degeneration, sink on VOUT with 500 pF held by the regulator
      - 62.83
-     - 59.33
+     - 59.32
      - 66.96
      - ≥ 45 deg
      - extracted ldo_core, other blocks schematic
@@ -597,7 +597,7 @@ Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_cor
      - met
    * - sequencing_on
      - VOUT peak with EN high, either rail first, 1 and 100 us ramps
-     - 1.2 / 1.202 / 1.208
+     - 1.2 / 1.201 / 1.208
      - 1.2 / 1.201 / 1.202
      - 1.2 / 1.201 / 1.204
      - ≤ 1.26 V

@@ -105,7 +105,7 @@ which the extracted core misses.
 
 <!-- RESULTS_TABLE begin: written by scripts/results_table.py, do not edit -->
 
-Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit 4e898ae (later commits change documentation and test code only), fixed seeds; last line `SIGNOFF OPEN`.
+Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit b25694d (the commit that carries these tables changes documentation only), fixed seeds; last line `SIGNOFF OPEN`.
 
 | row | limit | tt | slow_cold | fast_hot | view | status |
 |---|---|---|---|---|---|---|
@@ -113,7 +113,7 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
 | phase_margin | ≥ 55 deg | 75.73 | 79.32 | 71.64 | extracted ldo_core, other blocks schematic | met |
 | psrr_100k | ≥ 26 dB | 43.54 | 36.42 | 46.73 | extracted ldo_core, other blocks schematic | met |
 | enable_to_regulation | ≤ 10 us | 3.142 | 4.628 | 2.144 | extracted ldo_core, other blocks schematic | met |
-| undershoot | ≤ 150 mV | 167.7 | 129.3 | 198.6 | extracted ldo_core, other blocks schematic | missed, on signoff/pending: 198 mV at fast_hot and 168 mV at tt on the extracted core (130 mV at slow_cold), 157 mV at fast_hot on the schematic: the boost detector reaches full current 16 to 20 ns after fb moves, on about 3.5 uA of excess current into its nodes, and the layout adds 80 to 90 fF to them; six circuit attempts and three layout attempts are recorded in doc/design_notes.rst (Amplifier and loop) |
+| undershoot | ≤ 150 mV | 167.7 | 129.3 | 198.6 | extracted ldo_core, other blocks schematic | missed, on signoff/pending: 198 mV at fast_hot and 168 mV at tt on the extracted core (130 mV at slow_cold), 157 mV at fast_hot on the schematic: the boost detector reaches full current 16 to 20 ns after fb moves, on about 3.5 uA of excess current into its nodes, and the layout adds 80 to 90 fF to them; six circuit attempts and three layout attempts are recorded in doc/design_notes.rst (Amplifier and loop); a trial sink of exactly the specified step (9.5 mA, 109 ns) still gave 162 mV at fast_hot, and 200 pF more on VOUT gave 191 mV |
 | ground_current | ≤ 120 uA | 57.16 | not run | not run | extracted ldo_core, other blocks schematic | met |
 | shutdown_current | ≤ 1 uA | 0.09496 | 0.03931 | 0.2315 | extracted ldo_core, other blocks schematic | met |
 | enable_to_regulation_tt | ≤ 10 us | 3.142 | not run | not run | extracted ldo_core, other blocks schematic | met |
@@ -139,7 +139,7 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
 | sink_fall_edge_hot | ≥ 60 and ≤ 100 ns | not run | 95.07 | not run | schematic | met |
 | sink_fall_edge_cold | ≥ 60 and ≤ 100 ns | not run | not run | 63.03 | schematic | met |
 | sink_precurrent_cold | ≤ 0.02 mA | not run | not run | 0.01519 | schematic | met |
-| sink_amp_phase_margin | ≥ 45 deg | 62.83 | 59.33 | 66.96 | extracted ldo_core, other blocks schematic | met |
+| sink_amp_phase_margin | ≥ 45 deg | 62.83 | 59.32 | 66.96 | extracted ldo_core, other blocks schematic | met |
 | follower_phase_margin | ≥ 45 deg | 92.74 | 92.49 | 93.01 | extracted ldo_core, other blocks schematic | met |
 | phase_margin_mismatch | ≥ 55 deg | 74.98 | 78.11 | 70.96 | extracted ldo_core, other blocks schematic | met |
 | vaux_current | ≤ 80 uA | 47.13 | 33.46 | 71.04 | extracted ldo_core, other blocks schematic | met |
@@ -279,8 +279,8 @@ that everything that failed is listed in `signoff/pending`.
 
 CI runs `.ci/run`, which installs the Python packages, prints `signoff/pending` and calls
 `make test`. In a fresh clone with an empty HOME and nothing beside it, on 8 cores, `make test`
-took 807 s (about 14 minutes for the whole script), of which the specification rows of
-`signoff/flashstart.toml` took 745 s, its three planted faults 28 s, and the whole run of
+took 789 s (about 13 minutes for the whole script), of which the specification rows of
+`signoff/flashstart.toml` took 720 s, its three planted faults 31 s, and the whole run of
 `signoff/ldo_core.toml` under a minute.
 
 ## Layout of the repository
