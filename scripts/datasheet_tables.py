@@ -1,13 +1,4 @@
-"""Write the datasheet's electrical characteristics from a sign-off run.
-
-    python3 scripts/datasheet_tables.py --run "..." [--report build/signoff/flashstart]
-        [--core-report build/signoff/ldo_core] [--datasheet doc/datasheet.rst]
-
-Replaces the block between the CHARACTERISTICS markers of the datasheet with one table row for
-each row of the configuration: at each corner the least, the median and the greatest figure over
-that corner's conditions and samples (one figure where they agree), the row's limit, the view it
-was simulated on and its status in that run. A row the run did not measure says so.
-"""
+"""Datasheet's electrical characteristics from a sign-off run"""
 
 import argparse
 import json
