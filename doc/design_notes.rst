@@ -430,6 +430,13 @@ Undershoot of 168 mV at tt and 198 mV at fast_hot on the extracted core
       pass device's VGS step (at least n UT ln(13/0.5), about 140 mV at 85 C, at any width) plus
       the gate's dip from Cgs, less what the boost lifts the gate within the edge. More
       capacitance on VOUT, inside the macro or on the bench, does not move it.
+   4. Clamp rest level. The clamps' wide diode M42 at W 30 and W 10 instead of 100 rests the
+      detector's nodes about 45 and 85 mV closer to conduction. On the schematic, bench
+      load_step gave 152.6 and 148.9 mV at fast_hot (157.5 mV at W 100) and 132.4 and 130.1 mV
+      at tt (134.9 mV). The 9 mV gained at fast_hot is far from the 40 to 50 mV that the drawn
+      core adds, so M42 stays at W 100. These trials ran at nominal devices only; a higher rest
+      level is the direction in which an earlier clamp setting put the pull-up boost on in
+      regulation under mismatch (attempt 4 above).
 
 PSRR at 100 kHz of 24.9 dB at slow_cold (row psrr_100k, at least 26)
    VIN ripple reaches the gate through the pass device's Cgd, divided by the gate's total
