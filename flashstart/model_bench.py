@@ -212,8 +212,8 @@ def falling_zero(fb, current):
     return fb[k] - current[k] / slope, slope
 
 
-def transistor_loop(folder, corner, load, root):
-    text = run_deck(folder, "loop", LOOP_DECK.format(vref=VREF, load=load, root=root, **corner))
+def transistor_loop(folder, corner, load, root, name="loop"):
+    text = run_deck(folder, name, LOOP_DECK.format(vref=VREF, load=load, root=root, **corner))
     return echoed(text, "vout")
 
 
@@ -266,10 +266,21 @@ def main(argv=None):
             "load_regulation_mv": load_regulation * 1e3,
             "line_regulation_mv_per_v": line_regulation * 1e3,
         }
+        # whole circuit at both ends of the load range, the worst difference
         if not args.blocks_only:
-            vout = transistor_loop(folder, corner, load, root)
-            figures["vout_transistor_v"] = vout
-            figures["error_mv"] = abs(terms.vout_v - vout) * 1e3
+            errors = {}
+            for name, end in (("light", LOAD_REF), ("heavy", 10e-3)):
+                measured = transistor_loop(folder, corner, end, root, f"loop_{name}")
+                errors[name] = abs(vout(end, corner["vin"]) - measured) * 1e3
+                figures[f"vout_transistor_{name}_v"] = measured
+                figures[f"error_{name}_mv"] = errors[name]
+                if abs(load - end) < 1e-9:
+                    figures["vout_transistor_v"] = measured
+            if "vout_transistor_v" not in figures:
+                measured = transistor_loop(folder, corner, load, root)
+                figures["vout_transistor_v"] = measured
+                errors["load"] = abs(terms.vout_v - measured) * 1e3
+            figures["error_mv"] = max(errors.values())
     except (model.ModelError, measure.MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
