@@ -189,7 +189,7 @@ signoff/pending.
 
 .. CHARACTERISTICS begin: written by scripts/datasheet_tables.py, do not edit
 
-Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit b25694d (the commit that carries these tables changes documentation only), fixed seeds; its last line was ``SIGNOFF OPEN``.
+Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit c0b8e4e (the commit that carries these tables changes documentation only), fixed seeds; its last line was ``SIGNOFF OPEN``.
 
 .. list-table::
    :header-rows: 1
@@ -242,7 +242,7 @@ Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_cor
      - 198.6
      - ≤ 150 mV
      - extracted ldo_core, other blocks schematic
-     - missed, on signoff/pending: 198 mV at fast_hot and 168 mV at tt on the extracted core (130 mV at slow_cold), 157 mV at fast_hot on the schematic: the boost detector reaches full current 16 to 20 ns after fb moves, on about 3.5 uA of excess current into its nodes, and the layout adds 80 to 90 fF to them; six circuit attempts and three layout attempts are recorded in doc/design_notes.rst (Amplifier and loop); a trial sink of exactly the specified step (9.5 mA, 109 ns) still gave 162 mV at fast_hot, and 200 pF more on VOUT gave 191 mV
+     - missed, on signoff/pending: 198 mV at fast_hot and 168 mV at tt on the extracted core (130 mV at slow_cold), 157 mV at fast_hot on the schematic: the boost detector reaches full current 16 to 20 ns after fb moves, on about 3.5 uA of excess current into its nodes, and the layout adds 80 to 90 fF to them; six circuit attempts and three layout attempts are recorded in doc/design_notes.rst (Amplifier and loop); a trial sink of exactly the specified step (9.5 mA, 109 ns) still gave 162 mV at fast_hot, 200 pF more on VOUT gave 191 mV, and a higher clamp rest level gained 9 mV on the schematic
    * - ground_current
      - current from VIN and VAUX less the load current, 0.5 mA load (transistors)
      - 57.16
@@ -293,9 +293,9 @@ Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_cor
      - met
    * - model_agreement
      - DC output error model against the transistor-level loop, at 0.5 and 10 mA
-     - 0.0007346 / 0.0009679 / 0.001201
-     - 0.0004241 / 0.002561 / 0.004698
-     - 0.0007354 / 0.001057 / 0.001378
+     - 0.001201
+     - 0.004698
+     - 0.001378
      - ≤ 3 mV
      - model against the extracted core
      - met
@@ -478,7 +478,7 @@ Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_cor
    * - startup_overshoot
      - VOUT overshoot after EN at 10 mA
      - 0.0002528
-     - 1.29e-05
+     - 2.41e-05
      - 0.03449
      - ≤ 24 mV
      - extracted ldo_core, other blocks schematic
@@ -486,7 +486,7 @@ Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_cor
    * - power_good_time
      - EN to PG rising at 10 mA
      - 2.745
-     - 4.387
+     - 4.385
      - 1.592
      - ≤ 10 us
      - extracted ldo_core, other blocks schematic

@@ -105,7 +105,7 @@ which the extracted core misses.
 
 <!-- RESULTS_TABLE begin: written by scripts/results_table.py, do not edit -->
 
-Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit b25694d (the commit that carries these tables changes documentation only), fixed seeds; last line `SIGNOFF OPEN`.
+Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit c0b8e4e (the commit that carries these tables changes documentation only), fixed seeds; last line `SIGNOFF OPEN`.
 
 | row | limit | tt | slow_cold | fast_hot | view | status |
 |---|---|---|---|---|---|---|
@@ -113,7 +113,7 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
 | phase_margin | ≥ 55 deg | 75.73 | 79.32 | 71.64 | extracted ldo_core, other blocks schematic | met |
 | psrr_100k | ≥ 26 dB | 43.54 | 36.42 | 46.73 | extracted ldo_core, other blocks schematic | met |
 | enable_to_regulation | ≤ 10 us | 3.142 | 4.628 | 2.144 | extracted ldo_core, other blocks schematic | met |
-| undershoot | ≤ 150 mV | 167.7 | 129.3 | 198.6 | extracted ldo_core, other blocks schematic | missed, on signoff/pending: 198 mV at fast_hot and 168 mV at tt on the extracted core (130 mV at slow_cold), 157 mV at fast_hot on the schematic: the boost detector reaches full current 16 to 20 ns after fb moves, on about 3.5 uA of excess current into its nodes, and the layout adds 80 to 90 fF to them; six circuit attempts and three layout attempts are recorded in doc/design_notes.rst (Amplifier and loop); a trial sink of exactly the specified step (9.5 mA, 109 ns) still gave 162 mV at fast_hot, and 200 pF more on VOUT gave 191 mV |
+| undershoot | ≤ 150 mV | 167.7 | 129.3 | 198.6 | extracted ldo_core, other blocks schematic | missed, on signoff/pending: 198 mV at fast_hot and 168 mV at tt on the extracted core (130 mV at slow_cold), 157 mV at fast_hot on the schematic: the boost detector reaches full current 16 to 20 ns after fb moves, on about 3.5 uA of excess current into its nodes, and the layout adds 80 to 90 fF to them; six circuit attempts and three layout attempts are recorded in doc/design_notes.rst (Amplifier and loop); a trial sink of exactly the specified step (9.5 mA, 109 ns) still gave 162 mV at fast_hot, 200 pF more on VOUT gave 191 mV, and a higher clamp rest level gained 9 mV on the schematic |
 | ground_current | ≤ 120 uA | 57.16 | not run | not run | extracted ldo_core, other blocks schematic | met |
 | shutdown_current | ≤ 1 uA | 0.09496 | 0.03931 | 0.2315 | extracted ldo_core, other blocks schematic | met |
 | enable_to_regulation_tt | ≤ 10 us | 3.142 | not run | not run | extracted ldo_core, other blocks schematic | met |
@@ -143,8 +143,8 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
 | follower_phase_margin | ≥ 45 deg | 92.74 | 92.49 | 93.01 | extracted ldo_core, other blocks schematic | met |
 | phase_margin_mismatch | ≥ 55 deg | 74.98 | 78.11 | 70.96 | extracted ldo_core, other blocks schematic | met |
 | vaux_current | ≤ 80 uA | 47.13 | 33.46 | 71.04 | extracted ldo_core, other blocks schematic | met |
-| startup_overshoot | ≤ 24 mV | 0.0002528 | 1.29e-05 | 0.03449 | extracted ldo_core, other blocks schematic | met |
-| power_good_time | ≤ 10 us | 2.745 | 4.387 | 1.592 | extracted ldo_core, other blocks schematic | met |
+| startup_overshoot | ≤ 24 mV | 0.0002528 | 2.41e-05 | 0.03449 | extracted ldo_core, other blocks schematic | met |
+| power_good_time | ≤ 10 us | 2.745 | 4.385 | 1.592 | extracted ldo_core, other blocks schematic | met |
 | pg_through_step | ≥ 1 | 1 | 1 | 1 | extracted ldo_core, other blocks schematic | met |
 | pg_rise_trip | ≥ 94.5 and ≤ 97.5 % | 96.41 | 96.53 | 96.36 | schematic | met |
 | pg_fall_trip | ≥ 82 and ≤ 86 % | 84.02 | 83.91 | 84.17 | schematic | met |
@@ -279,8 +279,8 @@ that everything that failed is listed in `signoff/pending`.
 
 CI runs `.ci/run`, which installs the Python packages, prints `signoff/pending` and calls
 `make test`. In a fresh clone with an empty HOME and nothing beside it, on 8 cores, `make test`
-took 789 s (about 13 minutes for the whole script), of which the specification rows of
-`signoff/flashstart.toml` took 720 s, its three planted faults 31 s, and the whole run of
+took 779 s (about 13 minutes for the whole script), of which the specification rows of
+`signoff/flashstart.toml` took 712 s, its three planted faults 33 s, and the whole run of
 `signoff/ldo_core.toml` under a minute.
 
 ## Layout of the repository
