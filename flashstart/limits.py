@@ -4,11 +4,12 @@ import argparse
 import concurrent.futures
 import math
 import os
-import re
 import subprocess
 import sys
 
 import numpy as np
+
+from flashstart.measure import MeasureError, read_figures
 
 CONFIG = "crossings/crossings.toml"
 MISMATCH_CONFIG = "limits/mismatch.toml"
@@ -27,28 +28,6 @@ TESTER_ACCURACY_MV = 2.0
 
 class LimitsError(ValueError):
     pass
-
-
-def read_figures(path, names):
-    """Figures printed as 'name = value' lines; each must be there once and be finite."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise LimitsError(f"cannot read {path}: {error}") from error
-    figures = {}
-    for name in names:
-        found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.M)
-        if len(found) != 1:
-            raise LimitsError(f"{path}: expected one '{name} = ' line, found {len(found)}")
-        try:
-            value = float(found[0])
-        except ValueError as error:
-            raise LimitsError(f"{path}: {name} is not a number: {found[0]}") from error
-        if not math.isfinite(value):
-            raise LimitsError(f"{path}: {name} is not finite")
-        figures[name] = value
-    return figures
 
 
 def sequencer_limit(gaps_us, settle_max_us=SETTLE_MAX_US, clock_us=CLOCK_US):
@@ -100,17 +79,17 @@ def collect():
     for corner in CORNERS:
         startup[corner] = read_figures(
             os.path.join(run_folder("startup", corner, f"{corner}_iload_0.01"), "post.log"),
-            ["t_pg_us", "t_settle_us", "pg_to_settle_us"])
+            ["t_pg_us", "t_settle_us", "pg_to_settle_us"], once=True)
         for load in LOADS:
             models[(corner, load)] = read_figures(
                 os.path.join(run_folder("model", corner, f"{corner}_iload_{load}"), "command.log"),
                 ["vout_model_v", "vout_transistor_v", "error_mv", "offset_mv", "gain_db", "gm_us",
-                 "load_regulation_mv", "line_regulation_mv_per_v"])
+                 "load_regulation_mv", "line_regulation_mv_per_v"], once=True)
     for corner in MISMATCH_CORNERS:
         offsets[corner] = [
             read_figures(
                 os.path.join(run_folder("offset", corner, f"{corner}_iload_0.0005_sample_{sample}"), "command.log"),
-                ["offset_mv", "beta", "vout_model_v"])
+                ["offset_mv", "beta", "vout_model_v"], once=True)
             for sample in range(1, SAMPLES + 1)]
     return startup, models, offsets
 
@@ -275,7 +254,7 @@ def main(argv=None):
             span = (max(vouts) - min(vouts)) * 1e3
             guards[load] = (error, span)
             windows[load] = vout_window(error, span)
-    except LimitsError as error:
+    except (LimitsError, MeasureError) as error:
         print(f"limits: {error}", file=sys.stderr)
         return 1
 

@@ -184,30 +184,37 @@ def edge_10_90(time, value, after=None):
     return t90 - t10
 
 
-def read_figures(path, names):
-    """Figures printed as "name = number" in a log, the last of each name."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
+def figures_in_text(text, names, source, once=False):
+    """Figures printed as "name = number", the last of each name; once: a repeat fails."""
     found = {}
-    for line in lines:
+    for line in text.splitlines():
         words = line.split("=")
         if len(words) != 2 or words[0].strip() not in names:
             continue
-        name, text = words[0].strip(), words[1].strip()
+        name, value = words[0].strip(), words[1].strip()
+        if once and name in found:
+            raise MeasureError(f"{source}: {name} is printed more than once")
         try:
-            number = float(text)
+            number = float(value)
         except ValueError as error:
-            raise MeasureError(f"{path}: {name} is not a number: {text!r}") from error
+            raise MeasureError(f"{source}: {name} is not a number: {value!r}") from error
         if not math.isfinite(number):
-            raise MeasureError(f"{path}: {name} is not finite")
+            raise MeasureError(f"{source}: {name} is not finite")
         found[name] = number
     missing = [name for name in names if name not in found]
     if missing:
-        raise MeasureError(f"{path}: no figure {', '.join(missing)}")
+        raise MeasureError(f"{source}: no figure {', '.join(missing)}")
     return found
+
+
+def read_figures(path, names, once=False):
+    """Figures printed in a log file, as figures_in_text reads them."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    return figures_in_text(text, names, path, once)
 
 
 def print_figures(figures):

@@ -19,6 +19,7 @@ COARSE_STEPS_MV = (-30, -20, -10, -5, -2, -1, 0, 1, 2, 5, 10, 20, 30)
 FINE_STEPS_MV = (-0.5, -0.2, 0, 0.2, 0.5)
 TABLE_LOADS = (0.1e-3, 20e-3)
 VIN_RANGE = (1.45, 1.95)
+DC_DECK = "benches/dc.sp"
 
 PASS_DECK = """\
 pass stage: divider ratio, VGS against load and VIN, gate leakage
@@ -76,42 +77,6 @@ set num_threads=1
 .end
 """
 
-LOOP_DECK = """\
-whole circuit: VOUT at the operating point
-.include {header}
-.include {netlist}
-.include {root}/spice/flashstart_ldo.spice
-.include {root}/benches/board.spice
-
-vvin vin 0 {vin}
-vvaux vaux 0 {vaux}
-vref vref_src 0 {vref}
-rref vref_src vref 100
-ven en_src 0 1.8
-ren en_src en 1k
-vsink sink_src 0 0
-rsink sink_src sink_en 1k
-vsel0 sel0_src 0 0
-rsel0 sel0_src sel0 1k
-vsel1 sel1_src 0 0
-rsel1 sel1_src sel1 1k
-iload vout 0 {load}
-xcl vout 0 board_vout
-xat atest 0 board_atest
-xdut vin vaux 0 vout vref en pg sink_en sel0 sel1 atest flashstart_ldo
-
-* start PG high, the unique solution at VOUT = 1.2 V
-.nodeset v(pg)={vin}
-
-.control
-set num_threads=1
-save vout pg
-op
-let vout = v(vout)
-echo "vout = $&vout"
-.endc
-.end
-"""
 
 
 def run_deck(folder, name, text):
@@ -128,10 +93,7 @@ def run_deck(folder, name, text):
 
 
 def echoed(text, name):
-    found = re.findall(rf"^{name} = (\S+)$", text, re.M)
-    if len(found) != 1:
-        raise model.ModelError(f"expected one '{name} = ' line, found {len(found)}")
-    return float(found[0])
+    return measure.figures_in_text(text, [name], "ngspice output", once=True)[name]
 
 
 def pass_stage(folder, corner):
@@ -212,9 +174,27 @@ def falling_zero(fb, current):
     return fb[k] - current[k] / slope, slope
 
 
-def transistor_loop(folder, corner, load, root, name="loop"):
-    text = run_deck(folder, name, LOOP_DECK.format(vref=VREF, load=load, root=root, **corner))
-    return echoed(text, "vout")
+def loop_deck(root, corner, load):
+    """Bench dc's deck, on this run's models and cells, at one load."""
+    with open(os.path.join(root, DC_DECK)) as handle:
+        text = handle.read()
+
+    # the run's header and cells stand in for the deck's own copy of the core
+    core = re.compile(r"^\.include spice/ldo_core\.spice$", re.M)
+    if len(core.findall(text)) != 1:
+        raise model.ModelError(f"{DC_DECK} does not include spice/ldo_core.spice once")
+    text = core.sub(lambda _: f".include {corner['header']}\n.include {corner['netlist']}", text)
+    text = re.sub(r"^\.include (?!/)(\S+)$", lambda m: f".include {os.path.join(root, m.group(1))}", text, flags=re.M)
+
+    # set the load
+    iload = re.compile(r"^\.param iload=\S+$", re.M)
+    if len(iload.findall(text)) != 1:
+        raise model.ModelError(f"{DC_DECK} does not set iload once")
+    return iload.sub(f".param iload={load}", text)
+
+
+def transistor_loop(folder, corner, load, root, name):
+    return echoed(run_deck(folder, name, loop_deck(root, corner, load)), "vout")
 
 
 def corner_from_environment():
@@ -277,7 +257,7 @@ def main(argv=None):
                 if abs(load - end) < 1e-9:
                     figures["vout_transistor_v"] = measured
             if "vout_transistor_v" not in figures:
-                measured = transistor_loop(folder, corner, load, root)
+                measured = transistor_loop(folder, corner, load, root, "loop")
                 figures["vout_transistor_v"] = measured
                 errors["load"] = abs(terms.vout_v - measured) * 1e3
             figures["error_mv"] = max(errors.values())

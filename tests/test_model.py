@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from flashstart import limits, model, model_bench
+from flashstart import limits, measure, model, model_bench
 
 
 def linear_stage(vgs_per_vds=0.0, leak=0.0):
@@ -67,9 +67,9 @@ def test_unphysical_parameters_fail():
 # bench parsing
 def test_echoed_reads_one_line_and_fails_on_none_or_two():
     assert model_bench.echoed("beta = 0.5\nvout = 1.2\n", "vout") == pytest.approx(1.2)
-    with pytest.raises(model.ModelError):
+    with pytest.raises(measure.MeasureError):
         model_bench.echoed("beta = 0.5\n", "vout")
-    with pytest.raises(model.ModelError):
+    with pytest.raises(measure.MeasureError):
         model_bench.echoed("vout = 1.2\nvout = 1.3\n", "vout")
 
 
@@ -124,15 +124,34 @@ def test_vout_window_narrows_both_sides():
         limits.vout_window(-0.5, 0.3)
 
 
-def test_read_figures_fails_on_missing_garbled_or_repeated(tmp_path):
+def test_read_figures_once_fails_on_missing_garbled_or_repeated(tmp_path):
     path = tmp_path / "command.log"
     path.write_text("model: ngspice pass\nerror_mv = 0.0012\noffset_mv = 1.5x\nbeta = 0.5\nbeta = 0.5\n")
-    assert limits.read_figures(path, ["error_mv"]) == {"error_mv": pytest.approx(0.0012)}
-    with pytest.raises(limits.LimitsError):
-        limits.read_figures(path, ["offset_mv"])
-    with pytest.raises(limits.LimitsError):
-        limits.read_figures(path, ["beta"])
-    with pytest.raises(limits.LimitsError):
-        limits.read_figures(path, ["gain_db"])
-    with pytest.raises(limits.LimitsError):
-        limits.read_figures(tmp_path / "absent.log", ["error_mv"])
+    assert measure.read_figures(path, ["error_mv"], once=True) == {"error_mv": pytest.approx(0.0012)}
+    with pytest.raises(measure.MeasureError):
+        measure.read_figures(path, ["offset_mv"], once=True)
+    with pytest.raises(measure.MeasureError):
+        measure.read_figures(path, ["beta"], once=True)
+    with pytest.raises(measure.MeasureError):
+        measure.read_figures(path, ["gain_db"], once=True)
+    with pytest.raises(measure.MeasureError):
+        measure.read_figures(tmp_path / "absent.log", ["error_mv"], once=True)
+
+
+# the whole circuit from bench dc's deck
+def test_loop_deck_swaps_the_core_for_the_run_and_sets_the_load(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "dc.sp").write_text(
+        "title\n.include spice/ldo_core.spice\n.include benches/board.spice\n.param iload=0.0005\n.end\n")
+    corner = {"header": "/run/header.spice", "netlist": "/run/cells.spice"}
+    deck = model_bench.loop_deck(str(tmp_path), corner, 0.01)
+    assert ".include /run/header.spice\n.include /run/cells.spice\n" in deck
+    assert f".include {tmp_path}/benches/board.spice" in deck
+    assert ".param iload=0.01\n" in deck and "ldo_core.spice" not in deck
+
+
+def test_loop_deck_fails_without_the_core_include(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "dc.sp").write_text("title\n.param iload=0.0005\n.end\n")
+    with pytest.raises(model.ModelError):
+        model_bench.loop_deck(str(tmp_path), {"header": "h", "netlist": "n"}, 0.01)
