@@ -5,25 +5,12 @@ import json
 import os
 import statistics
 import sys
-import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import results_table  # noqa: E402
 
 BEGIN = ".. CHARACTERISTICS begin: written by scripts/datasheet_tables.py, do not edit"
 END = ".. CHARACTERISTICS end"
-
-
-def abouts(config):
-    with open(config, "rb") as handle:
-        data = tomllib.load(handle)
-    result = {}
-    include = data.get("include")
-    for path in [include] if isinstance(include, str) else include or []:
-        result.update(abouts(path))
-    for spec in data.get("spec", []):
-        result[spec["name"]] = spec.get("about", "")
-    return result
 
 
 def fmt(number):
@@ -53,7 +40,7 @@ def view_of(name, row, values, drawn):
     return ", ".join(sorted(views))
 
 
-def table(rows, values, status, corners, drawn, about):
+def table(rows, values, status, corners, drawn):
     head = ["row", "conditions"] + corners + ["limit", "view", "status"]
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: auto", ""]
     body = []
@@ -69,7 +56,7 @@ def table(rows, values, status, corners, drawn, about):
         state = status[name]
         if name not in values and state.startswith("missed, "):
             state = "not built" + state[len("missed"):]
-        body.append([name, about.get(name, "")] + cells
+        body.append([name, row.get("about") or ""] + cells
                     + [results_table.limit_text(row), view_of(name, row, values, drawn), state])
     for line in [head] + body:
         lines.append(f"   * - {line[0]}")
@@ -101,13 +88,13 @@ def main(argv=None):
     report, rows, corners, values = load_run(args.report, args.config)
     block = [BEGIN, "", f"Figures of {args.run}; its last line was ``SIGNOFF {report['verdict']}``.", ""]
     block += table(rows, values, results_table.statuses(report), corners,
-                   results_table.drawn_benches(args.config), abouts(args.config))
+                   results_table.drawn_benches(args.config))
     core_report, core_rows, core_corners, core_values = load_run(args.core_report, args.core_config)
     block += ["", "The drawn regulation core on its own, extracted, in the same run "
               f"(``signoff run {args.core_config}``, last line ``SIGNOFF {core_report['verdict']}``):", ""]
     core_drawn = {bench: ["ldo_core"] for bench in results_table.drawn_benches(args.core_config)}
     block += table(core_rows, core_values, results_table.statuses(core_report), core_corners,
-                   core_drawn, abouts(args.core_config))
+                   core_drawn)
     block += ["", END]
 
     with open(args.datasheet) as handle:

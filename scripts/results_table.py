@@ -40,7 +40,7 @@ def load_rows(config):
         rows.update(more_rows)
         corners += more_corners
     for spec in data.get("spec", []):
-        rows[spec["name"]] = {key: spec.get(key) for key in ("min", "max", "unit", "figure")}
+        rows[spec["name"]] = {key: spec.get(key) for key in ("min", "max", "unit", "figure", "about")}
     corners += [corner["name"] for corner in data.get("corner", [])]
     return rows, corners
 
