@@ -987,7 +987,8 @@ Limitations
 The undershoot rows are not met on the extracted core (see the table above). The boost reaches
 its full current 16 to 20 ns after fb leaves its window, which lets VOUT fall too far during
 the edge of the sink at tt and at fast and hot corners. At fast_hot the sink also gives a
-harsher step than the specification's (12.5 mA in 66 ns), and a trial sink of exactly 9.5 mA in
-109 ns still gave 162 mV there. The design notes record the attempts. The stretch rows for
+harsher step than the specification's (12.5 mA in 66 ns, sink rows above), and a trial sink of
+exactly 9.5 mA in 109 ns still gave 162 mV there on the extracted core. The design notes record
+that trial and the attempts (Amplifier and loop). The stretch rows for
 start-up within 4 us and PSRR of 20 dB at 1 MHz are not met at every corner. Noise figures are
 an estimate, as explained above.
