@@ -787,7 +787,7 @@ commands that made them in the tester limits document (doc/tester_limits.rst).
      - 1.19962
      - -0.049
      - 0.010
-     - 0.0020
+     - 0.0091
 
 Over 30 fixed-seed mismatch samples of the amplifier and the divider, the model's VOUT at
 0.5 mA spreads by the 3-sigma figures below; the accuracy row above is judged on the

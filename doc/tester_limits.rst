@@ -41,17 +41,17 @@ within 10 us at any corner the bench covers:
      - 3.694
      - 0.293
    * - ff_hot_low
-     - 2.116
+     - 2.114
      - 2.348
-     - 0.232
+     - 0.233
    * - ff_cold_high
      - 1.884
      - 2.636
      - 0.752
    * - ss_low_rc
-     - 3.160
+     - 3.157
      - 3.271
-     - 0.110
+     - 0.114
    * - ff_high_rc
      - 1.964
      - 2.891
@@ -189,7 +189,7 @@ from VIN 1.45 to 1.95 V at the load of the line, both from the model alone.
    * - ff_hot_low
      - 0.5
      - 1.19964
-     - 1.19964
+     - 1.19965
      - 0.0198
      - 0.167
      - 78.0
@@ -249,8 +249,8 @@ from VIN 1.45 to 1.95 V at the load of the line, both from the model alone.
    * - ff_high_rc
      - 0.5
      - 1.19967
-     - 1.19967
-     - 0.0020
+     - 1.19968
+     - 0.0091
      - 0.163
      - 78.5
      - 139.7
@@ -259,8 +259,8 @@ from VIN 1.45 to 1.95 V at the load of the line, both from the model alone.
    * - ff_high_rc
      - 10
      - 1.19962
-     - 1.19962
-     - 0.0020
+     - 1.19963
+     - 0.0091
      - 0.163
      - 78.5
      - 139.7
