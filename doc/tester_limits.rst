@@ -77,7 +77,7 @@ accuracy of 2 mV.
      - low (V)
      - high (V)
    * - 0.5 mA
-     - 0.0320
+     - 0.0091
      - 0.350
      - 2
      - 1.1784
@@ -100,7 +100,7 @@ from VIN 1.45 to 1.95 V at the load of the line, both from the model alone.
      - load (mA)
      - VOUT model (V)
      - VOUT transistors (V)
-     - error at either load (mV)
+     - error (mV)
      - offset (mV)
      - gain (dB)
      - Gm (uS)
@@ -120,7 +120,7 @@ from VIN 1.45 to 1.95 V at the load of the line, both from the model alone.
      - 10
      - 1.19989
      - 1.19989
-     - 0.0012
+     - 0.0007
      - 0.044
      - 84.6
      - 137.5
@@ -130,7 +130,7 @@ from VIN 1.45 to 1.95 V at the load of the line, both from the model alone.
      - 0.5
      - 1.19992
      - 1.19992
-     - 0.0047
+     - 0.0004
      - 0.040
      - 86.1
      - 120.9
@@ -150,7 +150,7 @@ from VIN 1.45 to 1.95 V at the load of the line, both from the model alone.
      - 0.5
      - 1.19968
      - 1.19968
-     - 0.0014
+     - 0.0007
      - 0.159
      - 78.1
      - 175.2
@@ -170,7 +170,7 @@ from VIN 1.45 to 1.95 V at the load of the line, both from the model alone.
      - 0.5
      - 1.19976
      - 1.19976
-     - 0.0320
+     - 0.0028
      - 0.110
      - 80.9
      - 118.9
@@ -190,7 +190,7 @@ from VIN 1.45 to 1.95 V at the load of the line, both from the model alone.
      - 0.5
      - 1.19964
      - 1.19965
-     - 0.0198
+     - 0.0068
      - 0.167
      - 78.0
      - 157.9
@@ -220,7 +220,7 @@ from VIN 1.45 to 1.95 V at the load of the line, both from the model alone.
      - 10
      - 1.19998
      - 1.19998
-     - 0.0012
+     - 0.0003
      - 0.006
      - 89.5
      - 179.9
@@ -230,7 +230,7 @@ from VIN 1.45 to 1.95 V at the load of the line, both from the model alone.
      - 0.5
      - 1.19992
      - 1.19992
-     - 0.0035
+     - 0.0026
      - 0.041
      - 85.0
      - 152.2
@@ -260,7 +260,7 @@ from VIN 1.45 to 1.95 V at the load of the line, both from the model alone.
      - 10
      - 1.19962
      - 1.19963
-     - 0.0091
+     - 0.0080
      - 0.163
      - 78.5
      - 139.7

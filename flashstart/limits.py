@@ -152,7 +152,7 @@ def write_doc(path, startup, models, offsets, limit, windows, guards):
     out += ["The model's parameters and its VOUT against the transistor loop at each corner. Load",
             "regulation is the model's VOUT at 10 mA less that at 0.5 mA, line regulation its change",
             "from VIN 1.45 to 1.95 V at the load of the line, both from the model alone.", ""]
-    out += rst_table(["corner", "load (mA)", "VOUT model (V)", "VOUT transistors (V)", "error at either load (mV)",
+    out += rst_table(["corner", "load (mA)", "VOUT model (V)", "VOUT transistors (V)", "error (mV)",
                       "offset (mV)", "gain (dB)", "Gm (uS)", "load regulation (mV)", "line regulation (mV/V)"], rows)
 
     out += ["Mismatch", "--------", "",

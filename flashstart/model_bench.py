@@ -246,21 +246,11 @@ def main(argv=None):
             "load_regulation_mv": load_regulation * 1e3,
             "line_regulation_mv_per_v": line_regulation * 1e3,
         }
-        # whole circuit at both ends of the load range, the worst difference
+        # whole circuit at the run's load; the row's at runs both ends of the range
         if not args.blocks_only:
-            errors = {}
-            for name, end in (("light", LOAD_REF), ("heavy", 10e-3)):
-                measured = transistor_loop(folder, corner, end, root, f"loop_{name}")
-                errors[name] = abs(vout(end, corner["vin"]) - measured) * 1e3
-                figures[f"vout_transistor_{name}_v"] = measured
-                figures[f"error_{name}_mv"] = errors[name]
-                if abs(load - end) < 1e-9:
-                    figures["vout_transistor_v"] = measured
-            if "vout_transistor_v" not in figures:
-                measured = transistor_loop(folder, corner, load, root, "loop")
-                figures["vout_transistor_v"] = measured
-                errors["load"] = abs(terms.vout_v - measured) * 1e3
-            figures["error_mv"] = max(errors.values())
+            measured = transistor_loop(folder, corner, load, root, "loop")
+            figures["vout_transistor_v"] = measured
+            figures["error_mv"] = abs(terms.vout_v - measured) * 1e3
     except (model.ModelError, measure.MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
