@@ -189,7 +189,7 @@ signoff/pending.
 
 .. CHARACTERISTICS begin: written by scripts/datasheet_tables.py, do not edit
 
-Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit c0b8e4e (the commit that carries these tables changes documentation only), fixed seeds; its last line was ``SIGNOFF OPEN``.
+Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit 3345eb9 (the commit that carries these tables changes documentation only), fixed seeds; its last line was ``SIGNOFF OPEN``.
 
 .. list-table::
    :header-rows: 1
@@ -293,9 +293,9 @@ Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_cor
      - met
    * - model_agreement
      - DC output error model against the transistor-level loop, at 0.5 and 10 mA
-     - 0.001201
-     - 0.004698
-     - 0.001378
+     - 0.0007346 / 0.0009679 / 0.001201
+     - 0.0004241 / 0.002561 / 0.004698
+     - 0.0007354 / 0.001057 / 0.001378
      - ≤ 3 mV
      - model against the extracted core
      - met
@@ -446,7 +446,7 @@ Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_cor
    * - sink_amp_phase_margin
      - phase margin of the sink's amplifier with its sink device and degeneration, sink on VOUT with 500 pF held by the regulator
      - 62.83
-     - 59.32
+     - 59.35
      - 66.96
      - ≥ 45 deg
      - extracted ldo_core, other blocks schematic
@@ -461,7 +461,7 @@ Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_cor
      - met
    * - phase_margin_mismatch
      - phase margin in every one of 20 mismatch samples at 0.5 and 10 mA, so that no sample runs the boost in regulation
-     - 74.98 / 79.41 / 84.18
+     - 74.98 / 79.4 / 84.18
      - 78.11 / 81.85 / 85.86
      - 70.96 / 77.04 / 82.72
      - ≥ 55 deg
@@ -478,7 +478,7 @@ Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_cor
    * - startup_overshoot
      - VOUT overshoot after EN at 10 mA
      - 0.0002528
-     - 2.41e-05
+     - 1.29e-05
      - 0.03449
      - ≤ 24 mV
      - extracted ldo_core, other blocks schematic
@@ -486,7 +486,7 @@ Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_cor
    * - power_good_time
      - EN to PG rising at 10 mA
      - 2.745
-     - 4.385
+     - 4.387
      - 1.592
      - ≤ 10 us
      - extracted ldo_core, other blocks schematic

@@ -105,7 +105,7 @@ which the extracted core misses.
 
 <!-- RESULTS_TABLE begin: written by scripts/results_table.py, do not edit -->
 
-Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit c0b8e4e (the commit that carries these tables changes documentation only), fixed seeds; last line `SIGNOFF OPEN`.
+Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit 3345eb9 (the commit that carries these tables changes documentation only), fixed seeds; last line `SIGNOFF OPEN`.
 
 | row | limit | tt | slow_cold | fast_hot | view | status |
 |---|---|---|---|---|---|---|
@@ -139,12 +139,12 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
 | sink_fall_edge_hot | ≥ 60 and ≤ 100 ns | not run | 95.07 | not run | schematic | met |
 | sink_fall_edge_cold | ≥ 60 and ≤ 100 ns | not run | not run | 63.03 | schematic | met |
 | sink_precurrent_cold | ≤ 0.02 mA | not run | not run | 0.01519 | schematic | met |
-| sink_amp_phase_margin | ≥ 45 deg | 62.83 | 59.32 | 66.96 | extracted ldo_core, other blocks schematic | met |
+| sink_amp_phase_margin | ≥ 45 deg | 62.83 | 59.35 | 66.96 | extracted ldo_core, other blocks schematic | met |
 | follower_phase_margin | ≥ 45 deg | 92.74 | 92.49 | 93.01 | extracted ldo_core, other blocks schematic | met |
 | phase_margin_mismatch | ≥ 55 deg | 74.98 | 78.11 | 70.96 | extracted ldo_core, other blocks schematic | met |
 | vaux_current | ≤ 80 uA | 47.13 | 33.46 | 71.04 | extracted ldo_core, other blocks schematic | met |
-| startup_overshoot | ≤ 24 mV | 0.0002528 | 2.41e-05 | 0.03449 | extracted ldo_core, other blocks schematic | met |
-| power_good_time | ≤ 10 us | 2.745 | 4.385 | 1.592 | extracted ldo_core, other blocks schematic | met |
+| startup_overshoot | ≤ 24 mV | 0.0002528 | 1.29e-05 | 0.03449 | extracted ldo_core, other blocks schematic | met |
+| power_good_time | ≤ 10 us | 2.745 | 4.387 | 1.592 | extracted ldo_core, other blocks schematic | met |
 | pg_through_step | ≥ 1 | 1 | 1 | 1 | extracted ldo_core, other blocks schematic | met |
 | pg_rise_trip | ≥ 94.5 and ≤ 97.5 % | 96.41 | 96.53 | 96.36 | schematic | met |
 | pg_fall_trip | ≥ 82 and ≤ 86 % | 84.02 | 83.91 | 84.17 | schematic | met |
@@ -279,8 +279,8 @@ that everything that failed is listed in `signoff/pending`.
 
 CI runs `.ci/run`, which installs the Python packages, prints `signoff/pending` and calls
 `make test`. In a fresh clone with an empty HOME and nothing beside it, on 8 cores, `make test`
-took 779 s (about 13 minutes for the whole script), of which the specification rows of
-`signoff/flashstart.toml` took 712 s, its three planted faults 33 s, and the whole run of
+took 967 s (about 16 minutes for the whole script), of which the specification rows of
+`signoff/flashstart.toml` took 871 s, its three planted faults 48 s, and the whole run of
 `signoff/ldo_core.toml` under a minute.
 
 ## Layout of the repository
