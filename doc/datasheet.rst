@@ -817,7 +817,7 @@ Typical curves
 
 All curves are at tt, with the regulation core from its extracted layout and the other blocks
 from their schematics, from the runs that ``make plots`` started on the sources of commit
-21110f6. No circuit, layout or bench deck has changed since.
+cc094b1. No circuit, layout or bench deck has changed since.
 
 .. figure:: img/startup_tt.png
 

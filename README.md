@@ -219,7 +219,7 @@ Typical curves at the tt corner into 500 pF, with the drawn core as extracted an
 blocks from their schematics. `make plots` made them from its own
 `signoff sim signoff/flashstart.toml BENCH --corner tt --samples 0` runs of startup, load_step,
 psrr and loop, and `signoff sim noise/noise.toml noise --corner tt --samples 0`, on the sources
-of commit 21110f6; no circuit, layout or bench deck has changed since (`scripts/plot_figures.py`
+of commit cc094b1; no circuit, layout or bench deck has changed since (`scripts/plot_figures.py`
 draws them). Start-up and PSRR are at 10 mA, and the
 loop gain and the noise at 0.5 and 10 mA.
 
