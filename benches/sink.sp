@@ -35,7 +35,7 @@ Xdut vaux_dut vin_dut 0 vout vref sink_en sel0 sel1 gate fb atest ldo_test
 
 .control
 set num_threads=1
-save i(Vsense) i(Vauxdut) i(Vindut) i(Vref) v(atest) v(xdut.ramp) v(xdut.sgate) v(xdut.vs)
+save i(Vsense) i(Vauxdut) i(Vindut) i(Vref) v(atest) v(xdut.ramp) v(xdut.vf) v(xdut.vx) v(xdut.sgate) v(xdut.vs)
 
 * step the sink on and off at VOUT 1.2 V
 tran 1n 7u
@@ -53,12 +53,20 @@ meas tran t90_fall when i(Vsense)=i90 fall=1 from=4u
 meas tran t10_fall when i(Vsense)=i10 fall=1 from=4u
 
 * find the largest current before the ramp starts
-* Take the start as the last rise of the ramp through 1%: the amplifier's tail couples a bump of
-* some 20 mV onto the held ramp when SINK_EN rises, which has mostly decayed when the ramp starts.
+* Take the start from the follower's input, which leaves its rest level for the ramp's top in a
+* few ns; the ramp itself rests above VSS, just below the current's zero.
 meas tran ramp_final avg v(xdut.ramp) from=3.5u to=4u
-let ramp_1pct = 0.01*ramp_final
-meas tran t_ramp when v(xdut.ramp)=ramp_1pct rise=last
+meas tran vf_final avg v(xdut.vf) from=3.5u to=4u
+let vf_half = 0.5*vf_final
+meas tran t_ramp when v(xdut.vf)=vf_half rise=1 from=1.0015u
 meas tran ipre max i(Vsense) from=1.0015u to=$&t_ramp
+
+* check that the ramp current has settled when the ramp starts
+meas tran vx_final avg v(xdut.vx) from=3.5u to=4u
+meas tran vx_start find v(xdut.vx) at=$&t_ramp
+meas tran vx_peak max v(xdut.vx) from=1.0015u to=$&t_ramp
+let ramp_current_error_pct = abs(vx_start/vx_final - 1)*100
+let ramp_current_overshoot_pct = (vx_peak/vx_final - 1)*100
 let isink_ma = ion*1e3
 let t_edge_ns = (t90 - t10)*1e9
 let t_start_ns = (t10 - 1.0015u)*1e9
@@ -77,6 +85,24 @@ echo "i_vaux_on_ua = $&i_vaux_on_ua"
 let i_vref_ua = -iref_on*1e6
 echo "i_vref_ua = $&i_vref_ua"
 echo "i_sink_off_2us_na = $&i_sink_off_2us_na"
+echo "ramp_current_error_pct = $&ramp_current_error_pct"
+echo "ramp_current_overshoot_pct = $&ramp_current_overshoot_pct"
+
+* find the steepest rise of the current
+* Rerun the rise on a 50 ps step and take each slope over 1 ns, so the integrator's step does not
+* show as slope.
+let slope_mean = 0.8*ion/(t90 - t10)
+tran 0.05n 1.8u
+linearize i(Vsense)
+let isink = i(Vsense)
+let last = length(isink) - 1
+let rise = (isink[20,last] - isink[0,last-20])/1n
+let slope_max = vecmax(rise)
+let slope_ratio = slope_max/tran1.slope_mean
+let slope_max_ma_ns = slope_max*1e-6
+echo "slope_max_ma_ns = $&slope_max_ma_ns"
+echo "slope_ratio = $&slope_ratio"
+setplot tran1
 
 * repeat at both ends of VOUT
 alter Vout dc = 1.0

@@ -272,6 +272,107 @@ Sink current fell from 10 mA to zero in under 20 ns when SINK_EN fell
    78.0 and 94.7 mV (100.8 mV at ff_hot_low). The undershoot row is missed at fast_hot and at the
    fast crossing with low supply, now that the step starts from the base load.
 
+Sink current 4.5 times steeper at its start than the specified step
+   The ramp was an RC charge of a gate-oxide capacitor toward 0.72 of vref, so the current rose as
+   1 - exp(-t/tau) and its 10 to 90% time of 64 to 96 ns hid a front of 0.43 mA/ns at fast_hot
+   against 0.095 mA/ns for 0.5 to 10 mA in 100 ns. The ramp is now the slew of a unity follower
+   (M112 to M115) that charges about 1.6 pF, mostly gate oxide (M116 and the inputs on ramp), with
+   its tail current, so the ramp is linear from its rest level to within about 100 mV of its top. The
+   tail is a copy of the current that a second amplifier (M102 to M111) forces through R15, an
+   n-diffusion resistor, with vx about 150 mV. The rows sink_slope_ratio (steepest slope at most
+   1.3 times the 10 to 90% mean slope, printed by bench sink from a 50 ps rerun of the rise with
+   slopes over 1 ns) and sink_edge at most 80 ns now hold the step.
+
+   Budget at tt: 0.35 V of live ramp (from the current's zero to the top) times about 1.6 pF
+   (M116, the follower's tail and inputs and the amplifier's input) over 6.5 uA is 86 ns, and
+   the current's 10 to 90% spans 0.8 of it, 69 ns. The reference's output (vo) swings about
+   1.1 V on 0.15 pF from half of its 5 uA tail, about 70 ns, and settles in about 160 ns, while
+   the ramp starts 170 ns or more after SINK_EN. The spread is that of the tail current alone,
+   since gate-oxide capacitance moves by under 1% over every corner and crossing
+   (nfet_g5v0d10v5 in inversion, 287 fF per 100 um2), where cap_mim_m3_1 moves by 12% with the
+   resistors. A resistor corner alone takes the whole 60 to 80 ns window with res_high_po
+   (325 +/- 45 ohm/sq, a ratio of 1.32), and the passive crossings put ss against low passives and
+   ff against high ones, so a threshold-referenced current cannot cancel it: with gate oxide, Vth
+   over R spreads 1.58 to 1 over the rows' five cases (VGS 0.71 to 0.92 V, R 0.84 to 1.16 of tt).
+   res_generic_nd has a corner of 120 +/- 12 ohm/sq but +1420 ppm/K, which the PTAT offset of
+   M104 (16 units against M103's one, in weak inversion) cancels: vx is 25 mV of vref plus
+   n UT ln 16.
+
+   Attempts, each run on bench sink in ngspice with the kit files and settings of signoff's own
+   decks at tt, slow_cold, fast_hot, slow_cold at 85 C, fast_hot at -40 C, ss_low_rc and
+   ff_high_rc (trial copies outside the project):
+
+   1. Follower pair W 10, reference amplifier on a 2 uA tail with 1 pF compensation: the
+      reference slewed for 400 ns, past the start of the ramp (tt: edge 104.6 ns, fall 165 ns).
+      Its tail went to 5 uA, the compensation to 0.15 pF and C1 to 1.8 pF, so the ramp starts
+      170 to 350 ns after SINK_EN, once vx has settled.
+   2. Follower pair W 40: the current lagged the ramp by about 10 ns at its start and then caught
+      up at 1.8 times its slope (tt: ratio 1.81). The sink's amplifier slews its gate from the
+      preset level (about 0.64 V) to conduction, and the current's slope during the catch-up is
+      the gate's slew times the sink's transconductance. Output stage M57 and M58 at half:
+      ratio 1.50. Halving the pull-up alone moved the amplifier's systematic offset and took the
+      current to 10.0 mA.
+   3. The ramp held at VSS until it starts and released through an RC on the reset gate: 1.22 at
+      tt, but the start then depended on the reset device's threshold. With the sense shift at
+      71 mV instead of 35 mV, so that the falling ramp reaches the current's zero, the amplifier
+      pulled the sink gate down to 0.34 V while the ramp crossed the dead band: 1.78.
+   4. The ramp rests just under the current's zero (tapp, 0.175 of vref), the shift is 157 mV
+      (R11 at 264 squares), the falling ramp heads for VSS (M119, M120), and M57 and M58 are at
+      2/3: ratio 1.25 to 1.35, current 9.59 to 12.91 mA, edge 61.3 to 77.8 ns. The remaining
+      excess was the follower's own rounding over the last 150 mV at 85 C.
+   5. A second input beside M50 at the current's final level, so the sink's amplifier takes the
+      lower of the two and the ramp can run past it: 1.29 to 1.37. The two inputs sit in moderate
+      inversion, so the limit acted from 150 mV below its level.
+   6. Attempt 4 with the follower pair at W 160 in 8 fingers (deep weak inversion) and the mirror
+      at W 40: ratio 1.13 to 1.26, edge 63.3 to 75.2 ns, current 9.58 to 12.90 mA, fall 68.4 to
+      87.4 ns.
+
+   On the way the reference set point was moved twice. With M104 at 8 units and vset 0.1 V, vx
+   rose 16% from -40 to 85 C against 19.5% for R15, and with the follower's rounding the edge
+   spread 56.2 to 79.0 ns (ss_low_rc to ff_high_rc). At 16 units and 25 mV the ramp is about 5%
+   faster hot than cold, which offsets the rounding. R15 at W 4 (to halve the active-width
+   corner) added junction capacitance on vx and the reference rang for 500 ns; it is at W 2.
+
+   Attempt 6 is kept. Runs with ``signoff sim signoff/flashstart.toml sink --corner C --samples 0
+   -j 2`` and, for the passive crossings, ``signoff sim crossings/crossings.toml sink --corner C
+   --samples 0 -j 2``:
+
+   ============================= ========== ========== ========== ========== ========== ========== ==========
+   figure                        tt         slow_cold  fast_hot   slow_cold  fast_hot   ss_low_rc  ff_high_rc
+                                                                  85 C       -40 C
+   ============================= ========== ========== ========== ========== ========== ========== ==========
+   current at VOUT 1.0 V (mA)    11.00      9.93       12.45      9.54       12.91      12.84      9.61
+   current at VOUT 1.2 V (mA)    11.01      9.93       12.46      9.55       12.91      12.85      9.62
+   10 to 90% rise (ns)           68.7       74.5       66.4       75.3       65.0       64.6       74.4
+   slope ratio                   1.19       1.23       1.17       1.20       1.15       1.14       1.27
+   90 to 10% fall (ns)           77.5       87.4       69.5       89.4       68.9       70.8       85.4
+   before the ramp (uA)          9.5        6.7        12.9       7.3        12.0       8.1        10.2
+   vx error at start (%)         0.10       0.11       0.07       0.11       0.11       0.29       0.08
+   VAUX while on (uA)            51.1       39.3       65.6       41.5       64.9       50.0       51.6
+   off, both rails (nA)          0.23       0.15       4.13       0.71       0.19       0.15       4.13
+   ============================= ========== ========== ========== ========== ========== ========== ==========
+
+   The sink draws 39 to 66 uA from VAUX while it runs (53 uA before) and at most 4.1 nA from both
+   rails while off. The ramp current's reference overshoots its final value by 21 to 28% when
+   SINK_EN rises (ramp_current_overshoot_pct) and has settled within 0.3% when the ramp starts
+   (row sink_ramp_current_settled). The fb follower, the mux and the ports are unchanged. The
+   amplifier with its new output stage and shift gives 88.0, 86.1 and 89.8 degrees at tt,
+   slow_cold and fast_hot (``signoff sim signoff/flashstart.toml sink_loop --corner C --samples 0
+   -j 2``).
+
+   One case outside the rows misses. The crossing runs also ran the rows' temperature
+   variants, and at ff with high passives and -40 C the slope ratio is 1.36
+   (sink_slope_ratio_cold at ff_high_rc); every other figure of that run is within its row. Its
+   waveforms have not been read yet.
+
+   On the present extracted core, bench load_step (``signoff sim signoff/flashstart.toml
+   load_step --corner C --samples 0 -j 2``) gives an undershoot of 152.9 mV at tt and 166.6 mV at
+   fast_hot (151.4 and 170.8 mV at VIN 1.45 V and VAUX 3.0 V), and a release overshoot of 138.0
+   and 136.1 mV (137.1 and 141.7 mV). With the RC sink on the same core it gave 167.7 mV and
+   118.2 mV at tt. The release overshoot rose by 20 mV. A likely cause, not yet checked on the
+   waveforms, is that the linear fall ends at full slope, where the exponential one tailed off
+   while the pass device's current recovered.
+
 Amplifier and loop
 ------------------
 
