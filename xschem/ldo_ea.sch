@@ -234,7 +234,7 @@ C {devices/lab_pin.sym} 960 570 0 1 {name=l77 lab=load_fb}
 C {devices/lab_pin.sym} 960 540 0 1 {name=l78 lab=VAUX}
 T {matched to M17} 1040 520 0 0 0.25 0.25 {}
 T {dead-zone boost} 1600 -560 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 -440 0 0 {name=M19 L=4 W=18 nf=9 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 -440 0 0 {name=M19 L=4 W=24 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -242,38 +242,25 @@ C {devices/lab_pin.sym} 1680 -470 0 1 {name=l79 lab=VAUX}
 C {devices/lab_pin.sym} 1640 -440 0 0 {name=l80 lab=pbias}
 C {devices/lab_pin.sym} 1680 -410 0 1 {name=l81 lab=tail_boost}
 C {devices/lab_pin.sym} 1680 -440 0 1 {name=l82 lab=VAUX}
-T {boost tail 9 uA: charges the boost nodes fast;
-M20 feeds the pull-down boost, M21 the pull-up} 1760 -460 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 -300 0 0 {name=M20 L=1 W=40 nf=4 mult=1
+T {boost tail 12 uA: sets the detector gm; the VAUX row leaves no more} 1760 -460 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 -300 0 0 {name=M20 L=1 W=80 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 -330 0 1 {name=l83 lab=tail_boost}
 C {devices/lab_pin.sym} 1640 -300 0 0 {name=l84 lab=vref}
-C {devices/lab_pin.sym} 1680 -270 0 1 {name=l85 lab=boost_dn}
+C {devices/lab_pin.sym} 1680 -270 0 1 {name=l85 lab=pair_ref}
 C {devices/lab_pin.sym} 1680 -300 0 1 {name=l86 lab=tail_boost}
-T {weak inversion; W 40 L 1, four times the first cut's
-area, so the pair's offset stays well inside the dead zone} 1760 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 -160 0 0 {name=M21 L=1 W=40 nf=4 mult=1
+T {weak inversion; W 80 L 1 for gm at 6 uA a side} 1760 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 -160 0 0 {name=M21 L=1 W=80 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 -190 0 1 {name=l87 lab=tail_boost}
 C {devices/lab_pin.sym} 1640 -160 0 0 {name=l88 lab=fb}
-C {devices/lab_pin.sym} 1680 -130 0 1 {name=l89 lab=boost}
+C {devices/lab_pin.sym} 1680 -130 0 1 {name=l89 lab=pair_fb}
 C {devices/lab_pin.sym} 1680 -160 0 1 {name=l90 lab=tail_boost}
 T {matched to M20} 1760 -180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 -20 0 0 {name=M22 L=4 W=11 nf=5 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 -50 0 1 {name=l91 lab=boost}
-C {devices/lab_pin.sym} 1640 -20 0 0 {name=l92 lab=ib_ea}
-C {devices/lab_pin.sym} 1680 10 0 1 {name=l93 lab=VSS}
-C {devices/lab_pin.sym} 1680 -20 0 1 {name=l94 lab=VSS}
-T {sink 5.5 uA, 11/18 of the tail: takes the first part, so M23
-sees only the excess once fb is about 16 mV low; 5 uA left
-the boost on in regulation in some mismatch samples} 1760 -40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 120 0 0 {name=M23 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -283,7 +270,7 @@ C {devices/lab_pin.sym} 1640 120 0 0 {name=l96 lab=boost}
 C {devices/lab_pin.sym} 1680 150 0 1 {name=l97 lab=VSS}
 C {devices/lab_pin.sym} 1680 120 0 1 {name=l98 lab=VSS}
 T {small diode: light node, fast turn-on and off} 1760 100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 260 0 0 {name=M24 L=0.5 W=8 nf=8 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 260 0 0 {name=M24 L=0.5 W=16 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -291,7 +278,7 @@ C {devices/lab_pin.sym} 1680 230 0 1 {name=l99 lab=boost_p}
 C {devices/lab_pin.sym} 1640 260 0 0 {name=l100 lab=boost}
 C {devices/lab_pin.sym} 1680 290 0 1 {name=l101 lab=VSS}
 C {devices/lab_pin.sym} 1680 260 0 1 {name=l102 lab=VSS}
-T {gain 8} 1760 240 0 0 0.25 0.25 {}
+T {gain 16: slews boost_p within a few ns} 1760 240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 400 0 0 {name=M25 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -301,7 +288,7 @@ C {devices/lab_pin.sym} 1640 400 0 0 {name=l104 lab=boost_p}
 C {devices/lab_pin.sym} 1680 430 0 1 {name=l105 lab=boost_p}
 C {devices/lab_pin.sym} 1680 400 0 1 {name=l106 lab=VAUX}
 T {small diode at up to 30 uA: fast turn-off} 1760 380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 540 0 0 {name=M35 L=16 W=4 nf=2 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 540 0 0 {name=M35 L=16 W=16 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -309,8 +296,8 @@ C {devices/lab_pin.sym} 1680 510 0 1 {name=l107 lab=VAUX}
 C {devices/lab_pin.sym} 1640 540 0 0 {name=l108 lab=pbias}
 C {devices/lab_pin.sym} 1680 570 0 1 {name=l109 lab=boost_p}
 C {devices/lab_pin.sym} 1680 540 0 1 {name=l110 lab=VAUX}
-T {pull-up 0.5 uA: M24 must pass it before M26 conducts,
-so the clamped rest of M23 stays out of the loop} 1760 520 0 0 0.25 0.25 {}
+T {pull-up 2 uA: M24 must pass it before M26 conducts;
+holds the rest leak of M24 under mismatch} 1760 520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 680 0 0 {name=M26 L=0.5 W=40 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -395,15 +382,6 @@ C {devices/lab_pin.sym} 2360 400 0 0 {name=l144 lab=en_hv}
 C {devices/lab_pin.sym} 2400 430 0 1 {name=l145 lab=boost_p}
 C {devices/lab_pin.sym} 2400 400 0 1 {name=l146 lab=VAUX}
 T {switch, boost output off} 2480 380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 960 0 0 {name=M37 L=4 W=11 nf=5 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 930 0 1 {name=l1001 lab=boost_dn}
-C {devices/lab_pin.sym} 1640 960 0 0 {name=l1002 lab=ib_ea}
-C {devices/lab_pin.sym} 1680 990 0 1 {name=l1003 lab=VSS}
-C {devices/lab_pin.sym} 1680 960 0 1 {name=l1004 lab=VSS}
-T {sink 5.5 uA, matched to M22} 1760 940 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 1100 0 0 {name=M38 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -447,7 +425,7 @@ C {devices/lab_pin.sym} 2920 -90 0 1 {name=l3004 lab=clamp_ref}
 C {devices/lab_pin.sym} 2880 -120 0 0 {name=l3005 lab=pbias}
 C {devices/lab_pin.sym} 2920 -120 0 1 {name=l3006 lab=VAUX}
 T {L 20: 0.1 uA into the clamp reference} 2940 -140 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2900 20 0 0 {name=M42 L=0.5 W=100 nf=10 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2900 20 0 0 {name=M42 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -455,7 +433,7 @@ C {devices/lab_pin.sym} 2920 -10 0 1 {name=l3007 lab=clamp_ref}
 C {devices/lab_pin.sym} 2880 20 0 0 {name=l3008 lab=clamp_ref}
 C {devices/lab_pin.sym} 2920 50 0 1 {name=l3009 lab=clamp_mid}
 C {devices/lab_pin.sym} 2920 20 0 1 {name=l3010 lab=VSS}
-T {W 100 against the W 1 clamps: rests the boost nodes about 0.2 V under M23 and M38} 2940 0 0 0 0.25 0.25 {}
+T {density of M44 at 0.1 uA: the boost node rests just under M23} 2940 0 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2900 160 0 0 {name=M43 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -465,24 +443,24 @@ C {devices/lab_pin.sym} 2880 160 0 0 {name=l3012 lab=clamp_mid}
 C {devices/lab_pin.sym} 2920 190 0 1 {name=l3013 lab=VSS}
 C {devices/lab_pin.sym} 2920 160 0 1 {name=l3014 lab=VSS}
 T {replica of M23 and M38, so the rest level tracks their threshold} 2940 140 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2900 300 0 0 {name=M44 L=0.5 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2900 300 0 0 {name=M44 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2920 270 0 1 {name=l3015 lab=VAUX}
+C {devices/lab_pin.sym} 2920 270 0 1 {name=l3015 lab=VIN}
 C {devices/lab_pin.sym} 2880 300 0 0 {name=l3016 lab=clamp_ref}
 C {devices/lab_pin.sym} 2920 330 0 1 {name=l3017 lab=boost}
 C {devices/lab_pin.sym} 2920 300 0 1 {name=l3018 lab=VSS}
-T {clamps boost near M23's threshold: the detector starts from there, not from VSS} 2940 280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2900 440 0 0 {name=M45 L=1 W=1 nf=1 mult=1
+T {clamp supplies the rest deficit from VIN: boost rests near M23, off the VAUX budget} 2940 280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2900 440 0 0 {name=M45 L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2920 410 0 1 {name=l3019 lab=VAUX}
+C {devices/lab_pin.sym} 2920 410 0 1 {name=l3019 lab=VIN}
 C {devices/lab_pin.sym} 2880 440 0 0 {name=l3020 lab=clamp_ref}
 C {devices/lab_pin.sym} 2920 470 0 1 {name=l3021 lab=boost_dn}
 C {devices/lab_pin.sym} 2920 440 0 1 {name=l3022 lab=VSS}
-T {L 1: clamps boost_dn lower, since the pull-down has no threshold of its own} 2940 420 0 0 0.25 0.25 {}
+T {L 2: rests boost_dn lower, since the pull-down gain of 24 must not leak into the gate} 2940 420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2900 580 0 0 {name=M46 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -565,3 +543,94 @@ C {devices/lab_pin.sym} 3480 560 0 0 {name=l3056 lab=enb_hv}
 C {devices/lab_pin.sym} 3520 590 0 1 {name=l3057 lab=VSS}
 C {devices/lab_pin.sym} 3520 560 0 1 {name=l3058 lab=VSS}
 T {switch, discharge off} 3540 540 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4200 -440 0 0 {name=M55 L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 4220 -470 0 1 {name=l9118 lab=pair_fb}
+C {devices/lab_pin.sym} 4180 -440 0 0 {name=l9119 lab=pair_fb}
+C {devices/lab_pin.sym} 4220 -410 0 1 {name=l9120 lab=VSS}
+C {devices/lab_pin.sym} 4220 -440 0 1 {name=l9121 lab=VSS}
+T {diode: the pair drain stays low impedance, so its capacitance costs no delay} 4300 -460 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4200 -300 0 0 {name=M56 L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 4220 -330 0 1 {name=l9122 lab=pair_ref}
+C {devices/lab_pin.sym} 4180 -300 0 0 {name=l9123 lab=pair_ref}
+C {devices/lab_pin.sym} 4220 -270 0 1 {name=l9124 lab=VSS}
+C {devices/lab_pin.sym} 4220 -300 0 1 {name=l9125 lab=VSS}
+T {matched to M55} 4300 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4200 -160 0 0 {name=M57 L=1 W=24 nf=6 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 4220 -190 0 1 {name=l9126 lab=boost_n}
+C {devices/lab_pin.sym} 4180 -160 0 0 {name=l9127 lab=pair_ref}
+C {devices/lab_pin.sym} 4220 -130 0 1 {name=l9128 lab=VSS}
+C {devices/lab_pin.sym} 4220 -160 0 1 {name=l9129 lab=VSS}
+T {gain 6 from the vref side: boost rises 6 times faster as fb falls} 4300 -180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4200 -20 0 0 {name=M58 L=0.5 W=16 nf=8 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 4220 -50 0 1 {name=l9130 lab=boost}
+C {devices/lab_pin.sym} 4180 -20 0 0 {name=l9131 lab=ncas}
+C {devices/lab_pin.sym} 4220 10 0 1 {name=l9132 lab=boost_n}
+C {devices/lab_pin.sym} 4220 -20 0 1 {name=l9133 lab=VSS}
+T {cascode: keeps the mirror drain off the boost node} 4300 -40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4200 120 0 0 {name=M59 L=1 W=8 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 4220 90 0 1 {name=l9134 lab=boost_dn}
+C {devices/lab_pin.sym} 4180 120 0 0 {name=l9135 lab=pair_fb}
+C {devices/lab_pin.sym} 4220 150 0 1 {name=l9136 lab=VSS}
+C {devices/lab_pin.sym} 4220 120 0 1 {name=l9137 lab=VSS}
+T {gain 2 from the fb side for the pull-down} 4300 100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4800 -440 0 0 {name=M60 L=4 W=4 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 4820 -470 0 1 {name=l9138 lab=pvin}
+C {devices/lab_pin.sym} 4780 -440 0 0 {name=l9139 lab=ib_ea}
+C {devices/lab_pin.sym} 4820 -410 0 1 {name=l9140 lab=VSS}
+C {devices/lab_pin.sym} 4820 -440 0 1 {name=l9141 lab=VSS}
+T {2 uA into the VIN reference} 4900 -460 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 -300 0 0 {name=M61 L=2 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4820 -330 0 1 {name=l9142 lab=VIN}
+C {devices/lab_pin.sym} 4820 -270 0 1 {name=l9143 lab=pvin}
+C {devices/lab_pin.sym} 4780 -300 0 0 {name=l9144 lab=pvin}
+C {devices/lab_pin.sym} 4820 -300 0 1 {name=l9145 lab=VIN}
+T {VIN reference, 1.8 V device: headroom at VIN 1.45 V} 4900 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 -160 0 0 {name=M62 L=2 W=59.28 nf=14 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4820 -190 0 1 {name=l9146 lab=VIN}
+C {devices/lab_pin.sym} 4820 -130 0 1 {name=l9147 lab=boost}
+C {devices/lab_pin.sym} 4780 -160 0 0 {name=l9148 lab=pvin}
+C {devices/lab_pin.sym} 4820 -160 0 1 {name=l9149 lab=VIN}
+T {threshold 30 uA, 0.41 of the mirrored rest current: fb about 20 mV low turns the boost on; from VIN, off the VAUX budget} 4900 -180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 -20 0 0 {name=M63 L=2 W=17.6 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4820 -50 0 1 {name=l9150 lab=VIN}
+C {devices/lab_pin.sym} 4820 10 0 1 {name=l9151 lab=boost_dn}
+C {devices/lab_pin.sym} 4780 -20 0 0 {name=l9152 lab=pvin}
+C {devices/lab_pin.sym} 4820 -20 0 1 {name=l9153 lab=VIN}
+T {pull-down threshold 9 uA, 0.37 of the mirrored rest current} 4900 -40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4800 120 0 0 {name=M64 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 4820 90 0 1 {name=l9154 lab=VIN}
+C {devices/lab_pin.sym} 4820 150 0 1 {name=l9155 lab=pvin}
+C {devices/lab_pin.sym} 4780 120 0 0 {name=l9156 lab=en_hv}
+C {devices/lab_pin.sym} 4820 120 0 1 {name=l9157 lab=VIN}
+T {switch, thresholds off} 4900 100 0 0 0.25 0.25 {}
+T {boost gain and thresholds} 4160 -560 0 0 0.4 0.4 {}
