@@ -539,6 +539,51 @@ Undershoot of 168 mV at tt and 198 mV at fast_hot on the extracted core
       level is the direction in which an earlier clamp setting put the pull-up boost on in
       regulation under mismatch (attempt 4 above).
 
+Boost 20 to 28 ns late on the extracted core, so the undershoot missed at every corner but slow_cold
+   fb left the dead zone about 15 ns into the load step, but the gate turned upward only 20 to 28
+   ns later. The pair's excess current was at most 3.5 uA near the threshold. It charged the node
+   boost (about 110 fF with wiring) across the 0.27 V from its clamp level to M23's threshold, and
+   then boost_p across 0.75 V. Within 5 ns of the dead zone's edge the excess is only about 1 uA,
+   because the pair's transconductance past the threshold is tens of uS and fb falls about 4 mV/ns.
+   The attempts below ran in ngspice on trial copies of bench load_step with signoff's kit files
+   and settings. The core was the schematic, with the drawn core's wiring added on the detector
+   nodes (65 fF on boost, 60 fF on boost_p, boost_source and boost_dn). The step was a linear
+   12.5 mA in 75 ns from the base load, at fast_hot. This setup reproduced the extracted core to
+   within 0.5 mV (172.7 against 172.9 mV), and an ideal boost (300 uA, 21 mV dead zone, one 3 ns
+   pole) gave 72.1 mV in it.
+
+   1. Clamp rest level closer to M23 (M42 at W 10): 158.6 mV.
+   2. boost_p clamped just above M25's conduction by a replica stack: 169.2 mV, and VOUT sat 2 to
+      7 mV high. M26 leaked through drain-induced barrier lowering at 1.85 V across it, which its
+      replica does not see. The node boost, not boost_p, set the delay.
+   3. A 1 pF capacitor from VOUT into a PMOS diode, mirrored into boost with a gain of 8: 161.6
+      mV. The diode node follows VOUT as a voltage, and its current grows only as exp(dV/nUT),
+      about 1.4 uA of extra current at 60 mV of droop.
+   4. Boost tail doubled with the clamp closer: 137.9 mV, with 88 uA from VAUX at fast_hot (row
+      vaux_current, at most 80).
+   5. A continuous-time comparator with hysteresis beside the boost: 172.2 mV. Its output node
+      rests at VSS and must charge to the latch's threshold on the same few uA before it
+      regenerates.
+   6. Current gain ahead of the threshold: each side of the pair into a diode, the vref side
+      mirrored four times into boost, and the threshold a current from VIN: 107.9 mV. The node
+      rested on the mirror's triode edge and VOUT sat 3 mV low.
+   7. As 6 with thresholds from 5 V PMOS mirrors on VIN: the dead zone opened to 45 to 57 mV at
+      VIN 1.45 V, where the reference diode ran out of headroom.
+
+   The fix keeps attempt 6 and mends its faults. The pair (W 80 L 1, tail 12 uA at tt) runs into
+   diodes (M55, M56), so its drains are low impedance and their capacitance costs no delay. M57
+   mirrors the vref side six times, through the cascode M58, into boost. There the threshold M62
+   takes the rest current, from a 1.8 V PMOS mirror on VIN (M61 to M63), so the up threshold costs
+   no VAUX current and keeps its headroom at VIN 1.45 V. The clamps M44 and M45 supply the rest
+   deficit from VIN and hold the nodes just under M23 and M38. The pull-down takes the fb side
+   twice (M59). M24 has a gain of 16, and M35 is now 2 uA. The dead zone, measured as the fb step
+   below vref at which the boost passes 40 uA with the gate held, is 19.5 to 26.5 mV over the
+   five corners and 13.5 to 26.5 mV over 12 mismatch samples at tt. The boost reaches 300 uA
+   about 5 mV further, where the first boost needed 15 mV. In the trial setup the undershoot fell
+   to 111.5 mV at fast_hot (89 to 127 mV over the five corners). The ground current at tt rose
+   from 57 to 107 uA (row ground_current, at most 120), mostly the mirrored rest current drawn
+   from VIN, and VAUX at fast_hot went from 71 to 75 uA.
+
 PSRR at 100 kHz of 24.9 dB at slow_cold (row psrr_100k, at least 26)
    VIN ripple reaches the gate through the pass device's Cgd, divided by the gate's total
    capacitance, and the loop removes it by Gm/(omega Ctot), so Cp cancels and only the amplifier's
