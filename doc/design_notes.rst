@@ -629,6 +629,46 @@ Operating point found only by the transient fallback with the boost clamps
    help, nor did nodesets on VOUT, the gate and fb. The AC benches now print the state they
    linearise about, held by rows, and the item stands in signoff/pending.
 
+Amplifier drawn over the cell of an earlier build
+   ``load ldo_ea -force`` reads the ldo_ea.mag that an earlier ``make layout`` left in
+   build/layout, so the redrawn detector was placed on top of the old one, and the script
+   reported stub clashes between devices of both. ldo_core.tcl and ldo_ea.tcl now delete the
+   cells' .mag files before they draw.
+
+1.8 V mirror's body tie too close to its last strip
+   The pfet_01v8 generator puts the ring 0.57 um from the last strip instead of 0.67 um, so the
+   body tie's met2 stub of M61 to M63 passed 0.12 um from that strip's pad (met2.2). The tie
+   moves 0.03 um east of the ring's centre for that kind. Its wells are 2.6 um from the 5 V
+   wells, above the 2.0 um of nwell.8.
+
+Join of a detector node next to its own stub
+   The met2 join between a detector node's two tracks was first kept clear of other nets' stubs
+   only, and one landed 0.025 um from a stub of its own net (met2.2). The search now keeps it
+   clear of every stub.
+
+Detector labels renamed by the flat extraction
+   Labels drawn in ldo_ea came out as xea.boost and xea.pvin in
+   build/layout/ldo_core.extracted.spice, and a label repeated in ldo_core over the child's paint
+   alone sat on space and named nothing. ldo_core.tcl now paints a short patch of met3 on each
+   labelled track and labels that, so boost, boost_p, boost_source, boost_dn, boost_n, pair_fb,
+   pair_ref and pvin keep their names.
+
+Node boost at 32.3 fF against its 30 fF budget
+   The redrawn detector (M61 to M63 in their own wells on VIN beside M58, M59 and the pair's
+   mirrors in the p row, their nodes on the one channel) gave 32.3 fF on boost at the first
+   cut, summed over the C lines of build/layout/ldo_core.extracted.spice after ``make layout``.
+   About 11 fF of it is coupling to pvin and VIN inside M62. Attempts:
+
+   1. M58 in the n row under M62: 34.0 fF, and boost_n went onto the spine (111 fF).
+   2. The n row's detector devices moved to the row's top, next to the channel: 31.1 fF.
+   3. Contacts on half of each strip (viadrn and viasrc 50) for the detector's devices: 28.9 fF.
+   4. Also no bottom gate contacts (botc 0): 27.1 fF.
+
+   Attempts 2 to 4 are kept. The detector's nodes then carry boost 27.1 fF, boost_p 44.8 fF,
+   boost_source 24.4 fF and boost_dn 18.6 fF. On this extracted core,
+   ``signoff sim signoff/flashstart.toml load_step --corner fast_hot --samples 0`` gave an
+   undershoot of 106.2 mV (112.8 mV at VIN 1.45 V and VAUX 3.0 V), and the same at tt 96.7 mV.
+
 Sequencer
 ---------
 

@@ -3,6 +3,9 @@
 set ::ldo_core_build 1
 set here [file dirname [info script]]
 source [file join $here common.tcl]
+
+# Draw every cell afresh, not over the .mag of an earlier build
+foreach cell {ldo_core ldo_pass ldo_ea} { file delete -force $cell.mag }
 source [file join $here ldo_pass.tcl]
 source [file join $here ldo_ea.tcl]
 
@@ -73,6 +76,16 @@ foreach item $ea_only {
     if {$net eq ""} { set net $name }
     set x [dict get $spine_x $net]
     pin $name metal4 [expr {$x - 0.3}] [expr {$spine_top - 1.0}] [expr {$x + 0.3}] $spine_top
+}
+
+# Label the amplifier's probe nets again in the top cell, on a patch of
+# their track, since the flat extraction names a label of a subcell by its
+# instance (xea.boost).
+dict for {net at} $ea_label_at {
+    lassign $at x y
+    rect metal3 [expr {$x - 0.05}] [expr {$y - 0.25}] [expr {$x + 0.45}] [expr {$y + 0.25}]
+    box ${x}um ${y}um ${x}um ${y}um
+    label $net FreeSans 0.3 0 0 0 c metal3
 }
 
 save ldo_core

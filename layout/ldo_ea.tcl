@@ -2,10 +2,11 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-# Rows from the bottom. Each entry: instance, n or p, finger width, length,
+# Rows from the bottom. Each entry: instance, kind, finger width, length,
 # fingers, the nets of source, drain, gate and body, and optionally up or
-# down. Sources sit on the even strips, drains on the odd ones. By default
-# source, drain and body leave downward and the gate upward, into the
+# down. Kinds are n and p (5 V devices) and l (1.8 V pfet_01v8, whose well
+# sits on VIN). Sources sit on the even strips, drains on the odd ones. By
+# default source, drain and body leave downward and the gate upward, into the
 # channels between rows. With up or down, terminals on the boost detector's
 # nodes leave that way and all others the other way, so that those nodes
 # share one short channel: their capacitance sets the boost's delay.
@@ -16,7 +17,7 @@ set ea_rows {
         {m46 n 1 0.5 1 VSS clamp_ref enb_hv VSS}
         {m53 n 1 0.5 1 VSS dis_n enb_hv VSS}
         {m43 n 1 0.5 1 VSS clamp_mid clamp_mid VSS}
-        {m42 n 10 0.5 10 clamp_mid clamp_ref clamp_ref VSS}
+        {m42 n 4 0.5 1 clamp_mid clamp_ref clamp_ref VSS}
         {m50 n 4 0.5 1 VSS dis_n dis_n VSS}
         {m51 n 10 0.5 20 VSS VOUT dis_n VSS}
         {m13 n 4 1 1 fold_ref mirror ncas VSS}
@@ -37,6 +38,7 @@ set ea_rows {
         {m1 n 2 4 2 VSS ib_ea ib_ea VSS}
         {m2 n 2 4 2 VSS pbias ib_ea VSS}
         {m6 n 2 4 2 VSS pcas ib_ea VSS}
+        {m60 n 2 4 2 VSS pvin ib_ea VSS}
     }
     {
         {dummy_l p 11.25 1 2 tail tail tail tail}
@@ -51,38 +53,48 @@ set ea_rows {
         {dummy_r p 11.25 1 2 tail tail tail tail}
     }
     {
-        {m22 n 2.2 4 5 VSS boost ib_ea VSS up}
-        {m29 n 1 0.5 1 VSS boost enb_hv VSS up}
-        {m44 n 1 0.5 1 boost VAUX clamp_ref VSS up}
-        {m23 n 1 0.5 1 VSS boost boost VSS up}
-        {m24 n 1 0.5 8 VSS boost_p boost VSS up}
-        {m38 n 1 0.5 1 VSS boost_dn boost_dn VSS up}
-        {m40 n 1 0.5 1 VSS boost_dn enb_hv VSS up}
-        {m45 n 1 1 1 boost_dn VAUX clamp_ref VSS up}
-        {m39 n 6 0.5 4 VSS gate boost_dn VSS up}
         {m47 n 6 0.5 4 VSS dis_p boost_dn VSS up}
-        {m37 n 2.2 4 5 VSS boost_dn ib_ea VSS up}
+        {m39 n 6 0.5 4 VSS gate boost_dn VSS up}
+        {m45 n 4 2 1 boost_dn VIN clamp_ref VSS up}
+        {m40 n 1 0.5 1 VSS boost_dn enb_hv VSS up}
+        {m38 n 1 0.5 1 VSS boost_dn boost_dn VSS up}
+        {m29 n 1 0.5 1 VSS boost enb_hv VSS up}
+        {m44 n 4 0.5 1 boost VIN clamp_ref VSS up}
+        {m23 n 1 0.5 1 VSS boost boost VSS up}
+        {m24 n 1 0.5 16 VSS boost_p boost VSS up}
     }
     {
-        {m21a p 10 1 2 tail_boost boost fb tail_boost down}
-        {m20a p 10 1 2 tail_boost boost_dn vref tail_boost down}
-        {m20b p 10 1 2 tail_boost boost_dn vref tail_boost down}
-        {m21b p 10 1 2 tail_boost boost fb tail_boost down}
+        {m59 n 4 1 2 VSS boost_dn pair_fb VSS down}
+        {m63 l 4.4 2 4 VIN boost_dn pvin VIN down}
+        {m61 l 4 2 1 VIN pvin pvin VIN down}
+        {m62 l 4.235 2 14 VIN boost pvin VIN down}
+        {m58 n 2 0.5 8 boost_n boost ncas VSS down}
         {m33 p 1 0.5 1 VAUX boost_p en_hv VAUX down}
         {m25 p 2 0.5 1 VAUX boost_p boost_p VAUX down}
         {m26 p 2 0.5 20 boost_source gate boost_p VAUX down}
-        {m35 p 2 16 2 VAUX boost_p pbias VAUX down}
+        {m36 p 2 0.5 20 VAUX boost_source pbias VAUX down}
+        {m35 p 2 16 8 VAUX boost_p pbias VAUX down}
+        {m55 n 4 1 1 VSS pair_fb pair_fb VSS down}
+        {m56 n 4 1 1 VSS pair_ref pair_ref VSS down}
+        {m57 n 4 1 6 VSS boost_n pair_ref VSS down}
+        {m21a p 10 1 2 tail_boost pair_fb fb tail_boost down}
+        {m20a p 10 1 2 tail_boost pair_ref vref tail_boost down}
+        {m20b p 10 1 2 tail_boost pair_ref vref tail_boost down}
+        {m21b p 10 1 2 tail_boost pair_fb fb tail_boost down}
+        {m21c p 10 1 2 tail_boost pair_fb fb tail_boost down}
+        {m20c p 10 1 2 tail_boost pair_ref vref tail_boost down}
+        {m20d p 10 1 2 tail_boost pair_ref vref tail_boost down}
+        {m21d p 10 1 2 tail_boost pair_fb fb tail_boost down}
     }
     {
         {m8 p 2 4 16 VAUX tail pbias VAUX}
-        {m19 p 2 4 9 VAUX tail_boost pbias VAUX}
+        {m19 p 2 4 12 VAUX tail_boost pbias VAUX}
         {m17a p 2 4 2 VAUX load_ref mirror VAUX}
         {m18a p 2 4 2 VAUX load_fb mirror VAUX}
         {m18b p 2 4 2 VAUX load_fb mirror VAUX}
         {m17b p 2 4 2 VAUX load_ref mirror VAUX}
         {m3 p 2 4 2 VAUX pbias pbias VAUX}
         {m4 p 2 4 2 VAUX ncas pbias VAUX}
-        {m36 p 2 0.5 20 VAUX boost_source pbias VAUX}
     }
     {
         {m15 p 8 1 1 load_ref mirror pcas VAUX}
@@ -96,10 +108,28 @@ set ea_rows {
         {m31 p 1 0.5 1 VAUX pcas en_hv VAUX}
         {m32 p 1 0.5 1 VAUX mirror en_hv VAUX}
         {m52 p 1 0.5 1 VAUX dis_p en_hv VAUX}
+        {m64 p 1 0.5 1 VIN pvin en_hv VIN}
     }
 }
 
-set ea_local {boost boost_dn boost_p}
+# Detector nodes, in their order from the channel's edges inward
+set ea_local {boost boost_dn boost_p boost_source}
+
+# Nets labelled for probes after extraction
+set ea_labels {boost boost_dn boost_p boost_source boost_n pair_fb pair_ref pvin}
+
+# Device kinds: generator, ring tap inset, gate bar offset, row margin, gap
+# to the next well, shift of the ring tie, and how far the diffusion sits
+# below the cell's centre without bottom gate contacts
+set ea_kinds {
+    n {nfet_g5v0d10v5 0.325 0.16 2.58 1.0 0.0 0.155}
+    p {pfet_g5v0d10v5 0.475 0.205 3.08 2.6 0.0 0.175}
+    l {pfet_01v8 0.265 0.205 2.58 2.6 0.03 0.175}
+}
+
+# The detector's devices have no bottom gate contacts and contacts on half
+# of each strip, which take 2.5 to 4 fF off each detector node.
+set ea_detector_params {botc 0 viadrn 50 viasrc 50}
 
 # Ports on the spine, east edge; mirror last, next to Cmirror
 set ea_ports {VSS VAUX VIN VOUT gate vref fb ib_ea en_hv enb_hv}
@@ -120,14 +150,11 @@ proc mos_wiring {entry bounds} {
     foreach term {s d g b} {
         set dir($term) [terminal_way $way $term [set net_$term]]
     }
-    if {$kind eq "n"} {
-        lassign {0.325 0.16} inset pad_lo
-    } else {
-        lassign {0.475 0.205} inset pad_lo
-    }
+    lassign [dict get $::ea_kinds $kind] model inset pad_lo - - shift drop
     set pitch [expr {$l + 0.29}]
     set xc [expr {([lindex $bounds 0] + [lindex $bounds 2]) / 2.0}]
     set yc [expr {([lindex $bounds 1] + [lindex $bounds 3]) / 2.0}]
+    if {$way ne ""} { set yc [expr {$yc - $drop}] }
     set x0 [expr {$xc - $nf * $pitch / 2.0}]
     set yo [expr {$w >= 4 ? 1.0 : ($w >= 2 ? 0.5 : 0.25)}]
     set stubs {}
@@ -160,19 +187,33 @@ proc mos_wiring {entry bounds} {
     lappend stubs [list $net_g $xg $yg $dir(g)]
 
     # body ring tie on its east column
+    # The 1.8 V ring sits closer to the last strip, so its via and stub move
+    # east off the ring's centre to clear that strip's pad.
     set xr [expr {[lindex $bounds 2] - $inset}]
     rect viali [expr {$xr - 0.085}] [expr {$yc - 0.13}] [expr {$xr + 0.085}] [expr {$yc + 0.13}]
-    rect metal1 [expr {$xr - 0.2}] [expr {$yc - 0.2}] [expr {$xr + 0.2}] [expr {$yc + 0.2}]
+    rect metal1 [expr {$xr - 0.2}] [expr {$yc - 0.2}] [expr {$xr + 0.2 + $shift}] [expr {$yc + 0.2}]
+    set xr [expr {$xr + $shift}]
     rect via1 [expr {$xr - 0.13}] [expr {$yc - 0.13}] [expr {$xr + 0.13}] [expr {$yc + 0.13}]
     rect metal2 [expr {$xr - 0.2}] [expr {$yc - 0.2}] [expr {$xr + 0.2}] [expr {$yc + 0.2}]
     lappend stubs [list $net_b $xr $yc $dir(b)]
     return $stubs
 }
 
+# Detector nodes ahead of other nets, in their own order
+proc local_first {nets} {
+    global ea_local
+    set first {}
+    foreach net $ea_local { if {$net in $nets} { lappend first $net } }
+    foreach net $nets { if {$net ni $ea_local} { lappend first $net } }
+    return $first
+}
+
 # Tracks of each channel: nets reached from the row above at the top (/a),
 # then nets reached from the row below (/b), so that no stub from above
-# passes one from below. A net with both gets two tracks, joined at the east.
+# passes one from below. A net with both gets two tracks, joined at the east,
+# or for a detector node at a free place between its own stubs.
 proc channel_tracks {rows} {
+    global ea_local
     set count [expr {[llength $rows] + 1}]
     set above [lrepeat $count {}]
     set below [lrepeat $count {}]
@@ -196,16 +237,21 @@ proc channel_tracks {rows} {
         set up [lindex $above $c]
         set down [lindex $below $c]
         set order {}
-        foreach net $up { lappend order $net/a }
-        foreach net $down { lappend order $net/b }
+        foreach net [local_first $up] { lappend order $net/a }
+        foreach net $down { if {$net ni $ea_local} { lappend order $net/b } }
+        foreach net [lreverse $ea_local] { if {$net in $down} { lappend order $net/b } }
         lappend tracks $order
     }
     return $tracks
 }
 
 proc draw_ldo_ea {} {
-    global ea_rows ea_ports ea_local
+    global ea_rows ea_ports ea_local ea_labels
     drc off
+
+    # Start from an empty cell: load reads a stale ldo_ea.mag of an earlier
+    # build, and new devices would be drawn over its old ones.
+    file delete -force ldo_ea.mag
     load ldo_ea -force
     box 0 0 0 0
     set tracks [channel_tracks $ea_rows]
@@ -214,6 +260,7 @@ proc draw_ldo_ea {} {
     set y 0.0
     set track_y {}
     set rows_y {}
+    set rows_h {}
     for {set c 0} {$c < [llength $tracks]} {incr c} {
         set order [lindex $tracks $c]
         set n [llength $order]
@@ -232,8 +279,10 @@ proc draw_ldo_ea {} {
             set height 0.0
             foreach entry [lindex $ea_rows $c] {
                 lassign $entry name kind w
-                set height [expr {max($height, $w + ($kind eq "n" ? 2.58 : 3.08))}]
+                set margin [lindex [dict get $::ea_kinds $kind] 3]
+                set height [expr {max($height, $w + $margin)}]
             }
+            lappend rows_h $height
             set y [expr {$y + $height + 1.0}]
         }
     }
@@ -266,10 +315,24 @@ proc draw_ldo_ea {} {
     for {set c 0} {$c < [llength $ea_rows]} {incr c} {
         set row [lindex $ea_rows $c]
         set x [expr {$res_x + 2.0}]
+        set gap 99.0
         foreach entry $row {
             lassign $entry name kind w l nf
-            set model [expr {$kind eq "n" ? "nfet_g5v0d10v5" : "pfet_g5v0d10v5"}]
-            set bounds [device $model $name $x [lindex $rows_y $c] [list w $w l $l nf $nf guard 1]]
+            lassign [dict get $::ea_kinds $kind] model - - margin kind_gap
+            set way [lindex $entry 9]
+
+            # devices that face the channel above sit at the row's top
+            set y_dev [lindex $rows_y $c]
+            if {$way eq "up"} {
+                set y_dev [expr {$y_dev + [lindex $rows_h $c] - $w - $margin}]
+            }
+
+            # wells of unlike kinds apart by the larger gap
+            set x [expr {$x + max(0.0, $kind_gap - $gap)}]
+            set gap $kind_gap
+            set params [list w $w l $l nf $nf guard 1]
+            if {$way ne ""} { lappend params {*}$::ea_detector_params }
+            set bounds [device $model $name $x $y_dev $params]
             foreach stub [mos_wiring $entry $bounds] {
                 lassign $stub net xs ys dir
                 if {$dir eq "down"} {
@@ -278,7 +341,7 @@ proc draw_ldo_ea {} {
                     lappend stubs [list [expr {$c + 1}] $net/b $xs $ys $name]
                 }
             }
-            set x [expr {[lindex $bounds 2] + ($kind eq "n" ? 1.0 : 2.6)}]
+            set x [expr {[lindex $bounds 2] + $gap}]
         }
         set x_east [expr {max($x_east, $x)}]
     }
@@ -304,7 +367,8 @@ proc draw_ldo_ea {} {
     set join_x {}
     set per_channel {}
     foreach cn $joins {
-        set c [lindex $cn 0]
+        lassign $cn c net
+        if {$net in $ea_local} continue
         dict incr per_channel $c
         dict set join_x $cn [expr {$x_east + [dict get $per_channel $c] * 0.8}]
     }
@@ -334,6 +398,44 @@ proc draw_ldo_ea {} {
         }
     }
 
+    # detector nodes: each join at a free place between its two tracks' stubs
+    foreach cn $joins {
+        lassign $cn c net
+        if {$net ni $ea_local} continue
+        set ya [dict get $track_y $c $net/a]
+        set yb [dict get $track_y $c $net/b]
+        set y1 [expr {min($ya, $yb) - 0.25}]
+        set y2 [expr {max($ya, $yb) + 0.25}]
+        set ranges {}
+        foreach half {a b} {
+            set xs [lmap stub $stubs {
+                lassign $stub sc key x
+                expr {$sc == $c && $key eq "$net/$half" ? $x : [continue]}
+            }]
+            lappend ranges [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        }
+        lassign $ranges a1 a2 b1 b2
+        set lo [expr {min(max($a1, $b1), min($a2, $b2))}]
+        set hi [expr {max(max($a1, $b1), min($a2, $b2))}]
+        set others [lmap span $spans {
+            lassign $span n xs s1 s2
+            expr {$s1 < $y2 && $y1 < $s2 ? $xs : [continue]}
+        }]
+        set found ""
+        for {set k 0} {$k < 8000 && $found eq ""} {incr k} {
+            set x [expr {($lo + $hi) / 2.0 + ($k + 1) / 2 * 0.05 * ($k % 2 ? 1 : -1)}]
+            set free 1
+            foreach xs $others {
+                if {abs($xs - $x) < 0.55} { set free 0; break }
+            }
+            if {$free} { set found $x }
+        }
+        if {$found eq ""} { error "ldo_ea: no place to join $net in channel $c" }
+        set found [expr {round($found * 200) / 200.0}]
+        dict set join_x $cn $found
+        lappend spans [list $net $found $y1 $y2 join]
+    }
+
     # stubs down or up to their tracks
     set extent {}
     foreach stub $stubs {
@@ -349,16 +451,19 @@ proc draw_ldo_ea {} {
         }
     }
 
-    # tracks, their joins at the east end and their reach to the spine
+    # tracks, their joins and their reach to the spine
     set spans {}
+    set label_at {}
     dict for {ck span} $extent {
         lassign $ck c key
         set net [file dirname $key]
         lassign $span a b
         set yt [dict get $track_y $c $key]
         if {[dict exists $join_x "$c $net"]} {
-            set b [dict get $join_x "$c $net"]
-            rect via2 [expr {$b - 0.15}] [expr {$yt - 0.15}] [expr {$b + 0.15}] [expr {$yt + 0.15}]
+            set xj [dict get $join_x "$c $net"]
+            rect via2 [expr {$xj - 0.15}] [expr {$yt - 0.15}] [expr {$xj + 0.15}] [expr {$yt + 0.15}]
+            set a [expr {min($a, $xj)}]
+            set b [expr {max($b, $xj)}]
         }
         if {[dict exists $spine_x $net] && [string match */a $key] || [dict exists $spine_x $net] && ![dict exists $join_x "$c $net"]} {
             set b [dict get $spine_x $net]
@@ -366,7 +471,18 @@ proc draw_ldo_ea {} {
             dict lappend spans $net $yt
         }
         rect metal3 [expr {$a - 0.3}] [expr {$yt - 0.25}] [expr {$b + 0.3}] [expr {$yt + 0.25}]
+        if {$net in $ea_labels && ![dict exists $label_at $net]} {
+            dict set label_at $net [list [expr {$a - 0.25}] $yt]
+        }
     }
+
+    # names for probes, on one track of each net
+    dict for {net at} $label_at {
+        lassign $at x y
+        box ${x}um ${y}um ${x}um ${y}um
+        label $net FreeSans 0.3 0 0 0 c metal3
+    }
+    set ::ea_label_at $label_at
     dict for {cn x} $join_x {
         lassign $cn c net
         set ya [dict get $track_y $c $net/a]

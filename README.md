@@ -242,10 +242,11 @@ check of the poly resistors' noise into *Output noise* in `doc/`.
 
 ldo_core is drawn by `layout/ldo_core.tcl` in Magic from the kit's device generators, placed and
 wired by hand coordinates. The amplifier (west) is in rows of devices with routing channels
-between them and a met4 spine on its east side. Its input pair is a common centroid of eight
+between them and a met4 spine on its east side. Its input pair is a common centroid of four
 two-finger units per side with a dummy at each end, and the boost pair and the mirrors are
 interdigitated. The boost detector's nodes keep to one short channel, since their capacitance
-sets the boost's delay. The pass stage (east) holds the pass array in ten rows of 60 fingers in
+sets the boost's delay, and the detector's 1.8 V mirror (M61 to M63) sits in its own n-wells on
+VIN. The pass stage (east) holds the pass array in ten rows of 60 fingers in
 its deep n-well, with the p-well on VOUT and an n-well ring on VIN. Cp is placed over the array
 and north of it, the divider is 96 equal units in two rows with dummies at both ends, and the
 gate clamp and hold sit south of it. `make layout` writes the GDS and a flat extraction with
