@@ -35,7 +35,7 @@ save vout @m.xloop.xea.xm26.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xloop.xea.xm39.
 op
 
 * currents of the boost output, the pull-down boost and the output discharge
-let up_na = -@m.xloop.xea.xm26.msky130_fd_pr__pfet_g5v0d10v5[id] * 1e9
+let up_na = @m.xloop.xea.xm26.msky130_fd_pr__pfet_g5v0d10v5[id] * 1e9
 let down_na = @m.xloop.xea.xm39.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e9
 let discharge_na = @m.xloop.xea.xm51.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e9
 let vout_idle = v(vout)

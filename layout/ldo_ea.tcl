@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] common.tcl]
 
 # Rows from the bottom. Each entry: instance, kind, finger width, length,
 # fingers, the nets of source, drain, gate and body, and optionally up or
-# down. Kinds are n and p (5 V devices) and l (1.8 V pfet_01v8, whose well
+# down. Kinds are n and p (5 V devices) and l (1.8 V pfet_01v8_lvt, whose well
 # sits on VIN). Sources sit on the even strips, drains on the odd ones. By
 # default source, drain and body leave downward and the gate upward, into the
 # channels between rows. With up or down, terminals on the boost detector's
@@ -17,7 +17,7 @@ set ea_rows {
         {m46 n 1 0.5 1 VSS clamp_ref enb_hv VSS}
         {m53 n 1 0.5 1 VSS dis_n enb_hv VSS}
         {m43 n 1 0.5 1 VSS clamp_mid clamp_mid VSS}
-        {m42 n 4 0.5 1 clamp_mid clamp_ref clamp_ref VSS}
+        {m42 n 8 0.5 2 clamp_mid clamp_ref clamp_ref VSS}
         {m50 n 4 0.5 1 VSS dis_n dis_n VSS}
         {m51 n 10 0.5 20 VSS VOUT dis_n VSS}
         {m13 n 4 1 1 fold_ref mirror ncas VSS}
@@ -38,7 +38,7 @@ set ea_rows {
         {m1 n 2 4 2 VSS ib_ea ib_ea VSS}
         {m2 n 2 4 2 VSS pbias ib_ea VSS}
         {m6 n 2 4 2 VSS pcas ib_ea VSS}
-        {m60 n 2 4 2 VSS pvin ib_ea VSS}
+        {m60 n 4 16 4 VSS pvin ib_ea VSS}
     }
     {
         {dummy_l p 11.25 1 2 tail tail tail tail}
@@ -65,17 +65,18 @@ set ea_rows {
     }
     {
         {m59 n 4 1 2 VSS boost_dn pair_fb VSS down}
-        {m63 l 4.4 2 4 VIN boost_dn pvin VIN down}
-        {m61 l 4 2 1 VIN pvin pvin VIN down}
-        {m62 l 4.235 2 14 VIN boost pvin VIN down}
+        {m63 l 4.4 4 4 VIN boost_dn pvin VIN down}
+        {m61 l 4 4 1 VIN pvin pvin VIN down}
+        {m62 l 4.3 4 12 VIN boost pvin VIN down}
         {m58 n 2 0.5 8 boost_n boost ncas VSS down}
         {m33 p 1 0.5 1 VAUX boost_p en_hv VAUX down}
         {m25 p 2 0.5 1 VAUX boost_p boost_p VAUX down}
         {m26 p 2 0.5 20 boost_source gate boost_p VAUX down}
         {m36 p 2 0.5 20 VAUX boost_source pbias VAUX down}
-        {m35 p 2 16 8 VAUX boost_p pbias VAUX down}
+        {m35 p 2 16 12 VAUX boost_p pbias VAUX down}
         {m55 n 4 1 1 VSS pair_fb pair_fb VSS down}
-        {m56 n 4 1 1 VSS pair_ref pair_ref VSS down}
+        {m56 n 4 1 1 VSS pair_ref_s pair_ref VSS down}
+        {m65 n 2 0.5 8 pair_ref_s pair_ref ncas VSS down}
         {m57 n 4 1 6 VSS boost_n pair_ref VSS down}
         {m21a p 10 1 2 tail_boost pair_fb fb tail_boost down}
         {m20a p 10 1 2 tail_boost pair_ref vref tail_boost down}
@@ -124,7 +125,7 @@ set ea_labels {boost boost_dn boost_p boost_source boost_n pair_fb pair_ref pvin
 set ea_kinds {
     n {nfet_g5v0d10v5 0.325 0.16 2.58 1.0 0.0 0.155}
     p {pfet_g5v0d10v5 0.475 0.205 3.08 2.6 0.0 0.175}
-    l {pfet_01v8 0.265 0.205 2.58 2.6 0.03 0.175}
+    l {pfet_01v8_lvt 0.265 0.205 2.58 2.6 0.03 0.175}
 }
 
 # The detector's devices have no bottom gate contacts and contacts on half

@@ -288,7 +288,7 @@ C {devices/lab_pin.sym} 1640 400 0 0 {name=l104 lab=boost_p}
 C {devices/lab_pin.sym} 1680 430 0 1 {name=l105 lab=boost_p}
 C {devices/lab_pin.sym} 1680 400 0 1 {name=l106 lab=VAUX}
 T {small diode at up to 30 uA: fast turn-off} 1760 380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 540 0 0 {name=M35 L=16 W=16 nf=8 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 540 0 0 {name=M35 L=16 W=24 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -296,8 +296,8 @@ C {devices/lab_pin.sym} 1680 510 0 1 {name=l107 lab=VAUX}
 C {devices/lab_pin.sym} 1640 540 0 0 {name=l108 lab=pbias}
 C {devices/lab_pin.sym} 1680 570 0 1 {name=l109 lab=boost_p}
 C {devices/lab_pin.sym} 1680 540 0 1 {name=l110 lab=VAUX}
-T {pull-up 2 uA: M24 must pass it before M26 conducts;
-holds the rest leak of M24 under mismatch} 1760 520 0 0 0.25 0.25 {}
+T {pull-up 3 uA: M24 must pass it before M26 conducts;
+holds the rest current of M24 under mismatch} 1760 520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 680 0 0 {name=M26 L=0.5 W=40 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -425,7 +425,7 @@ C {devices/lab_pin.sym} 2920 -90 0 1 {name=l3004 lab=clamp_ref}
 C {devices/lab_pin.sym} 2880 -120 0 0 {name=l3005 lab=pbias}
 C {devices/lab_pin.sym} 2920 -120 0 1 {name=l3006 lab=VAUX}
 T {L 20: 0.1 uA into the clamp reference} 2940 -140 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2900 20 0 0 {name=M42 L=0.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2900 20 0 0 {name=M42 L=0.5 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -433,7 +433,7 @@ C {devices/lab_pin.sym} 2920 -10 0 1 {name=l3007 lab=clamp_ref}
 C {devices/lab_pin.sym} 2880 20 0 0 {name=l3008 lab=clamp_ref}
 C {devices/lab_pin.sym} 2920 50 0 1 {name=l3009 lab=clamp_mid}
 C {devices/lab_pin.sym} 2920 20 0 1 {name=l3010 lab=VSS}
-T {density of M44 at 0.1 uA: the boost node rests just under M23} 2940 0 0 0 0.25 0.25 {}
+T {four times the density of M44 at 0.1 uA: the boost node rests about 50 mV further under M23, clear of mismatch} 2940 0 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2900 160 0 0 {name=M43 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -556,11 +556,11 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4200 -300 0 0 {name=M56 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 4220 -330 0 1 {name=l9122 lab=pair_ref}
+C {devices/lab_pin.sym} 4220 -330 0 1 {name=l9122 lab=pair_ref_s}
 C {devices/lab_pin.sym} 4180 -300 0 0 {name=l9123 lab=pair_ref}
 C {devices/lab_pin.sym} 4220 -270 0 1 {name=l9124 lab=VSS}
 C {devices/lab_pin.sym} 4220 -300 0 1 {name=l9125 lab=VSS}
-T {matched to M55} 4300 -320 0 0 0.25 0.25 {}
+T {matched to M55; drain held by M65 at the level of M57 drain, so the gain of 6 holds at slow_cold} 4300 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4200 -160 0 0 {name=M57 L=1 W=24 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -588,7 +588,7 @@ C {devices/lab_pin.sym} 4180 120 0 0 {name=l9135 lab=pair_fb}
 C {devices/lab_pin.sym} 4220 150 0 1 {name=l9136 lab=VSS}
 C {devices/lab_pin.sym} 4220 120 0 1 {name=l9137 lab=VSS}
 T {gain 2 from the fb side for the pull-down} 4300 100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4800 -440 0 0 {name=M60 L=4 W=4 nf=2 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4800 -440 0 0 {name=M60 L=16 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -596,34 +596,34 @@ C {devices/lab_pin.sym} 4820 -470 0 1 {name=l9138 lab=pvin}
 C {devices/lab_pin.sym} 4780 -440 0 0 {name=l9139 lab=ib_ea}
 C {devices/lab_pin.sym} 4820 -410 0 1 {name=l9140 lab=VSS}
 C {devices/lab_pin.sym} 4820 -440 0 1 {name=l9141 lab=VSS}
-T {2 uA into the VIN reference} 4900 -460 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4800 -300 0 0 {name=M61 L=2 W=4 nf=1 mult=1
+T {ib_ea into the VIN reference; L 16 against M1 for match} 4900 -460 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 -300 0 0 {name=M61 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4820 -330 0 1 {name=l9142 lab=VIN}
 C {devices/lab_pin.sym} 4820 -270 0 1 {name=l9143 lab=pvin}
 C {devices/lab_pin.sym} 4780 -300 0 0 {name=l9144 lab=pvin}
 C {devices/lab_pin.sym} 4820 -300 0 1 {name=l9145 lab=VIN}
-T {VIN reference, 1.8 V device: headroom at VIN 1.45 V} 4900 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4800 -160 0 0 {name=M62 L=2 W=59.28 nf=14 mult=1
+T {VIN reference, 1.8 V low-threshold device: M60 keeps its headroom at VIN 1.45 V, -40 C} 4900 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 -160 0 0 {name=M62 L=4 W=51.6 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4820 -190 0 1 {name=l9146 lab=VIN}
 C {devices/lab_pin.sym} 4820 -130 0 1 {name=l9147 lab=boost}
 C {devices/lab_pin.sym} 4780 -160 0 0 {name=l9148 lab=pvin}
 C {devices/lab_pin.sym} 4820 -160 0 1 {name=l9149 lab=VIN}
-T {threshold 30 uA, 0.41 of the mirrored rest current: fb about 20 mV low turns the boost on; from VIN, off the VAUX budget} 4900 -180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4800 -20 0 0 {name=M63 L=2 W=17.6 nf=4 mult=1
+T {threshold 0.36 of the mirrored rest current: fb 20 mV low at -40 C to 37 mV at 85 C turns the boost on; from VIN, off the VAUX budget; L 4 for match} 4900 -180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 -20 0 0 {name=M63 L=4 W=17.6 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4820 -50 0 1 {name=l9150 lab=VIN}
 C {devices/lab_pin.sym} 4820 10 0 1 {name=l9151 lab=boost_dn}
 C {devices/lab_pin.sym} 4780 -20 0 0 {name=l9152 lab=pvin}
 C {devices/lab_pin.sym} 4820 -20 0 1 {name=l9153 lab=VIN}
-T {pull-down threshold 9 uA, 0.37 of the mirrored rest current} 4900 -40 0 0 0.25 0.25 {}
+T {pull-down threshold, 0.37 of the mirrored rest current} 4900 -40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4800 120 0 0 {name=M64 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -634,3 +634,12 @@ C {devices/lab_pin.sym} 4780 120 0 0 {name=l9156 lab=en_hv}
 C {devices/lab_pin.sym} 4820 120 0 1 {name=l9157 lab=VIN}
 T {switch, thresholds off} 4900 100 0 0 0.25 0.25 {}
 T {boost gain and thresholds} 4160 -560 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4200 280 0 0 {name=M65 L=0.5 W=16 nf=8 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 4220 250 0 1 {name=l9158 lab=pair_ref}
+C {devices/lab_pin.sym} 4180 280 0 0 {name=l9159 lab=ncas}
+C {devices/lab_pin.sym} 4220 310 0 1 {name=l9160 lab=pair_ref_s}
+C {devices/lab_pin.sym} 4220 280 0 1 {name=l9161 lab=VSS}
+T {cascode of the input diode, matched to M58} 4300 260 0 0 0.25 0.25 {}
