@@ -738,76 +738,85 @@ commands that made them in the tester limits document (doc/tester_limits.rst).
      - VOUT at 0.5 mA (V)
      - VOUT at 10 mA (V)
      - load regulation (mV)
-     - line regulation (mV/V)
+     - line regulation, model (mV/V)
+     - line regulation, transistors (mV/V)
      - model error (mV)
    * - tt
      - 1.19991
      - 1.19989
      - -0.020
-     - 0.005
-     - 0.0012
+     - 0.381
+     - 0.379
+     - 0.0033
    * - slow_cold
      - 1.19992
      - 1.19990
      - -0.024
-     - 0.006
-     - 0.0047
+     - 0.026
+     - 0.020
+     - 0.0037
    * - fast_hot
      - 1.19968
      - 1.19963
      - -0.051
-     - 0.010
-     - 0.0014
+     - 1.549
+     - 1.508
+     - 0.0001
    * - ss_hot
      - 1.19976
      - 1.19887
-     - -0.889
-     - 0.014
-     - 0.0320
+     - -0.885
+     - 1.747
+     - 1.700
+     - 0.0236
    * - ff_hot_low
      - 1.19964
      - 1.19876
-     - -0.883
-     - 0.020
-     - 0.0198
+     - -0.882
+     - 1.717
+     - 1.675
+     - 0.0211
    * - ff_cold_high
      - 1.19999
      - 1.19998
      - -0.009
-     - 0.002
-     - 0.0012
+     - 0.027
+     - 0.027
+     - 0.0027
    * - ss_low_rc
      - 1.19992
      - 1.19989
      - -0.024
-     - 0.006
-     - 0.0035
+     - 0.022
+     - 0.022
+     - 0.0024
    * - ff_high_rc
      - 1.19967
      - 1.19962
      - -0.049
-     - 0.010
-     - 0.0091
+     - 1.937
+     - 1.874
+     - 0.0001
 
-Over 30 fixed-seed mismatch samples of the amplifier and the divider, the model's VOUT at
-0.5 mA spreads by the 3-sigma figures below; the accuracy row above is judged on the
-transistors instead.
+Line regulation is given at 10 mA. Over 20 fixed-seed mismatch samples at tt, the model
+follows each sample's offset and divider ratio, and its VOUT spreads by the 3-sigma
+figures below; the accuracy row above is judged on the transistors instead.
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
+   * - load (mA)
      - offset sigma (mV)
      - VOUT 3 sigma (mV)
-   * - tt
-     - 2.071
-     - 12.49
-   * - slow_cold
-     - 2.099
-     - 12.63
-   * - fast_hot
-     - 2.039
-     - 12.30
+     - largest model error (mV)
+   * - 0.5
+     - 2.414
+     - 15.12
+     - 0.0060
+   * - 10
+     - 2.414
+     - 15.11
+     - 0.0041
 
 
 .. MODEL end
@@ -923,7 +932,7 @@ typical values and VREF from a source accurate to 0.1 mV.
 .. TESTER begin: written by make limits (flashstart/limits.py), do not edit
 
 The limits come from ``make limits``, which runs the start-up bench and the model at the
-three sign-off corners and the five crossings and writes doc/tester_limits.rst.
+three sign-off corners, the five crossings and over mismatch, and writes doc/tester_limits.rst.
 
 .. list-table::
    :header-rows: 1
@@ -939,23 +948,25 @@ three sign-off corners and the five crossings and writes doc/tester_limits.rst.
      - V
      - the specification's window less the model's error, the model's span over the corners and 2 mV of tester accuracy on each side
    * - VOUT at 10 mA
-     - 1.1793
-     - 1.2207
+     - 1.1792
+     - 1.2208
      - V
      - the specification's window less the model's error, the model's span over the corners and 2 mV of tester accuracy on each side
    * - count
      -
-     - 89
+     - 80
      - cycles
-     - 10 us less one clock, less the largest gap from PG rising to VOUT within 2% (0.926 us at ff_high_rc); it is LIMIT of the sequencer
+     - 10 us less one clock, less the largest gap from PG rising at 0.5 mA to VOUT within 2% at 10 mA (1.821 us at slow_cold sample 5); it is LIMIT of the sequencer
    * - pass
      - 1
      -
      -
      - PG held through the sink window, count at most LIMIT, no time-out
 
-A count within LIMIT proves EN to 2% within 10 us at the corners the start-up bench covers,
-because the count reads EN to PG within one cycle and VOUT settles at most that gap after PG.
+Count with 0.5 mA on VOUT, so that the sink's step is the specified 0.5 to
+10 mA step. A count within LIMIT then proves EN to 2% at 10 mA within 10 us at the corners,
+crossings and mismatch samples that the start-up bench covers, because the count reads EN to PG
+within one cycle and VOUT settles at most that gap after PG.
 
 .. TESTER end
 

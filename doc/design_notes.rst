@@ -552,6 +552,81 @@ pass unknown in the whole-circuit run after the first fix
    with no edge and its macro model drives pg without one, so Icarus covers this case, and the
    reset test runs both with and without an edge at time 0.
 
+Model
+-----
+
+Figures in this section come from the model bench on the extracted core, as ``make limits`` runs
+it (``signoff sim crossings/crossings.toml model --corner CORNER --samples 0 -j 1``), unless a
+note says otherwise.
+
+Line regulation about 100 times too small
+   The model gave 0.005 mV/V at tt and 0.010 mV/V at fast_hot at 10 mA, where the transistor loop
+   of bench dc gives 0.38 and 1.51 mV/V. The pass stage was characterised at the corner's own
+   VIN, with its VGS slope taken over 50 mV and stretched over 0.5 V, and the gate clamp's leakage
+   was looked up by load alone, so its large share at VIN 1.45 V never reached the line term. The
+   pass stage is now swept at VIN 1.45 and 1.95 V and at the corner's VIN, and both VGS and the
+   leakage are looked up by VIN and load. At 10 mA the model now gives 0.381 mV/V at tt (loop
+   0.379), 1.549 at fast_hot (1.508) and 0.026 at slow_cold (0.020). Row model_line_regulation
+   holds the difference at 0.1 mV/V at 0.5 and 10 mA.
+
+Leakage read with the amplifier unbiased was 5.6 nA too large at VIN 1.45 V
+   The first fix took the gate leakage as the gate node's current with the amplifier's bias line
+   grounded. At fast_hot and 0.5 mA that gave 5.6 nA into the gate at VIN 1.45 V, while the
+   amplifier's zero with the pass stage attached moved only 5 uV between VIN 1.45 and 1.95 V
+   (37 uV once that leakage was taken off), so the model's line regulation missed the loop's by
+   0.14 mV/V at 0.5 mA and 0.105 mV/V at 10 mA. The unbiased amplifier's output devices carry
+   the difference. The leakage is now the change of the gate node's current from the VIN at
+   which the amplifier is measured, with the amplifier running and fb_ea held at the reference.
+   The misses fell to 0.008 and 0.041 mV/V
+   (``signoff sim signoff/flashstart.toml model --corner fast_hot --samples 0 -j 2``).
+
+Line regulation 0.38 mV/V off slow and hot at low supply
+   At ss_hot (VIN 1.45 V, 85 C) the amplifier was still measured at the corner's VIN, where the
+   clamp conducts and its current grows exponentially with the gate. The gain fitted between the
+   gates of 0.5 and 10 mA fell to 53 dB and carried the clamp, so the model's line regulation
+   at 10 mA was 1.316 mV/V against the loop's 1.700. The amplifier is now measured at VIN
+   1.95 V at every corner, where the clamp leaks least, and the whole leakage at lower VIN comes
+   from the table. The gain is 80.9 dB there, the leakage term -0.87 mV at VIN 1.45 V, and the
+   model gives 1.747 mV/V (miss 0.047).
+
+DC sweeps of the opened loop fell back to gmin stepping at every point
+   A dc sweep of the gate or of fb_ea in the whole circuit took 2.4 s a point, each point
+   falling back to gmin stepping (the boost clamps, see Bias), and an fb_ea sweep over 10 mV
+   jumped by 8 uA between points as solutions landed on another state. Both benches now ramp
+   their source over 1 s in a transient after a 50 ms hold, in steps of at most 4 ms: Cp's
+   charging current is then 30 pA, and one ramp takes a few seconds.
+
+Block benches drew other mismatch than the loop
+   ngspice draws each device's mismatch in netlist order, so the amplifier and pass stage
+   simulated on their own saw other devices than the whole circuit of the same sample, and no
+   comparison over mismatch could hold. The block benches now use bench dc's deck with
+   flashstart_ldo_open in place of flashstart_ldo, the loop opened at fb and fb_ea and the gate
+   forced through its node ``xdut.gate``. With fb joined outside, that deck gives the same VOUT
+   as bench dc to 12 digits (1.198405029129 V, tt, seed 2, run by hand). Row
+   model_agreement_mismatch compares the model with the loop in 20 samples at tt.
+
+LIMIT could pass a part that settles after 10 us
+   LIMIT (89) was 10 us less one clock less the largest gap from PG rising to VOUT within 2%,
+   both at 10 mA (0.926 us at ff_high_rc), while the test procedure and bench selftest count EN
+   to PG at 0.5 mA, where PG rises earlier. At slow_cold PG rises 3.197 us after EN at 0.5 mA and
+   VOUT settles to 2% at 10 mA after 4.628 us, a gap of 1.431 us. The count stays at 0.5 mA, so
+   that the sink's step is the specified 0.5 to 10 mA step, and ``make limits`` now takes the
+   gap from PG at 0.5 mA to 2% at 10 mA over the eight corners of crossings/crossings.toml and
+   10 mismatch samples at the corner with the largest nominal gap. LIMIT is 80, set by slow_cold
+   sample 5 (gap 1.821 us). In slow_cold sample 3 PG never rose although VOUT regulated, so the
+   self-test fails that part (see the tester limits document).
+
+Tap fault caught for the wrong reason
+   The planted fault tests/faults/fb_tap_one_unit_low.patch moved the fb tap in the schematic
+   alone, so model_agreement failed only because the model's block bench and the drawn core
+   differed, which is LVS's check. The fault now moves the tap in the layout too and names row
+   vout_sel10. On a copy patched and built by ``make all``, ``signoff sim signoff/flashstart.toml
+   dc --corner tt,slow_cold,fast_hot --samples 0 -j 2`` gave VOUT with SEL = 10 of 1.2254 V at tt
+   and slow_cold and 1.2252 V at fast_hot (at most 1.224), ``signoff run signoff/ldo_core.toml``
+   passed DRC and LVS, and model_agreement held at tt (0.005 mV) with the model's divider ratio
+   at 0.4896. The line regulation row missed there (0.31 mV/V at 10 mA), because the pass stage
+   is tabulated at VOUT 1.2 V and the loop sat 25 mV higher.
+
 Measurement code
 ----------------
 

@@ -3,61 +3,84 @@ Tester limits
 
 This page is written by ``make limits`` (flashstart/limits.py) and is not edited by hand.
 The start-up and model figures come from ``signoff sim`` at the three sign-off corners and the
-five crossings of crossings/crossings.toml, with nominal devices, the extracted regulation core
-and the schematic of the other blocks. The mismatch figures come from 30 fixed-seed
-samples of the amplifier on its bias and the pass stage, by the command bench offset of
-limits/mismatch.toml. The run folders are under build/limits/.
+five crossings of crossings/crossings.toml, with the extracted regulation core and the
+schematic of the other blocks, with nominal devices and over fixed-seed mismatch samples.
+The run folders are under build/limits/.
 
 Sequencer LIMIT
 ---------------
 
-The count is EN to the synchronised PG within one clock. VOUT reaches 2% of its final value
-at most the largest gap below after PG rises, so a count of at most LIMIT proves EN to 2%
-within 10 us at any corner the bench covers:
+The self-test counts EN to the synchronised PG at the test's load of 0.5 mA,
+within one clock. The specification's row is EN to VOUT within 2% at 10 mA.
+The gap below is EN to 2% at 10 mA less EN to PG at 0.5 mA, so a count of at most LIMIT proves
+EN to 2% within 10 us at every corner, crossing and mismatch sample below. The
+start-up bench loads VOUT with a resistor, which draws a little less than 0.5 mA below
+regulation and so gives PG slightly early and the gap slightly long.
 
-   LIMIT = floor((10 us - 0.1 us - 0.926 us) / 0.1 us) = 89
+   LIMIT = floor((10 us - 0.1 us - 1.821 us) / 0.1 us) = 80
+
+The worst case is slow_cold sample 5.
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
-     - EN to PG (us)
-     - EN to 2% (us)
+   * - case
+     - EN to PG, 0.5 mA (us)
+     - EN to 2%, 10 mA (us)
+     - EN to PG, 10 mA (us)
      - gap (us)
    * - tt
-     - 2.745
+     - 2.077
      - 3.142
-     - 0.397
+     - 2.745
+     - 1.065
    * - slow_cold
-     - 4.385
+     - 3.197
      - 4.628
-     - 0.244
+     - 4.387
+     - 1.432
    * - fast_hot
-     - 1.592
+     - 1.444
      - 2.144
-     - 0.552
+     - 1.592
+     - 0.700
    * - ss_hot
-     - 3.401
+     - 2.341
      - 3.694
-     - 0.293
+     - 3.401
+     - 1.353
    * - ff_hot_low
-     - 2.114
+     - 1.636
      - 2.348
-     - 0.233
+     - 2.114
+     - 0.711
    * - ff_cold_high
-     - 1.884
+     - 1.786
      - 2.636
-     - 0.752
+     - 1.884
+     - 0.850
    * - ss_low_rc
-     - 3.157
+     - 2.599
      - 3.271
-     - 0.114
+     - 3.157
+     - 0.671
    * - ff_high_rc
-     - 1.964
+     - 1.790
      - 2.891
-     - 0.926
+     - 1.964
+     - 1.100
+   * - slow_cold, 9 mismatch samples
+     -
+     -
+     -
+     - 0.516 to 1.821
 
-Commands: ``signoff sim crossings/crossings.toml startup --corner tt --samples 0 -j 1 --out build/limits/startup.tt`` and the same for each corner.
+PG never rose at 0.5 mA in slow_cold sample 3, although VOUT regulated,
+so the self-test times out and fails such a part. These cases bound no LIMIT.
+
+Commands: ``signoff sim crossings/crossings.toml startup --corner tt --samples 0 -j 1 --at iload=0.0005,0.01 --out build/limits/startup.tt`` and the
+same for each corner; the mismatch samples at the corner with the largest nominal gap:
+``signoff sim crossings/crossings.toml startup --corner slow_cold --samples 10 -j 2 --at iload=0.0005,0.01 --out build/limits/startup_mismatch``.
 
 VOUT window
 -----------
@@ -77,21 +100,22 @@ accuracy of 2 mV.
      - low (V)
      - high (V)
    * - 0.5 mA
-     - 0.0091
+     - 0.0060
      - 0.350
      - 2
      - 1.1784
      - 1.2216
    * - 10 mA
-     - 0.0320
+     - 0.0236
      - 1.220
      - 2
-     - 1.1793
-     - 1.2207
+     - 1.1792
+     - 1.2208
 
 The model's parameters and its VOUT against the transistor loop at each corner. Load
-regulation is the model's VOUT at 10 mA less that at 0.5 mA, line regulation its change
-from VIN 1.45 to 1.95 V at the load of the line, both from the model alone.
+regulation is the model's VOUT at 10 mA less that at 0.5 mA. Line regulation is the change of
+VOUT from VIN 1.45 to 1.95 V at the load of the line, from the model and from the transistor
+loop of bench dc at both VIN ends.
 
 .. list-table::
    :header-rows: 1
@@ -105,197 +129,219 @@ from VIN 1.45 to 1.95 V at the load of the line, both from the model alone.
      - gain (dB)
      - Gm (uS)
      - load regulation (mV)
-     - line regulation (mV/V)
+     - line regulation, model (mV/V)
+     - line regulation, transistors (mV/V)
    * - tt
      - 0.5
      - 1.19991
      - 1.19991
-     - 0.0012
+     - 0.0001
      - 0.044
      - 84.6
-     - 137.5
+     - 137.6
      - -0.020
-     - 0.006
+     - 0.015
+     - 0.007
    * - tt
      - 10
      - 1.19989
      - 1.19989
-     - 0.0007
+     - 0.0033
      - 0.044
      - 84.6
-     - 137.5
+     - 137.6
      - -0.020
+     - 0.381
+     - 0.379
+   * - slow_cold
+     - 0.5
+     - 1.19992
+     - 1.19992
+     - 0.0037
+     - 0.039
+     - 86.2
+     - 120.9
+     - -0.024
+     - 0.005
      - 0.005
    * - slow_cold
-     - 0.5
-     - 1.19992
-     - 1.19992
-     - 0.0004
-     - 0.040
-     - 86.1
-     - 120.9
-     - -0.024
-     - 0.006
-   * - slow_cold
      - 10
      - 1.19990
      - 1.19990
-     - 0.0047
-     - 0.040
-     - 86.1
+     - 0.0029
+     - 0.039
+     - 86.2
      - 120.9
      - -0.024
-     - 0.006
+     - 0.026
+     - 0.020
    * - fast_hot
      - 0.5
      - 1.19968
      - 1.19968
-     - 0.0007
-     - 0.159
+     - 0.0000
+     - 0.160
      - 78.1
-     - 175.2
+     - 175.3
      - -0.051
-     - 0.012
+     - 0.052
+     - 0.044
    * - fast_hot
      - 10
      - 1.19963
      - 1.19963
-     - 0.0014
-     - 0.159
+     - 0.0001
+     - 0.160
      - 78.1
-     - 175.2
+     - 175.3
      - -0.051
-     - 0.010
+     - 1.549
+     - 1.508
    * - ss_hot
      - 0.5
      - 1.19976
      - 1.19976
-     - 0.0028
-     - 0.110
+     - 0.0000
+     - 0.108
      - 80.9
-     - 118.9
-     - -0.889
-     - 0.013
+     - 119.0
+     - -0.885
+     - 0.052
+     - 0.052
    * - ss_hot
      - 10
      - 1.19887
      - 1.19890
-     - 0.0320
-     - 0.110
+     - 0.0236
+     - 0.108
      - 80.9
-     - 118.9
-     - -0.889
-     - 0.014
+     - 119.0
+     - -0.885
+     - 1.747
+     - 1.700
    * - ff_hot_low
      - 0.5
      - 1.19964
-     - 1.19965
-     - 0.0068
-     - 0.167
+     - 1.19964
+     - 0.0001
+     - 0.165
      - 78.0
      - 157.9
-     - -0.883
-     - 0.020
+     - -0.882
+     - 0.056
+     - 0.056
    * - ff_hot_low
      - 10
      - 1.19876
      - 1.19878
-     - 0.0198
-     - 0.167
+     - 0.0211
+     - 0.165
      - 78.0
      - 157.9
-     - -0.883
-     - 0.020
+     - -0.882
+     - 1.717
+     - 1.675
    * - ff_cold_high
      - 0.5
      - 1.19999
      - 1.19999
-     - 0.0012
+     - 0.0000
      - 0.006
      - 89.5
-     - 179.9
+     - 180.1
      - -0.009
-     - 0.003
+     - 0.004
+     - -0.002
    * - ff_cold_high
      - 10
      - 1.19998
      - 1.19998
-     - 0.0003
+     - 0.0027
      - 0.006
      - 89.5
-     - 179.9
+     - 180.1
      - -0.009
-     - 0.002
+     - 0.027
+     - 0.027
    * - ss_low_rc
      - 0.5
      - 1.19992
      - 1.19992
-     - 0.0026
-     - 0.041
+     - 0.0000
+     - 0.040
      - 85.0
-     - 152.2
+     - 152.3
      - -0.024
-     - 0.007
+     - 0.005
+     - 0.011
    * - ss_low_rc
      - 10
      - 1.19989
-     - 1.19989
-     - 0.0035
-     - 0.041
+     - 1.19990
+     - 0.0024
+     - 0.040
      - 85.0
-     - 152.2
+     - 152.3
      - -0.024
-     - 0.006
+     - 0.022
+     - 0.022
    * - ff_high_rc
      - 0.5
      - 1.19967
-     - 1.19968
-     - 0.0091
-     - 0.163
-     - 78.5
-     - 139.7
+     - 1.19967
+     - 0.0001
+     - 0.165
+     - 78.4
+     - 139.8
      - -0.049
-     - 0.011
+     - 0.060
+     - 0.045
    * - ff_high_rc
      - 10
      - 1.19962
-     - 1.19963
-     - 0.0080
-     - 0.163
-     - 78.5
-     - 139.7
+     - 1.19962
+     - 0.0000
+     - 0.165
+     - 78.4
+     - 139.8
      - -0.049
-     - 0.010
+     - 1.937
+     - 1.874
+
+Commands: ``signoff sim crossings/crossings.toml model --corner tt --samples 0 -j 1 --out build/limits/model.tt`` and the same for each corner.
 
 Mismatch
 --------
 
-The model's VOUT over mismatch, from the amplifier's offset and the divider ratio of each
-sample. The specification's accuracy row is judged on the transistors, not on these figures.
+The model against the transistor loop in 20 fixed-seed mismatch samples at
+tt, the runs of the row model_agreement_mismatch. The model's block benches
+open the same netlist as the loop, so each sample's offset and divider ratio are those of
+the loop it is compared with. The specification's accuracy row is judged on the transistors,
+not on these figures.
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
+   * - load (mA)
      - offset mean (mV)
      - offset sigma (mV)
+     - offset range (mV)
      - VOUT mean (V)
      - VOUT 3 sigma (mV)
-   * - tt
-     - 0.735
-     - 2.071
-     - 1.19899
-     - 12.49
-   * - slow_cold
-     - 0.745
-     - 2.099
-     - 1.19897
-     - 12.63
-   * - fast_hot
-     - 0.841
-     - 2.039
-     - 1.19877
-     - 12.30
+     - largest error (mV)
+   * - 0.5
+     - -0.114
+     - 2.414
+     - -4.320 to 5.587
+     - 1.19989
+     - 15.12
+     - 0.0060
+   * - 10
+     - -0.114
+     - 2.414
+     - -4.320 to 5.587
+     - 1.19987
+     - 15.11
+     - 0.0041
 
-Command: ``signoff sim limits/mismatch.toml offset --corner tt --samples 30 -j 1 --out build/limits/offset.tt`` and the same at
-slow_cold and fast_hot.
+Command: ``signoff sim signoff/flashstart.toml model --corner tt --samples 20 -j 2 --out build/limits/model_mismatch.tt``.

@@ -9,14 +9,17 @@ import sys
 
 import numpy as np
 
-from flashstart.measure import MeasureError, read_figures
+from flashstart.measure import MeasureError, read_columns, read_figures
 
 CONFIG = "crossings/crossings.toml"
-MISMATCH_CONFIG = "limits/mismatch.toml"
+MODEL_CONFIG = "signoff/flashstart.toml"
 CORNERS = ["tt", "slow_cold", "fast_hot", "ss_hot", "ff_hot_low", "ff_cold_high", "ss_low_rc", "ff_high_rc"]
-MISMATCH_CORNERS = ["tt", "slow_cold", "fast_hot"]
 LOADS = ["0.0005", "0.01"]
-SAMPLES = 30
+TEST_LOAD = "0.0005"
+SETTLE_LOAD = "0.01"
+MODEL_SAMPLE_CORNER = "tt"
+SAMPLES = 20
+STARTUP_SAMPLES = 10
 OUT = "build/limits"
 
 VOUT_MIN = 1.176
@@ -33,8 +36,8 @@ class LimitsError(ValueError):
 def sequencer_limit(gaps_us, settle_max_us=SETTLE_MAX_US, clock_us=CLOCK_US):
     """Largest count that still proves EN to 2% within the limit.
 
-    The count reads EN to PG within one clock, and VOUT reaches 2% at most
-    the largest gap after PG rises.
+    The count reads EN to PG at the test's load within one clock, and VOUT
+    reaches 2% at 10 mA at most the largest gap after that PG edge.
     """
     gaps = list(gaps_us)
     if not gaps:
@@ -60,38 +63,93 @@ def vout_window(model_error_mv, span_mv, accuracy_mv=TESTER_ACCURACY_MV, low=VOU
     return low + guard, high - guard
 
 
-def command(config, bench, corner, samples):
-    return ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples), "-j", "1",
-            "--out", os.path.join(OUT, f"{bench}.{corner}")]
+def pg_never_rose(path, low_v=0.2):
+    """EN rose in the start-up run and PG stayed low throughout."""
+    table = read_columns(path, ["vpg", "ven"])
+    return bool(np.max(table["ven"]) > 0.9 and np.max(table["vpg"]) < low_v)
 
 
-def simulate(config, bench, corner, samples):
-    done = subprocess.run(command(config, bench, corner, samples), capture_output=True, text=True)
-    return bench, corner, done.returncode, done.stdout + done.stderr
+def settle_gaps(runs):
+    """EN to 2% at 10 mA less EN to PG at the test's load, for each case.
+
+    runs maps a case (a corner, or a corner and a sample) to its start-up
+    figures at each load; both loads of a sample share its mismatch draw. A
+    case whose PG never rose (None) bounds no LIMIT: the count times out and
+    the part fails the test.
+    """
+    gaps = {}
+    for case, loads in runs.items():
+        if loads is None:
+            continue
+        missing = [load for load in (TEST_LOAD, SETTLE_LOAD) if load not in loads]
+        if missing:
+            raise LimitsError(f"{case}: no start-up run at {', '.join(missing)} A")
+        gaps[case] = loads[SETTLE_LOAD]["t_settle_us"] - loads[TEST_LOAD]["t_pg_us"]
+    return gaps
 
 
-def run_folder(bench, corner, case):
-    return os.path.join(OUT, f"{bench}.{corner}", "spec", bench, case)
+def worst_case(gaps):
+    if not gaps:
+        raise LimitsError("no start-up gap to derive LIMIT from")
+    return max(gaps.items(), key=lambda item: item[1])
 
 
-def collect():
-    startup, models, offsets = {}, {}, {}
+def case_name(case):
+    return case if isinstance(case, str) else f"{case[0]} sample {case[1]}"
+
+
+def command(config, bench, corner, samples, loads=None, out=None, cores=1):
+    line = ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples), "-j", str(cores)]
+    if loads:
+        line += ["--at", "iload=" + ",".join(loads)]
+    return line + ["--out", os.path.join(OUT, out or f"{bench}.{corner}")]
+
+
+def simulate(line):
+    done = subprocess.run(line, capture_output=True, text=True)
+    return line, done.returncode, done.stdout + done.stderr
+
+
+def run_folder(out, bench, case):
+    return os.path.join(OUT, out, "spec", bench, case)
+
+
+STARTUP_FIGURES = ["t_pg_us", "t_settle_us", "pg_to_settle_us"]
+MODEL_FIGURES = ["vout_model_v", "vout_transistor_v", "error_mv", "offset_mv", "beta", "gain_db", "gm_us",
+                 "load_regulation_mv", "line_regulation_mv_per_v", "line_transistor_mv_per_v",
+                 "line_error_mv_per_v"]
+
+
+def startup_runs(out, corner, samples=0):
+    runs = {}
+    for sample in range(1, samples + 1) if samples else [None]:
+        suffix = f"_sample_{sample}" if sample else ""
+        case = (corner, sample) if sample else corner
+        folders = {load: run_folder(out, "startup", f"{corner}_iload_{load}{suffix}") for load in (TEST_LOAD, SETTLE_LOAD)}
+        try:
+            runs[case] = {load: read_figures(os.path.join(folder, "post.log"), STARTUP_FIGURES, once=True)
+                          for load, folder in folders.items()}
+        except MeasureError:
+            if not (sample and pg_never_rose(os.path.join(folders[TEST_LOAD], "startup.txt"))):
+                raise
+            runs[case] = None
+    return runs
+
+
+def collect_models():
+    models = {}
     for corner in CORNERS:
-        startup[corner] = read_figures(
-            os.path.join(run_folder("startup", corner, f"{corner}_iload_0.01"), "post.log"),
-            ["t_pg_us", "t_settle_us", "pg_to_settle_us"], once=True)
         for load in LOADS:
             models[(corner, load)] = read_figures(
-                os.path.join(run_folder("model", corner, f"{corner}_iload_{load}"), "command.log"),
-                ["vout_model_v", "vout_transistor_v", "error_mv", "offset_mv", "gain_db", "gm_us",
-                 "load_regulation_mv", "line_regulation_mv_per_v"], once=True)
-    for corner in MISMATCH_CORNERS:
-        offsets[corner] = [
-            read_figures(
-                os.path.join(run_folder("offset", corner, f"{corner}_iload_0.0005_sample_{sample}"), "command.log"),
-                ["offset_mv", "beta", "vout_model_v"], once=True)
-            for sample in range(1, SAMPLES + 1)]
-    return startup, models, offsets
+                os.path.join(run_folder(f"model.{corner}", "model", f"{corner}_iload_{load}"), "command.log"),
+                MODEL_FIGURES, once=True)
+    samples = {}
+    corner = MODEL_SAMPLE_CORNER
+    for load in LOADS:
+        samples[load] = [read_figures(
+            os.path.join(run_folder(f"model_mismatch.{corner}", "model", f"{corner}_iload_{load}_sample_{k}"),
+                         "command.log"), MODEL_FIGURES, once=True) for k in range(1, SAMPLES + 1)]
+    return models, samples
 
 
 def rst_table(header, rows):
@@ -111,27 +169,45 @@ def write_rtl(path, limit):
                      "endpackage\n")
 
 
-def write_doc(path, startup, models, offsets, limit, windows, guards):
+def command_text(line):
+    return "``" + " ".join(line) + "``"
+
+
+def write_doc(path, startup, sample_corner, gaps, limit, models, samples, windows, guards):
+    worst, worst_gap = worst_case(gaps)
     title = "Tester limits"
     out = [title, "=" * len(title), "",
            "This page is written by ``make limits`` (flashstart/limits.py) and is not edited by hand.",
            "The start-up and model figures come from ``signoff sim`` at the three sign-off corners and the",
-           "five crossings of crossings/crossings.toml, with nominal devices, the extracted regulation core",
-           f"and the schematic of the other blocks. The mismatch figures come from {SAMPLES} fixed-seed",
-           "samples of the amplifier on its bias and the pass stage, by the command bench offset of",
-           f"{MISMATCH_CONFIG}. The run folders are under {OUT}/.", ""]
+           "five crossings of crossings/crossings.toml, with the extracted regulation core and the",
+           "schematic of the other blocks, with nominal devices and over fixed-seed mismatch samples.",
+           f"The run folders are under {OUT}/.", ""]
 
     out += ["Sequencer LIMIT", "---------------", "",
-            "The count is EN to the synchronised PG within one clock. VOUT reaches 2% of its final value",
-            "at most the largest gap below after PG rises, so a count of at most LIMIT proves EN to 2%",
-            f"within {SETTLE_MAX_US:g} us at any corner the bench covers:", "",
-            f"   LIMIT = floor(({SETTLE_MAX_US:g} us - {CLOCK_US:g} us - {max(s['pg_to_settle_us'] for s in startup.values()):.3f} us)"
-            f" / {CLOCK_US:g} us) = {limit}", ""]
-    rows = [[corner, f"{s['t_pg_us']:.3f}", f"{s['t_settle_us']:.3f}", f"{s['pg_to_settle_us']:.3f}"]
-            for corner, s in startup.items()]
-    out += rst_table(["corner", "EN to PG (us)", "EN to 2% (us)", "gap (us)"], rows)
-    out += ["Commands: " + ", ".join(f"``{' '.join(command(CONFIG, 'startup', c, 0))}``" for c in CORNERS[:1])
-            + " and the same for each corner.", ""]
+            f"The self-test counts EN to the synchronised PG at the test's load of {float(TEST_LOAD) * 1e3:g} mA,",
+            f"within one clock. The specification's row is EN to VOUT within 2% at {float(SETTLE_LOAD) * 1e3:g} mA.",
+            "The gap below is EN to 2% at 10 mA less EN to PG at 0.5 mA, so a count of at most LIMIT proves",
+            f"EN to 2% within {SETTLE_MAX_US:g} us at every corner, crossing and mismatch sample below. The",
+            "start-up bench loads VOUT with a resistor, which draws a little less than 0.5 mA below",
+            "regulation and so gives PG slightly early and the gap slightly long.", "",
+            f"   LIMIT = floor(({SETTLE_MAX_US:g} us - {CLOCK_US:g} us - {worst_gap:.3f} us) / {CLOCK_US:g} us) = {limit}",
+            "", f"The worst case is {case_name(worst)}.", ""]
+    rows = [[case_name(case), f"{loads[TEST_LOAD]['t_pg_us']:.3f}", f"{loads[SETTLE_LOAD]['t_settle_us']:.3f}",
+             f"{loads[SETTLE_LOAD]['t_pg_us']:.3f}", f"{gaps[case]:.3f}"]
+            for case, loads in startup.items() if isinstance(case, str)]
+    sample_gaps = [gap for case, gap in gaps.items() if not isinstance(case, str)]
+    rows.append([f"{sample_corner}, {len(sample_gaps)} mismatch samples", "", "", "",
+                 f"{min(sample_gaps):.3f} to {max(sample_gaps):.3f}"])
+    silent = [case_name(case) for case, loads in startup.items() if loads is None]
+    out += rst_table(["case", "EN to PG, 0.5 mA (us)", "EN to 2%, 10 mA (us)", "EN to PG, 10 mA (us)", "gap (us)"],
+                     rows)
+    if silent:
+        out += [f"PG never rose at {float(TEST_LOAD) * 1e3:g} mA in {', '.join(silent)}, although VOUT regulated,",
+                "so the self-test times out and fails such a part. These cases bound no LIMIT.", ""]
+    out += [f"Commands: {command_text(command(CONFIG, 'startup', CORNERS[0], 0, [TEST_LOAD, SETTLE_LOAD]))} and the",
+            "same for each corner; the mismatch samples at the corner with the largest nominal gap:",
+            f"{command_text(command(CONFIG, 'startup', sample_corner, STARTUP_SAMPLES, [TEST_LOAD, SETTLE_LOAD], 'startup_mismatch', 2))}.",
+            ""]
 
     out += ["VOUT window", "-----------", "",
             f"The window is the specification's {VOUT_MIN:g} to {VOUT_MAX:g} V narrowed on each side by the",
@@ -145,28 +221,37 @@ def write_doc(path, startup, models, offsets, limit, windows, guards):
         rows.append([f"{float(load) * 1e3:g} mA", f"{error:.4f}", f"{span:.3f}", f"{TESTER_ACCURACY_MV:g}",
                      f"{low:.4f}", f"{high:.4f}"])
     out += rst_table(["load", "model error (mV)", "span (mV)", "tester (mV)", "low (V)", "high (V)"], rows)
+    out += ["The model's parameters and its VOUT against the transistor loop at each corner. Load",
+            "regulation is the model's VOUT at 10 mA less that at 0.5 mA. Line regulation is the change of",
+            "VOUT from VIN 1.45 to 1.95 V at the load of the line, from the model and from the transistor",
+            "loop of bench dc at both VIN ends.", ""]
     rows = [[corner, f"{float(load) * 1e3:g}", f"{m['vout_model_v']:.5f}", f"{m['vout_transistor_v']:.5f}",
              f"{m['error_mv']:.4f}", f"{m['offset_mv']:.3f}", f"{m['gain_db']:.1f}", f"{m['gm_us']:.1f}",
-             f"{m['load_regulation_mv']:.3f}", f"{m['line_regulation_mv_per_v']:.3f}"]
+             f"{m['load_regulation_mv']:.3f}", f"{m['line_regulation_mv_per_v']:.3f}",
+             f"{m['line_transistor_mv_per_v']:.3f}"]
             for (corner, load), m in models.items()]
-    out += ["The model's parameters and its VOUT against the transistor loop at each corner. Load",
-            "regulation is the model's VOUT at 10 mA less that at 0.5 mA, line regulation its change",
-            "from VIN 1.45 to 1.95 V at the load of the line, both from the model alone.", ""]
     out += rst_table(["corner", "load (mA)", "VOUT model (V)", "VOUT transistors (V)", "error (mV)",
-                      "offset (mV)", "gain (dB)", "Gm (uS)", "load regulation (mV)", "line regulation (mV/V)"], rows)
+                      "offset (mV)", "gain (dB)", "Gm (uS)", "load regulation (mV)",
+                      "line regulation, model (mV/V)", "line regulation, transistors (mV/V)"], rows)
+    out += [f"Commands: {command_text(command(CONFIG, 'model', CORNERS[0], 0))} and the same for each corner.", ""]
 
     out += ["Mismatch", "--------", "",
-            "The model's VOUT over mismatch, from the amplifier's offset and the divider ratio of each",
-            "sample. The specification's accuracy row is judged on the transistors, not on these figures.", ""]
+            f"The model against the transistor loop in {SAMPLES} fixed-seed mismatch samples at",
+            f"{MODEL_SAMPLE_CORNER}, the runs of the row model_agreement_mismatch. The model's block benches",
+            "open the same netlist as the loop, so each sample's offset and divider ratio are those of",
+            "the loop it is compared with. The specification's accuracy row is judged on the transistors,",
+            "not on these figures.", ""]
     rows = []
-    for corner, samples in offsets.items():
-        offset = np.array([s["offset_mv"] for s in samples])
-        vout = np.array([s["vout_model_v"] for s in samples])
-        rows.append([corner, f"{np.mean(offset):.3f}", f"{np.std(offset, ddof=1):.3f}",
-                     f"{np.mean(vout):.5f}", f"{3e3 * np.std(vout, ddof=1):.2f}"])
-    out += rst_table(["corner", "offset mean (mV)", "offset sigma (mV)", "VOUT mean (V)", "VOUT 3 sigma (mV)"], rows)
-    out += [f"Command: ``{' '.join(command(MISMATCH_CONFIG, 'offset', 'tt', SAMPLES))}`` and the same at",
-            "slow_cold and fast_hot.", ""]
+    for load, runs in samples.items():
+        offset = np.array([r["offset_mv"] for r in runs])
+        vout = np.array([r["vout_model_v"] for r in runs])
+        error = np.array([r["error_mv"] for r in runs])
+        rows.append([f"{float(load) * 1e3:g}", f"{np.mean(offset):.3f}", f"{np.std(offset, ddof=1):.3f}",
+                     f"{offset.min():.3f} to {offset.max():.3f}", f"{np.mean(vout):.5f}",
+                     f"{3e3 * np.std(vout, ddof=1):.2f}", f"{error.max():.4f}"])
+    out += rst_table(["load (mA)", "offset mean (mV)", "offset sigma (mV)", "offset range (mV)", "VOUT mean (V)",
+                      "VOUT 3 sigma (mV)", "largest error (mV)"], rows)
+    out += [f"Command: {command_text(command(MODEL_CONFIG, 'model', MODEL_SAMPLE_CORNER, SAMPLES, out='model_mismatch.' + MODEL_SAMPLE_CORNER, cores=2))}.", ""]
     with open(path, "w") as handle:
         handle.write("\n".join(out))
 
@@ -184,87 +269,105 @@ def replace_block(path, name, lines):
         handle.write(text[:start] + "\n".join(block) + text[stop:])
 
 
-def datasheet_blocks(startup, models, offsets, limit, windows):
+def datasheet_blocks(gaps, limit, models, samples, windows):
     """The model's figures and the tester limits, for the datasheet."""
-    worst_gap = max(startup.items(), key=lambda item: item[1]["pg_to_settle_us"])
+    worst, worst_gap = worst_case(gaps)
     tester = [f"The limits come from ``make limits``, which runs the start-up bench and the model at the",
-              "three sign-off corners and the five crossings and writes doc/tester_limits.rst.", ""]
+              "three sign-off corners, the five crossings and over mismatch, and writes doc/tester_limits.rst.", ""]
     rows = [[f"VOUT at {float(load) * 1e3:g} mA", f"{windows[load][0]:.4f}", f"{windows[load][1]:.4f}", "V",
              "the specification's window less the model's error, the model's span over the corners and "
              f"{TESTER_ACCURACY_MV:g} mV of tester accuracy on each side"] for load in LOADS]
     rows.append(["count", "", str(limit), "cycles",
-                 f"{SETTLE_MAX_US:g} us less one clock, less the largest gap from PG rising to VOUT within 2% "
-                 f"({worst_gap[1]['pg_to_settle_us']:.3f} us at {worst_gap[0]}); it is LIMIT of the sequencer"])
+                 f"{SETTLE_MAX_US:g} us less one clock, less the largest gap from PG rising at "
+                 f"{float(TEST_LOAD) * 1e3:g} mA to VOUT within 2% at {float(SETTLE_LOAD) * 1e3:g} mA "
+                 f"({worst_gap:.3f} us at {case_name(worst)}); it is LIMIT of the sequencer"])
     rows.append(["pass", "1", "", "", "PG held through the sink window, count at most LIMIT, no time-out"])
     tester += rst_table(["measurement", "low", "high", "unit", "derivation"], rows)
-    tester += ["A count within LIMIT proves EN to 2% within 10 us at the corners the start-up bench covers,",
-               "because the count reads EN to PG within one cycle and VOUT settles at most that gap after PG."]
+    tester += [f"Count with {float(TEST_LOAD) * 1e3:g} mA on VOUT, so that the sink's step is the specified 0.5 to",
+               "10 mA step. A count within LIMIT then proves EN to 2% at 10 mA within 10 us at the corners,",
+               "crossings and mismatch samples that the start-up bench covers, because the count reads EN to PG",
+               "within one cycle and VOUT settles at most that gap after PG."]
 
     model_lines = rst_table(
-        ["corner", "VOUT at 0.5 mA (V)", "VOUT at 10 mA (V)", "load regulation (mV)", "line regulation (mV/V)",
-         "model error (mV)"],
+        ["corner", "VOUT at 0.5 mA (V)", "VOUT at 10 mA (V)", "load regulation (mV)",
+         "line regulation, model (mV/V)", "line regulation, transistors (mV/V)", "model error (mV)"],
         [[corner, f"{models[(corner, LOADS[0])]['vout_model_v']:.5f}", f"{models[(corner, LOADS[1])]['vout_model_v']:.5f}",
           f"{models[(corner, LOADS[1])]['load_regulation_mv']:.3f}",
           f"{models[(corner, LOADS[1])]['line_regulation_mv_per_v']:.3f}",
+          f"{models[(corner, LOADS[1])]['line_transistor_mv_per_v']:.3f}",
           f"{max(models[(corner, load)]['error_mv'] for load in LOADS):.4f}"] for corner in CORNERS])
-    model_lines += ["Over 30 fixed-seed mismatch samples of the amplifier and the divider, the model's VOUT at",
-                    "0.5 mA spreads by the 3-sigma figures below; the accuracy row above is judged on the",
-                    "transistors instead.", ""]
+    model_lines += ["Line regulation is given at 10 mA. Over 20 fixed-seed mismatch samples at tt, the model",
+                    "follows each sample's offset and divider ratio, and its VOUT spreads by the 3-sigma",
+                    "figures below; the accuracy row above is judged on the transistors instead.", ""]
     model_lines += rst_table(
-        ["corner", "offset sigma (mV)", "VOUT 3 sigma (mV)"],
-        [[corner, f"{np.std([s['offset_mv'] for s in samples], ddof=1):.3f}",
-          f"{3e3 * np.std([s['vout_model_v'] for s in samples], ddof=1):.2f}"] for corner, samples in offsets.items()])
+        ["load (mA)", "offset sigma (mV)", "VOUT 3 sigma (mV)", "largest model error (mV)"],
+        [[f"{float(load) * 1e3:g}", f"{np.std([r['offset_mv'] for r in runs], ddof=1):.3f}",
+          f"{3e3 * np.std([r['vout_model_v'] for r in runs], ddof=1):.2f}",
+          f"{max(r['error_mv'] for r in runs):.4f}"] for load, runs in samples.items()])
     return model_lines, tester
+
+
+def run_all(lines, jobs, reuse):
+    """Run each command whose folder is not there yet (all of them without reuse).
+
+    signoff sim exits 1 after a missed row too, with its runs written, so a
+    failed command is reported and its figures are read like the others: a
+    run that gave none fails there.
+    """
+    if reuse:
+        lines = [line for line in lines if not os.path.isdir(line[-1])]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        for line, code, text in pool.map(simulate, lines):
+            print(f"limits: {' '.join(line[3:6])} {'done' if code == 0 else f'exit code {code}'}", flush=True)
+            if code != 0:
+                print(text[-2000:], file=sys.stderr)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="guard-banded tester limits from the model and the start-up bench")
-    parser.add_argument("--jobs", type=int, default=4)
-    parser.add_argument("--reuse", action="store_true", help="derive from the runs already in build/limits")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--reuse", action="store_true", help="keep the runs already in build/limits, run only those missing")
     parser.add_argument("--doc", default="doc/tester_limits.rst")
     parser.add_argument("--rtl", default="rtl/ldo_selftest_limits.sv")
     parser.add_argument("--datasheet", default="doc/datasheet.rst")
     args = parser.parse_args(argv)
 
-    # simulate start-up and the model at every corner, the offset over mismatch
-    jobs = [(CONFIG, "startup", corner, 0) for corner in CORNERS]
-    jobs += [(CONFIG, "model", corner, 0) for corner in CORNERS]
-    jobs += [(MISMATCH_CONFIG, "offset", corner, SAMPLES) for corner in MISMATCH_CORNERS]
-    failed = []
-    if args.reuse:
-        jobs = []
-    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        for bench, corner, code, text in pool.map(lambda job: simulate(*job), jobs):
-            print(f"limits: {bench} at {corner} {'done' if code == 0 else f'exit code {code}'}", flush=True)
-            if code != 0:
-                failed.append(f"{bench} at {corner}")
-                print(text[-2000:], file=sys.stderr)
-    if failed:
-        print(f"limits: failed runs: {', '.join(failed)}", file=sys.stderr)
-        return 1
-
-    # derive the limits
     try:
-        startup, models, offsets = collect()
-        limit = sequencer_limit(s["pg_to_settle_us"] for s in startup.values())
+        # start-up at both loads and the model at every corner, the model over mismatch
+        lines = [command(CONFIG, "startup", corner, 0, [TEST_LOAD, SETTLE_LOAD]) for corner in CORNERS]
+        lines += [command(CONFIG, "model", corner, 0) for corner in CORNERS]
+        run_all(lines, args.jobs, args.reuse)
+        run_all([command(MODEL_CONFIG, "model", MODEL_SAMPLE_CORNER, SAMPLES, out=f"model_mismatch.{MODEL_SAMPLE_CORNER}",
+                         cores=args.jobs)], 1, args.reuse)
+        startup = {}
+        for corner in CORNERS:
+            startup.update(startup_runs(f"startup.{corner}", corner))
+
+        # start-up over mismatch where the nominal gap is largest
+        sample_corner = worst_case(settle_gaps(startup))[0]
+        run_all([command(CONFIG, "startup", sample_corner, STARTUP_SAMPLES, [TEST_LOAD, SETTLE_LOAD], "startup_mismatch",
+                         args.jobs)], 1, args.reuse)
+        startup.update(startup_runs("startup_mismatch", sample_corner, STARTUP_SAMPLES))
+
+        # derive the limits
+        gaps = settle_gaps(startup)
+        limit = sequencer_limit(gaps.values())
+        models, samples = collect_models()
         windows, guards = {}, {}
         for load in LOADS:
-            error = max(m["error_mv"] for (c, l), m in models.items() if l == load)
+            error = max([m["error_mv"] for (c, l), m in models.items() if l == load]
+                        + [r["error_mv"] for r in samples[load]])
             vouts = [m["vout_model_v"] for (c, l), m in models.items() if l == load]
             span = (max(vouts) - min(vouts)) * 1e3
             guards[load] = (error, span)
             windows[load] = vout_window(error, span)
-    except (LimitsError, MeasureError) as error:
-        print(f"limits: {error}", file=sys.stderr)
-        return 1
 
-    write_rtl(args.rtl, limit)
-    write_doc(args.doc, startup, models, offsets, limit, windows, guards)
-    model_lines, tester = datasheet_blocks(startup, models, offsets, limit, windows)
-    try:
+        write_rtl(args.rtl, limit)
+        write_doc(args.doc, startup, sample_corner, gaps, limit, models, samples, windows, guards)
+        model_lines, tester = datasheet_blocks(gaps, limit, models, samples, windows)
         replace_block(args.datasheet, "MODEL", model_lines)
         replace_block(args.datasheet, "TESTER", tester)
-    except LimitsError as error:
+    except (LimitsError, MeasureError) as error:
         print(f"limits: {error}", file=sys.stderr)
         return 1
     print(f"limits: LIMIT = {limit}, wrote {args.rtl}, {args.doc} and the datasheet's limits")

@@ -26,22 +26,24 @@ class Amplifier:
 @dataclass
 class PassStage:
     load_a: np.ndarray
+    vin_v: np.ndarray
     vgs_v: np.ndarray
     gate_leak_a: np.ndarray
-    vgs_per_vds: np.ndarray
-    vin_ref_v: float
     vout_ref_v: float
 
-    def vgs(self, load_a, vds_v):
+    def _lookup(self, table, load_a, vin_v):
         if not self.load_a[0] <= load_a <= self.load_a[-1]:
             raise ModelError(f"load {load_a:g} A outside the characterised {self.load_a[0]:g} to {self.load_a[-1]:g} A")
-        vds_ref = self.vin_ref_v - self.vout_ref_v
-        vgs = np.interp(load_a, self.load_a, self.vgs_v)
-        slope = np.interp(load_a, self.load_a, self.vgs_per_vds)
-        return float(vgs + slope * (vds_v - vds_ref))
+        if not self.vin_v[0] - 1e-9 <= vin_v <= self.vin_v[-1] + 1e-9:
+            raise ModelError(f"VIN {vin_v:g} V outside the characterised {self.vin_v[0]:g} to {self.vin_v[-1]:g} V")
+        by_vin = [np.interp(load_a, self.load_a, row) for row in table]
+        return float(np.interp(vin_v, self.vin_v, by_vin))
 
-    def gate_leak(self, load_a):
-        return float(np.interp(load_a, self.load_a, self.gate_leak_a))
+    def vgs(self, load_a, vin_v):
+        return self._lookup(self.vgs_v, load_a, vin_v)
+
+    def gate_leak(self, load_a, vin_v):
+        return self._lookup(self.gate_leak_a, load_a, vin_v)
 
 
 @dataclass
@@ -64,29 +66,32 @@ def check_parameters(divider, amplifier, stage):
         raise ModelError(f"amplifier transconductance {amplifier.gm_s:g} S has the wrong sign")
     if stage.load_a.size < 2 or np.any(np.diff(stage.load_a) <= 0):
         raise ModelError("pass-stage table must rise in load current")
-    for name in ("vgs_v", "gate_leak_a", "vgs_per_vds"):
-        if not np.all(np.isfinite(getattr(stage, name))):
+    if stage.vin_v.size < 1 or np.any(np.diff(stage.vin_v) <= 0):
+        raise ModelError("pass-stage table must rise in VIN")
+    for name in ("vgs_v", "gate_leak_a"):
+        table = getattr(stage, name)
+        if table.shape != (stage.vin_v.size, stage.load_a.size):
+            raise ModelError(f"pass-stage table {name} is not one row for each VIN")
+        if not np.all(np.isfinite(table)):
             raise ModelError(f"pass-stage table {name} holds a non-finite value")
 
 
-def output(vref_v, load_a, vin_v, divider, amplifier, stage, load_ref_a=0.5e-3):
-    """Solve fb = beta VOUT with the amplifier and the pass stage in the loop."""
+def output(vref_v, load_a, vin_v, divider, amplifier, stage, load_ref_a, vin_ref_v):
+    """Solve fb = beta VOUT with the amplifier and the pass stage in the loop.
+
+    The amplifier's offset and gain are referred to the gate voltage of
+    load_ref_a at vin_ref_v, where they were measured.
+    """
     check_parameters(divider, amplifier, stage)
     beta, gain = divider.beta, amplifier.gain
-    vds_ref = stage.vin_ref_v - stage.vout_ref_v
-    vgs_ref = stage.vgs(load_ref_a, vds_ref)
+    vgs_ref = stage.vgs(load_ref_a, vin_ref_v)
+    load = stage.vgs(load_a, vin_ref_v) - vgs_ref
+    line = stage.vgs(load_a, vin_v) - stage.vgs(load_a, vin_ref_v)
+    leak = stage.gate_leak(load_a, vin_v) / amplifier.gm_s
 
-    # gate swing from the reference point, split by cause
-    def swing(vout):
-        finite = vout - stage.vout_ref_v
-        load = stage.vgs(load_a, vds_ref) - vgs_ref
-        line = stage.vgs(load_a, vin_v - vout) - stage.vgs(load_a, vds_ref)
-        return finite, load, line
-
-    # loop equation: vref - fb = offset + swing / gain + leak / gm
+    # loop equation: vref - fb = offset + gate swing / gain + leak / gm
     def residual(vout):
-        finite, load, line = swing(vout)
-        leak = stage.gate_leak(load_a) / amplifier.gm_s
+        finite = vout - stage.vout_ref_v
         return vref_v - beta * vout - amplifier.offset_v - (finite + load + line) / gain - leak
 
     low, high = 0.5 * vref_v / beta, 1.5 * vref_v / beta
@@ -94,13 +99,12 @@ def output(vref_v, load_a, vin_v, divider, amplifier, stage, load_ref_a=0.5e-3):
         raise ModelError("loop equation has no root near the target")
     vout = brentq(residual, low, high, xtol=1e-9)
 
-    finite, load, line = swing(vout)
     return Terms(
         vout_v=vout,
         ideal_v=vref_v / beta,
         offset_v=-amplifier.offset_v / beta,
-        gain_v=-finite / (gain * beta),
+        gain_v=-(vout - stage.vout_ref_v) / (gain * beta),
         load_v=-load / (gain * beta),
         line_v=-line / (gain * beta),
-        leak_v=-stage.gate_leak(load_a) / (amplifier.gm_s * beta),
+        leak_v=-leak / beta,
     )

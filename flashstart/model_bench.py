@@ -13,70 +13,95 @@ from flashstart import measure, model
 VREF = 0.6
 VOUT_REF = 1.2
 LOAD_REF = 0.5e-3
-LINE_STEP = 0.05
-GATE_SWEEP = (1.3, 3.0, 0.002)
-COARSE_STEPS_MV = (-30, -20, -10, -5, -2, -1, 0, 1, 2, 5, 10, 20, 30)
-FINE_STEPS_MV = (-0.5, -0.2, 0, 0.2, 0.5)
-TABLE_LOADS = (0.1e-3, 20e-3)
+HEAVY_LOAD = 10e-3
 VIN_RANGE = (1.45, 1.95)
+
+# The amplifier is measured at the highest VIN, where the gate clamp leaks
+# least; at low VIN its leakage grows exponentially with the gate, which a
+# gain fitted between two gates does not follow.
+VIN_REF = VIN_RANGE[1]
+GATE_RAMP = (1.5, 2.7)
+FB_RAMP_MV = (-40, 40)
+TABLE_LOADS = (0.1e-3, 20e-3)
 DC_DECK = "benches/dc.sp"
 
-PASS_DECK = """\
-pass stage: divider ratio, VGS against load and VIN, gate leakage
-.include {header}
-.include {netlist}
+# The block benches open the whole circuit of bench dc instead of simulating
+# each block alone. ngspice draws each device's mismatch in netlist order, so
+# only the same netlist gives a mismatch sample the same devices as the loop.
+OPEN_CELL = "fb fb_ea ib_bias ib_ea flashstart_ldo_open"
+GATE_NODE = "xdut.gate"
 
-vin vin 0 {vin}
-vout vout 0 {vout_ref}
-vgate gate 0 2.0
-vrun run_lv 0 {vin}
-xpass vin vout 0 gate fb pg_rise pg_fall run_lv ldo_pass
+# Sweep by slow ramps, not by dc: with the boost detector's clamps every dc
+# point falls back to gmin stepping and some land on another state. Over 1 s
+# Cp's charging current is 30 pA, well below the leakage that counts. The
+# operating point found by the transient fallback still settles for some ms,
+# so each ramp starts after a hold. EN rises at the start of the hold, so the
+# bias starts through its own start-up path, as in bench startup.
+HOLD = 0.05
+RAMP = f"tran 4m {1 + HOLD:g} 0 4m"
+ENABLE = "ven en_src 0 pwl(0 0 1u 0 1.002u 1.8)"
 
+# The amplifier's bias current, not bias_ok, shows that the bias runs: in
+# some mismatch samples bias_ok stays low while the loop regulates.
+BIAS_MIN = 0.1e-6
+
+PASS_SOURCES = f"""\
+* pass stage: VOUT and the gate forced, fb_ea at the reference
+vforce vout 0 {VOUT_REF}
+vgate {GATE_NODE} 0 pwl(0 {GATE_RAMP[0]} {HOLD} {GATE_RAMP[0]} {1 + HOLD} {GATE_RAMP[1]})
+vfbea fb_ea 0 {VREF}
+vibias ib_bias ib_ea 0
+"""
+
+PASS_CONTROL = """\
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-op
-let beta = v(fb) / v(vout)
-echo "beta = $&beta"
-dc vgate {gate_low} {gate_high} {gate_step}
-let load = i(vout)
-let leak = -i(vgate)
-wrdata pass_vin.txt v(gate) load leak
-alter vin dc={vin_line}
-alter vrun dc={vin_line}
-dc vgate {gate_low} {gate_high} {gate_step}
-let load = i(vout)
-wrdata pass_line.txt v(gate) load
+save v(vout) v(fb) v({gate}) v(xdut.run_lv) vforce#branch vgate#branch vibias#branch
+{sweeps}
 .endc
-.end
 """
 
-AMPLIFIER_DECK = """\
-error amplifier on its bias: output current against fb and gate
-.include {header}
-.include {netlist}
+PASS_SWEEP = """\
+alter vvin dc={vin}
+{ramp}
+let gate = v({gate})
+let load = vforce#branch
+let node = vgate#branch
+let beta = v(fb) / v(vout)
+let run = v(xdut.run_lv)
+let bias = vibias#branch
+wrdata pass_{index}.txt gate load node beta run bias
+"""
 
-vaux vaux 0 {vaux}
-vin vin 0 {vin}
-ven en 0 1.8
-vref vref 0 {vref}
-vfb fb 0 {vref}
-vgate gate 0 {gate_ref}
-vout vout 0 {vout_ref}
-xbias vaux vin 0 en en_hv enb_hv bias_ok run_lv ib_ea ib_pg ldo_bias
-xea vaux 0 vref fb gate ib_ea en_hv enb_hv vin vout ldo_ea
+AMPLIFIER_SOURCES = """\
+* amplifier: fb_ea ramped and the gate forced, VOUT held at its target, pass stage attached
+vforce vout 0 {vout}
+vgate {node} 0 {gate:.9f}
+vfbea fb_ea 0 pwl(0 {low:.9f} {hold} {low:.9f} {end} {high:.9f})
+vibias ib_bias ib_ea 0
+"""
 
-* power-good bias input, its next stage
-xpg ib_pg ib_pg 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
+AMPLIFIER_CONTROL = """\
 .control
 set num_threads=1
-{points}
+set wr_vecnames
+set wr_singlescale
+save v(fb_ea) vgate#branch vibias#branch
+alter vvin dc={vin}
+{sweeps}
 .endc
-.end
 """
 
+AMPLIFIER_SWEEP = """\
+alter vgate dc={gate:.9f}
+{ramp}
+let fbea = v(fb_ea)
+let out = vgate#branch
+let bias = vibias#branch
+wrdata amplifier_{index}.txt fbea out bias
+"""
 
 
 def run_deck(folder, name, text):
@@ -96,72 +121,121 @@ def echoed(text, name):
     return measure.figures_in_text(text, [name], "ngspice output", once=True)[name]
 
 
-def pass_stage(folder, corner):
-    gate_low, gate_high, gate_step = GATE_SWEEP
-    text = run_deck(folder, "pass", PASS_DECK.format(
-        vin_line=corner["vin"] + LINE_STEP, vout_ref=VOUT_REF,
-        gate_low=gate_low, gate_high=gate_high, gate_step=gate_step, **corner))
-    beta = echoed(text, "beta")
-    base = measure.read_columns(os.path.join(folder, "pass_vin.txt"), ["v(gate)", "load", "leak"])
-    line = measure.read_columns(os.path.join(folder, "pass_line.txt"), ["v(gate)", "load"])
+def replace_once(pattern, replacement, text, what, flags=re.M):
+    found = re.compile(pattern, flags)
+    if len(found.findall(text)) != 1:
+        raise model.ModelError(f"{DC_DECK} does not hold {what} once")
+    return found.sub(replacement if callable(replacement) else lambda _: replacement, text)
 
-    # VGS where the pass stage delivers each load, from VIN and VIN + step
+
+def bench_deck(root, corner):
+    """Bench dc's deck, on this run's models and cells."""
+    with open(os.path.join(root, DC_DECK)) as handle:
+        text = handle.read()
+
+    # the run's header and cells stand in for the deck's own copy of the core
+    text = replace_once(r"^\.include spice/ldo_core\.spice$",
+                        f".include {corner['header']}\n.include {corner['netlist']}", text, "the core's include")
+    return re.sub(r"^\.include (?!/)(\S+)$", lambda m: f".include {os.path.join(root, m.group(1))}", text, flags=re.M)
+
+
+def loop_deck(text, load, vin):
+    """The whole circuit at one load and VIN, VOUT printed to 12 digits."""
+    text = replace_once(r"^\.param iload=\S+$", f".param iload={load}", text, "iload")
+    text = replace_once(r"^\.control$", ".control\nset numdgt=12", text, "one control section")
+    text = replace_once(r'^echo "vout = \$&vout"$', "print vout", text, "the vout figure")
+    replace_once(r"^vvin vin 0 \{vdd\}$", "", text, "the VIN source")
+    return text.replace("{vdd}", f"{vin}")
+
+
+def opened_deck(text, sources, control):
+    """The whole circuit with the loop opened at fb and the amplifier's bias brought out."""
+    text = replace_once(r"^(xdut .*) flashstart_ldo$", lambda m: f"{m.group(1)} {OPEN_CELL}", text, "the macro")
+    text = replace_once(r"^iload vout 0 \{iload\}$", sources, text, "the load")
+    text = replace_once(r"^ven en_src 0 1\.8$", ENABLE, text, "the enable source")
+    return replace_once(r"^\.control$.*?^\.endc$", control, text, "one control section", re.M | re.S)
+
+
+def pass_stage(folder, text, vins, vin_ref):
+    """VGS and the gate leakage against load, at each VIN.
+
+    The leakage is the change, from vin_ref, of the current that the gate
+    node takes with the amplifier running at a fixed fb_ea; the amplifier's
+    zero at vin_ref carries the little that the clamp leaks there. An
+    unbiased amplifier does not stand in: its output devices change the
+    node's current by nA at VIN 1.45 V.
+    """
+    sweeps = "".join(PASS_SWEEP.format(vin=vin, ramp=RAMP, gate=GATE_NODE, index=k) for k, vin in enumerate(vins))
+    run_deck(folder, "pass", opened_deck(text, PASS_SOURCES, PASS_CONTROL.format(gate=GATE_NODE, sweeps=sweeps)))
+
+    sweeps = []
+    for k, vin in enumerate(vins):
+        sweep = ramp(os.path.join(folder, f"pass_{k}.txt"), ["gate", "load", "node", "beta", "run", "bias"])
+        if not np.min(sweep["run"]) > 0.5 * vin:
+            raise model.ModelError(f"run_lv is low in the pass-stage bench at VIN {vin:g} V, so the gate's hold device is on")
+        if not np.min(sweep["bias"]) > BIAS_MIN:
+            raise model.ModelError(f"the amplifier's bias line carries under {BIAS_MIN:g} A in the pass-stage bench at VIN {vin:g} V")
+        sweeps.append(sweep)
+    return stage_tables(sweeps, vins, vin_ref), sweeps[vins.index(vin_ref)]
+
+
+def stage_tables(sweeps, vins, vin_ref):
+    """Gate voltage for each load, and the node current's change from vin_ref there."""
     loads = np.geomspace(*TABLE_LOADS, 200)
-    gate = rising_inverse(base["load"], base["v(gate)"], loads)
-    gate_line = rising_inverse(line["load"], line["v(gate)"], loads)
-    leak = np.interp(gate, base["v(gate)"], base["leak"])
-    stage = model.PassStage(
-        load_a=loads, vgs_v=gate - VOUT_REF, gate_leak_a=leak,
-        vgs_per_vds=(gate_line - gate) / LINE_STEP,
-        vin_ref_v=corner["vin"], vout_ref_v=VOUT_REF)
-    return model.Divider(beta), stage
+    reference = sweeps[vins.index(vin_ref)]
+    vgs, leaks = [], []
+    for sweep in sweeps:
+        gate = rising_inverse(sweep["load"], sweep["gate"], loads)
+        vgs.append(gate - VOUT_REF)
+        leaks.append(np.interp(gate, reference["gate"], reference["node"]) - np.interp(gate, sweep["gate"], sweep["node"]))
+    return model.PassStage(load_a=loads, vin_v=np.array(vins), vgs_v=np.array(vgs),
+                           gate_leak_a=np.array(leaks), vout_ref_v=VOUT_REF)
+
+
+def ramp(path, names):
+    """Columns of a ramp's table after the hold."""
+    table = measure.read_columns(path, ["time"] + names)
+    kept = table["time"] >= HOLD
+    if np.count_nonzero(kept) < 100:
+        raise model.ModelError(f"{path}: fewer than 100 points on the ramp")
+    return {name: table[name][kept] for name in names}
 
 
 def rising_inverse(current, gate, loads):
-    """Gate voltage at each load, from a sweep whose current rises with the gate."""
-    rising = np.maximum.accumulate(current)
-    if np.any(np.diff(current) < -1e-9):
+    """Gate voltage at each load, from a sweep whose current rises with the gate.
+
+    Below half the lightest load the pass device is off and the divider's
+    current may still settle, so the sweep must rise only above it.
+    """
+    used = current >= 0.5 * loads[0]
+    if np.any(np.diff(current[np.argmax(used):]) < -1e-9):
         raise model.ModelError("pass-stage current falls as the gate rises")
+    rising = np.maximum.accumulate(current)
     if rising[0] > loads[0] or rising[-1] < loads[-1]:
         raise model.ModelError("gate sweep does not span the load table")
     return np.interp(loads, rising, gate)
 
 
-def amplifier(folder, corner, gates):
-    # coarse steps find each zero, fine steps about it measure it
-    coarse = [VREF + np.array(COARSE_STEPS_MV) * 1e-3 for _ in gates]
-    zeros, _ = amplifier_zeros(folder, "amplifier_coarse", corner, gates, coarse)
-    fine = [zero + np.array(FINE_STEPS_MV) * 1e-3 for zero in zeros]
-    zeros, slopes = amplifier_zeros(folder, "amplifier", corner, gates, fine)
+def amplifier(folder, text, gates, vin):
+    """Offset, gain and Gm from the fb_ea where the gate node's current falls through zero."""
+    low, high = (VREF + value * 1e-3 for value in FB_RAMP_MV)
+    sources = AMPLIFIER_SOURCES.format(vout=VOUT_REF, node=GATE_NODE, gate=gates[0], low=low, high=high,
+                                      hold=HOLD, end=1 + HOLD)
+    sweeps = "".join(AMPLIFIER_SWEEP.format(gate=gate, ramp=RAMP, index=k) for k, gate in enumerate(gates))
+    run_deck(folder, "amplifier", opened_deck(text, sources, AMPLIFIER_CONTROL.format(vin=vin, sweeps=sweeps)))
+    zeros, slopes = [], []
+    for k in range(len(gates)):
+        sweep = ramp(os.path.join(folder, f"amplifier_{k}.txt"), ["fbea", "out", "bias"])
+        if not np.min(sweep["bias"]) > BIAS_MIN:
+            raise model.ModelError(f"the amplifier's bias line carries under {BIAS_MIN:g} A in the amplifier bench")
+        zero, slope = falling_zero(sweep["fbea"], sweep["out"])
+        zeros.append(zero)
+        slopes.append(slope)
     return model.Amplifier(
         offset_v=VREF - zeros[0],
         gain=(gates[1] - gates[0]) / (zeros[0] - zeros[1]),
         gm_s=-slopes[0],
         gate_ref_v=gates[0])
-
-
-def amplifier_zeros(folder, name, corner, gates, fb_points):
-    points = ["op"]
-    for gate_index, (gate, fbs) in enumerate(zip(gates, fb_points)):
-        points.append(f"alter vgate dc={gate:.9f}")
-        for fb_index, fb in enumerate(fbs):
-            points += [
-                f"alter vfb dc={fb:.9f}",
-                "op",
-                "let out = i(vgate)",
-                f'echo "amp_{gate_index}_{fb_index} = $&out"',
-            ]
-    text = run_deck(folder, name, AMPLIFIER_DECK.format(
-        vref=VREF, vout_ref=VOUT_REF, gate_ref=gates[0], points="\n".join(points), **corner))
-
-    # fb at zero output current, at each gate voltage
-    zeros, slopes = [], []
-    for gate_index, fbs in enumerate(fb_points):
-        current = np.array([echoed(text, f"amp_{gate_index}_{k}") for k in range(len(fbs))])
-        zero, slope = falling_zero(fbs, current)
-        zeros.append(zero)
-        slopes.append(slope)
-    return zeros, slopes
 
 
 def falling_zero(fb, current):
@@ -174,27 +248,8 @@ def falling_zero(fb, current):
     return fb[k] - current[k] / slope, slope
 
 
-def loop_deck(root, corner, load):
-    """Bench dc's deck, on this run's models and cells, at one load."""
-    with open(os.path.join(root, DC_DECK)) as handle:
-        text = handle.read()
-
-    # the run's header and cells stand in for the deck's own copy of the core
-    core = re.compile(r"^\.include spice/ldo_core\.spice$", re.M)
-    if len(core.findall(text)) != 1:
-        raise model.ModelError(f"{DC_DECK} does not include spice/ldo_core.spice once")
-    text = core.sub(lambda _: f".include {corner['header']}\n.include {corner['netlist']}", text)
-    text = re.sub(r"^\.include (?!/)(\S+)$", lambda m: f".include {os.path.join(root, m.group(1))}", text, flags=re.M)
-
-    # set the load
-    iload = re.compile(r"^\.param iload=\S+$", re.M)
-    if len(iload.findall(text)) != 1:
-        raise model.ModelError(f"{DC_DECK} does not set iload once")
-    return iload.sub(f".param iload={load}", text)
-
-
-def transistor_loop(folder, corner, load, root, name):
-    return echoed(run_deck(folder, name, loop_deck(root, corner, load)), "vout")
+def transistor_loop(folder, text, load, vin, name):
+    return echoed(run_deck(folder, name, loop_deck(text, load, vin)), "vout")
 
 
 def corner_from_environment():
@@ -209,48 +264,67 @@ def corner_from_environment():
     return corner
 
 
+def table_vins(vin):
+    """VIN ends of the specification and the corner's own VIN, rising."""
+    vins = sorted(set(VIN_RANGE) | {vin})
+    if vins[0] < VIN_RANGE[0] - 1e-9 or vins[-1] > VIN_RANGE[1] + 1e-9:
+        raise model.ModelError(f"corner VIN {vin:g} V lies outside {VIN_RANGE[0]:g} to {VIN_RANGE[1]:g} V")
+    return [vin if abs(vin - other) < 1e-9 else other for other in vins]
+
+
+def line_regulation(vout_low, vout_high):
+    return (vout_high - vout_low) / (VIN_RANGE[1] - VIN_RANGE[0])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="DC output error model against the transistor loop")
-    parser.add_argument("--blocks-only", action="store_true", help="block simulations and the model, no loop")
-    args = parser.parse_args(argv)
+    parser.parse_args(argv)
     try:
         corner = corner_from_environment()
-        folder = corner.pop("folder")
-        load = corner.pop("load")
+        folder, load, vin = corner["folder"], corner["load"], corner["vin"]
         root = os.getcwd()
+        text = bench_deck(root, corner)
 
-        divider, stage = pass_stage(folder, corner)
-        gates = [VOUT_REF + stage.vgs(LOAD_REF, corner["vin"] - VOUT_REF),
-                 VOUT_REF + stage.vgs(10e-3, corner["vin"] - VOUT_REF)]
-        amp = amplifier(folder, corner, gates)
-        terms = model.output(VREF, load, corner["vin"], divider, amp, stage, LOAD_REF)
+        # pass stage at both VIN ends and the corner's VIN, then the amplifier at its gates
+        vins = table_vins(vin)
+        stage, reference = pass_stage(folder, text, vins, VIN_REF)
+        gates = [VOUT_REF + stage.vgs(LOAD_REF, VIN_REF), VOUT_REF + stage.vgs(HEAVY_LOAD, VIN_REF)]
+        divider = model.Divider(float(np.interp(gates[0], reference["gate"], reference["beta"])))
+        amp = amplifier(folder, text, gates, VIN_REF)
 
-        # load and line regulation from the model alone
-        def vout(load_a, vin_v):
-            return model.output(VREF, load_a, vin_v, divider, amp, stage, LOAD_REF).vout_v
+        def solve(load_a, vin_v):
+            return model.output(VREF, load_a, vin_v, divider, amp, stage, LOAD_REF, VIN_REF)
 
-        load_regulation = vout(10e-3, corner["vin"]) - vout(LOAD_REF, corner["vin"])
-        line_regulation = (vout(load, VIN_RANGE[1]) - vout(load, VIN_RANGE[0])) / (VIN_RANGE[1] - VIN_RANGE[0])
+        terms = solve(load, vin)
+        low_end, high_end = (solve(load, end) for end in VIN_RANGE)
         figures = {
             "vout_model_v": terms.vout_v,
             "beta": divider.beta,
             "offset_mv": amp.offset_v * 1e3,
             "gain_db": 20 * np.log10(amp.gain),
             "gm_us": amp.gm_s * 1e6,
-            "vgs_v": stage.vgs(load, corner["vin"] - VOUT_REF),
+            "vgs_v": stage.vgs(load, vin),
             "offset_term_mv": terms.offset_v * 1e3,
             "gain_term_mv": terms.gain_v * 1e3,
             "load_term_mv": terms.load_v * 1e3,
             "line_term_mv": terms.line_v * 1e3,
             "leak_term_mv": terms.leak_v * 1e3,
-            "load_regulation_mv": load_regulation * 1e3,
-            "line_regulation_mv_per_v": line_regulation * 1e3,
+            "leak_term_low_vin_mv": low_end.leak_v * 1e3,
+            "leak_term_high_vin_mv": high_end.leak_v * 1e3,
+            "load_regulation_mv": (solve(HEAVY_LOAD, vin).vout_v - solve(LOAD_REF, vin).vout_v) * 1e3,
+            "line_regulation_mv_per_v": line_regulation(low_end.vout_v, high_end.vout_v) * 1e3,
         }
-        # whole circuit at the run's load; the row's at runs both ends of the range
-        if not args.blocks_only:
-            measured = transistor_loop(folder, corner, load, root, "loop")
-            figures["vout_transistor_v"] = measured
-            figures["error_mv"] = abs(terms.vout_v - measured) * 1e3
+
+        # whole circuit at the run's load, at the corner's VIN and at both VIN ends
+        measured = {vin: transistor_loop(folder, text, load, vin, "loop")}
+        for end, name in zip(VIN_RANGE, ("loop_low_vin", "loop_high_vin")):
+            if end not in measured:
+                measured[end] = transistor_loop(folder, text, load, end, name)
+        line = line_regulation(measured[VIN_RANGE[0]], measured[VIN_RANGE[1]])
+        figures["vout_transistor_v"] = measured[vin]
+        figures["error_mv"] = abs(terms.vout_v - measured[vin]) * 1e3
+        figures["line_transistor_mv_per_v"] = line * 1e3
+        figures["line_error_mv_per_v"] = abs(figures["line_regulation_mv_per_v"] - line * 1e3)
     except (model.ModelError, measure.MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
