@@ -73,40 +73,40 @@ dc
 
 ::
 
-   dc ss_hot: vout=1.1998, pg_v=1.45, vout_sel10=1.1998
-   row vout_sel10, met on the schematic: 1.19976 V (at least 1.176, at most 1.224) at ss_hot
+   dc ss_hot: vout=1.1994, pg_v=1.45, vout_sel10=1.1994
+   row vout_sel10, met on the schematic: 1.19944 V (at least 1.176, at most 1.224) at ss_hot
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/dc.ss_hot/spec
 
 ``signoff sim crossings/crossings.toml dc --corner ff_hot_low --samples 0 -j 1 --out build/crossings/dc.ff_hot_low``
 
 ::
 
-   dc ff_hot_low: vout=1.1997, pg_v=1.4384, vout_sel10=1.1997
-   row vout_sel10, met on the schematic: 1.19965 V (at least 1.176, at most 1.224) at ff_hot_low
+   dc ff_hot_low: vout=1.1997, pg_v=1.45, vout_sel10=1.1997
+   row vout_sel10, met on the schematic: 1.19972 V (at least 1.176, at most 1.224) at ff_hot_low
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/dc.ff_hot_low/spec
 
 ``signoff sim crossings/crossings.toml dc --corner ff_cold_high --samples 0 -j 1 --out build/crossings/dc.ff_cold_high``
 
 ::
 
-   dc ff_cold_high: vout=1.2, pg_v=1.9571, vout_sel10=1.2
-   row vout_sel10, met on the schematic: 1.19999 V (at least 1.176, at most 1.224) at ff_cold_high
+   dc ff_cold_high: vout=1.2, pg_v=1.9369, vout_sel10=1.2
+   row vout_sel10, met on the schematic: 1.2 V (at least 1.176, at most 1.224) at ff_cold_high
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/dc.ff_cold_high/spec
 
 ``signoff sim crossings/crossings.toml dc --corner ss_low_rc --samples 0 -j 1 --out build/crossings/dc.ss_low_rc``
 
 ::
 
-   dc ss_low_rc: vout=1.1999, pg_v=1.4565, vout_sel10=1.1999
-   row vout_sel10, met on the schematic: 1.19992 V (at least 1.176, at most 1.224) at ss_low_rc
+   dc ss_low_rc: vout=1.1998, pg_v=1.4491, vout_sel10=1.1998
+   row vout_sel10, met on the schematic: 1.19982 V (at least 1.176, at most 1.224) at ss_low_rc
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/dc.ss_low_rc/spec
 
 ``signoff sim crossings/crossings.toml dc --corner ff_high_rc --samples 0 -j 1 --out build/crossings/dc.ff_high_rc``
 
 ::
 
-   dc ff_high_rc: vout=1.1997, pg_v=1.9403, vout_sel10=1.1997
-   row vout_sel10, met on the schematic: 1.19967 V (at least 1.176, at most 1.224) at ff_high_rc
+   dc ff_high_rc: vout=1.1998, pg_v=1.9604, vout_sel10=1.1998
+   row vout_sel10, met on the schematic: 1.19978 V (at least 1.176, at most 1.224) at ff_high_rc
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/dc.ff_high_rc/spec
 
 loop
@@ -116,15 +116,15 @@ loop
 
 ::
 
-   loop ss_hot iload=0.0005: vout_loop=1.1998, op_gate_v=1.8822, op_pg_high=1, op_bias_ok=1, pm_deg=77.553, ugf_mhz=0.25095, dc_gain_db=62.858
-   loop ss_hot iload=0.01: vout_loop=1.1989, op_gate_v=2.0839, op_pg_high=1, op_bias_ok=1, pm_deg=85.297, ugf_mhz=0.24719, dc_gain_db=35.395
-   loop ss_hot gm_scale=0.8 iload=0.0005: vout_loop=1.1997, op_gate_v=1.8821, op_pg_high=1, op_bias_ok=1, pm_deg=78.084, ugf_mhz=0.19818, dc_gain_db=60.882
-   loop ss_hot gm_scale=0.8 iload=0.01: vout_loop=1.1986, op_gate_v=2.0836, op_pg_high=1, op_bias_ok=1, pm_deg=84.748, ugf_mhz=0.19476, dc_gain_db=33.418
-   loop ss_hot gm_scale=1.2 iload=0.0005: vout_loop=1.1998, op_gate_v=1.8822, op_pg_high=1, op_bias_ok=1, pm_deg=76.92, ugf_mhz=0.3003, dc_gain_db=64.262
-   loop ss_hot gm_scale=1.2 iload=0.01: vout_loop=1.199, op_gate_v=2.084, op_pg_high=1, op_bias_ok=1, pm_deg=85.759, ugf_mhz=0.29662, dc_gain_db=36.883
-   row phase_margin, met on the schematic: 77.553 deg (at least 55) at ss_hot iload=0.0005; 2 values from 77.553 to 85.297
-   row phase_margin_gm_sweep, met on the schematic: 76.9197 deg (at least 55) at ss_hot gm_scale=1.2 iload=0.0005; 4 values from 76.92 to 85.759
-   row loop_state_vout, met on the schematic: 1.19889 V (at least 1.176, at most 1.224) at ss_hot iload=0.01; 2 values from 1.1989 to 1.1998
+   loop ss_hot iload=0.0005: vout_loop=1.1994, op_gate_v=1.8818, op_pg_high=1, op_bias_ok=1, pm_deg=77.206, ugf_mhz=0.24995, dc_gain_db=61.583
+   loop ss_hot iload=0.01: vout_loop=1.1986, op_gate_v=2.0835, op_pg_high=1, op_bias_ok=1, pm_deg=84.908, ugf_mhz=0.24627, dc_gain_db=35.448
+   loop ss_hot gm_scale=0.8 iload=0.0005: vout_loop=1.1993, op_gate_v=1.8817, op_pg_high=1, op_bias_ok=1, pm_deg=77.734, ugf_mhz=0.1978, dc_gain_db=59.67
+   loop ss_hot gm_scale=0.8 iload=0.01: vout_loop=1.1983, op_gate_v=2.0832, op_pg_high=1, op_bias_ok=1, pm_deg=84.359, ugf_mhz=0.19444, dc_gain_db=33.496
+   loop ss_hot gm_scale=1.2 iload=0.0005: vout_loop=1.1995, op_gate_v=1.882, op_pg_high=1, op_bias_ok=1, pm_deg=76.591, ugf_mhz=0.29853, dc_gain_db=62.992
+   loop ss_hot gm_scale=1.2 iload=0.01: vout_loop=1.1988, op_gate_v=2.0837, op_pg_high=1, op_bias_ok=1, pm_deg=85.376, ugf_mhz=0.29498, dc_gain_db=36.92
+   row phase_margin, met on the schematic: 77.2055 deg (at least 55) at ss_hot iload=0.0005; 2 values from 77.206 to 84.908
+   row phase_margin_gm_sweep, met on the schematic: 76.5912 deg (at least 55) at ss_hot gm_scale=1.2 iload=0.0005; 4 values from 76.591 to 85.376
+   row loop_state_vout, met on the schematic: 1.19857 V (at least 1.176, at most 1.224) at ss_hot iload=0.01; 2 values from 1.1986 to 1.1994
    row loop_state_pg, met on the schematic: 1 (at least 1) at ss_hot iload=0.0005; 2 values from 1 to 1
    row loop_state_bias_ok, met on the schematic: 1 (at least 1) at ss_hot iload=0.0005; 2 values from 1 to 1
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/loop.ss_hot/spec
@@ -133,15 +133,15 @@ loop
 
 ::
 
-   loop ff_hot_low iload=0.0005: vout_loop=1.1996, op_gate_v=1.7816, op_pg_high=1, op_bias_ok=1, pm_deg=73.699, ugf_mhz=0.39001, dc_gain_db=62.792
-   loop ff_hot_low iload=0.01: vout_loop=1.1988, op_gate_v=1.9809, op_pg_high=1, op_bias_ok=1, pm_deg=83.172, ugf_mhz=0.38674, dc_gain_db=35.379
-   loop ff_hot_low gm_scale=0.8 iload=0.0005: vout_loop=1.1996, op_gate_v=1.7816, op_pg_high=1, op_bias_ok=1, pm_deg=74.578, ugf_mhz=0.3116, dc_gain_db=61.14
-   loop ff_hot_low gm_scale=0.8 iload=0.01: vout_loop=1.1986, op_gate_v=1.9807, op_pg_high=1, op_bias_ok=1, pm_deg=82.697, ugf_mhz=0.30789, dc_gain_db=33.479
-   loop ff_hot_low gm_scale=1.2 iload=0.0005: vout_loop=1.1997, op_gate_v=1.7816, op_pg_high=1, op_bias_ok=1, pm_deg=72.791, ugf_mhz=0.46169, dc_gain_db=63.879
-   loop ff_hot_low gm_scale=1.2 iload=0.01: vout_loop=1.1989, op_gate_v=1.981, op_pg_high=1, op_bias_ok=1, pm_deg=83.567, ugf_mhz=0.45967, dc_gain_db=36.801
-   row phase_margin, met on the schematic: 73.6993 deg (at least 55) at ff_hot_low iload=0.0005; 2 values from 73.699 to 83.172
-   row phase_margin_gm_sweep, met on the schematic: 72.7907 deg (at least 55) at ff_hot_low gm_scale=1.2 iload=0.0005; 4 values from 72.791 to 83.567
-   row loop_state_vout, met on the schematic: 1.19878 V (at least 1.176, at most 1.224) at ff_hot_low iload=0.01; 2 values from 1.1988 to 1.1996
+   loop ff_hot_low iload=0.0005: vout_loop=1.1997, op_gate_v=1.7817, op_pg_high=1, op_bias_ok=1, pm_deg=73.217, ugf_mhz=0.38368, dc_gain_db=63.201
+   loop ff_hot_low iload=0.01: vout_loop=1.1989, op_gate_v=1.981, op_pg_high=1, op_bias_ok=1, pm_deg=82.558, ugf_mhz=0.38025, dc_gain_db=35.356
+   loop ff_hot_low gm_scale=0.8 iload=0.0005: vout_loop=1.1997, op_gate_v=1.7817, op_pg_high=1, op_bias_ok=1, pm_deg=74.05, ugf_mhz=0.30672, dc_gain_db=61.419
+   loop ff_hot_low gm_scale=0.8 iload=0.01: vout_loop=1.1986, op_gate_v=1.9807, op_pg_high=1, op_bias_ok=1, pm_deg=82.07, ugf_mhz=0.30306, dc_gain_db=33.45
+   loop ff_hot_low gm_scale=1.2 iload=0.0005: vout_loop=1.1997, op_gate_v=1.7818, op_pg_high=1, op_bias_ok=1, pm_deg=72.369, ugf_mhz=0.45371, dc_gain_db=64.428
+   loop ff_hot_low gm_scale=1.2 iload=0.01: vout_loop=1.199, op_gate_v=1.9811, op_pg_high=1, op_bias_ok=1, pm_deg=82.974, ugf_mhz=0.4514, dc_gain_db=36.781
+   row phase_margin, met on the schematic: 73.2173 deg (at least 55) at ff_hot_low iload=0.0005; 2 values from 73.217 to 82.558
+   row phase_margin_gm_sweep, met on the schematic: 72.3686 deg (at least 55) at ff_hot_low gm_scale=1.2 iload=0.0005; 4 values from 72.369 to 82.974
+   row loop_state_vout, met on the schematic: 1.19886 V (at least 1.176, at most 1.224) at ff_hot_low iload=0.01; 2 values from 1.1989 to 1.1997
    row loop_state_pg, met on the schematic: 1 (at least 1) at ff_hot_low iload=0.0005; 2 values from 1 to 1
    row loop_state_bias_ok, met on the schematic: 1 (at least 1) at ff_hot_low iload=0.0005; 2 values from 1 to 1
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/loop.ff_hot_low/spec
@@ -150,15 +150,15 @@ loop
 
 ::
 
-   loop ff_cold_high iload=0.0005: vout_loop=1.2, op_gate_v=1.9506, op_pg_high=1, op_bias_ok=1, pm_deg=74.023, ugf_mhz=0.46018, dc_gain_db=73.655
-   loop ff_cold_high iload=0.01: vout_loop=1.2, op_gate_v=2.0862, op_pg_high=1, op_bias_ok=1, pm_deg=81.036, ugf_mhz=0.46585, dc_gain_db=73.719
-   loop ff_cold_high gm_scale=0.8 iload=0.0005: vout_loop=1.2, op_gate_v=1.9507, op_pg_high=1, op_bias_ok=1, pm_deg=74.25, ugf_mhz=0.36526, dc_gain_db=71.688
-   loop ff_cold_high gm_scale=0.8 iload=0.01: vout_loop=1.2, op_gate_v=2.0863, op_pg_high=1, op_bias_ok=1, pm_deg=79.822, ugf_mhz=0.36859, dc_gain_db=71.752
-   loop ff_cold_high gm_scale=1.2 iload=0.0005: vout_loop=1.2, op_gate_v=1.9506, op_pg_high=1, op_bias_ok=1, pm_deg=73.609, ugf_mhz=0.54832, dc_gain_db=75.108
-   loop ff_cold_high gm_scale=1.2 iload=0.01: vout_loop=1.2, op_gate_v=2.0862, op_pg_high=1, op_bias_ok=1, pm_deg=81.938, ugf_mhz=0.55682, dc_gain_db=75.17
-   row phase_margin, met on the schematic: 74.0228 deg (at least 55) at ff_cold_high iload=0.0005; 2 values from 74.023 to 81.036
-   row phase_margin_gm_sweep, met on the schematic: 73.6085 deg (at least 55) at ff_cold_high gm_scale=1.2 iload=0.0005; 4 values from 73.609 to 81.938
-   row loop_state_vout, met on the schematic: 1.19998 V (at least 1.176, at most 1.224) at ff_cold_high iload=0.01; 2 values from 1.2 to 1.2
+   loop ff_cold_high iload=0.0005: vout_loop=1.2, op_gate_v=1.9507, op_pg_high=1, op_bias_ok=1, pm_deg=73.499, ugf_mhz=0.45376, dc_gain_db=73.624
+   loop ff_cold_high iload=0.01: vout_loop=1.2, op_gate_v=2.0863, op_pg_high=1, op_bias_ok=1, pm_deg=80.398, ugf_mhz=0.45911, dc_gain_db=73.684
+   loop ff_cold_high gm_scale=0.8 iload=0.0005: vout_loop=1.2, op_gate_v=1.9507, op_pg_high=1, op_bias_ok=1, pm_deg=73.669, ugf_mhz=0.36038, dc_gain_db=71.654
+   loop ff_cold_high gm_scale=0.8 iload=0.01: vout_loop=1.2, op_gate_v=2.0863, op_pg_high=1, op_bias_ok=1, pm_deg=79.159, ugf_mhz=0.36366, dc_gain_db=71.718
+   loop ff_cold_high gm_scale=1.2 iload=0.0005: vout_loop=1.2, op_gate_v=1.9507, op_pg_high=1, op_bias_ok=1, pm_deg=73.134, ugf_mhz=0.54013, dc_gain_db=75.078
+   loop ff_cold_high gm_scale=1.2 iload=0.01: vout_loop=1.2, op_gate_v=2.0863, op_pg_high=1, op_bias_ok=1, pm_deg=81.324, ugf_mhz=0.54837, dc_gain_db=75.141
+   row phase_margin, met on the schematic: 73.4992 deg (at least 55) at ff_cold_high iload=0.0005; 2 values from 73.499 to 80.398
+   row phase_margin_gm_sweep, met on the schematic: 73.134 deg (at least 55) at ff_cold_high gm_scale=1.2 iload=0.0005; 4 values from 73.134 to 81.324
+   row loop_state_vout, met on the schematic: 1.19999 V (at least 1.176, at most 1.224) at ff_cold_high iload=0.01; 2 values from 1.2 to 1.2
    row loop_state_pg, met on the schematic: 1 (at least 1) at ff_cold_high iload=0.0005; 2 values from 1 to 1
    row loop_state_bias_ok, met on the schematic: 1 (at least 1) at ff_cold_high iload=0.0005; 2 values from 1 to 1
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/loop.ff_cold_high/spec
@@ -167,15 +167,15 @@ loop
 
 ::
 
-   loop ss_low_rc iload=0.0005: vout_loop=1.1999, op_gate_v=2.0766, op_pg_high=1, op_bias_ok=1, pm_deg=76.232, ugf_mhz=0.38829, dc_gain_db=71.409
-   loop ss_low_rc iload=0.01: vout_loop=1.1999, op_gate_v=2.2109, op_pg_high=1, op_bias_ok=1, pm_deg=81.932, ugf_mhz=0.38514, dc_gain_db=66.919
-   loop ss_low_rc gm_scale=0.8 iload=0.0005: vout_loop=1.1999, op_gate_v=2.0766, op_pg_high=1, op_bias_ok=1, pm_deg=76.612, ugf_mhz=0.30351, dc_gain_db=69.134
-   loop ss_low_rc gm_scale=0.8 iload=0.01: vout_loop=1.1999, op_gate_v=2.2108, op_pg_high=1, op_bias_ok=1, pm_deg=81.119, ugf_mhz=0.30049, dc_gain_db=64.644
-   loop ss_low_rc gm_scale=1.2 iload=0.0005: vout_loop=1.1999, op_gate_v=2.0766, op_pg_high=1, op_bias_ok=1, pm_deg=75.798, ugf_mhz=0.46672, dc_gain_db=73.085
-   loop ss_low_rc gm_scale=1.2 iload=0.01: vout_loop=1.1999, op_gate_v=2.2109, op_pg_high=1, op_bias_ok=1, pm_deg=82.609, ugf_mhz=0.46393, dc_gain_db=68.603
-   row phase_margin, met on the schematic: 76.2323 deg (at least 55) at ss_low_rc iload=0.0005; 2 values from 76.232 to 81.932
-   row phase_margin_gm_sweep, met on the schematic: 75.7978 deg (at least 55) at ss_low_rc gm_scale=1.2 iload=0.0005; 4 values from 75.798 to 82.609
-   row loop_state_vout, met on the schematic: 1.19989 V (at least 1.176, at most 1.224) at ss_low_rc iload=0.01; 2 values from 1.1999 to 1.1999
+   loop ss_low_rc iload=0.0005: vout_loop=1.1998, op_gate_v=2.0766, op_pg_high=1, op_bias_ok=1, pm_deg=75.845, ugf_mhz=0.38404, dc_gain_db=70.63
+   loop ss_low_rc iload=0.01: vout_loop=1.1998, op_gate_v=2.2107, op_pg_high=1, op_bias_ok=1, pm_deg=81.48, ugf_mhz=0.38111, dc_gain_db=66.204
+   loop ss_low_rc gm_scale=0.8 iload=0.0005: vout_loop=1.1998, op_gate_v=2.0765, op_pg_high=1, op_bias_ok=1, pm_deg=76.19, ugf_mhz=0.3006, dc_gain_db=68.418
+   loop ss_low_rc gm_scale=0.8 iload=0.01: vout_loop=1.1997, op_gate_v=2.2107, op_pg_high=1, op_bias_ok=1, pm_deg=80.664, ugf_mhz=0.29784, dc_gain_db=63.955
+   loop ss_low_rc gm_scale=1.2 iload=0.0005: vout_loop=1.1998, op_gate_v=2.0766, op_pg_high=1, op_bias_ok=1, pm_deg=75.442, ugf_mhz=0.46113, dc_gain_db=72.286
+   loop ss_low_rc gm_scale=1.2 iload=0.01: vout_loop=1.1998, op_gate_v=2.2108, op_pg_high=1, op_bias_ok=1, pm_deg=82.164, ugf_mhz=0.4584, dc_gain_db=67.846
+   row phase_margin, met on the schematic: 75.845 deg (at least 55) at ss_low_rc iload=0.0005; 2 values from 75.845 to 81.48
+   row phase_margin_gm_sweep, met on the schematic: 75.4425 deg (at least 55) at ss_low_rc gm_scale=1.2 iload=0.0005; 4 values from 75.442 to 82.164
+   row loop_state_vout, met on the schematic: 1.19979 V (at least 1.176, at most 1.224) at ss_low_rc iload=0.01; 2 values from 1.1998 to 1.1998
    row loop_state_pg, met on the schematic: 1 (at least 1) at ss_low_rc iload=0.0005; 2 values from 1 to 1
    row loop_state_bias_ok, met on the schematic: 1 (at least 1) at ss_low_rc iload=0.0005; 2 values from 1 to 1
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/loop.ss_low_rc/spec
@@ -184,15 +184,15 @@ loop
 
 ::
 
-   loop ff_high_rc iload=0.0005: vout_loop=1.1997, op_gate_v=1.751, op_pg_high=1, op_bias_ok=1, pm_deg=75.543, ugf_mhz=0.29979, dc_gain_db=67.916
-   loop ff_high_rc iload=0.01: vout_loop=1.1996, op_gate_v=1.9545, op_pg_high=1, op_bias_ok=1, pm_deg=83.829, ugf_mhz=0.30533, dc_gain_db=68.026
-   loop ff_high_rc gm_scale=0.8 iload=0.0005: vout_loop=1.1997, op_gate_v=1.751, op_pg_high=1, op_bias_ok=1, pm_deg=76.104, ugf_mhz=0.24047, dc_gain_db=66.482
-   loop ff_high_rc gm_scale=0.8 iload=0.01: vout_loop=1.1996, op_gate_v=1.9545, op_pg_high=1, op_bias_ok=1, pm_deg=82.776, ugf_mhz=0.24388, dc_gain_db=66.584
-   loop ff_high_rc gm_scale=1.2 iload=0.0005: vout_loop=1.1997, op_gate_v=1.751, op_pg_high=1, op_bias_ok=1, pm_deg=74.779, ugf_mhz=0.35566, dc_gain_db=68.812
-   loop ff_high_rc gm_scale=1.2 iload=0.01: vout_loop=1.1996, op_gate_v=1.9545, op_pg_high=1, op_bias_ok=1, pm_deg=84.568, ugf_mhz=0.36399, dc_gain_db=68.941
-   row phase_margin, met on the schematic: 75.5434 deg (at least 55) at ff_high_rc iload=0.0005; 2 values from 75.543 to 83.829
-   row phase_margin_gm_sweep, met on the schematic: 74.7786 deg (at least 55) at ff_high_rc gm_scale=1.2 iload=0.0005; 4 values from 74.779 to 84.568
-   row loop_state_vout, met on the schematic: 1.19962 V (at least 1.176, at most 1.224) at ff_high_rc iload=0.01; 2 values from 1.1996 to 1.1997
+   loop ff_high_rc iload=0.0005: vout_loop=1.1998, op_gate_v=1.7511, op_pg_high=1, op_bias_ok=1, pm_deg=75.115, ugf_mhz=0.29485, dc_gain_db=68.498
+   loop ff_high_rc iload=0.01: vout_loop=1.1997, op_gate_v=1.9546, op_pg_high=1, op_bias_ok=1, pm_deg=83.253, ugf_mhz=0.30006, dc_gain_db=68.609
+   loop ff_high_rc gm_scale=0.8 iload=0.0005: vout_loop=1.1998, op_gate_v=1.7511, op_pg_high=1, op_bias_ok=1, pm_deg=75.62, ugf_mhz=0.23671, dc_gain_db=66.874
+   loop ff_high_rc gm_scale=0.8 iload=0.01: vout_loop=1.1997, op_gate_v=1.9546, op_pg_high=1, op_bias_ok=1, pm_deg=82.174, ugf_mhz=0.23988, dc_gain_db=66.974
+   loop ff_high_rc gm_scale=1.2 iload=0.0005: vout_loop=1.1998, op_gate_v=1.7511, op_pg_high=1, op_bias_ok=1, pm_deg=74.415, ugf_mhz=0.34957, dc_gain_db=69.605
+   loop ff_high_rc gm_scale=1.2 iload=0.01: vout_loop=1.1998, op_gate_v=1.9546, op_pg_high=1, op_bias_ok=1, pm_deg=84.022, ugf_mhz=0.35734, dc_gain_db=69.746
+   row phase_margin, met on the schematic: 75.1146 deg (at least 55) at ff_high_rc iload=0.0005; 2 values from 75.115 to 83.253
+   row phase_margin_gm_sweep, met on the schematic: 74.4154 deg (at least 55) at ff_high_rc gm_scale=1.2 iload=0.0005; 4 values from 74.415 to 84.022
+   row loop_state_vout, met on the schematic: 1.19974 V (at least 1.176, at most 1.224) at ff_high_rc iload=0.01; 2 values from 1.1997 to 1.1998
    row loop_state_pg, met on the schematic: 1 (at least 1) at ff_high_rc iload=0.0005; 2 values from 1 to 1
    row loop_state_bias_ok, met on the schematic: 1 (at least 1) at ff_high_rc iload=0.0005; 2 values from 1 to 1
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/loop.ff_high_rc/spec
@@ -204,14 +204,14 @@ psrr
 
 ::
 
-   psrr ss_hot iload=0.01: vout_psrr=1.1989, op_gate_v=2.0839, op_pg_high=1, op_bias_ok=1, psrr_100k_db=32.548..32.548, psrr_1m_db=16.239..16.239
-   psrr ss_hot iload=0.01 temp=85: vout_psrr=1.1989, op_gate_v=2.0839, op_pg_high=1, op_bias_ok=1, psrr_100k_db=32.548..32.548, psrr_1m_db=16.239..16.239
-   psrr ss_hot iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1989, op_gate_v=2.0839, op_pg_high=1, op_bias_ok=1, psrr_100k_db=32.548..32.548, psrr_1m_db=16.239..16.239
-   row psrr_100k, met on the schematic: 32.54797 dB (at least 26) at ss_hot iload=0.01; 2 values from 32.548 to 32.548
-   row psrr_1m, missed on the schematic: 16.23907 dB (at least 20) at ss_hot iload=0.01; 2 values from 16.239 to 16.239, 2 outside
-   row psrr_100k_slow_hot, met on the schematic: 32.54797 dB (at least 26) at ss_hot iload=0.01 temp=85; 2 values from 32.548 to 32.548
-   row psrr_100k_fast_low_supply, met on the schematic: 32.54797 dB (at least 26) at ss_hot iload=0.01 vaux=3.0 vdd=1.45; 2 values from 32.548 to 32.548
-   row psrr_state_vout, met on the schematic: 1.1989 V (at least 1.176, at most 1.224) at ss_hot iload=0.01
+   psrr ss_hot iload=0.01: vout_psrr=1.1986, op_gate_v=2.0835, op_pg_high=1, op_bias_ok=1, psrr_100k_db=32.799..32.799, psrr_1m_db=16.395..16.395
+   psrr ss_hot iload=0.01 temp=85: vout_psrr=1.1986, op_gate_v=2.0835, op_pg_high=1, op_bias_ok=1, psrr_100k_db=32.799..32.799, psrr_1m_db=16.395..16.395
+   psrr ss_hot iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1986, op_gate_v=2.0835, op_pg_high=1, op_bias_ok=1, psrr_100k_db=32.799..32.799, psrr_1m_db=16.395..16.395
+   row psrr_100k, met on the schematic: 32.7986 dB (at least 26) at ss_hot iload=0.01; 2 values from 32.799 to 32.799
+   row psrr_1m, missed on the schematic: 16.39508 dB (at least 20) at ss_hot iload=0.01; 2 values from 16.395 to 16.395, 2 outside
+   row psrr_100k_slow_hot, met on the schematic: 32.7986 dB (at least 26) at ss_hot iload=0.01 temp=85; 2 values from 32.799 to 32.799
+   row psrr_100k_fast_low_supply, met on the schematic: 32.7986 dB (at least 26) at ss_hot iload=0.01 vaux=3.0 vdd=1.45; 2 values from 32.799 to 32.799
+   row psrr_state_vout, met on the schematic: 1.19857 V (at least 1.176, at most 1.224) at ss_hot iload=0.01
    row psrr_state_pg, met on the schematic: 1 (at least 1) at ss_hot iload=0.01
    row psrr_state_bias_ok, met on the schematic: 1 (at least 1) at ss_hot iload=0.01
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/psrr.ss_hot/spec
@@ -220,14 +220,14 @@ psrr
 
 ::
 
-   psrr ff_hot_low iload=0.01: vout_psrr=1.1988, op_gate_v=1.9809, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.756..31.756, psrr_1m_db=15.404..15.404
-   psrr ff_hot_low iload=0.01 temp=85: vout_psrr=1.1988, op_gate_v=1.9809, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.756..31.756, psrr_1m_db=15.404..15.404
-   psrr ff_hot_low iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1988, op_gate_v=1.9809, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.756..31.756, psrr_1m_db=15.404..15.404
-   row psrr_100k, met on the schematic: 31.75609 dB (at least 26) at ff_hot_low iload=0.01; 2 values from 31.756 to 31.756
-   row psrr_1m, missed on the schematic: 15.4041 dB (at least 20) at ff_hot_low iload=0.01; 2 values from 15.404 to 15.404, 2 outside
-   row psrr_100k_slow_hot, met on the schematic: 31.75609 dB (at least 26) at ff_hot_low iload=0.01 temp=85; 2 values from 31.756 to 31.756
-   row psrr_100k_fast_low_supply, met on the schematic: 31.75609 dB (at least 26) at ff_hot_low iload=0.01 vaux=3.0 vdd=1.45; 2 values from 31.756 to 31.756
-   row psrr_state_vout, met on the schematic: 1.19878 V (at least 1.176, at most 1.224) at ff_hot_low iload=0.01
+   psrr ff_hot_low iload=0.01: vout_psrr=1.1989, op_gate_v=1.981, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.753..31.753, psrr_1m_db=15.494..15.494
+   psrr ff_hot_low iload=0.01 temp=85: vout_psrr=1.1989, op_gate_v=1.981, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.753..31.753, psrr_1m_db=15.494..15.494
+   psrr ff_hot_low iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1989, op_gate_v=1.981, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.753..31.753, psrr_1m_db=15.494..15.494
+   row psrr_100k, met on the schematic: 31.75277 dB (at least 26) at ff_hot_low iload=0.01; 2 values from 31.753 to 31.753
+   row psrr_1m, missed on the schematic: 15.4943 dB (at least 20) at ff_hot_low iload=0.01; 2 values from 15.494 to 15.494, 2 outside
+   row psrr_100k_slow_hot, met on the schematic: 31.75277 dB (at least 26) at ff_hot_low iload=0.01 temp=85; 2 values from 31.753 to 31.753
+   row psrr_100k_fast_low_supply, met on the schematic: 31.75277 dB (at least 26) at ff_hot_low iload=0.01 vaux=3.0 vdd=1.45; 2 values from 31.753 to 31.753
+   row psrr_state_vout, met on the schematic: 1.19886 V (at least 1.176, at most 1.224) at ff_hot_low iload=0.01
    row psrr_state_pg, met on the schematic: 1 (at least 1) at ff_hot_low iload=0.01
    row psrr_state_bias_ok, met on the schematic: 1 (at least 1) at ff_hot_low iload=0.01
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/psrr.ff_hot_low/spec
@@ -236,14 +236,14 @@ psrr
 
 ::
 
-   psrr ff_cold_high iload=0.01: vout_psrr=1.2, op_gate_v=2.0862, op_pg_high=1, op_bias_ok=1, psrr_100k_db=48.248..48.248, psrr_1m_db=19.683..19.683
-   psrr ff_cold_high iload=0.01 temp=85: vout_psrr=1.1996, op_gate_v=1.9545, op_pg_high=1, op_bias_ok=1, psrr_100k_db=46.734..46.734, psrr_1m_db=19.335
-   psrr ff_cold_high iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1999, op_gate_v=2.1082, op_pg_high=1, op_bias_ok=1, psrr_100k_db=35.958..35.958, psrr_1m_db=16.232..16.232
-   row psrr_100k, met on the schematic: 48.2476 dB (at least 26) at ff_cold_high iload=0.01; 2 values from 48.248 to 48.248
-   row psrr_1m, missed on the schematic: 19.68335 dB (at least 20) at ff_cold_high iload=0.01; 2 values from 19.683 to 19.683, 2 outside
-   row psrr_100k_slow_hot, met on the schematic: 46.7339 dB (at least 26) at ff_cold_high iload=0.01 temp=85; 2 values from 46.734 to 46.734
-   row psrr_100k_fast_low_supply, met on the schematic: 35.9577 dB (at least 26) at ff_cold_high iload=0.01 vaux=3.0 vdd=1.45; 2 values from 35.958 to 35.958
-   row psrr_state_vout, met on the schematic: 1.19998 V (at least 1.176, at most 1.224) at ff_cold_high iload=0.01
+   psrr ff_cold_high iload=0.01: vout_psrr=1.2, op_gate_v=2.0863, op_pg_high=1, op_bias_ok=1, psrr_100k_db=48.269..48.269, psrr_1m_db=19.875
+   psrr ff_cold_high iload=0.01 temp=85: vout_psrr=1.1998, op_gate_v=1.9546, op_pg_high=1, op_bias_ok=1, psrr_100k_db=46.818..46.818, psrr_1m_db=19.487..19.487
+   psrr ff_cold_high iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1999, op_gate_v=2.1082, op_pg_high=1, op_bias_ok=1, psrr_100k_db=35.977..35.977, psrr_1m_db=16.366..16.366
+   row psrr_100k, met on the schematic: 48.2687 dB (at least 26) at ff_cold_high iload=0.01; 2 values from 48.269 to 48.269
+   row psrr_1m, missed on the schematic: 19.8754 dB (at least 20) at ff_cold_high iload=0.01
+   row psrr_100k_slow_hot, met on the schematic: 46.81757 dB (at least 26) at ff_cold_high iload=0.01 temp=85; 2 values from 46.818 to 46.818
+   row psrr_100k_fast_low_supply, met on the schematic: 35.97668 dB (at least 26) at ff_cold_high iload=0.01 vaux=3.0 vdd=1.45; 2 values from 35.977 to 35.977
+   row psrr_state_vout, met on the schematic: 1.19999 V (at least 1.176, at most 1.224) at ff_cold_high iload=0.01
    row psrr_state_pg, met on the schematic: 1 (at least 1) at ff_cold_high iload=0.01
    row psrr_state_bias_ok, met on the schematic: 1 (at least 1) at ff_cold_high iload=0.01
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/psrr.ff_cold_high/spec
@@ -252,14 +252,14 @@ psrr
 
 ::
 
-   psrr ss_low_rc iload=0.01: vout_psrr=1.1999, op_gate_v=2.2109, op_pg_high=1, op_bias_ok=1, psrr_100k_db=37.131..37.131, psrr_1m_db=16.872..16.872
-   psrr ss_low_rc iload=0.01 temp=85: vout_psrr=1.1991, op_gate_v=2.0841, op_pg_high=1, op_bias_ok=1, psrr_100k_db=32.917..32.917, psrr_1m_db=15.781..15.781
-   psrr ss_low_rc iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1999, op_gate_v=2.2109, op_pg_high=1, op_bias_ok=1, psrr_100k_db=37.131..37.131, psrr_1m_db=16.872..16.872
-   row psrr_100k, met on the schematic: 37.13118 dB (at least 26) at ss_low_rc iload=0.01; 2 values from 37.131 to 37.131
-   row psrr_1m, missed on the schematic: 16.8717 dB (at least 20) at ss_low_rc iload=0.01; 2 values from 16.872 to 16.872, 2 outside
-   row psrr_100k_slow_hot, met on the schematic: 32.9166 dB (at least 26) at ss_low_rc iload=0.01 temp=85; 2 values from 32.917 to 32.917
-   row psrr_100k_fast_low_supply, met on the schematic: 37.13118 dB (at least 26) at ss_low_rc iload=0.01 vaux=3.0 vdd=1.45; 2 values from 37.131 to 37.131
-   row psrr_state_vout, met on the schematic: 1.19989 V (at least 1.176, at most 1.224) at ss_low_rc iload=0.01
+   psrr ss_low_rc iload=0.01: vout_psrr=1.1998, op_gate_v=2.2107, op_pg_high=1, op_bias_ok=1, psrr_100k_db=37.267..37.267, psrr_1m_db=17.076..17.076
+   psrr ss_low_rc iload=0.01 temp=85: vout_psrr=1.1988, op_gate_v=2.0838, op_pg_high=1, op_bias_ok=1, psrr_100k_db=33.126..33.126, psrr_1m_db=15.953..15.954
+   psrr ss_low_rc iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1998, op_gate_v=2.2107, op_pg_high=1, op_bias_ok=1, psrr_100k_db=37.267..37.267, psrr_1m_db=17.076..17.076
+   row psrr_100k, met on the schematic: 37.26666 dB (at least 26) at ss_low_rc iload=0.01; 2 values from 37.267 to 37.267
+   row psrr_1m, missed on the schematic: 17.07578 dB (at least 20) at ss_low_rc iload=0.01; 2 values from 17.076 to 17.076, 2 outside
+   row psrr_100k_slow_hot, met on the schematic: 33.12626 dB (at least 26) at ss_low_rc iload=0.01 temp=85; 2 values from 33.126 to 33.126
+   row psrr_100k_fast_low_supply, met on the schematic: 37.26666 dB (at least 26) at ss_low_rc iload=0.01 vaux=3.0 vdd=1.45; 2 values from 37.267 to 37.267
+   row psrr_state_vout, met on the schematic: 1.19979 V (at least 1.176, at most 1.224) at ss_low_rc iload=0.01
    row psrr_state_pg, met on the schematic: 1 (at least 1) at ss_low_rc iload=0.01
    row psrr_state_bias_ok, met on the schematic: 1 (at least 1) at ss_low_rc iload=0.01
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/psrr.ss_low_rc/spec
@@ -268,14 +268,14 @@ psrr
 
 ::
 
-   psrr ff_high_rc iload=0.01: vout_psrr=1.1996, op_gate_v=1.9545, op_pg_high=1, op_bias_ok=1, psrr_100k_db=42.469..42.469, psrr_1m_db=19.666..19.666
-   psrr ff_high_rc iload=0.01 temp=85: vout_psrr=1.1996, op_gate_v=1.9545, op_pg_high=1, op_bias_ok=1, psrr_100k_db=42.469..42.469, psrr_1m_db=19.666..19.666
-   psrr ff_high_rc iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1986, op_gate_v=1.9806, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.134..31.134, psrr_1m_db=15.829..15.829
-   row psrr_100k, met on the schematic: 42.46949 dB (at least 26) at ff_high_rc iload=0.01; 2 values from 42.469 to 42.469
-   row psrr_1m, missed on the schematic: 19.6658 dB (at least 20) at ff_high_rc iload=0.01; 2 values from 19.666 to 19.666, 2 outside
-   row psrr_100k_slow_hot, met on the schematic: 42.46949 dB (at least 26) at ff_high_rc iload=0.01 temp=85; 2 values from 42.469 to 42.469
-   row psrr_100k_fast_low_supply, met on the schematic: 31.13408 dB (at least 26) at ff_high_rc iload=0.01 vaux=3.0 vdd=1.45; 2 values from 31.134 to 31.134
-   row psrr_state_vout, met on the schematic: 1.19963 V (at least 1.176, at most 1.224) at ff_high_rc iload=0.01
+   psrr ff_high_rc iload=0.01: vout_psrr=1.1997, op_gate_v=1.9546, op_pg_high=1, op_bias_ok=1, psrr_100k_db=42.29..42.29, psrr_1m_db=19.821..19.822
+   psrr ff_high_rc iload=0.01 temp=85: vout_psrr=1.1997, op_gate_v=1.9546, op_pg_high=1, op_bias_ok=1, psrr_100k_db=42.29..42.29, psrr_1m_db=19.821..19.822
+   psrr ff_high_rc iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1986, op_gate_v=1.9807, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.127..31.127, psrr_1m_db=15.922
+   row psrr_100k, met on the schematic: 42.2902 dB (at least 26) at ff_high_rc iload=0.01; 2 values from 42.29 to 42.29
+   row psrr_1m, missed on the schematic: 19.82147 dB (at least 20) at ff_high_rc iload=0.01; 2 values from 19.821 to 19.822, 2 outside
+   row psrr_100k_slow_hot, met on the schematic: 42.2902 dB (at least 26) at ff_high_rc iload=0.01 temp=85; 2 values from 42.29 to 42.29
+   row psrr_100k_fast_low_supply, met on the schematic: 31.12669 dB (at least 26) at ff_high_rc iload=0.01 vaux=3.0 vdd=1.45; 2 values from 31.127 to 31.127
+   row psrr_state_vout, met on the schematic: 1.19974 V (at least 1.176, at most 1.224) at ff_high_rc iload=0.01
    row psrr_state_pg, met on the schematic: 1 (at least 1) at ff_high_rc iload=0.01
    row psrr_state_bias_ok, met on the schematic: 1 (at least 1) at ff_high_rc iload=0.01
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/psrr.ff_high_rc/spec
@@ -287,60 +287,60 @@ startup
 
 ::
 
-   startup ss_hot iload=0.01: t_settle_us=3.6936, t_pg_us=3.4007, pg_to_settle_us=0.29286, overshoot_mv=1.6379e-05, gate_slew_v_per_us=4.8586, vout_final_v=1.1989
-   row enable_to_regulation, met on the schematic: 3.69358 us (at most 10) at ss_hot iload=0.01
-   row enable_to_regulation_tt, met on the schematic: 3.69358 us (at most 10) at ss_hot iload=0.01
-   row enable_to_regulation_4us, met on the schematic: 3.69358 us (at most 4) at ss_hot iload=0.01
-   row startup_overshoot, met on the schematic: 1.63789e-05 mV (at most 24) at ss_hot iload=0.01
-   row power_good_time, met on the schematic: 3.40072 us (at most 10) at ss_hot iload=0.01
+   startup ss_hot iload=0.01: t_settle_us=4.8064, t_pg_us=2.5277, pg_to_settle_us=2.2788, overshoot_mv=0.01397, gate_slew_v_per_us=6.6129, vout_final_v=1.1986
+   row enable_to_regulation, met on the schematic: 4.80643 us (at most 10) at ss_hot iload=0.01
+   row enable_to_regulation_tt, met on the schematic: 4.80643 us (at most 10) at ss_hot iload=0.01
+   row enable_to_regulation_4us, missed on the schematic: 4.80643 us (at most 4) at ss_hot iload=0.01
+   row startup_overshoot, met on the schematic: 0.0139698 mV (at most 24) at ss_hot iload=0.01
+   row power_good_time, met on the schematic: 2.52768 us (at most 10) at ss_hot iload=0.01
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/startup.ss_hot/spec
 
 ``signoff sim crossings/crossings.toml startup --corner ff_hot_low --samples 0 -j 1 --out build/crossings/startup.ff_hot_low``
 
 ::
 
-   startup ff_hot_low iload=0.01: t_settle_us=2.3476, t_pg_us=2.1143, pg_to_settle_us=0.23329, overshoot_mv=0.010031, gate_slew_v_per_us=7.4538, vout_final_v=1.1988
-   row enable_to_regulation, met on the schematic: 2.34757 us (at most 10) at ff_hot_low iload=0.01
-   row enable_to_regulation_tt, met on the schematic: 2.34757 us (at most 10) at ff_hot_low iload=0.01
-   row enable_to_regulation_4us, met on the schematic: 2.34757 us (at most 4) at ff_hot_low iload=0.01
-   row startup_overshoot, met on the schematic: 0.0100309 mV (at most 24) at ff_hot_low iload=0.01
-   row power_good_time, met on the schematic: 2.11428 us (at most 10) at ff_hot_low iload=0.01
+   startup ff_hot_low iload=0.01: t_settle_us=3.2266, t_pg_us=1.7176, pg_to_settle_us=1.509, overshoot_mv=0.17888, gate_slew_v_per_us=10.339, vout_final_v=1.1989
+   row enable_to_regulation, met on the schematic: 3.22665 us (at most 10) at ff_hot_low iload=0.01
+   row enable_to_regulation_tt, met on the schematic: 3.22665 us (at most 10) at ff_hot_low iload=0.01
+   row enable_to_regulation_4us, met on the schematic: 3.22665 us (at most 4) at ff_hot_low iload=0.01
+   row startup_overshoot, met on the schematic: 0.178875 mV (at most 24) at ff_hot_low iload=0.01
+   row power_good_time, met on the schematic: 1.71761 us (at most 10) at ff_hot_low iload=0.01
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/startup.ff_hot_low/spec
 
 ``signoff sim crossings/crossings.toml startup --corner ff_cold_high --samples 0 -j 1 --out build/crossings/startup.ff_cold_high``
 
 ::
 
-   startup ff_cold_high iload=0.01: t_settle_us=2.6361, t_pg_us=1.8842, pg_to_settle_us=0.75197, overshoot_mv=0.0821, gate_slew_v_per_us=8.1261, vout_final_v=1.2
-   row enable_to_regulation, met on the schematic: 2.63613 us (at most 10) at ff_cold_high iload=0.01
-   row enable_to_regulation_tt, met on the schematic: 2.63613 us (at most 10) at ff_cold_high iload=0.01
-   row enable_to_regulation_4us, met on the schematic: 2.63613 us (at most 4) at ff_cold_high iload=0.01
-   row startup_overshoot, met on the schematic: 0.0820997 mV (at most 24) at ff_cold_high iload=0.01
-   row power_good_time, met on the schematic: 1.88416 us (at most 10) at ff_cold_high iload=0.01
+   startup ff_cold_high iload=0.01: t_settle_us=4.0395, t_pg_us=2.0168, pg_to_settle_us=2.0227, overshoot_mv=0.48867, gate_slew_v_per_us=9.6352, vout_final_v=1.2
+   row enable_to_regulation, met on the schematic: 4.0395 us (at most 10) at ff_cold_high iload=0.01
+   row enable_to_regulation_tt, met on the schematic: 4.0395 us (at most 10) at ff_cold_high iload=0.01
+   row enable_to_regulation_4us, missed on the schematic: 4.0395 us (at most 4) at ff_cold_high iload=0.01
+   row startup_overshoot, met on the schematic: 0.488671 mV (at most 24) at ff_cold_high iload=0.01
+   row power_good_time, met on the schematic: 2.01677 us (at most 10) at ff_cold_high iload=0.01
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/startup.ff_cold_high/spec
 
 ``signoff sim crossings/crossings.toml startup --corner ss_low_rc --samples 0 -j 1 --out build/crossings/startup.ss_low_rc``
 
 ::
 
-   startup ss_low_rc iload=0.01: t_settle_us=3.2705, t_pg_us=3.1601, pg_to_settle_us=0.11039, overshoot_mv=0.011371, gate_slew_v_per_us=6.3494, vout_final_v=1.1999
-   row enable_to_regulation, met on the schematic: 3.27054 us (at most 10) at ss_low_rc iload=0.01
-   row enable_to_regulation_tt, met on the schematic: 3.27054 us (at most 10) at ss_low_rc iload=0.01
-   row enable_to_regulation_4us, met on the schematic: 3.27054 us (at most 4) at ss_low_rc iload=0.01
-   row startup_overshoot, met on the schematic: 0.0113712 mV (at most 24) at ss_low_rc iload=0.01
-   row power_good_time, met on the schematic: 3.16015 us (at most 10) at ss_low_rc iload=0.01
+   startup ss_low_rc iload=0.01: t_settle_us=4.6606, t_pg_us=2.7153, pg_to_settle_us=1.9453, overshoot_mv=0.29236, gate_slew_v_per_us=7.4634, vout_final_v=1.1998
+   row enable_to_regulation, met on the schematic: 4.66061 us (at most 10) at ss_low_rc iload=0.01
+   row enable_to_regulation_tt, met on the schematic: 4.66061 us (at most 10) at ss_low_rc iload=0.01
+   row enable_to_regulation_4us, missed on the schematic: 4.66061 us (at most 4) at ss_low_rc iload=0.01
+   row startup_overshoot, met on the schematic: 0.292358 mV (at most 24) at ss_low_rc iload=0.01
+   row power_good_time, met on the schematic: 2.71527 us (at most 10) at ss_low_rc iload=0.01
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/startup.ss_low_rc/spec
 
 ``signoff sim crossings/crossings.toml startup --corner ff_high_rc --samples 0 -j 1 --out build/crossings/startup.ff_high_rc``
 
 ::
 
-   startup ff_high_rc iload=0.01: t_settle_us=2.8905, t_pg_us=1.9642, pg_to_settle_us=0.92632, overshoot_mv=0.0018726, gate_slew_v_per_us=5.107, vout_final_v=1.1996
-   row enable_to_regulation, met on the schematic: 2.89054 us (at most 10) at ff_high_rc iload=0.01
-   row enable_to_regulation_tt, met on the schematic: 2.89054 us (at most 10) at ff_high_rc iload=0.01
-   row enable_to_regulation_4us, met on the schematic: 2.89054 us (at most 4) at ff_high_rc iload=0.01
-   row startup_overshoot, met on the schematic: 0.00187262 mV (at most 24) at ff_high_rc iload=0.01
-   row power_good_time, met on the schematic: 1.96421 us (at most 10) at ff_high_rc iload=0.01
+   startup ff_high_rc iload=0.01: t_settle_us=4.0567, t_pg_us=1.853, pg_to_settle_us=2.2037, overshoot_mv=0.0082861, gate_slew_v_per_us=8.4587, vout_final_v=1.1997
+   row enable_to_regulation, met on the schematic: 4.0567 us (at most 10) at ff_high_rc iload=0.01
+   row enable_to_regulation_tt, met on the schematic: 4.0567 us (at most 10) at ff_high_rc iload=0.01
+   row enable_to_regulation_4us, missed on the schematic: 4.0567 us (at most 4) at ff_high_rc iload=0.01
+   row startup_overshoot, met on the schematic: 0.00828606 mV (at most 24) at ff_high_rc iload=0.01
+   row power_good_time, met on the schematic: 1.85297 us (at most 10) at ff_high_rc iload=0.01
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/startup.ff_high_rc/spec
 
 load_step
@@ -350,65 +350,61 @@ load_step
 
 ::
 
-   load_step ss_hot: undershoot_mv=182.15, release_overshoot_mv=126.52, release_rebound_mv=1.1039, pg_held=1, vout_before_v=1.1998, vout_loaded_v=1.1985
-   load_step ss_hot vaux=3.0 vdd=1.45: undershoot_mv=182.15, release_overshoot_mv=126.52, release_rebound_mv=1.1039, pg_held=1, vout_before_v=1.1998, vout_loaded_v=1.1985
-   row undershoot, missed on the schematic: 182.149 mV (at most 150) at ss_hot
+   load_step ss_hot: undershoot_mv=116.64, release_overshoot_mv=89.866, release_rebound_mv=1.268, pg_held=1, vout_before_v=1.1994, vout_loaded_v=1.1981
+   load_step ss_hot vaux=3.0 vdd=1.45: undershoot_mv=116.64, release_overshoot_mv=89.866, release_rebound_mv=1.268, pg_held=1, vout_before_v=1.1994, vout_loaded_v=1.1981
+   row undershoot, met on the schematic: 116.64 mV (at most 150) at ss_hot
    row pg_through_step, met on the schematic: 1 (at least 1) at ss_hot
-   row undershoot_fast_low_supply, missed on the schematic: 182.149 mV (at most 150) at ss_hot vaux=3.0 vdd=1.45
-   row release_overshoot, met on the schematic: 126.52 mV (at most 150) at ss_hot
+   row undershoot_fast_low_supply, met on the schematic: 116.64 mV (at most 150) at ss_hot vaux=3.0 vdd=1.45
+   row release_overshoot, met on the schematic: 89.8661 mV (at most 150) at ss_hot
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/load_step.ss_hot/spec
-   exit code 1
 
 ``signoff sim crossings/crossings.toml load_step --corner ff_hot_low --samples 0 -j 1 --out build/crossings/load_step.ff_hot_low``
 
 ::
 
-   load_step ff_hot_low: undershoot_mv=200.88, release_overshoot_mv=129.88, release_rebound_mv=1.7184, pg_held=1, vout_before_v=1.1997, vout_loaded_v=1.1979
-   load_step ff_hot_low vaux=3.0 vdd=1.45: undershoot_mv=200.88, release_overshoot_mv=129.88, release_rebound_mv=1.7184, pg_held=1, vout_before_v=1.1997, vout_loaded_v=1.1979
-   row undershoot, missed on the schematic: 200.879 mV (at most 150) at ff_hot_low
+   load_step ff_hot_low: undershoot_mv=132.86, release_overshoot_mv=110.37, release_rebound_mv=2.9343, pg_held=1, vout_before_v=1.1997, vout_loaded_v=1.1979
+   load_step ff_hot_low vaux=3.0 vdd=1.45: undershoot_mv=132.86, release_overshoot_mv=110.37, release_rebound_mv=2.9343, pg_held=1, vout_before_v=1.1997, vout_loaded_v=1.1979
+   row undershoot, met on the schematic: 132.861 mV (at most 150) at ff_hot_low
    row pg_through_step, met on the schematic: 1 (at least 1) at ff_hot_low
-   row undershoot_fast_low_supply, missed on the schematic: 200.879 mV (at most 150) at ff_hot_low vaux=3.0 vdd=1.45
-   row release_overshoot, met on the schematic: 129.877 mV (at most 150) at ff_hot_low
+   row undershoot_fast_low_supply, met on the schematic: 132.861 mV (at most 150) at ff_hot_low vaux=3.0 vdd=1.45
+   row release_overshoot, met on the schematic: 110.374 mV (at most 150) at ff_hot_low
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/load_step.ff_hot_low/spec
-   exit code 1
 
 ``signoff sim crossings/crossings.toml load_step --corner ff_cold_high --samples 0 -j 1 --out build/crossings/load_step.ff_cold_high``
 
 ::
 
-   load_step ff_cold_high: undershoot_mv=143.07, release_overshoot_mv=99.539, release_rebound_mv=1.914, pg_held=1, vout_before_v=1.2, vout_loaded_v=1.1995
-   load_step ff_cold_high vaux=3.0 vdd=1.45: undershoot_mv=143.82, release_overshoot_mv=104.06, release_rebound_mv=1.261, pg_held=1, vout_before_v=1.2, vout_loaded_v=1.1994
-   row undershoot, met on the schematic: 143.074 mV (at most 150) at ff_cold_high
+   load_step ff_cold_high: undershoot_mv=95.483, release_overshoot_mv=81.87, release_rebound_mv=3.5399, pg_held=1, vout_before_v=1.2, vout_loaded_v=1.1994
+   load_step ff_cold_high vaux=3.0 vdd=1.45: undershoot_mv=94.599, release_overshoot_mv=84.018, release_rebound_mv=2.7332, pg_held=1, vout_before_v=1.2, vout_loaded_v=1.1993
+   row undershoot, met on the schematic: 95.4831 mV (at most 150) at ff_cold_high
    row pg_through_step, met on the schematic: 1 (at least 1) at ff_cold_high
-   row undershoot_fast_low_supply, met on the schematic: 143.821 mV (at most 150) at ff_cold_high vaux=3.0 vdd=1.45
-   row release_overshoot, met on the schematic: 99.5389 mV (at most 150) at ff_cold_high
+   row undershoot_fast_low_supply, met on the schematic: 94.5991 mV (at most 150) at ff_cold_high vaux=3.0 vdd=1.45
+   row release_overshoot, met on the schematic: 81.87 mV (at most 150) at ff_cold_high
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/load_step.ff_cold_high/spec
 
 ``signoff sim crossings/crossings.toml load_step --corner ss_low_rc --samples 0 -j 1 --out build/crossings/load_step.ss_low_rc``
 
 ::
 
-   load_step ss_low_rc: undershoot_mv=150.75, release_overshoot_mv=111.06, release_rebound_mv=1.0207, pg_held=1, vout_before_v=1.1999, vout_loaded_v=1.1994
-   load_step ss_low_rc vaux=3.0 vdd=1.45: undershoot_mv=150.75, release_overshoot_mv=111.06, release_rebound_mv=1.0207, pg_held=1, vout_before_v=1.1999, vout_loaded_v=1.1994
-   row undershoot, missed on the schematic: 150.751 mV (at most 150) at ss_low_rc
+   load_step ss_low_rc: undershoot_mv=88.507, release_overshoot_mv=66.724, release_rebound_mv=1.1428, pg_held=1, vout_before_v=1.1998, vout_loaded_v=1.1992
+   load_step ss_low_rc vaux=3.0 vdd=1.45: undershoot_mv=88.507, release_overshoot_mv=66.724, release_rebound_mv=1.1428, pg_held=1, vout_before_v=1.1998, vout_loaded_v=1.1992
+   row undershoot, met on the schematic: 88.5066 mV (at most 150) at ss_low_rc
    row pg_through_step, met on the schematic: 1 (at least 1) at ss_low_rc
-   row undershoot_fast_low_supply, missed on the schematic: 150.751 mV (at most 150) at ss_low_rc vaux=3.0 vdd=1.45
-   row release_overshoot, met on the schematic: 111.062 mV (at most 150) at ss_low_rc
+   row undershoot_fast_low_supply, met on the schematic: 88.5066 mV (at most 150) at ss_low_rc vaux=3.0 vdd=1.45
+   row release_overshoot, met on the schematic: 66.7242 mV (at most 150) at ss_low_rc
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/load_step.ss_low_rc/spec
-   exit code 1
 
 ``signoff sim crossings/crossings.toml load_step --corner ff_high_rc --samples 0 -j 1 --out build/crossings/load_step.ff_high_rc``
 
 ::
 
-   load_step ff_high_rc: undershoot_mv=167.88, release_overshoot_mv=108.89, release_rebound_mv=1.106, pg_held=1, vout_before_v=1.1997, vout_loaded_v=1.1993
-   load_step ff_high_rc vaux=3.0 vdd=1.45: undershoot_mv=172.34, release_overshoot_mv=114.2, release_rebound_mv=1.2867, pg_held=1, vout_before_v=1.1996, vout_loaded_v=1.1982
-   row undershoot, missed on the schematic: 167.878 mV (at most 150) at ff_high_rc
+   load_step ff_high_rc: undershoot_mv=129.8, release_overshoot_mv=100.14, release_rebound_mv=2.1427, pg_held=1, vout_before_v=1.1998, vout_loaded_v=1.1993
+   load_step ff_high_rc vaux=3.0 vdd=1.45: undershoot_mv=127.22, release_overshoot_mv=102.3, release_rebound_mv=1.2837, pg_held=1, vout_before_v=1.1997, vout_loaded_v=1.1982
+   row undershoot, met on the schematic: 129.796 mV (at most 150) at ff_high_rc
    row pg_through_step, met on the schematic: 1 (at least 1) at ff_high_rc
-   row undershoot_fast_low_supply, missed on the schematic: 172.339 mV (at most 150) at ff_high_rc vaux=3.0 vdd=1.45
-   row release_overshoot, met on the schematic: 108.886 mV (at most 150) at ff_high_rc
+   row undershoot_fast_low_supply, met on the schematic: 127.224 mV (at most 150) at ff_high_rc vaux=3.0 vdd=1.45
+   row release_overshoot, met on the schematic: 100.138 mV (at most 150) at ff_high_rc
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/load_step.ff_high_rc/spec
-   exit code 1
 
 sink
 ----
@@ -417,106 +413,127 @@ sink
 
 ::
 
-   sink ss_hot: ion=0.0095693, iaux_on=-3.005e-05, iref_on=-1.7113e-06, iaux_off=-6.3676e-10, iin_off=-7.1439e-11, i_after=1.0671e-09, t10=1.1921e-06, t90=1.2835e-06, t90_fall=4.0298e-06, t10_fall=4.1249e-06, ramp_final=0.42898, t_ramp=1.1693e-06, ipre=9.1196e-06, isink_ma=9.5693, t_edge_ns=91.371, t_start_ns=190.59, t_fall_ns=95.07, isink_pre_ma=0.0091196, ioff_na=0.7082, i_vaux_on_ua=30.05, i_vref_ua=1.7113, i_sink_off_2us_na=1.0671, ilow=0.0095615, isink_min_ma=9.5615, ihigh=0.0095705, isink_max_ma=9.5705, atest_gate=1.9896, atest_gate_v=1.9896, atest_fb=0.60127, atest_fb_v=0.60127
-   sink ss_hot temp=85: ion=0.0095693, iaux_on=-3.005e-05, iref_on=-1.7113e-06, iaux_off=-6.3676e-10, iin_off=-7.1439e-11, i_after=1.0671e-09, t10=1.1921e-06, t90=1.2835e-06, t90_fall=4.0298e-06, t10_fall=4.1249e-06, ramp_final=0.42898, t_ramp=1.1693e-06, ipre=9.1196e-06, isink_ma=9.5693, t_edge_ns=91.371, t_start_ns=190.59, t_fall_ns=95.07, isink_pre_ma=0.0091196, ioff_na=0.7082, i_vaux_on_ua=30.05, i_vref_ua=1.7113, i_sink_off_2us_na=1.0671, ilow=0.0095615, isink_min_ma=9.5615, ihigh=0.0095705, isink_max_ma=9.5705, atest_gate=1.9896, atest_gate_v=1.9896, atest_fb=0.60127, atest_fb_v=0.60127
-   sink ss_hot temp=-40: ion=0.0098926, iaux_on=-2.9226e-05, iref_on=-1.8123e-06, iaux_off=-1.1812e-10, iin_off=-1.4197e-11, i_after=1.1406e-12, t10=1.1761e-06, t90=1.2656e-06, t90_fall=4.0243e-06, t10_fall=4.1129e-06, ramp_final=0.42922, t_ramp=1.1597e-06, ipre=8.4862e-06, isink_ma=9.8926, t_edge_ns=89.484, t_start_ns=174.6, t_fall_ns=88.571, isink_pre_ma=0.0084861, ioff_na=0.13232, i_vaux_on_ua=29.226, i_vref_ua=1.8123, i_sink_off_2us_na=0.0011406, ilow=0.0098893, isink_min_ma=9.8893, ihigh=0.0098932, isink_max_ma=9.8932, atest_gate=1.9903, atest_gate_v=1.9903, atest_fb=0.60177, atest_fb_v=0.60177
-   row sink_current_min, met on the schematic: 9.5615 mA (at least 9.5) at ss_hot
-   row sink_current_max, met on the schematic: 9.56931 mA (at most 13) at ss_hot
-   row sink_edge, met on the schematic: 91.371 ns (at least 60, at most 100) at ss_hot
-   row sink_precurrent, met on the schematic: 0.00911964 mA (at most 0.02) at ss_hot
-   row sink_fall_edge, met on the schematic: 95.07 ns (at least 60, at most 100) at ss_hot
-   row sink_current_min_hot, met on the schematic: 9.5615 mA (at least 9.5) at ss_hot temp=85
-   row sink_current_max_cold, met on the schematic: 9.89258 mA (at most 13) at ss_hot temp=-40
-   row sink_edge_hot, met on the schematic: 91.371 ns (at least 60, at most 100) at ss_hot temp=85
-   row sink_edge_cold, met on the schematic: 89.484 ns (at least 60, at most 100) at ss_hot temp=-40
-   row sink_fall_edge_hot, met on the schematic: 95.07 ns (at least 60, at most 100) at ss_hot temp=85
-   row sink_fall_edge_cold, met on the schematic: 88.571 ns (at least 60, at most 100) at ss_hot temp=-40
-   row sink_precurrent_cold, met on the schematic: 0.00848615 mA (at most 0.02) at ss_hot temp=-40
+   sink ss_hot: ion=0.0095467, iaux_on=-4.1457e-05, iref_on=-2.1479e-06, iaux_off=-6.4012e-10, iin_off=-7.1439e-11, i_after=1.0673e-09, t10=1.3616e-06, t90=1.437e-06, t90_fall=4.0388e-06, t10_fall=4.1281e-06, ramp_final=0.45762, vf_final=0.45555, t_ramp=1.2991e-06, ipre=7.2559e-06, vx_final=0.16939, vx_start=0.16921, vx_peak=0.21605, isink_ma=9.5467, t_edge_ns=75.334, t_start_ns=360.13, t_fall_ns=89.375, isink_pre_ma=0.0072559, ioff_na=0.71156, i_vaux_on_ua=41.457, i_vref_ua=2.1479, i_sink_off_2us_na=1.0673, ramp_current_error_pct=0.1091, ramp_current_overshoot_pct=27.542, slope_max_ma_ns=0.122, slope_ratio=1.2034 and 8 more
+   sink ss_hot temp=85: ion=0.0095467, iaux_on=-4.1457e-05, iref_on=-2.1479e-06, iaux_off=-6.4012e-10, iin_off=-7.1439e-11, i_after=1.0673e-09, t10=1.3616e-06, t90=1.437e-06, t90_fall=4.0388e-06, t10_fall=4.1281e-06, ramp_final=0.45762, vf_final=0.45555, t_ramp=1.2991e-06, ipre=7.2559e-06, vx_final=0.16939, vx_start=0.16921, vx_peak=0.21605, isink_ma=9.5467, t_edge_ns=75.334, t_start_ns=360.13, t_fall_ns=89.375, isink_pre_ma=0.0072559, ioff_na=0.71156, i_vaux_on_ua=41.457, i_vref_ua=2.1479, i_sink_off_2us_na=1.0673, ramp_current_error_pct=0.1091, ramp_current_overshoot_pct=27.542, slope_max_ma_ns=0.122, slope_ratio=1.2034 and 8 more
+   sink ss_hot temp=-40: ion=0.0099303, iaux_on=-3.934e-05, iref_on=-2.2854e-06, iaux_off=-1.3211e-10, iin_off=-1.4197e-11, i_after=1.2066e-12, t10=1.3321e-06, t90=1.4066e-06, t90_fall=4.0319e-06, t10_fall=4.1192e-06, ramp_final=0.46024, vf_final=0.45776, t_ramp=1.2805e-06, ipre=6.6541e-06, vx_final=0.12878, vx_start=0.12863, vx_peak=0.16373, isink_ma=9.9303, t_edge_ns=74.546, t_start_ns=330.6, t_fall_ns=87.362, isink_pre_ma=0.0066541, ioff_na=0.14631, i_vaux_on_ua=39.34, i_vref_ua=2.2854, i_sink_off_2us_na=0.0012066, ramp_current_error_pct=0.11275, ramp_current_overshoot_pct=27.142, slope_max_ma_ns=0.13068, slope_ratio=1.2263 and 8 more
+   row sink_current_min, met on the schematic: 9.53667 mA (at least 9.5) at ss_hot
+   row sink_current_max, met on the schematic: 9.54668 mA (at most 13) at ss_hot
+   row sink_edge, met on the schematic: 75.334 ns (at least 60, at most 80) at ss_hot
+   row sink_slope_ratio, met on the schematic: 1.20341 (at most 1.3) at ss_hot
+   row sink_ramp_current_settled, met on the schematic: 0.109096 % (at most 1) at ss_hot
+   row sink_precurrent, met on the schematic: 0.00725586 mA (at most 0.02) at ss_hot
+   row sink_fall_edge, met on the schematic: 89.375 ns (at least 60, at most 100) at ss_hot
+   row sink_current_min_hot, met on the schematic: 9.53667 mA (at least 9.5) at ss_hot temp=85
+   row sink_current_max_cold, met on the schematic: 9.93026 mA (at most 13) at ss_hot temp=-40
+   row sink_edge_hot, met on the schematic: 75.334 ns (at least 60, at most 80) at ss_hot temp=85
+   row sink_edge_cold, met on the schematic: 74.546 ns (at least 60, at most 80) at ss_hot temp=-40
+   row sink_slope_ratio_hot, met on the schematic: 1.20341 (at most 1.3) at ss_hot temp=85
+   row sink_slope_ratio_cold, met on the schematic: 1.2263 (at most 1.3) at ss_hot temp=-40
+   row sink_fall_edge_hot, met on the schematic: 89.375 ns (at least 60, at most 100) at ss_hot temp=85
+   row sink_fall_edge_cold, met on the schematic: 87.362 ns (at least 60, at most 100) at ss_hot temp=-40
+   row sink_precurrent_cold, met on the schematic: 0.00665411 mA (at most 0.02) at ss_hot temp=-40
    Not a sign-off. Schematic of ldo_test; runs in build/crossings/sink.ss_hot/spec
 
 ``signoff sim crossings/crossings.toml sink --corner ff_hot_low --samples 0 -j 1 --out build/crossings/sink.ff_hot_low``
 
 ::
 
-   sink ff_hot_low: ion=0.012436, iaux_on=-3.9842e-05, iref_on=-2.2433e-06, iaux_off=-3.3676e-09, iin_off=-3.7547e-10, i_after=4.9659e-09, t10=1.1188e-06, t90=1.1837e-06, t90_fall=4.0231e-06, t10_fall=4.0909e-06, ramp_final=0.42881, t_ramp=1.101e-06, ipre=1.2603e-05, isink_ma=12.436, t_edge_ns=64.87, t_start_ns=117.31, t_fall_ns=67.784, isink_pre_ma=0.012603, ioff_na=3.7431, i_vaux_on_ua=39.842, i_vref_ua=2.2433, i_sink_off_2us_na=4.9659, ilow=0.012421, isink_min_ma=12.421, ihigh=0.012438, isink_max_ma=12.438, atest_gate=1.9917, atest_gate_v=1.9917, atest_fb=0.60114, atest_fb_v=0.60113
-   sink ff_hot_low temp=85: ion=0.012436, iaux_on=-3.9842e-05, iref_on=-2.2433e-06, iaux_off=-3.3676e-09, iin_off=-3.7547e-10, i_after=4.9659e-09, t10=1.1188e-06, t90=1.1837e-06, t90_fall=4.0231e-06, t10_fall=4.0909e-06, ramp_final=0.42881, t_ramp=1.101e-06, ipre=1.2603e-05, isink_ma=12.436, t_edge_ns=64.87, t_start_ns=117.31, t_fall_ns=67.784, isink_pre_ma=0.012603, ioff_na=3.7431, i_vaux_on_ua=39.842, i_vref_ua=2.2433, i_sink_off_2us_na=4.9659, ilow=0.012421, isink_min_ma=12.421, ihigh=0.012438, isink_max_ma=12.438, atest_gate=1.9917, atest_gate_v=1.9917, atest_fb=0.60114, atest_fb_v=0.60113
-   sink ff_hot_low temp=-40: ion=0.012859, iaux_on=-3.9304e-05, iref_on=-2.3744e-06, iaux_off=-1.1983e-10, iin_off=-1.4693e-11, i_after=1.6361e-12, t10=1.1075e-06, t90=1.1711e-06, t90_fall=4.0186e-06, t10_fall=4.0814e-06, ramp_final=0.42908, t_ramp=1.0948e-06, ipre=1.1283e-05, isink_ma=12.859, t_edge_ns=63.597, t_start_ns=106.01, t_fall_ns=62.829, isink_pre_ma=0.011283, ioff_na=0.13452, i_vaux_on_ua=39.304, i_vref_ua=2.3744, i_sink_off_2us_na=0.0016361, ilow=0.012853, isink_min_ma=12.853, ihigh=0.01286, isink_max_ma=12.86, atest_gate=1.9923, atest_gate_v=1.9923, atest_fb=0.60166, atest_fb_v=0.60166
-   row sink_current_min, met on the schematic: 12.4214 mA (at least 9.5) at ff_hot_low
-   row sink_current_max, met on the schematic: 12.4359 mA (at most 13) at ff_hot_low
-   row sink_edge, met on the schematic: 64.87 ns (at least 60, at most 100) at ff_hot_low
-   row sink_precurrent, met on the schematic: 0.0126031 mA (at most 0.02) at ff_hot_low
-   row sink_fall_edge, met on the schematic: 67.784 ns (at least 60, at most 100) at ff_hot_low
-   row sink_current_min_hot, met on the schematic: 12.4214 mA (at least 9.5) at ff_hot_low temp=85
-   row sink_current_max_cold, met on the schematic: 12.8587 mA (at most 13) at ff_hot_low temp=-40
-   row sink_edge_hot, met on the schematic: 64.87 ns (at least 60, at most 100) at ff_hot_low temp=85
-   row sink_edge_cold, met on the schematic: 63.597 ns (at least 60, at most 100) at ff_hot_low temp=-40
-   row sink_fall_edge_hot, met on the schematic: 67.784 ns (at least 60, at most 100) at ff_hot_low temp=85
-   row sink_fall_edge_cold, met on the schematic: 62.829 ns (at least 60, at most 100) at ff_hot_low temp=-40
-   row sink_precurrent_cold, met on the schematic: 0.011283 mA (at most 0.02) at ff_hot_low temp=-40
+   sink ff_hot_low: ion=0.012342, iaux_on=-5.3152e-05, iref_on=-2.8151e-06, iaux_off=-3.0789e-09, iin_off=-3.7547e-10, i_after=4.9662e-09, t10=1.2129e-06, t90=1.2836e-06, t90_fall=4.0319e-06, t10_fall=4.1062e-06, ramp_final=0.45679, vf_final=0.4549, t_ramp=1.1789e-06, ipre=1.0301e-05, vx_final=0.17152, vx_start=0.17129, vx_peak=0.21516, isink_ma=12.342, t_edge_ns=70.729, t_start_ns=211.39, t_fall_ns=74.249, isink_pre_ma=0.010301, ioff_na=3.4543, i_vaux_on_ua=53.152, i_vref_ua=2.8151, i_sink_off_2us_na=4.9662, ramp_current_error_pct=0.13422, ramp_current_overshoot_pct=25.445, slope_max_ma_ns=0.16519, slope_ratio=1.1833 and 8 more
+   sink ff_hot_low temp=85: ion=0.012342, iaux_on=-5.3152e-05, iref_on=-2.8151e-06, iaux_off=-3.0789e-09, iin_off=-3.7547e-10, i_after=4.9662e-09, t10=1.2129e-06, t90=1.2836e-06, t90_fall=4.0319e-06, t10_fall=4.1062e-06, ramp_final=0.45679, vf_final=0.4549, t_ramp=1.1789e-06, ipre=1.0301e-05, vx_final=0.17152, vx_start=0.17129, vx_peak=0.21516, isink_ma=12.342, t_edge_ns=70.729, t_start_ns=211.39, t_fall_ns=74.249, isink_pre_ma=0.010301, ioff_na=3.4543, i_vaux_on_ua=53.152, i_vref_ua=2.8151, i_sink_off_2us_na=4.9662, ramp_current_error_pct=0.13422, ramp_current_overshoot_pct=25.445, slope_max_ma_ns=0.16519, slope_ratio=1.1833 and 8 more
+   sink ff_hot_low temp=-40: ion=0.012839, iaux_on=-5.1144e-05, iref_on=-2.9949e-06, iaux_off=-1.3448e-10, iin_off=-1.4693e-11, i_after=1.6975e-12, t10=1.1905e-06, t90=1.2574e-06, t90_fall=4.0258e-06, t10_fall=4.0982e-06, ramp_final=0.45952, vf_final=0.45716, t_ramp=1.167e-06, ipre=9.2443e-06, vx_final=0.13045, vx_start=0.13031, vx_peak=0.16204, isink_ma=12.839, t_edge_ns=66.907, t_start_ns=188.96, t_fall_ns=72.35, isink_pre_ma=0.0092443, ioff_na=0.14917, i_vaux_on_ua=51.144, i_vref_ua=2.9949, i_sink_off_2us_na=0.0016975, ramp_current_error_pct=0.11192, ramp_current_overshoot_pct=24.211, slope_max_ma_ns=0.17943, slope_ratio=1.1688 and 8 more
+   row sink_current_min, met on the schematic: 12.3242 mA (at least 9.5) at ff_hot_low
+   row sink_current_max, met on the schematic: 12.3425 mA (at most 13) at ff_hot_low
+   row sink_edge, met on the schematic: 70.729 ns (at least 60, at most 80) at ff_hot_low
+   row sink_slope_ratio, met on the schematic: 1.18327 (at most 1.3) at ff_hot_low
+   row sink_ramp_current_settled, met on the schematic: 0.134215 % (at most 1) at ff_hot_low
+   row sink_precurrent, met on the schematic: 0.010301 mA (at most 0.02) at ff_hot_low
+   row sink_fall_edge, met on the schematic: 74.249 ns (at least 60, at most 100) at ff_hot_low
+   row sink_current_min_hot, met on the schematic: 12.3242 mA (at least 9.5) at ff_hot_low temp=85
+   row sink_current_max_cold, met on the schematic: 12.8393 mA (at most 13) at ff_hot_low temp=-40
+   row sink_edge_hot, met on the schematic: 70.729 ns (at least 60, at most 80) at ff_hot_low temp=85
+   row sink_edge_cold, met on the schematic: 66.907 ns (at least 60, at most 80) at ff_hot_low temp=-40
+   row sink_slope_ratio_hot, met on the schematic: 1.18327 (at most 1.3) at ff_hot_low temp=85
+   row sink_slope_ratio_cold, met on the schematic: 1.16881 (at most 1.3) at ff_hot_low temp=-40
+   row sink_fall_edge_hot, met on the schematic: 74.249 ns (at least 60, at most 100) at ff_hot_low temp=85
+   row sink_fall_edge_cold, met on the schematic: 72.35 ns (at least 60, at most 100) at ff_hot_low temp=-40
+   row sink_precurrent_cold, met on the schematic: 0.00924432 mA (at most 0.02) at ff_hot_low temp=-40
    Not a sign-off. Schematic of ldo_test; runs in build/crossings/sink.ff_hot_low/spec
 
 ``signoff sim crossings/crossings.toml sink --corner ff_cold_high --samples 0 -j 1 --out build/crossings/sink.ff_cold_high``
 
 ::
 
-   sink ff_cold_high: ion=0.012896, iaux_on=-5.3469e-05, iref_on=-2.3703e-06, iaux_off=-1.46e-10, iin_off=-2.0336e-11, i_after=1.6449e-12, t10=1.0994e-06, t90=1.1641e-06, t90_fall=4.015e-06, t10_fall=4.0781e-06, ramp_final=0.42918, t_ramp=1.0884e-06, ipre=1.5188e-05, isink_ma=12.896, t_edge_ns=64.671, t_start_ns=97.944, t_fall_ns=63.026, isink_pre_ma=0.015189, ioff_na=0.16634, i_vaux_on_ua=53.469, i_vref_ua=2.3703, i_sink_off_2us_na=0.0016449, ilow=0.012892, isink_min_ma=12.892, ihigh=0.012897, isink_max_ma=12.897, atest_gate=1.9923, atest_gate_v=1.9923, atest_fb=0.60194, atest_fb_v=0.60194
-   sink ff_cold_high temp=85: ion=0.012502, iaux_on=-5.2813e-05, iref_on=-2.236e-06, iaux_off=-4.0214e-09, iin_off=-4.7533e-10, i_after=4.966e-09, t10=1.1109e-06, t90=1.1773e-06, t90_fall=4.019e-06, t10_fall=4.0869e-06, ramp_final=0.42898, t_ramp=1.0955e-06, ipre=1.4892e-05, isink_ma=12.502, t_edge_ns=66.39, t_start_ns=109.37, t_fall_ns=67.847, isink_pre_ma=0.014892, ioff_na=4.4967, i_vaux_on_ua=52.813, i_vref_ua=2.236, i_sink_off_2us_na=4.966, ilow=0.012491, isink_min_ma=12.491, ihigh=0.012504, isink_max_ma=12.504, atest_gate=1.9918, atest_gate_v=1.9918, atest_fb=0.60145, atest_fb_v=0.60145
-   sink ff_cold_high temp=-40: ion=0.012896, iaux_on=-5.3469e-05, iref_on=-2.3703e-06, iaux_off=-1.46e-10, iin_off=-2.0336e-11, i_after=1.6449e-12, t10=1.0994e-06, t90=1.1641e-06, t90_fall=4.015e-06, t10_fall=4.0781e-06, ramp_final=0.42918, t_ramp=1.0884e-06, ipre=1.5188e-05, isink_ma=12.896, t_edge_ns=64.671, t_start_ns=97.944, t_fall_ns=63.026, isink_pre_ma=0.015189, ioff_na=0.16634, i_vaux_on_ua=53.469, i_vref_ua=2.3703, i_sink_off_2us_na=0.0016449, ilow=0.012892, isink_min_ma=12.892, ihigh=0.012897, isink_max_ma=12.897, atest_gate=1.9923, atest_gate_v=1.9923, atest_fb=0.60194, atest_fb_v=0.60194
-   row sink_current_min, met on the schematic: 12.892 mA (at least 9.5) at ff_cold_high
-   row sink_current_max, met on the schematic: 12.8963 mA (at most 13) at ff_cold_high
-   row sink_edge, met on the schematic: 64.671 ns (at least 60, at most 100) at ff_cold_high
-   row sink_precurrent, met on the schematic: 0.0151885 mA (at most 0.02) at ff_cold_high
-   row sink_fall_edge, met on the schematic: 63.026 ns (at least 60, at most 100) at ff_cold_high
-   row sink_current_min_hot, met on the schematic: 12.4912 mA (at least 9.5) at ff_cold_high temp=85
-   row sink_current_max_cold, met on the schematic: 12.8963 mA (at most 13) at ff_cold_high temp=-40
-   row sink_edge_hot, met on the schematic: 66.39 ns (at least 60, at most 100) at ff_cold_high temp=85
-   row sink_edge_cold, met on the schematic: 64.671 ns (at least 60, at most 100) at ff_cold_high temp=-40
-   row sink_fall_edge_hot, met on the schematic: 67.847 ns (at least 60, at most 100) at ff_cold_high temp=85
-   row sink_fall_edge_cold, met on the schematic: 63.026 ns (at least 60, at most 100) at ff_cold_high temp=-40
-   row sink_precurrent_cold, met on the schematic: 0.0151885 mA (at most 0.02) at ff_cold_high temp=-40
+   sink ff_cold_high: ion=0.012912, iaux_on=-6.4905e-05, iref_on=-2.9949e-06, iaux_off=-1.6485e-10, iin_off=-2.0336e-11, i_after=1.7013e-12, t10=1.1833e-06, t90=1.2483e-06, t90_fall=4.0212e-06, t10_fall=4.0901e-06, ramp_final=0.46031, vf_final=0.45806, t_ramp=1.1587e-06, ipre=1.1992e-05, vx_final=0.13315, vx_start=0.13301, vx_peak=0.1618, isink_ma=12.912, t_edge_ns=65.016, t_start_ns=181.81, t_fall_ns=68.889, isink_pre_ma=0.011992, ioff_na=0.18518, i_vaux_on_ua=64.905, i_vref_ua=2.9949, i_sink_off_2us_na=0.0017013, ramp_current_error_pct=0.10732, ramp_current_overshoot_pct=21.521, slope_max_ma_ns=0.18308, slope_ratio=1.1523 and 8 more
+   sink ff_cold_high temp=85: ion=0.012463, iaux_on=-6.5635e-05, iref_on=-2.8136e-06, iaux_off=-3.6546e-09, iin_off=-4.7533e-10, i_after=4.9663e-09, t10=1.2042e-06, t90=1.2705e-06, t90_fall=4.0268e-06, t10_fall=4.0963e-06, ramp_final=0.45804, vf_final=0.45626, t_ramp=1.1729e-06, ipre=1.2889e-05, vx_final=0.17328, vx_start=0.17317, vx_peak=0.2175, isink_ma=12.463, t_edge_ns=66.357, t_start_ns=202.67, t_fall_ns=69.5, isink_pre_ma=0.012889, ioff_na=4.1299, i_vaux_on_ua=65.635, i_vref_ua=2.8136, i_sink_off_2us_na=4.9663, ramp_current_error_pct=0.065096, ramp_current_overshoot_pct=25.515, slope_max_ma_ns=0.17629, slope_ratio=1.1733 and 8 more
+   sink ff_cold_high temp=-40: ion=0.012912, iaux_on=-6.4905e-05, iref_on=-2.9949e-06, iaux_off=-1.6485e-10, iin_off=-2.0336e-11, i_after=1.7013e-12, t10=1.1833e-06, t90=1.2483e-06, t90_fall=4.0212e-06, t10_fall=4.0901e-06, ramp_final=0.46031, vf_final=0.45806, t_ramp=1.1587e-06, ipre=1.1992e-05, vx_final=0.13315, vx_start=0.13301, vx_peak=0.1618, isink_ma=12.912, t_edge_ns=65.016, t_start_ns=181.81, t_fall_ns=68.889, isink_pre_ma=0.011992, ioff_na=0.18518, i_vaux_on_ua=64.905, i_vref_ua=2.9949, i_sink_off_2us_na=0.0017013, ramp_current_error_pct=0.10732, ramp_current_overshoot_pct=21.521, slope_max_ma_ns=0.18308, slope_ratio=1.1523 and 8 more
+   row sink_current_min, met on the schematic: 12.9067 mA (at least 9.5) at ff_cold_high
+   row sink_current_max, met on the schematic: 12.9123 mA (at most 13) at ff_cold_high
+   row sink_edge, met on the schematic: 65.016 ns (at least 60, at most 80) at ff_cold_high
+   row sink_slope_ratio, met on the schematic: 1.15232 (at most 1.3) at ff_cold_high
+   row sink_ramp_current_settled, met on the schematic: 0.107323 % (at most 1) at ff_cold_high
+   row sink_precurrent, met on the schematic: 0.0119919 mA (at most 0.02) at ff_cold_high
+   row sink_fall_edge, met on the schematic: 68.889 ns (at least 60, at most 100) at ff_cold_high
+   row sink_current_min_hot, met on the schematic: 12.4488 mA (at least 9.5) at ff_cold_high temp=85
+   row sink_current_max_cold, met on the schematic: 12.9123 mA (at most 13) at ff_cold_high temp=-40
+   row sink_edge_hot, met on the schematic: 66.357 ns (at least 60, at most 80) at ff_cold_high temp=85
+   row sink_edge_cold, met on the schematic: 65.016 ns (at least 60, at most 80) at ff_cold_high temp=-40
+   row sink_slope_ratio_hot, met on the schematic: 1.1733 (at most 1.3) at ff_cold_high temp=85
+   row sink_slope_ratio_cold, met on the schematic: 1.15232 (at most 1.3) at ff_cold_high temp=-40
+   row sink_fall_edge_hot, met on the schematic: 69.5 ns (at least 60, at most 100) at ff_cold_high temp=85
+   row sink_fall_edge_cold, met on the schematic: 68.889 ns (at least 60, at most 100) at ff_cold_high temp=-40
+   row sink_precurrent_cold, met on the schematic: 0.0119919 mA (at most 0.02) at ff_cold_high temp=-40
    Not a sign-off. Schematic of ldo_test; runs in build/crossings/sink.ff_cold_high/spec
 
 ``signoff sim crossings/crossings.toml sink --corner ss_low_rc --samples 0 -j 1 --out build/crossings/sink.ss_low_rc``
 
 ::
 
-   sink ss_low_rc: ion=0.012845, iaux_on=-3.7416e-05, iref_on=-2.4283e-06, iaux_off=-1.1812e-10, iin_off=-1.4197e-11, i_after=1.1515e-12, t10=1.1127e-06, t90=1.1744e-06, t90_fall=4.0224e-06, t10_fall=4.084e-06, ramp_final=0.42898, t_ramp=1.0993e-06, ipre=9.5571e-06, isink_ma=12.845, t_edge_ns=61.687, t_start_ns=111.22, t_fall_ns=61.598, isink_pre_ma=0.0095571, ioff_na=0.13232, i_vaux_on_ua=37.416, i_vref_ua=2.4283, i_sink_off_2us_na=0.0011515, ilow=0.012838, isink_min_ma=12.838, ihigh=0.012846, isink_max_ma=12.846, atest_gate=1.9928, atest_gate_v=1.9928, atest_fb=0.60201, atest_fb_v=0.60201
-   sink ss_low_rc temp=85: ion=0.012414, iaux_on=-3.8194e-05, iref_on=-2.2941e-06, iaux_off=-6.3676e-10, iin_off=-7.1439e-11, i_after=1.0671e-09, t10=1.1231e-06, t90=1.1862e-06, t90_fall=4.0275e-06, t10_fall=4.0941e-06, ramp_final=0.42866, t_ramp=1.1047e-06, ipre=1.1362e-05, isink_ma=12.414, t_edge_ns=63.158, t_start_ns=121.58, t_fall_ns=66.618, isink_pre_ma=0.011362, ioff_na=0.7082, i_vaux_on_ua=38.194, i_vref_ua=2.2941, i_sink_off_2us_na=1.0671, ilow=0.012397, isink_min_ma=12.397, ihigh=0.012417, isink_max_ma=12.417, atest_gate=1.9923, atest_gate_v=1.9923, atest_fb=0.60155, atest_fb_v=0.60155
-   sink ss_low_rc temp=-40: ion=0.012845, iaux_on=-3.7416e-05, iref_on=-2.4283e-06, iaux_off=-1.1812e-10, iin_off=-1.4197e-11, i_after=1.1515e-12, t10=1.1127e-06, t90=1.1744e-06, t90_fall=4.0224e-06, t10_fall=4.084e-06, ramp_final=0.42898, t_ramp=1.0993e-06, ipre=9.5571e-06, isink_ma=12.845, t_edge_ns=61.687, t_start_ns=111.22, t_fall_ns=61.598, isink_pre_ma=0.0095571, ioff_na=0.13232, i_vaux_on_ua=37.416, i_vref_ua=2.4283, i_sink_off_2us_na=0.0011515, ilow=0.012838, isink_min_ma=12.838, ihigh=0.012846, isink_max_ma=12.846, atest_gate=1.9928, atest_gate_v=1.9928, atest_fb=0.60201, atest_fb_v=0.60201
-   row sink_current_min, met on the schematic: 12.8384 mA (at least 9.5) at ss_low_rc
-   row sink_current_max, met on the schematic: 12.8446 mA (at most 13) at ss_low_rc
-   row sink_edge, met on the schematic: 61.687 ns (at least 60, at most 100) at ss_low_rc
-   row sink_precurrent, met on the schematic: 0.0095571 mA (at most 0.02) at ss_low_rc
-   row sink_fall_edge, met on the schematic: 61.598 ns (at least 60, at most 100) at ss_low_rc
-   row sink_current_min_hot, met on the schematic: 12.3967 mA (at least 9.5) at ss_low_rc temp=85
-   row sink_current_max_cold, met on the schematic: 12.8446 mA (at most 13) at ss_low_rc temp=-40
-   row sink_edge_hot, met on the schematic: 63.158 ns (at least 60, at most 100) at ss_low_rc temp=85
-   row sink_edge_cold, met on the schematic: 61.687 ns (at least 60, at most 100) at ss_low_rc temp=-40
-   row sink_fall_edge_hot, met on the schematic: 66.618 ns (at least 60, at most 100) at ss_low_rc temp=85
-   row sink_fall_edge_cold, met on the schematic: 61.598 ns (at least 60, at most 100) at ss_low_rc temp=-40
-   row sink_precurrent_cold, met on the schematic: 0.0095571 mA (at most 0.02) at ss_low_rc temp=-40
+   sink ss_low_rc: ion=0.01285, iaux_on=-5.0011e-05, iref_on=-3.0495e-06, iaux_off=-1.3211e-10, iin_off=-1.4197e-11, i_after=1.2148e-12, t10=1.1974e-06, t90=1.262e-06, t90_fall=4.0295e-06, t10_fall=4.1004e-06, ramp_final=0.45858, vf_final=0.45604, t_ramp=1.1725e-06, ipre=8.067e-06, vx_final=0.13131, vx_start=0.13093, vx_peak=0.16664, isink_ma=12.85, t_edge_ns=64.567, t_start_ns=195.94, t_fall_ns=70.836, isink_pre_ma=0.008067, ioff_na=0.14631, i_vaux_on_ua=50.011, i_vref_ua=3.0495, i_sink_off_2us_na=0.0012148, ramp_current_error_pct=0.28765, ramp_current_overshoot_pct=26.91, slope_max_ma_ns=0.18225, slope_ratio=1.1446 and 8 more
+   sink ss_low_rc temp=85: ion=0.012329, iaux_on=-5.2314e-05, iref_on=-2.8628e-06, iaux_off=-6.4012e-10, iin_off=-7.1439e-11, i_after=1.0673e-09, t10=1.2174e-06, t90=1.288e-06, t90_fall=4.0362e-06, t10_fall=4.1104e-06, ramp_final=0.45529, vf_final=0.45311, t_ramp=1.1836e-06, ipre=9.0907e-06, vx_final=0.17199, vx_start=0.17269, vx_peak=0.2192, isink_ma=12.329, t_edge_ns=70.614, t_start_ns=215.93, t_fall_ns=74.261, isink_pre_ma=0.0090907, ioff_na=0.71156, i_vaux_on_ua=52.314, i_vref_ua=2.8628, i_sink_off_2us_na=1.0673, ramp_current_error_pct=0.40816, ramp_current_overshoot_pct=27.448, slope_max_ma_ns=0.16624, slope_ratio=1.1901 and 8 more
+   sink ss_low_rc temp=-40: ion=0.01285, iaux_on=-5.0011e-05, iref_on=-3.0495e-06, iaux_off=-1.3211e-10, iin_off=-1.4197e-11, i_after=1.2148e-12, t10=1.1974e-06, t90=1.262e-06, t90_fall=4.0295e-06, t10_fall=4.1004e-06, ramp_final=0.45858, vf_final=0.45604, t_ramp=1.1725e-06, ipre=8.067e-06, vx_final=0.13131, vx_start=0.13093, vx_peak=0.16664, isink_ma=12.85, t_edge_ns=64.567, t_start_ns=195.94, t_fall_ns=70.836, isink_pre_ma=0.008067, ioff_na=0.14631, i_vaux_on_ua=50.011, i_vref_ua=3.0495, i_sink_off_2us_na=0.0012148, ramp_current_error_pct=0.28765, ramp_current_overshoot_pct=26.91, slope_max_ma_ns=0.18225, slope_ratio=1.1446 and 8 more
+   row sink_current_min, met on the schematic: 12.8422 mA (at least 9.5) at ss_low_rc
+   row sink_current_max, met on the schematic: 12.8502 mA (at most 13) at ss_low_rc
+   row sink_edge, met on the schematic: 64.567 ns (at least 60, at most 80) at ss_low_rc
+   row sink_slope_ratio, met on the schematic: 1.14465 (at most 1.3) at ss_low_rc
+   row sink_ramp_current_settled, met on the schematic: 0.287651 % (at most 1) at ss_low_rc
+   row sink_precurrent, met on the schematic: 0.00806701 mA (at most 0.02) at ss_low_rc
+   row sink_fall_edge, met on the schematic: 70.836 ns (at least 60, at most 100) at ss_low_rc
+   row sink_current_min_hot, met on the schematic: 12.3072 mA (at least 9.5) at ss_low_rc temp=85
+   row sink_current_max_cold, met on the schematic: 12.8502 mA (at most 13) at ss_low_rc temp=-40
+   row sink_edge_hot, met on the schematic: 70.614 ns (at least 60, at most 80) at ss_low_rc temp=85
+   row sink_edge_cold, met on the schematic: 64.567 ns (at least 60, at most 80) at ss_low_rc temp=-40
+   row sink_slope_ratio_hot, met on the schematic: 1.19014 (at most 1.3) at ss_low_rc temp=85
+   row sink_slope_ratio_cold, met on the schematic: 1.14465 (at most 1.3) at ss_low_rc temp=-40
+   row sink_fall_edge_hot, met on the schematic: 74.261 ns (at least 60, at most 100) at ss_low_rc temp=85
+   row sink_fall_edge_cold, met on the schematic: 70.836 ns (at least 60, at most 100) at ss_low_rc temp=-40
+   row sink_precurrent_cold, met on the schematic: 0.00806701 mA (at most 0.02) at ss_low_rc temp=-40
    Not a sign-off. Schematic of ldo_test; runs in build/crossings/sink.ss_low_rc/spec
 
 ``signoff sim crossings/crossings.toml sink --corner ff_high_rc --samples 0 -j 1 --out build/crossings/sink.ff_high_rc``
 
 ::
 
-   sink ff_high_rc: ion=0.0096267, iaux_on=-4.1254e-05, iref_on=-1.6683e-06, iaux_off=-4.0214e-09, iin_off=-4.7533e-10, i_after=4.9659e-09, t10=1.1766e-06, t90=1.2724e-06, t90_fall=4.0211e-06, t10_fall=4.1184e-06, ramp_final=0.42923, t_ramp=1.1575e-06, ipre=1.2272e-05, isink_ma=9.6267, t_edge_ns=95.847, t_start_ns=175.06, t_fall_ns=97.36, isink_pre_ma=0.012272, ioff_na=4.4967, i_vaux_on_ua=41.254, i_vref_ua=1.6683, i_sink_off_2us_na=4.9659, ilow=0.0096213, isink_min_ma=9.6213, ihigh=0.0096276, isink_max_ma=9.6276, atest_gate=1.9888, atest_gate_v=1.9888, atest_fb=0.60114, atest_fb_v=0.60114
-   sink ff_high_rc temp=85: ion=0.0096267, iaux_on=-4.1254e-05, iref_on=-1.6683e-06, iaux_off=-4.0214e-09, iin_off=-4.7533e-10, i_after=4.9659e-09, t10=1.1766e-06, t90=1.2724e-06, t90_fall=4.0211e-06, t10_fall=4.1184e-06, ramp_final=0.42923, t_ramp=1.1575e-06, ipre=1.2272e-05, isink_ma=9.6267, t_edge_ns=95.847, t_start_ns=175.06, t_fall_ns=97.36, isink_pre_ma=0.012272, ioff_na=4.4967, i_vaux_on_ua=41.254, i_vref_ua=1.6683, i_sink_off_2us_na=4.9659, ilow=0.0096213, isink_min_ma=9.6213, ihigh=0.0096276, isink_max_ma=9.6276, atest_gate=1.9888, atest_gate_v=1.9888, atest_fb=0.60114, atest_fb_v=0.60114
-   sink ff_high_rc temp=-40: ion=0.0099289, iaux_on=-4.1528e-05, iref_on=-1.7688e-06, iaux_off=-1.46e-10, iin_off=-2.0336e-11, i_after=1.6349e-12, t10=1.1596e-06, t90=1.253e-06, t90_fall=4.0166e-06, t10_fall=4.1075e-06, ramp_final=0.42938, t_ramp=1.1459e-06, ipre=1.2479e-05, isink_ma=9.9289, t_edge_ns=93.382, t_start_ns=158.09, t_fall_ns=90.931, isink_pre_ma=0.012479, ioff_na=0.16634, i_vaux_on_ua=41.528, i_vref_ua=1.7688, i_sink_off_2us_na=0.0016349, ilow=0.0099264, isink_min_ma=9.9264, ihigh=0.0099294, isink_max_ma=9.9294, atest_gate=1.9896, atest_gate_v=1.9896, atest_fb=0.60168, atest_fb_v=0.60169
-   row sink_current_min, met on the schematic: 9.62129 mA (at least 9.5) at ff_high_rc
-   row sink_current_max, met on the schematic: 9.62672 mA (at most 13) at ff_high_rc
-   row sink_edge, met on the schematic: 95.847 ns (at least 60, at most 100) at ff_high_rc
-   row sink_precurrent, met on the schematic: 0.0122723 mA (at most 0.02) at ff_high_rc
-   row sink_fall_edge, met on the schematic: 97.36 ns (at least 60, at most 100) at ff_high_rc
-   row sink_current_min_hot, met on the schematic: 9.62129 mA (at least 9.5) at ff_high_rc temp=85
-   row sink_current_max_cold, met on the schematic: 9.92891 mA (at most 13) at ff_high_rc temp=-40
-   row sink_edge_hot, met on the schematic: 95.847 ns (at least 60, at most 100) at ff_high_rc temp=85
-   row sink_edge_cold, met on the schematic: 93.382 ns (at least 60, at most 100) at ff_high_rc temp=-40
-   row sink_fall_edge_hot, met on the schematic: 97.36 ns (at least 60, at most 100) at ff_high_rc temp=85
-   row sink_fall_edge_cold, met on the schematic: 90.931 ns (at least 60, at most 100) at ff_high_rc temp=-40
-   row sink_precurrent_cold, met on the schematic: 0.0124793 mA (at most 0.02) at ff_high_rc temp=-40
+   sink ff_high_rc: ion=0.0096211, iaux_on=-5.1584e-05, iref_on=-2.1088e-06, iaux_off=-3.6546e-09, iin_off=-4.7533e-10, i_after=4.9662e-09, t10=1.3379e-06, t90=1.4122e-06, t90_fall=4.029e-06, t10_fall=4.1145e-06, ramp_final=0.45959, vf_final=0.45792, t_ramp=1.2808e-06, ipre=1.019e-05, vx_final=0.16984, vx_start=0.1697, vx_peak=0.21373, isink_ma=9.6211, t_edge_ns=74.38, t_start_ns=336.37, t_fall_ns=85.417, isink_pre_ma=0.01019, ioff_na=4.1299, i_vaux_on_ua=51.584, i_vref_ua=2.1088, i_sink_off_2us_na=4.9662, ramp_current_error_pct=0.081369, ramp_current_overshoot_pct=25.839, slope_max_ma_ns=0.13172, slope_ratio=1.2729 and 8 more
+   sink ff_high_rc temp=85: ion=0.0096211, iaux_on=-5.1584e-05, iref_on=-2.1088e-06, iaux_off=-3.6546e-09, iin_off=-4.7533e-10, i_after=4.9662e-09, t10=1.3379e-06, t90=1.4122e-06, t90_fall=4.029e-06, t10_fall=4.1145e-06, ramp_final=0.45959, vf_final=0.45792, t_ramp=1.2808e-06, ipre=1.019e-05, vx_final=0.16984, vx_start=0.1697, vx_peak=0.21373, isink_ma=9.6211, t_edge_ns=74.38, t_start_ns=336.37, t_fall_ns=85.417, isink_pre_ma=0.01019, ioff_na=4.1299, i_vaux_on_ua=51.584, i_vref_ua=2.1088, i_sink_off_2us_na=4.9662, ramp_current_error_pct=0.081369, ramp_current_overshoot_pct=25.839, slope_max_ma_ns=0.13172, slope_ratio=1.2729 and 8 more
+   sink ff_high_rc temp=-40: ion=0.0099624, iaux_on=-5.0668e-05, iref_on=-2.2425e-06, iaux_off=-1.6485e-10, iin_off=-2.0336e-11, i_after=1.6929e-12, t10=1.3079e-06, t90=1.3845e-06, t90_fall=4.0232e-06, t10_fall=4.1094e-06, ramp_final=0.46146, vf_final=0.45927, t_ramp=1.2603e-06, ipre=9.6269e-06, vx_final=0.12991, vx_start=0.12981, vx_peak=0.15849, isink_ma=9.9624, t_edge_ns=76.546, t_start_ns=306.45, t_fall_ns=86.245, isink_pre_ma=0.0096269, ioff_na=0.18518, i_vaux_on_ua=50.668, i_vref_ua=2.2425, i_sink_off_2us_na=0.0016929, ramp_current_error_pct=0.078746, ramp_current_overshoot_pct=22.003, slope_max_ma_ns=0.14173, slope_ratio=1.3612 and 8 more
+   row sink_current_min, met on the schematic: 9.61405 mA (at least 9.5) at ff_high_rc
+   row sink_current_max, met on the schematic: 9.62108 mA (at most 13) at ff_high_rc
+   row sink_edge, met on the schematic: 74.38 ns (at least 60, at most 80) at ff_high_rc
+   row sink_slope_ratio, met on the schematic: 1.27286 (at most 1.3) at ff_high_rc
+   row sink_ramp_current_settled, met on the schematic: 0.0813695 % (at most 1) at ff_high_rc
+   row sink_precurrent, met on the schematic: 0.0101904 mA (at most 0.02) at ff_high_rc
+   row sink_fall_edge, met on the schematic: 85.417 ns (at least 60, at most 100) at ff_high_rc
+   row sink_current_min_hot, met on the schematic: 9.61405 mA (at least 9.5) at ff_high_rc temp=85
+   row sink_current_max_cold, met on the schematic: 9.96243 mA (at most 13) at ff_high_rc temp=-40
+   row sink_edge_hot, met on the schematic: 74.38 ns (at least 60, at most 80) at ff_high_rc temp=85
+   row sink_edge_cold, met on the schematic: 76.546 ns (at least 60, at most 80) at ff_high_rc temp=-40
+   row sink_slope_ratio_hot, met on the schematic: 1.27286 (at most 1.3) at ff_high_rc temp=85
+   row sink_slope_ratio_cold, missed on the schematic: 1.36124 (at most 1.3) at ff_high_rc temp=-40
+   row sink_fall_edge_hot, met on the schematic: 85.417 ns (at least 60, at most 100) at ff_high_rc temp=85
+   row sink_fall_edge_cold, met on the schematic: 86.245 ns (at least 60, at most 100) at ff_high_rc temp=-40
+   row sink_precurrent_cold, met on the schematic: 0.0096269 mA (at most 0.02) at ff_high_rc temp=-40
    Not a sign-off. Schematic of ldo_test; runs in build/crossings/sink.ff_high_rc/spec
+   exit code 1
 
 iq
 --
@@ -525,46 +542,48 @@ iq
 
 ::
 
-   iq ss_hot iload=0.0005: i_vin=-0.00050861, i_vaux=-4.7133e-05, i_load=0.0004999, vout_iq=1.1998..1.1998, ignd_ua=55.84, ivaux_ua=47.133, ivin_ua=8.7074
-   row ground_current, met on the schematic: 55.8402 uA (at most 120) at ss_hot iload=0.0005
-   row vaux_current, met on the schematic: 47.1328 uA (at most 80) at ss_hot iload=0.0005
+   iq ss_hot iload=0.0005: i_vin=-0.00055883, i_vaux=-4.8704e-05, i_load=0.00049977, vout_iq=1.1994..1.1994, ignd_ua=107.77, ivaux_ua=48.704, ivin_ua=59.061
+   row ground_current, met on the schematic: 107.765 uA (at most 120) at ss_hot iload=0.0005
+   row vaux_current, met on the schematic: 48.7044 uA (at most 80) at ss_hot iload=0.0005
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/iq.ss_hot/spec
 
 ``signoff sim crossings/crossings.toml iq --corner ff_hot_low --samples 0 -j 1 --out build/crossings/iq.ff_hot_low``
 
 ::
 
-   iq ff_hot_low iload=0.0005: i_vin=-0.00051123, i_vaux=-6.3873e-05, i_load=0.00049985, vout_iq=1.1996..1.1996, ignd_ua=75.251, ivaux_ua=63.873, ivin_ua=11.378
-   row ground_current, met on the schematic: 75.251 uA (at most 120) at ff_hot_low iload=0.0005
-   row vaux_current, met on the schematic: 63.8731 uA (at most 80) at ff_hot_low iload=0.0005
+   iq ff_hot_low iload=0.0005: i_vin=-0.00057502, i_vaux=-6.686e-05, i_load=0.00049988, vout_iq=1.1997..1.1997, ignd_ua=141.99, ivaux_ua=66.859, ivin_ua=75.132
+   row ground_current, missed on the schematic: 141.992 uA (at most 120) at ff_hot_low iload=0.0005
+   row vaux_current, met on the schematic: 66.8595 uA (at most 80) at ff_hot_low iload=0.0005
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/iq.ff_hot_low/spec
+   exit code 1
 
 ``signoff sim crossings/crossings.toml iq --corner ff_cold_high --samples 0 -j 1 --out build/crossings/iq.ff_cold_high``
 
 ::
 
-   iq ff_cold_high iload=0.0005: i_vin=-0.00051186, i_vaux=-5.0884e-05, i_load=0.0005, vout_iq=1.2..1.2, ignd_ua=62.754, ivaux_ua=50.884, ivin_ua=11.87
-   row ground_current, met on the schematic: 62.7536 uA (at most 120) at ff_cold_high iload=0.0005
-   row vaux_current, met on the schematic: 50.884 uA (at most 80) at ff_cold_high iload=0.0005
+   iq ff_cold_high iload=0.0005: i_vin=-0.00056493, i_vaux=-5.2597e-05, i_load=0.0005, vout_iq=1.2..1.2, ignd_ua=117.53, ivaux_ua=52.597, ivin_ua=64.933
+   row ground_current, met on the schematic: 117.53 uA (at most 120) at ff_cold_high iload=0.0005
+   row vaux_current, met on the schematic: 52.5968 uA (at most 80) at ff_cold_high iload=0.0005
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/iq.ff_cold_high/spec
 
 ``signoff sim crossings/crossings.toml iq --corner ss_low_rc --samples 0 -j 1 --out build/crossings/iq.ss_low_rc``
 
 ::
 
-   iq ss_low_rc iload=0.0005: i_vin=-0.00051202, i_vaux=-4.3993e-05, i_load=0.00049997, vout_iq=1.1999..1.1999, ignd_ua=56.044, ivaux_ua=43.993, ivin_ua=12.051
-   row ground_current, met on the schematic: 56.0445 uA (at most 120) at ss_low_rc iload=0.0005
-   row vaux_current, met on the schematic: 43.9935 uA (at most 80) at ss_low_rc iload=0.0005
+   iq ss_low_rc iload=0.0005: i_vin=-0.00055934, i_vaux=-4.4925e-05, i_load=0.00049992, vout_iq=1.1998..1.1998, ignd_ua=104.34, ivaux_ua=44.925, ivin_ua=59.414
+   row ground_current, met on the schematic: 104.34 uA (at most 120) at ss_low_rc iload=0.0005
+   row vaux_current, met on the schematic: 44.9255 uA (at most 80) at ss_low_rc iload=0.0005
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/iq.ss_low_rc/spec
 
 ``signoff sim crossings/crossings.toml iq --corner ff_high_rc --samples 0 -j 1 --out build/crossings/iq.ff_high_rc``
 
 ::
 
-   iq ff_high_rc iload=0.0005: i_vin=-0.00050846, i_vaux=-5.4484e-05, i_load=0.00049986, vout_iq=1.1997..1.1997, ignd_ua=63.084, ivaux_ua=54.484, ivin_ua=8.6005
-   row ground_current, met on the schematic: 63.0843 uA (at most 120) at ff_high_rc iload=0.0005
-   row vaux_current, met on the schematic: 54.4838 uA (at most 80) at ff_high_rc iload=0.0005
+   iq ff_high_rc iload=0.0005: i_vin=-0.00056325, i_vaux=-5.7105e-05, i_load=0.00049991, vout_iq=1.1998..1.1998, ignd_ua=120.44, ivaux_ua=57.105, ivin_ua=63.34
+   row ground_current, missed on the schematic: 120.445 uA (at most 120) at ff_high_rc iload=0.0005
+   row vaux_current, met on the schematic: 57.105 uA (at most 80) at ff_high_rc iload=0.0005
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/iq.ff_high_rc/spec
+   exit code 1
 
 pgood
 -----
@@ -631,78 +650,78 @@ sequencing
 
 ::
 
-   sequencing ss_hot en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0049249..0.0049249, vout_end_v=8.4986e-05, i_aux_alone=6.3024e-08, i_vin_alone=-1.0005e-07, i_one_rail_ua=0.10005
-   sequencing ss_hot en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0048388..0.0048388, vout_end_v=8.5079e-05, i_aux_alone=-7.0061e-08, i_vin_alone=2.2779e-09, i_one_rail_ua=0.070061
-   sequencing ss_hot en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00018239..0.00018239, vout_end_v=8.5111e-05, i_aux_alone=2.9429e-08, i_vin_alone=-6.6353e-08, i_one_rail_ua=0.066353
-   sequencing ss_hot en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00019329..0.00019329, vout_end_v=8.5297e-05, i_aux_alone=-2.4826e-08, i_vin_alone=1.0052e-09, i_one_rail_ua=0.024826
-   sequencing ss_hot en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.1998..1.1998, vout_end_v=1.1998, i_aux_alone=6.3024e-08, i_vin_alone=-1.0005e-07, i_one_rail_ua=0.10005
-   sequencing ss_hot en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.1998..1.1998, vout_end_v=1.1998, i_aux_alone=-7.0067e-08, i_vin_alone=2.2792e-09, i_one_rail_ua=0.070067
-   sequencing ss_hot en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2018..1.2018, vout_end_v=1.1998, i_aux_alone=2.943e-08, i_vin_alone=-6.6353e-08, i_one_rail_ua=0.066353
-   sequencing ss_hot en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2055..1.2055, vout_end_v=1.1998, i_aux_alone=-2.4826e-08, i_vin_alone=1.0054e-09, i_one_rail_ua=0.024826
-   row sequencing_off, met on the schematic: 0.004924922 V (at most 0.1) at ss_hot en_level=0 ramp_us=1 vaux_first=0; 8 values from 0.00018239 to 0.0049249
-   row sequencing_on, met on the schematic: 1.20552 V (at most 1.26) at ss_hot en_level=1 ramp_us=100 vaux_first=1; 8 values from 1.1998 to 1.2055
+   sequencing ss_hot en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0049499..0.0049499, vout_end_v=8.4687e-05, i_aux_alone=6.046e-08, i_vin_alone=-9.7846e-08, i_one_rail_ua=0.097846
+   sequencing ss_hot en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0048366..0.0048366, vout_end_v=8.4797e-05, i_aux_alone=-7.4543e-08, i_vin_alone=2.8413e-09, i_one_rail_ua=0.074543
+   sequencing ss_hot en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00018336..0.00018336, vout_end_v=8.4955e-05, i_aux_alone=2.926e-08, i_vin_alone=-6.6369e-08, i_one_rail_ua=0.066369
+   sequencing ss_hot en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00019692..0.00019692, vout_end_v=8.524e-05, i_aux_alone=-2.6311e-08, i_vin_alone=1.3923e-09, i_one_rail_ua=0.026311
+   sequencing ss_hot en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.1996..1.1997, vout_end_v=1.1994, i_aux_alone=6.046e-08, i_vin_alone=-9.7846e-08, i_one_rail_ua=0.097846
+   sequencing ss_hot en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.1996..1.1996, vout_end_v=1.1994, i_aux_alone=-7.4493e-08, i_vin_alone=2.8402e-09, i_one_rail_ua=0.074493
+   sequencing ss_hot en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2015..1.2015, vout_end_v=1.1994, i_aux_alone=2.926e-08, i_vin_alone=-6.6369e-08, i_one_rail_ua=0.066369
+   sequencing ss_hot en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2053..1.2053, vout_end_v=1.1994, i_aux_alone=-2.6311e-08, i_vin_alone=1.3925e-09, i_one_rail_ua=0.026311
+   row sequencing_off, met on the schematic: 0.00494988 V (at most 0.1) at ss_hot en_level=0 ramp_us=1 vaux_first=0; 8 values from 0.00018336 to 0.0049499
+   row sequencing_on, met on the schematic: 1.20529 V (at most 1.26) at ss_hot en_level=1 ramp_us=100 vaux_first=1; 8 values from 1.1996 to 1.2053
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/sequencing.ss_hot/spec
 
 ``signoff sim crossings/crossings.toml sequencing --corner ff_hot_low --samples 0 -j 1 --out build/crossings/sequencing.ff_hot_low``
 
 ::
 
-   sequencing ff_hot_low en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0052819..0.0052819, vout_end_v=0.00039709, i_aux_alone=5.5597e-08, i_vin_alone=-2.3107e-07, i_one_rail_ua=0.23107
-   sequencing ff_hot_low en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.005196, vout_end_v=0.0003972, i_aux_alone=-1.2248e-07, i_vin_alone=3.1854e-09, i_one_rail_ua=0.12248
-   sequencing ff_hot_low en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00047528..0.00047528, vout_end_v=0.00039733, i_aux_alone=2.4043e-08, i_vin_alone=-1.9926e-07, i_one_rail_ua=0.19926
-   sequencing ff_hot_low en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.0004807..0.0004807, vout_end_v=0.0003975, i_aux_alone=-4.794e-08, i_vin_alone=1.2544e-09, i_one_rail_ua=0.04794
-   sequencing ff_hot_low en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.1999..1.1999, vout_end_v=1.1996, i_aux_alone=5.559e-08, i_vin_alone=-2.3106e-07, i_one_rail_ua=0.23106
-   sequencing ff_hot_low en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.1998..1.1998, vout_end_v=1.1996, i_aux_alone=-1.2248e-07, i_vin_alone=3.1888e-09, i_one_rail_ua=0.12248
-   sequencing ff_hot_low en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2009..1.2009, vout_end_v=1.1996, i_aux_alone=2.4042e-08, i_vin_alone=-1.9925e-07, i_one_rail_ua=0.19925
-   sequencing ff_hot_low en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.202..1.202, vout_end_v=1.1996, i_aux_alone=-4.794e-08, i_vin_alone=1.2545e-09, i_one_rail_ua=0.04794
-   row sequencing_off, met on the schematic: 0.005281924 V (at most 0.1) at ff_hot_low en_level=0 ramp_us=1 vaux_first=0; 7 values from 0.00047528 to 0.0052819
-   row sequencing_on, met on the schematic: 1.201981 V (at most 1.26) at ff_hot_low en_level=1 ramp_us=100 vaux_first=1; 8 values from 1.1998 to 1.202
+   sequencing ff_hot_low en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0053086..0.0053086, vout_end_v=0.0003969, i_aux_alone=5.633e-08, i_vin_alone=-2.4398e-07, i_one_rail_ua=0.24398
+   sequencing ff_hot_low en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0051833..0.0051833, vout_end_v=0.000397, i_aux_alone=-1.2871e-07, i_vin_alone=5.9524e-09, i_one_rail_ua=0.12871
+   sequencing ff_hot_low en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00047544..0.00047544, vout_end_v=0.00039719, i_aux_alone=2.4165e-08, i_vin_alone=-2.1195e-07, i_one_rail_ua=0.21194
+   sequencing ff_hot_low en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00049666..0.00049666, vout_end_v=0.00039742, i_aux_alone=-5.0131e-08, i_vin_alone=2.0826e-09, i_one_rail_ua=0.050131
+   sequencing ff_hot_low en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.2009..1.2009, vout_end_v=1.1997, i_aux_alone=5.633e-08, i_vin_alone=-2.4398e-07, i_one_rail_ua=0.24398
+   sequencing ff_hot_low en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.2002..1.2002, vout_end_v=1.1997, i_aux_alone=-1.287e-07, i_vin_alone=5.9557e-09, i_one_rail_ua=0.12871
+   sequencing ff_hot_low en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.201..1.201, vout_end_v=1.1997, i_aux_alone=2.4164e-08, i_vin_alone=-2.1194e-07, i_one_rail_ua=0.21194
+   sequencing ff_hot_low en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2021..1.2021, vout_end_v=1.1997, i_aux_alone=-5.0131e-08, i_vin_alone=2.0826e-09, i_one_rail_ua=0.050131
+   row sequencing_off, met on the schematic: 0.00530865 V (at most 0.1) at ff_hot_low en_level=0 ramp_us=1 vaux_first=0; 8 values from 0.00047544 to 0.0053086
+   row sequencing_on, met on the schematic: 1.202141 V (at most 1.26) at ff_hot_low en_level=1 ramp_us=100 vaux_first=1; 8 values from 1.2002 to 1.2021
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/sequencing.ff_hot_low/spec
 
 ``signoff sim crossings/crossings.toml sequencing --corner ff_cold_high --samples 0 -j 1 --out build/crossings/sequencing.ff_cold_high``
 
 ::
 
-   sequencing ff_cold_high en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0066258..0.0066258, vout_end_v=-3.4155e-08, i_aux_alone=5.1966e-08, i_vin_alone=-5.1335e-08, i_one_rail_ua=0.051335
-   sequencing ff_cold_high en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0065049..0.0065049, vout_end_v=-1.2541e-08, i_aux_alone=-2.3157e-07, i_vin_alone=2.4286e-09, i_one_rail_ua=0.23157
-   sequencing ff_cold_high en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00013859..0.00013859, vout_end_v=-1.6762e-08, i_aux_alone=2.329e-08, i_vin_alone=-2.2834e-08, i_one_rail_ua=0.022834
-   sequencing ff_cold_high en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00015258..0.00015258, vout_end_v=6.0095e-08, i_aux_alone=-9.6995e-08, i_vin_alone=8.8146e-10, i_one_rail_ua=0.096995
-   sequencing ff_cold_high en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.2003..1.2003, vout_end_v=1.2, i_aux_alone=5.1964e-08, i_vin_alone=-5.1334e-08, i_one_rail_ua=0.051334
-   sequencing ff_cold_high en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.2001..1.2001, vout_end_v=1.2, i_aux_alone=-2.3175e-07, i_vin_alone=2.4319e-09, i_one_rail_ua=0.23175
-   sequencing ff_cold_high en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2014..1.2014, vout_end_v=1.2, i_aux_alone=2.329e-08, i_vin_alone=-2.2834e-08, i_one_rail_ua=0.022834
-   sequencing ff_cold_high en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.202..1.202, vout_end_v=1.2, i_aux_alone=-9.6995e-08, i_vin_alone=8.8147e-10, i_one_rail_ua=0.096995
-   row sequencing_off, met on the schematic: 0.006625834 V (at most 0.1) at ff_cold_high en_level=0 ramp_us=1 vaux_first=0; 8 values from 0.00013859 to 0.0066258
-   row sequencing_on, met on the schematic: 1.202025 V (at most 1.26) at ff_cold_high en_level=1 ramp_us=100 vaux_first=1; 8 values from 1.2001 to 1.202
+   sequencing ff_cold_high en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0066598..0.0066598, vout_end_v=1.3842e-08, i_aux_alone=6.5081e-08, i_vin_alone=-6.3274e-08, i_one_rail_ua=0.063274
+   sequencing ff_cold_high en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0064844..0.0064844, vout_end_v=2.8228e-08, i_aux_alone=-2.3309e-07, i_vin_alone=2.4434e-09, i_one_rail_ua=0.23309
+   sequencing ff_cold_high en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00013969..0.00013969, vout_end_v=2.4269e-08, i_aux_alone=2.4569e-08, i_vin_alone=-2.3837e-08, i_one_rail_ua=0.023837
+   sequencing ff_cold_high en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00013969..0.00013969, vout_end_v=6.7566e-08, i_aux_alone=-9.7752e-08, i_vin_alone=9.0841e-10, i_one_rail_ua=0.097752
+   sequencing ff_cold_high en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.2008..1.2008, vout_end_v=1.2, i_aux_alone=6.5079e-08, i_vin_alone=-6.3272e-08, i_one_rail_ua=0.063272
+   sequencing ff_cold_high en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.2008..1.2008, vout_end_v=1.2, i_aux_alone=-2.331e-07, i_vin_alone=2.4438e-09, i_one_rail_ua=0.2331
+   sequencing ff_cold_high en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2015..1.2015, vout_end_v=1.2, i_aux_alone=2.4569e-08, i_vin_alone=-2.3837e-08, i_one_rail_ua=0.023837
+   sequencing ff_cold_high en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2019, vout_end_v=1.2, i_aux_alone=-9.7752e-08, i_vin_alone=9.0842e-10, i_one_rail_ua=0.097752
+   row sequencing_off, met on the schematic: 0.006659792 V (at most 0.1) at ff_cold_high en_level=0 ramp_us=1 vaux_first=0; 8 values from 0.00013969 to 0.0066598
+   row sequencing_on, met on the schematic: 1.2019 V (at most 1.26) at ff_cold_high en_level=1 ramp_us=100 vaux_first=1; 7 values from 1.2008 to 1.2019
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/sequencing.ff_cold_high/spec
 
 ``signoff sim crossings/crossings.toml sequencing --corner ss_low_rc --samples 0 -j 1 --out build/crossings/sequencing.ss_low_rc``
 
 ::
 
-   sequencing ss_low_rc en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0054583..0.0054583, vout_end_v=-2.7583e-08, i_aux_alone=6.4229e-08, i_vin_alone=-6.2796e-08, i_one_rail_ua=0.062796
-   sequencing ss_low_rc en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0053683..0.0053683, vout_end_v=-1.4265e-08, i_aux_alone=-4.0128e-08, i_vin_alone=1.7262e-09, i_one_rail_ua=0.040128
-   sequencing ss_low_rc en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00014134..0.00014134, vout_end_v=-1.4619e-08, i_aux_alone=2.1807e-08, i_vin_alone=-2.1135e-08, i_one_rail_ua=0.021135
-   sequencing ss_low_rc en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00014617..0.00014617, vout_end_v=1.6678e-08, i_aux_alone=-2.1288e-08, i_vin_alone=7.2931e-10, i_one_rail_ua=0.021288
-   sequencing ss_low_rc en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.2001..1.2001, vout_end_v=1.1999, i_aux_alone=6.4229e-08, i_vin_alone=-6.2796e-08, i_one_rail_ua=0.062796
-   sequencing ss_low_rc en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.2..1.2, vout_end_v=1.1999, i_aux_alone=-4.0082e-08, i_vin_alone=1.7238e-09, i_one_rail_ua=0.040082
-   sequencing ss_low_rc en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2011..1.2011, vout_end_v=1.1999, i_aux_alone=2.1807e-08, i_vin_alone=-2.1135e-08, i_one_rail_ua=0.021135
-   sequencing ss_low_rc en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2023..1.2023, vout_end_v=1.1999, i_aux_alone=-2.1288e-08, i_vin_alone=7.2932e-10, i_one_rail_ua=0.021288
-   row sequencing_off, met on the schematic: 0.005458324 V (at most 0.1) at ss_low_rc en_level=0 ramp_us=1 vaux_first=0; 8 values from 0.00014134 to 0.0054583
-   row sequencing_on, met on the schematic: 1.20227 V (at most 1.26) at ss_low_rc en_level=1 ramp_us=100 vaux_first=1; 8 values from 1.2 to 1.2023
+   sequencing ss_low_rc en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0055371..0.0055371, vout_end_v=-2.7213e-08, i_aux_alone=5.9822e-08, i_vin_alone=-5.7824e-08, i_one_rail_ua=0.057825
+   sequencing ss_low_rc en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0053716, vout_end_v=-1.3909e-08, i_aux_alone=-4.286e-08, i_vin_alone=1.7313e-09, i_one_rail_ua=0.04286
+   sequencing ss_low_rc en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00015128..0.00015128, vout_end_v=-1.4302e-08, i_aux_alone=2.3694e-08, i_vin_alone=-2.2661e-08, i_one_rail_ua=0.022661
+   sequencing ss_low_rc en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00015128..0.00015128, vout_end_v=1.7024e-08, i_aux_alone=-2.2185e-08, i_vin_alone=7.289e-10, i_one_rail_ua=0.022185
+   sequencing ss_low_rc en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.2004..1.2004, vout_end_v=1.1998, i_aux_alone=5.9824e-08, i_vin_alone=-5.7827e-08, i_one_rail_ua=0.057827
+   sequencing ss_low_rc en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.2001..1.2001, vout_end_v=1.1998, i_aux_alone=-4.2682e-08, i_vin_alone=1.7205e-09, i_one_rail_ua=0.042682
+   sequencing ss_low_rc en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2011..1.2011, vout_end_v=1.1998, i_aux_alone=2.3694e-08, i_vin_alone=-2.2661e-08, i_one_rail_ua=0.022661
+   sequencing ss_low_rc en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2016..1.2016, vout_end_v=1.1998, i_aux_alone=-2.2185e-08, i_vin_alone=7.2891e-10, i_one_rail_ua=0.022185
+   row sequencing_off, met on the schematic: 0.005537121 V (at most 0.1) at ss_low_rc en_level=0 ramp_us=1 vaux_first=0; 7 values from 0.00015128 to 0.0055371
+   row sequencing_on, met on the schematic: 1.201634 V (at most 1.26) at ss_low_rc en_level=1 ramp_us=100 vaux_first=1; 8 values from 1.2001 to 1.2016
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/sequencing.ss_low_rc/spec
 
 ``signoff sim crossings/crossings.toml sequencing --corner ff_high_rc --samples 0 -j 1 --out build/crossings/sequencing.ff_high_rc``
 
 ::
 
-   sequencing ff_high_rc en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0060995..0.0060995, vout_end_v=0.00050264, i_aux_alone=7.0508e-08, i_vin_alone=-2.9131e-07, i_one_rail_ua=0.29131
-   sequencing ff_high_rc en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0060214..0.0060214, vout_end_v=0.00050275, i_aux_alone=-1.4291e-07, i_vin_alone=3.1323e-09, i_one_rail_ua=0.14291
-   sequencing ff_high_rc en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.0006048..0.0006048, vout_end_v=0.00050289, i_aux_alone=3.523e-08, i_vin_alone=-2.5594e-07, i_one_rail_ua=0.25594
-   sequencing ff_high_rc en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00060479..0.00060479, vout_end_v=0.00050307, i_aux_alone=-5.9173e-08, i_vin_alone=1.3064e-09, i_one_rail_ua=0.059173
-   sequencing ff_high_rc en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.1997..1.1997, vout_end_v=1.1997, i_aux_alone=7.0426e-08, i_vin_alone=-2.9127e-07, i_one_rail_ua=0.29126
-   sequencing ff_high_rc en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.2003..1.2003, vout_end_v=1.1997, i_aux_alone=-1.4291e-07, i_vin_alone=3.1367e-09, i_one_rail_ua=0.14291
-   sequencing ff_high_rc en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2021..1.2021, vout_end_v=1.1997, i_aux_alone=3.523e-08, i_vin_alone=-2.5597e-07, i_one_rail_ua=0.25597
-   sequencing ff_high_rc en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2057..1.2058, vout_end_v=1.1997, i_aux_alone=-5.9173e-08, i_vin_alone=1.3064e-09, i_one_rail_ua=0.059173
-   row sequencing_off, met on the schematic: 0.006099541 V (at most 0.1) at ff_high_rc en_level=0 ramp_us=1 vaux_first=0; 8 values from 0.00060479 to 0.0060995
-   row sequencing_on, met on the schematic: 1.20575 V (at most 1.26) at ff_high_rc en_level=1 ramp_us=100 vaux_first=1; 8 values from 1.1997 to 1.2058
+   sequencing ff_high_rc en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0061306..0.0061306, vout_end_v=0.00050244, i_aux_alone=6.9494e-08, i_vin_alone=-3.0351e-07, i_one_rail_ua=0.30351
+   sequencing ff_high_rc en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.006027..0.006027, vout_end_v=0.00050253, i_aux_alone=-1.502e-07, i_vin_alone=6.6596e-09, i_one_rail_ua=0.1502
+   sequencing ff_high_rc en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00060499, vout_end_v=0.00050273, i_aux_alone=3.5363e-08, i_vin_alone=-2.6929e-07, i_one_rail_ua=0.2693
+   sequencing ff_high_rc en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00060496..0.00060496, vout_end_v=0.00050298, i_aux_alone=-6.1677e-08, i_vin_alone=2.3059e-09, i_one_rail_ua=0.061677
+   sequencing ff_high_rc en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.1999..1.1999, vout_end_v=1.1998, i_aux_alone=6.942e-08, i_vin_alone=-3.0347e-07, i_one_rail_ua=0.30347
+   sequencing ff_high_rc en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.1999..1.1999, vout_end_v=1.1998, i_aux_alone=-1.502e-07, i_vin_alone=6.664e-09, i_one_rail_ua=0.1502
+   sequencing ff_high_rc en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2022, vout_end_v=1.1998, i_aux_alone=3.5363e-08, i_vin_alone=-2.6932e-07, i_one_rail_ua=0.26932
+   sequencing ff_high_rc en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2058..1.2058, vout_end_v=1.1998, i_aux_alone=-6.1677e-08, i_vin_alone=2.3059e-09, i_one_rail_ua=0.061677
+   row sequencing_off, met on the schematic: 0.006130644 V (at most 0.1) at ff_high_rc en_level=0 ramp_us=1 vaux_first=0; 7 values from 0.00060496 to 0.0061306
+   row sequencing_on, met on the schematic: 1.205794 V (at most 1.26) at ff_high_rc en_level=1 ramp_us=100 vaux_first=1; 7 values from 1.1999 to 1.2058
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/sequencing.ff_high_rc/spec

@@ -13,7 +13,9 @@ loop gain at high frequency. A folded-cascode amplifier on VAUX drives the gate 
 25 pF capacitor from the gate to ground sets the dominant pole, and a 3.2 pF feed-forward
 capacitor across the upper half of the divider adds a zero near crossover. A dead-zone boost
 in the amplifier charges or discharges the gate capacitor with up to about 300 uA when fb leaves
-a window around the reference, which makes start-up fast while the small-signal Gm stays low.
+a window around the reference (20 to 38 mV below it, depending on temperature), which makes
+start-up and load steps fast while the small-signal Gm stays low. The boost reaches full current
+within a few mV of its threshold.
 A power-good comparator, a switched test sink on VOUT and an analog test mux complete the macro.
 
 Pins
@@ -171,7 +173,8 @@ capacitor moves the output pole and is not characterised.
 
 The test mux connects the gate (SEL = 01) or fb (SEL = 10) to ATEST, each through a 1 Mohm
 resistor, so you can change SEL while the regulator runs. Leave SEL at 00 in the application.
-SINK_EN switches a sink of 9.5 to 13 mA onto VOUT with a 60 to 100 ns edge at both ends. It is
+SINK_EN switches a sink of 9.5 to 13 mA onto VOUT on a linear ramp, 60 to 80 ns from 10 to 90%,
+and releases it over 60 to 100 ns. It is
 the load step of the undershoot row, and the sequencer uses it to check that PG holds.
 
 Electrical characteristics
@@ -189,7 +192,7 @@ signoff/pending.
 
 .. CHARACTERISTICS begin: written by scripts/datasheet_tables.py, do not edit
 
-Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit 3345eb9 (the commit that carries these tables changes documentation only), fixed seeds; its last line was ``SIGNOFF OPEN``.
+Figures of Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit 047bdce (the commit that carries these tables changes documentation, schematic comments and the sequencer's LIMIT from `make limits`), fixed seeds; last line `SIGNOFF PASS`.; its last line was ``SIGNOFF PASS``.
 
 .. list-table::
    :header-rows: 1
@@ -205,47 +208,47 @@ Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_cor
      - status
    * - vout_accuracy
      - VOUT, systematic plus 3 sigma mismatch, untrimmed, exact 0.6 V reference, both load ends and both supply ends (schematic transistors)
-     - 1.185 / 1.2 / 1.215
-     - 1.184 / 1.2 / 1.215
-     - 1.184 / 1.199 / 1.215
+     - 1.187 / 1.2 / 1.214
+     - 1.187 / 1.201 / 1.214
+     - 1.187 / 1.2 / 1.213
      - ≥ 1.176 and ≤ 1.224 V
      - extracted ldo_core, other blocks schematic
      - met
    * - phase_margin
      - regulation loop phase margin at 0.5 and 10 mA into 500 pF (extracted core)
-     - 75.73 / 79.11 / 82.49
-     - 79.32 / 81.63 / 83.94
-     - 71.64 / 76.68 / 81.73
+     - 75.31 / 78.65 / 81.98
+     - 78.92 / 81.22 / 83.51
+     - 71.18 / 76.13 / 81.08
      - ≥ 55 deg
      - extracted ldo_core, other blocks schematic
      - met
    * - psrr_100k
      - rejection of VIN ripple at 100 kHz, 10 mA (extracted core)
-     - 43.54
-     - 36.42
-     - 46.73
+     - 43.55
+     - 36.51
+     - 46.82
      - ≥ 26 dB
      - extracted ldo_core, other blocks schematic
      - met
    * - enable_to_regulation
      - EN to VOUT within 2% of its final value, 10 mA load (whole circuit, transistors)
-     - 3.142
-     - 4.628
-     - 2.144
+     - 4.409
+     - 6.383
+     - 2.896
      - ≤ 10 us
      - extracted ldo_core, other blocks schematic
      - met
    * - undershoot
      - VOUT undershoot for a 0.5 to 10 mA step with a 100 ns edge from the on-chip sink (extracted core)
-     - 167.7
-     - 129.3
-     - 198.6
+     - 111.9
+     - 83.27
+     - 138.9
      - ≤ 150 mV
      - extracted ldo_core, other blocks schematic
-     - missed, on signoff/pending: 198 mV at fast_hot and 168 mV at tt on the extracted core (130 mV at slow_cold), 157 mV at fast_hot on the schematic: the boost detector reaches full current 16 to 20 ns after fb moves, on about 3.5 uA of excess current into its nodes, and the layout adds 80 to 90 fF to them; six circuit attempts and three layout attempts are recorded in doc/design_notes.rst (Amplifier and loop); a trial sink of exactly the specified step (9.5 mA, 109 ns) still gave 162 mV at fast_hot, 200 pF more on VOUT gave 191 mV, and a higher clamp rest level gained 9 mV on the schematic
+     - met
    * - ground_current
      - current from VIN and VAUX less the load current, 0.5 mA load (transistors)
-     - 57.16
+     - 108.7
      - not run
      - not run
      - ≤ 120 uA
@@ -253,15 +256,15 @@ Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_cor
      - met
    * - shutdown_current
      - current from VIN and VAUX with EN low, at 85 C (transistors)
-     - 0.09496
-     - 0.03931
-     - 0.2315
+     - 0.09781
+     - 0.03994
+     - 0.2465
      - ≤ 1 uA
      - extracted ldo_core, other blocks schematic
      - met
    * - enable_to_regulation_tt
      - EN to VOUT within 2% of its final value, 10 mA load, whole circuit at the typical corner
-     - 3.142
+     - 4.409
      - not run
      - not run
      - ≤ 10 us
@@ -285,17 +288,17 @@ Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_cor
      - met
    * - selftest_count
      - sequencer count against the transistor-level EN to power-good time
-     - 0.2399
-     - 0.4363
-     - 0.005174
+     - 0.1183
+     - 0.4883
+     - 0.01093
      - ≤ 1 cycles
      - extracted ldo_core, other blocks schematic
      - met
    * - model_agreement
      - DC output error model against the transistor-level loop, at 0.5 and 10 mA
-     - 0.0007346 / 0.0009679 / 0.001201
-     - 0.0004241 / 0.002561 / 0.004698
-     - 0.0007354 / 0.001057 / 0.001378
+     - 9.512e-05 / 0.004181 / 0.008268
+     - 0.04212 / 0.05436 / 0.0666
+     - 1.637e-05 / 5.046e-05 / 8.456e-05
      - ≤ 3 mV
      - model against the extracted core
      - met
@@ -309,7 +312,7 @@ Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_cor
      - met
    * - sequencer_setup_slack
      - worst setup slack of the routed sequencer, slow and fast Liberty corners, 5% derate
-     - 8.01
+     - 8.003
      - not run
      - not run
      - ≥ 0 ns
@@ -317,7 +320,7 @@ Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_cor
      - met
    * - sequencer_hold_slack
      - worst hold slack of the routed sequencer, slow and fast Liberty corners, 5% derate
-     - 0.1265
+     - 0.1575
      - not run
      - not run
      - ≥ 0 ns
@@ -333,64 +336,80 @@ Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_cor
      - met
    * - enable_to_regulation_4us
      - 
-     - 3.142
-     - 4.628
-     - 2.144
+     - 4.409
+     - 6.383
+     - 2.896
      - ≤ 4 us
      - extracted ldo_core, other blocks schematic
      - stretch, missed
    * - psrr_1m
      - 
-     - 19.11
-     - 17.38
-     - 19.34
+     - 19.3
+     - 17.56
+     - 19.49
      - ≥ 20 dB
      - extracted ldo_core, other blocks schematic
      - stretch, missed
    * - sink_current_min
      - sink current with VOUT at 1.0 V
      - 11
-     - 9.889
-     - 12.49
+     - 9.926
+     - 12.45
      - ≥ 9.5 mA
      - schematic
      - met
    * - sink_current_max
      - sink current with VOUT at 1.2 V
-     - 11
-     - 9.893
-     - 12.5
+     - 11.01
+     - 9.93
+     - 12.46
      - ≤ 13 mA
      - schematic
      - met
    * - sink_edge
      - 10 to 90% edge of the sink current
-     - 77.9
-     - 89.48
-     - 66.39
-     - ≥ 60 and ≤ 100 ns
+     - 68.68
+     - 74.55
+     - 66.36
+     - ≥ 60 and ≤ 80 ns
+     - schematic
+     - met
+   * - sink_slope_ratio
+     - steepest slope of the sink current over its 10 to 90% mean slope
+     - 1.189
+     - 1.226
+     - 1.173
+     - ≤ 1.3
+     - schematic
+     - met
+   * - sink_ramp_current_settled
+     - error of the ramp current's set point (vx) when the ramp starts, against its final value
+     - 0.1048
+     - 0.1128
+     - 0.0651
+     - ≤ 1 %
      - schematic
      - met
    * - sink_precurrent
      - largest sink current from SINK_EN rising to the start of the ramp
-     - 0.01152
-     - 0.008486
-     - 0.01489
+     - 0.009518
+     - 0.006654
+     - 0.01289
      - ≤ 0.02 mA
      - schematic
      - met
    * - sink_fall_edge
      - 90 to 10% fall of the sink current after SINK_EN falls
-     - 78.32
-     - 88.57
-     - 67.85
+     - 77.47
+     - 87.36
+     - 69.5
      - ≥ 60 and ≤ 100 ns
      - schematic
      - met
    * - sink_current_min_hot
      - sink current with VOUT at 1.0 V, slow and hot at low supply
      - not run
-     - 9.562
+     - 9.537
      - not run
      - ≥ 9.5 mA
      - schematic
@@ -399,30 +418,46 @@ Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_cor
      - sink current with VOUT at 1.2 V, fast and cold at high supply
      - not run
      - not run
-     - 12.9
+     - 12.91
      - ≤ 13 mA
      - schematic
      - met
    * - sink_edge_hot
      - 10 to 90% edge of the sink current, slow and hot at low supply
      - not run
-     - 91.37
+     - 75.33
      - not run
-     - ≥ 60 and ≤ 100 ns
+     - ≥ 60 and ≤ 80 ns
      - schematic
      - met
    * - sink_edge_cold
      - 10 to 90% edge of the sink current, fast and cold at high supply
      - not run
      - not run
-     - 64.67
-     - ≥ 60 and ≤ 100 ns
+     - 65.02
+     - ≥ 60 and ≤ 80 ns
+     - schematic
+     - met
+   * - sink_slope_ratio_hot
+     - steepest slope of the sink current over its 10 to 90% mean slope, slow and hot at low supply
+     - not run
+     - 1.203
+     - not run
+     - ≤ 1.3
+     - schematic
+     - met
+   * - sink_slope_ratio_cold
+     - steepest slope of the sink current over its 10 to 90% mean slope, fast and cold at high supply
+     - not run
+     - not run
+     - 1.152
+     - ≤ 1.3
      - schematic
      - met
    * - sink_fall_edge_hot
      - 90 to 10% fall of the sink current, slow and hot at low supply
      - not run
-     - 95.07
+     - 89.38
      - not run
      - ≥ 60 and ≤ 100 ns
      - schematic
@@ -431,7 +466,7 @@ Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_cor
      - 90 to 10% fall of the sink current, fast and cold at high supply
      - not run
      - not run
-     - 63.03
+     - 68.89
      - ≥ 60 and ≤ 100 ns
      - schematic
      - met
@@ -439,15 +474,15 @@ Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_cor
      - largest sink current before the ramp starts, fast and cold at high supply
      - not run
      - not run
-     - 0.01519
+     - 0.01199
      - ≤ 0.02 mA
      - schematic
      - met
    * - sink_amp_phase_margin
      - phase margin of the sink's amplifier with its sink device and degeneration, sink on VOUT with 500 pF held by the regulator
-     - 62.83
-     - 59.35
-     - 66.96
+     - 88.04
+     - 86.12
+     - 89.82
      - ≥ 45 deg
      - extracted ldo_core, other blocks schematic
      - met
@@ -461,33 +496,49 @@ Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_cor
      - met
    * - phase_margin_mismatch
      - phase margin in every one of 20 mismatch samples at 0.5 and 10 mA, so that no sample runs the boost in regulation
-     - 74.98 / 79.4 / 84.18
-     - 78.11 / 81.85 / 85.86
-     - 70.96 / 77.04 / 82.72
+     - 72.05 / 77.55 / 83.41
+     - 74.33 / 80.4 / 85.35
+     - 68.89 / 75.52 / 82.1
      - ≥ 55 deg
      - extracted ldo_core, other blocks schematic
      - met
+   * - boost_idle_up
+     - boost output current into the gate in regulation, in every one of 20 mismatch samples, at 0.5 and 10 mA (amplifier and pass stage schematics: a DC state)
+     - 4.162e-05 / 5.044e-05 / 6.484e-05
+     - 8.276e-10 / 1.035e-09 / 1.41e-09
+     - 0.02496 / 0.0296 / 0.0373
+     - ≤ 100 nA
+     - schematic
+     - met
+   * - boost_idle_down
+     - pull-down boost current out of the gate in regulation, in every one of 20 mismatch samples, at 0.5 and 10 mA (amplifier and pass stage schematics: a DC state)
+     - 6.016 / 11.48 / 16.93
+     - 4.235 / 10.32 / 17.5
+     - 15.4 / 21.63 / 27.4
+     - ≤ 100 nA
+     - schematic
+     - met
    * - vaux_current
      - VAUX load at 0.5 mA, so that a later charge pump can supply it
-     - 47.13
-     - 33.46
-     - 71.04
+     - 48.65
+     - 34.17
+     - 74.48
      - ≤ 80 uA
      - extracted ldo_core, other blocks schematic
      - met
    * - startup_overshoot
      - VOUT overshoot after EN at 10 mA
-     - 0.0002528
-     - 1.29e-05
-     - 0.03449
+     - 0.1868
+     - 0.1399
+     - 0.3426
      - ≤ 24 mV
      - extracted ldo_core, other blocks schematic
      - met
    * - power_good_time
      - EN to PG rising at 10 mA
-     - 2.745
-     - 4.387
-     - 1.592
+     - 2.318
+     - 3.464
+     - 1.505
      - ≤ 10 us
      - extracted ldo_core, other blocks schematic
      - met
@@ -565,9 +616,9 @@ Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_cor
      - met
    * - atest_vout
      - VOUT excursion while SEL steps 00, 01, 00, 10, 01, 10 with ATEST precharged to 0 V or VAUX
-     - 4.409 / 5.425 / 6.425
-     - 3.318 / 5.243 / 7.188
-     - 4.34 / 5.048 / 5.299
+     - 3.807 / 5.153 / 6.434
+     - 3.306 / 5.231 / 7.173
+     - 3.799 / 4.729 / 5.342
      - ≤ 24 mV
      - extracted ldo_core, other blocks schematic
      - met
@@ -589,15 +640,15 @@ Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_cor
      - met
    * - sequencing_off
      - VOUT peak with EN low, either rail first, 1 and 100 us ramps
-     - 0.0001282 / 0.002883 / 0.005744
-     - 0.0001248 / 0.002405 / 0.004775
-     - 0.0006026 / 0.006894 / 0.006985
+     - 0.0001286 / 0.0001292 / 0.005773
+     - 0.0001259 / 0.002392 / 0.004801
+     - 0.0006028 / 0.0006028 / 0.007019
      - ≤ 0.1 V
      - extracted ldo_core, other blocks schematic
      - met
    * - sequencing_on
      - VOUT peak with EN high, either rail first, 1 and 100 us ramps
-     - 1.2 / 1.201 / 1.208
+     - 1.2 / 1.201 / 1.206
      - 1.2 / 1.201 / 1.202
      - 1.2 / 1.201 / 1.204
      - ≤ 1.26 V
@@ -605,16 +656,16 @@ Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_cor
      - met
    * - phase_margin_gm_sweep
      - phase margin with the amplifier's bias current 20% low and 20% high, at 0.5 and 10 mA
-     - 75.16 / 78.86 / 83.23
-     - 79.2 / 81.1 / 84.74
-     - 70.54 / 76.79 / 82.33
+     - 74.78 / 78.37 / 82.74
+     - 78.79 / 80.65 / 84.36
+     - 70.17 / 76.2 / 81.71
      - ≥ 55 deg
      - extracted ldo_core, other blocks schematic
      - met
    * - psrr_100k_slow_hot
      - rejection of VIN ripple at 100 kHz, 10 mA, slow transistors at 85 C and the lowest supplies
      - not run
-     - 32.55
+     - 32.8
      - not run
      - ≥ 26 dB
      - extracted ldo_core, other blocks schematic
@@ -623,7 +674,7 @@ Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_cor
      - rejection of VIN ripple at 100 kHz, 10 mA, fast transistors at 85 C with VIN 1.45 V and VAUX 3.0 V
      - not run
      - not run
-     - 31.76
+     - 31.75
      - ≥ 26 dB
      - extracted ldo_core, other blocks schematic
      - met
@@ -631,23 +682,23 @@ Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_cor
      - undershoot of the sink's load step, fast transistors at 85 C with VIN 1.45 V and VAUX 3.0 V
      - not run
      - not run
-     - 200.9
+     - 132.9
      - ≤ 150 mV
      - extracted ldo_core, other blocks schematic
-     - missed, on signoff/pending: the same cause as undershoot: 200 mV at fast_hot with VIN 1.45 V and VAUX 3.0 V on the extracted core
+     - met
    * - undershoot_mismatch
      - undershoot of the sink's load step in every one of 20 mismatch samples
-     - 160.5 / 169.2 / 175
+     - 87.46 / 111.2 / 126.6
      - not run
      - not run
      - ≤ 150 mV
      - extracted ldo_core, other blocks schematic
-     - missed, on signoff/pending: the same cause as undershoot: 162 to 175 mV over 20 mismatch samples at tt on the extracted core
+     - met
    * - release_overshoot
      - VOUT overshoot when the sink lets go, 10 to 0.5 mA
-     - 118.2
-     - 97.53
-     - 126
+     - 87.3
+     - 60.93
+     - 110.1
      - ≤ 150 mV
      - extracted ldo_core, other blocks schematic
      - met
@@ -699,6 +750,22 @@ Figures of a full ``signoff run`` of signoff/flashstart.toml and signoff/ldo_cor
      - ≥ 1
      - extracted ldo_core, other blocks schematic
      - met
+   * - model_line_regulation
+     - model's line regulation, VIN 1.45 to 1.95 V, less that of the transistor loop of bench dc at the same VIN ends, at 0.5 and 10 mA
+     - 0.007565 / 0.01121 / 0.01486
+     - 0.05582 / 0.06089 / 0.06595
+     - 0.01159 / 0.02447 / 0.03735
+     - ≤ 0.1 mV/V
+     - model against the extracted core
+     - met
+   * - model_agreement_mismatch
+     - DC output error model against the transistor-level loop at 0.5 and 10 mA, in every one of 20 mismatch samples
+     - 0.0001144 / 0.001283 / 0.0106
+     - not run
+     - not run
+     - ≤ 3 mV
+     - model against the extracted core
+     - met
 
 The drawn regulation core on its own, extracted, in the same run (``signoff run signoff/ldo_core.toml``, last line ``SIGNOFF PASS``):
 
@@ -716,9 +783,9 @@ The drawn regulation core on its own, extracted, in the same run (``signoff run 
      - status
    * - core_phase_margin
      - phase margin of the regulation core alone, bench bias and enables, 0.5 and 10 mA into 500 pF
-     - 76.42 / 79.8 / 83.19
-     - 79.69 / 82.93 / 86.18
-     - 74.04 / 77.37 / 80.69
+     - 75.99 / 79.33 / 82.67
+     - 79.38 / 82.59 / 85.8
+     - 73.47 / 76.73 / 79.99
      - ≥ 55 deg
      - layout
      - met

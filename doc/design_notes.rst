@@ -572,17 +572,47 @@ Boost 20 to 28 ns late on the extracted core, so the undershoot missed at every 
 
    The fix keeps attempt 6 and mends its faults. The pair (W 80 L 1, tail 12 uA at tt) runs into
    diodes (M55, M56), so its drains are low impedance and their capacitance costs no delay. M57
-   mirrors the vref side six times, through the cascode M58, into boost. There the threshold M62
-   takes the rest current, from a 1.8 V PMOS mirror on VIN (M61 to M63), so the up threshold costs
-   no VAUX current and keeps its headroom at VIN 1.45 V. The clamps M44 and M45 supply the rest
-   deficit from VIN and hold the nodes just under M23 and M38. The pull-down takes the fb side
-   twice (M59). M24 has a gain of 16, and M35 is now 2 uA. The dead zone, measured as the fb step
-   below vref at which the boost passes 40 uA with the gate held, is 19.5 to 26.5 mV over the
-   five corners and 13.5 to 26.5 mV over 12 mismatch samples at tt. The boost reaches 300 uA
-   about 5 mV further, where the first boost needed 15 mV. In the trial setup the undershoot fell
-   to 111.5 mV at fast_hot (89 to 127 mV over the five corners). The ground current at tt rose
-   from 57 to 107 uA (row ground_current, at most 120), mostly the mirrored rest current drawn
-   from VIN, and VAUX at fast_hot went from 71 to 75 uA.
+   mirrors the vref side six times, through the cascode M58, into boost, and M65 holds M56's drain
+   at the level of M57's so that the gain holds at slow_cold. The threshold M62 takes the rest
+   current from a 1.8 V low-threshold PMOS mirror on VIN (M61 to M63), so the up threshold costs no
+   VAUX current and keeps its headroom at VIN 1.45 V. The clamps M44 and M45 supply the rest
+   deficit from VIN and hold the nodes under M23 and M38. The pull-down takes the fb side twice
+   (M59). M24 has a gain of 16, and M35 is now 3 uA.
+
+   The dead zone is a ratio of currents, so it grows with temperature, and its spread under
+   mismatch is about 5 to 6 mV (16 samples at slow_cold). It is measured as the fb step below vref
+   at which the boost passes 40 uA with the gate held, in a trial bench of ldo_ea and ldo_bias.
+   Three settings were tried, each checked with bench boost_idle over 100 mismatch samples
+   (``signoff sim`` with ``--samples 100``) and on the trial load step at fast_hot.
+
+   1. Threshold at 0.78 of the mirrored rest current, dead zone 13.5 mV at slow_cold and 28 mV at
+      fast_hot: 118.7 mV, but the boost was on in regulation in 7 of 100 samples at slow_cold. An
+      earlier form of the design with a smaller dead zone gave phase margins down to -21 degrees
+      in bench loop over 20 samples at slow_cold.
+   2. An 18 mV offset from a resistor divider of vref on the boost pair, so that the dead zone is
+      mostly a fixed voltage: 20 to 30 mV over the five corners and 128 mV, and one of 100
+      samples at slow_cold still had the boost on. It needed 33 resistor units in the layout.
+   3. The threshold at 0.72 of the mirrored rest current, with no divider: 20.5 mV at slow_cold,
+      29 mV at tt and 38.5 mV at fast_hot, 135 mV, and no sample of 100 at slow_cold with the
+      boost on (at most 4 nA).
+
+   Setting 3 is kept. On the extracted core bench load_step gives 111.9 mV at tt, 83.3 mV at
+   slow_cold and 138.9 mV at fast_hot, 116.6 mV slow and hot and 132.9 mV fast and hot at low
+   supply, with the linear test sink. That meets the row of 150 mV at every corner, but not the
+   aim of 120 mV at fast_hot: the mismatch of the small reference devices M1, M3 and M56 sets the
+   dead zone, and a dead zone small enough for 120 mV at fast_hot leaves the boost on in
+   regulation in some samples at slow_cold. The ground current at tt rose from 57 to about 107 uA
+   (row ground_current, at most 120), mostly the mirrored rest current drawn from VIN.
+
+EN to 2% of 6.38 us at slow_cold after the boost redesign (row enable_to_regulation, at most 10)
+   The sign-off run of the final circuit gave 6.38 us at slow_cold and 4.41 us at tt, against 4.63
+   and 3.14 us before; the row is met. In bench startup at slow_cold on the extracted core the gate
+   starts to rise about 2.6 us after EN, where an earlier form of the redesign on the schematic
+   core started at 1.45 us. VOUT then rests near 1.158 V for about 1 us, 40 mV low, which is the
+   dead zone at -40 C seen at VOUT: the boost has let go, and the amplifier's class-A current
+   closes the rest. Two likely causes, neither tried yet: the larger dead zone that mismatch asked
+   for at -40 C, and about 0.8 pF that M60 (W 16 L 16) adds to ib_ea, which slows the amplifier's
+   bias at start-up. The stretch row (4 us) stays listed in signoff/pending.
 
 PSRR at 100 kHz of 24.9 dB at slow_cold (row psrr_100k, at least 26)
    VIN ripple reaches the gate through the pass device's Cgd, divided by the gate's total

@@ -24,8 +24,8 @@ their schematics.
      - Dead-zone boost in ldo_ea (up to about 300 uA into the gate while fb is more than about 16 mV
        low, none in regulation); pass array kept near 6 mm.
      - Row undershoot at every corner (bench load_step).
-     - Missed: 167.7 mV at tt, 129.3 at slow_cold and 198.6 at fast_hot on the extracted core
-       (limit 150); on signoff/pending with R11.
+     - Met since R21: 111.9 mV at tt, 83.3 at slow_cold and 138.9 at fast_hot on the extracted
+       core (limit 150).
    * - R2
      - The sink's spread made the undershoot row test a different step at each corner.
      - medium
@@ -146,9 +146,9 @@ findings are R10 to R20.
        kept to one short channel in the layout. Not enough: see the open rows.
      - Rows undershoot, undershoot_fast_low_supply and undershoot_mismatch (20 samples at tt) on
        the extracted core; bench load_step at the five crossings.
-     - Missed: 167.7, 129.3 and 198.6 mV at tt, slow_cold and fast_hot, 200.9 mV fast and hot at low
-       supply, 160.5 to 175.0 mV over 20 samples at tt, all on the extracted core; on
-       signoff/pending with the attempts in the design notes.
+     - Met since R21: 111.9, 83.3 and 138.9 mV at tt, slow_cold and fast_hot, 132.9 mV fast and
+       hot at low supply, at most 126.6 mV over 20 samples at tt, on the extracted core. The
+       margin for extraction asked here is 11 mV at fast_hot.
    * - R12
      - The test sink left its window at the crossings (9.39 to 13.15 mA, 45.5 to 112.7 ns), and
        then drew 0.5 to 0.9 mA before its ramp.
@@ -164,7 +164,8 @@ findings are R10 to R20.
      - No operating point converged without ngspice's transient fallback.
      - medium
      - The bias kick now fades with the bias current and run_lv follows en_hv; PG starts from a
-       .nodeset. The boost detector's clamps still defeat gmin and source stepping.
+       .nodeset. With the boost detector of R21 the schematic core converges by gmin stepping
+       (bench dc at tt); the extracted core still does not.
      - Rows loop_state_* and psrr_state_* hold the state the AC benches linearise about.
      - Open: seven benches still take the transient operating point (signoff/pending
        operating-point); the state rows are met at every corner (VOUT 1.200 V, PG and bias_ok
@@ -219,4 +220,53 @@ findings are R10 to R20.
      - Rows sink_amp_phase_margin and follower_phase_margin, at least 45 degrees, every corner.
      - Met: sink amplifier 62.8, 59.3 and 67.0 degrees, follower 92.7, 92.5 and 93.0 degrees at tt,
        slow_cold and fast_hot (limit 45).
-
+   * - R21
+     - The boost acted 20 to 28 ns after fb left its dead zone, so the extracted core undershot
+       167.7 mV at tt and 198.6 mV at fast_hot; its detector charged about 110 fF across 0.27 V
+       with at most 3.5 uA of excess current.
+     - high
+     - The boost pair runs into diodes, and its vref side is mirrored six times through a cascode
+       into the detector node, where a threshold current from a low-threshold 1.8 V mirror on VIN
+       takes the rest current. The node is charged by six times the pair's signal and the
+       threshold costs no VAUX current. The dead zone is set for mismatch at -40 C. The detector's
+       nodes are labelled and kept on one short channel in the layout (27, 45, 24 and 19 fF).
+     - Rows undershoot, undershoot_fast_low_supply and undershoot_mismatch on the extracted core;
+       rows boost_idle_up and boost_idle_down (bench boost_idle, 20 samples, every corner, both
+       loads); phase_margin_mismatch.
+     - Met: undershoot 111.9 mV at tt, 83.3 at slow_cold and 138.9 at fast_hot, 132.9 fast and hot at low supply, at most 126.6 over 20 samples at tt (limit 150); the aim of 120 mV is missed at fast_hot (see the design notes); boost currents in regulation at most 0.04 nA up and 27.4 nA down over 20 samples at every corner and both loads (limit 100); phase margin over mismatch at least 68.9 degrees. EN to 2% slowed to 6.38 us at slow_cold (limit 10).
+   * - R22
+     - The test sink's current rose as an RC charge, 4.5 times steeper at its start than the
+       specified 0.5 to 10 mA in 100 ns, and its 64 ns edge met the old 60 to 100 ns row.
+     - high
+     - A linear ramp: a slew-limited follower on gate-oxide capacitance, its tail set by an
+       n-diffusion reference with a PTAT offset; edge rows tightened to 80 ns and a slope row
+       added.
+     - Rows sink_edge and sink_slope_ratio (at most 1.3 times the 10 to 90% mean) at every corner
+       and their hot and cold rows; sink_current_min and sink_current_max.
+     - Met: edge 66.4 to 74.6 ns at the three corners (limits 60 and 80), slope ratio 1.17 to 1.23 (limit 1.3), current 9.93 to 12.46 mA. A case outside the rows, fast and cold with high passives, gives a ratio of 1.36 (signoff/pending).
+   * - R23
+     - The model's line regulation was about 100 times too small (0.010 against 1.52 mV/V at
+       fast_hot, 10 mA).
+     - medium
+     - The pass stage is simulated at both ends of VIN, the clamp's leak looked up by VIN and load,
+       on bench dc's own deck so that each mismatch sample draws the same devices.
+     - Row model_line_regulation (model against bench dc, at most 0.1 mV/V, every corner, both
+       loads).
+     - Met: the model's line regulation within 0.015, 0.066 and 0.037 mV/V of bench dc at tt, slow_cold and fast_hot (limit 0.1).
+   * - R24
+     - LIMIT covered the PG-to-2% gap at 10 mA, but the test counts EN to PG at 0.5 mA, so a part
+       settling after 10 us could pass.
+     - high
+     - LIMIT is 10 us less one clock less the largest gap from PG at 0.5 mA to 2% at 10 mA over
+       the corners, the crossings and mismatch samples at slow_cold.
+     - ``make limits`` (doc/tester_limits.rst names the worst case); rows selftest_pass and
+       selftest_count at the test's load.
+     - LIMIT from the last make limits, named in doc/tester_limits.rst; selftest met at every corner (count within 0.49 cycles).
+   * - R25
+     - The planted fb tap fault changed only the schematic, so model agreement failed for a
+       reason that is LVS's; and the model row could not see a wrong offset term.
+     - medium
+     - The tap slip is made in the schematic, its generator and the layout, and its fault names
+       vout_sel10; a model row over mismatch samples.
+     - The [[fault]] on vout_sel10; row model_agreement_mismatch (20 samples at tt, both loads).
+     - Met: the fault fails vout_sel10; model agreement within 0.011 mV over 20 samples at tt (limit 3).

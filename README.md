@@ -11,11 +11,14 @@ VOUT). A PMOS-input folded-cascode error amplifier on VAUX drives its gate above
 Cp of 25 pF from gate to ground sets the dominant pole, and a 3.2 pF feed-forward capacitor
 across the upper divider adds a zero near crossover, so fb leads VOUT. Both shape the loop: Cp
 for the phase margin, the feed-forward capacitor for the phase margin and for how early the boost
-sees a load step. A dead-zone boost in the amplifier adds up to about 300 uA into the gate while fb
-lies more than about 16 mV below vref, and a matching pull-down acts while fb lies well above it,
-so Cp slews fast at start-up and after a load step while the small-signal Gm stays modest. The
-boost detector's nodes are clamped just under conduction, so the boost starts within a few ns of
-leaving the dead zone. While fb lies well above vref, the pull-down also discharges VOUT by up to
+sees a load step. A dead-zone boost in the amplifier adds up to about 300 uA into the gate while fb lies
+more than 20 to 38 mV below vref (less when cold), and a matching pull-down acts while fb lies
+well above it, so Cp slews fast at start-up and after a load step while the small-signal Gm stays
+modest. The boost's own input pair runs into diodes, and its vref side is mirrored six times
+into the detector node ahead of the threshold, a current from a low-threshold 1.8 V mirror on
+VIN. The threshold and the rest clamps cost no VAUX current, and the detector node is charged by
+six times the pair's signal current. The boost reaches full current within a few mV of its
+threshold. While fb lies well above vref, the pull-down also discharges VOUT by up to
 a few mA, since the follower can only source. A 3.6 pF capacitor from VIN into the load mirror's
 diode cancels the VIN ripple that the pass array's Cgd injects into the gate. A diode from the
 gate to VIN keeps the gate within about 1 V of VIN in dropout, so VOUT leaves dropout without
@@ -52,7 +55,7 @@ from the start-up bench, and writes them to `doc/tester_limits.rst`, the datashe
         +---------------+  pg_rise / pg_fall against vref      |              |
         |   ldo_pgood   |<--------------------------------------              |
         +---------------+--> PG (VIN level, 96% rising, 84% falling)          |
-        +---------------+  sink 9.5-13 mA, 60-100 ns edge <-------------------+
+        +---------------+  sink 9.5-13 mA, linear 60-80 ns <------------------+
         |   ldo_test    |  mux: gate / fb -> ATEST   (SINK_EN, SEL1:0)
         +---------------+
  ldo_selftest (SystemVerilog, 10 MHz clk): start -> en ... pg -> count, sink_en, pg_drop, pass, done
@@ -76,8 +79,8 @@ from the start-up bench, and writes them to `doc/tester_limits.rst`, the datashe
 With EN low, or with either rail absent, every current path from VAUX is off, the gate is held at
 VSS from the VIN side and PG is low. The select inputs reach the gate and fb through a 1 Mohm or
 larger resistor, so changing SEL while the regulator runs keeps VOUT within its window. The test
-sink draws 9.5 to 13 mA from VOUT with a 60 to 100 ns edge, which is the load step of the
-undershoot row.
+sink draws 9.5 to 13 mA from VOUT on a linear ramp with a 60 to 80 ns edge, which is the load
+step of the undershoot row.
 
 The sequencer ldo_selftest counts 100 ns clock cycles from its en output to the synchronised PG,
 then switches the sink on, watches PG for 32 cycles and samples it. It sets pass when PG stayed
@@ -105,46 +108,52 @@ which the extracted core misses.
 
 <!-- RESULTS_TABLE begin: written by scripts/results_table.py, do not edit -->
 
-Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit 3345eb9 (the commit that carries these tables changes documentation only), fixed seeds; last line `SIGNOFF OPEN`.
+Figures of Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit 047bdce (the commit that carries these tables changes documentation, schematic comments and the sequencer's LIMIT from `make limits`), fixed seeds; last line `SIGNOFF PASS`.; last line `SIGNOFF PASS`.
 
 | row | limit | tt | slow_cold | fast_hot | view | status |
 |---|---|---|---|---|---|---|
-| vout_accuracy | ≥ 1.176 and ≤ 1.224 V | 1.185 to 1.215 | 1.184 to 1.215 | 1.184 to 1.215 | extracted ldo_core, other blocks schematic | met |
-| phase_margin | ≥ 55 deg | 75.73 | 79.32 | 71.64 | extracted ldo_core, other blocks schematic | met |
-| psrr_100k | ≥ 26 dB | 43.54 | 36.42 | 46.73 | extracted ldo_core, other blocks schematic | met |
-| enable_to_regulation | ≤ 10 us | 3.142 | 4.628 | 2.144 | extracted ldo_core, other blocks schematic | met |
-| undershoot | ≤ 150 mV | 167.7 | 129.3 | 198.6 | extracted ldo_core, other blocks schematic | missed, on signoff/pending: 198 mV at fast_hot and 168 mV at tt on the extracted core (130 mV at slow_cold), 157 mV at fast_hot on the schematic: the boost detector reaches full current 16 to 20 ns after fb moves, on about 3.5 uA of excess current into its nodes, and the layout adds 80 to 90 fF to them; six circuit attempts and three layout attempts are recorded in doc/design_notes.rst (Amplifier and loop); a trial sink of exactly the specified step (9.5 mA, 109 ns) still gave 162 mV at fast_hot, 200 pF more on VOUT gave 191 mV, and a higher clamp rest level gained 9 mV on the schematic |
-| ground_current | ≤ 120 uA | 57.16 | not run | not run | extracted ldo_core, other blocks schematic | met |
-| shutdown_current | ≤ 1 uA | 0.09496 | 0.03931 | 0.2315 | extracted ldo_core, other blocks schematic | met |
-| enable_to_regulation_tt | ≤ 10 us | 3.142 | not run | not run | extracted ldo_core, other blocks schematic | met |
+| vout_accuracy | ≥ 1.176 and ≤ 1.224 V | 1.187 to 1.214 | 1.187 to 1.214 | 1.187 to 1.213 | extracted ldo_core, other blocks schematic | met |
+| phase_margin | ≥ 55 deg | 75.31 | 78.92 | 71.18 | extracted ldo_core, other blocks schematic | met |
+| psrr_100k | ≥ 26 dB | 43.55 | 36.51 | 46.82 | extracted ldo_core, other blocks schematic | met |
+| enable_to_regulation | ≤ 10 us | 4.409 | 6.383 | 2.896 | extracted ldo_core, other blocks schematic | met |
+| undershoot | ≤ 150 mV | 111.9 | 83.27 | 138.9 | extracted ldo_core, other blocks schematic | met |
+| ground_current | ≤ 120 uA | 108.7 | not run | not run | extracted ldo_core, other blocks schematic | met |
+| shutdown_current | ≤ 1 uA | 0.09781 | 0.03994 | 0.2465 | extracted ldo_core, other blocks schematic | met |
+| enable_to_regulation_tt | ≤ 10 us | 4.409 | not run | not run | extracted ldo_core, other blocks schematic | met |
 | bias_startup | ≤ 2 us | 0.5887 | 0.7611 | 0.4573 | schematic | met |
 | selftest_pass | ≥ 1 | 1 | 1 | 1 | extracted ldo_core, other blocks schematic | met |
-| selftest_count | ≤ 1 cycles | 0.2399 | 0.4363 | 0.005174 | extracted ldo_core, other blocks schematic | met |
-| model_agreement | ≤ 3 mV | 0.001201 | 0.004698 | 0.001378 | model against the extracted core | met |
+| selftest_count | ≤ 1 cycles | 0.1183 | 0.4883 | 0.01093 | extracted ldo_core, other blocks schematic | met |
+| model_agreement | ≤ 3 mV | 0.008268 | 0.0666 | 8.456e-05 | model against the extracted core | met |
 | sequencer_bench | ≤ 0 | 0 | not run | not run | RTL in Icarus | met |
-| sequencer_setup_slack | ≥ 0 ns | 8.01 | not run | not run | routed sequencer, sky130hd | met |
-| sequencer_hold_slack | ≥ 0 ns | 0.1265 | not run | not run | routed sequencer, sky130hd | met |
+| sequencer_setup_slack | ≥ 0 ns | 8.003 | not run | not run | routed sequencer, sky130hd | met |
+| sequencer_hold_slack | ≥ 0 ns | 0.1575 | not run | not run | routed sequencer, sky130hd | met |
 | sequencer_route | ≤ 0 | 0 | not run | not run | routed sequencer, sky130hd | met |
-| enable_to_regulation_4us | ≤ 4 us | 3.142 | 4.628 | 2.144 | extracted ldo_core, other blocks schematic | stretch, missed |
-| psrr_1m | ≥ 20 dB | 19.11 | 17.38 | 19.34 | extracted ldo_core, other blocks schematic | stretch, missed |
-| sink_current_min | ≥ 9.5 mA | 11 | 9.889 | 12.49 | schematic | met |
-| sink_current_max | ≤ 13 mA | 11 | 9.893 | 12.5 | schematic | met |
-| sink_edge | ≥ 60 and ≤ 100 ns | 77.9 | 89.48 | 66.39 | schematic | met |
-| sink_precurrent | ≤ 0.02 mA | 0.01152 | 0.008486 | 0.01489 | schematic | met |
-| sink_fall_edge | ≥ 60 and ≤ 100 ns | 78.32 | 88.57 | 67.85 | schematic | met |
-| sink_current_min_hot | ≥ 9.5 mA | not run | 9.562 | not run | schematic | met |
-| sink_current_max_cold | ≤ 13 mA | not run | not run | 12.9 | schematic | met |
-| sink_edge_hot | ≥ 60 and ≤ 100 ns | not run | 91.37 | not run | schematic | met |
-| sink_edge_cold | ≥ 60 and ≤ 100 ns | not run | not run | 64.67 | schematic | met |
-| sink_fall_edge_hot | ≥ 60 and ≤ 100 ns | not run | 95.07 | not run | schematic | met |
-| sink_fall_edge_cold | ≥ 60 and ≤ 100 ns | not run | not run | 63.03 | schematic | met |
-| sink_precurrent_cold | ≤ 0.02 mA | not run | not run | 0.01519 | schematic | met |
-| sink_amp_phase_margin | ≥ 45 deg | 62.83 | 59.35 | 66.96 | extracted ldo_core, other blocks schematic | met |
+| enable_to_regulation_4us | ≤ 4 us | 4.409 | 6.383 | 2.896 | extracted ldo_core, other blocks schematic | stretch, missed |
+| psrr_1m | ≥ 20 dB | 19.3 | 17.56 | 19.49 | extracted ldo_core, other blocks schematic | stretch, missed |
+| sink_current_min | ≥ 9.5 mA | 11 | 9.926 | 12.45 | schematic | met |
+| sink_current_max | ≤ 13 mA | 11.01 | 9.93 | 12.46 | schematic | met |
+| sink_edge | ≥ 60 and ≤ 80 ns | 68.68 | 74.55 | 66.36 | schematic | met |
+| sink_slope_ratio | ≤ 1.3 | 1.189 | 1.226 | 1.173 | schematic | met |
+| sink_ramp_current_settled | ≤ 1 % | 0.1048 | 0.1128 | 0.0651 | schematic | met |
+| sink_precurrent | ≤ 0.02 mA | 0.009518 | 0.006654 | 0.01289 | schematic | met |
+| sink_fall_edge | ≥ 60 and ≤ 100 ns | 77.47 | 87.36 | 69.5 | schematic | met |
+| sink_current_min_hot | ≥ 9.5 mA | not run | 9.537 | not run | schematic | met |
+| sink_current_max_cold | ≤ 13 mA | not run | not run | 12.91 | schematic | met |
+| sink_edge_hot | ≥ 60 and ≤ 80 ns | not run | 75.33 | not run | schematic | met |
+| sink_edge_cold | ≥ 60 and ≤ 80 ns | not run | not run | 65.02 | schematic | met |
+| sink_slope_ratio_hot | ≤ 1.3 | not run | 1.203 | not run | schematic | met |
+| sink_slope_ratio_cold | ≤ 1.3 | not run | not run | 1.152 | schematic | met |
+| sink_fall_edge_hot | ≥ 60 and ≤ 100 ns | not run | 89.38 | not run | schematic | met |
+| sink_fall_edge_cold | ≥ 60 and ≤ 100 ns | not run | not run | 68.89 | schematic | met |
+| sink_precurrent_cold | ≤ 0.02 mA | not run | not run | 0.01199 | schematic | met |
+| sink_amp_phase_margin | ≥ 45 deg | 88.04 | 86.12 | 89.82 | extracted ldo_core, other blocks schematic | met |
 | follower_phase_margin | ≥ 45 deg | 92.74 | 92.49 | 93.01 | extracted ldo_core, other blocks schematic | met |
-| phase_margin_mismatch | ≥ 55 deg | 74.98 | 78.11 | 70.96 | extracted ldo_core, other blocks schematic | met |
-| vaux_current | ≤ 80 uA | 47.13 | 33.46 | 71.04 | extracted ldo_core, other blocks schematic | met |
-| startup_overshoot | ≤ 24 mV | 0.0002528 | 1.29e-05 | 0.03449 | extracted ldo_core, other blocks schematic | met |
-| power_good_time | ≤ 10 us | 2.745 | 4.387 | 1.592 | extracted ldo_core, other blocks schematic | met |
+| phase_margin_mismatch | ≥ 55 deg | 72.05 | 74.33 | 68.89 | extracted ldo_core, other blocks schematic | met |
+| boost_idle_up | ≤ 100 nA | 6.484e-05 | 1.41e-09 | 0.0373 | schematic | met |
+| boost_idle_down | ≤ 100 nA | 16.93 | 17.5 | 27.4 | schematic | met |
+| vaux_current | ≤ 80 uA | 48.65 | 34.17 | 74.48 | extracted ldo_core, other blocks schematic | met |
+| startup_overshoot | ≤ 24 mV | 0.1868 | 0.1399 | 0.3426 | extracted ldo_core, other blocks schematic | met |
+| power_good_time | ≤ 10 us | 2.318 | 3.464 | 1.505 | extracted ldo_core, other blocks schematic | met |
 | pg_through_step | ≥ 1 | 1 | 1 | 1 | extracted ldo_core, other blocks schematic | met |
 | pg_rise_trip | ≥ 94.5 and ≤ 97.5 % | 96.41 | 96.53 | 96.36 | schematic | met |
 | pg_fall_trip | ≥ 82 and ≤ 86 % | 84.02 | 83.91 | 84.17 | schematic | met |
@@ -154,23 +163,25 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
 | pg_fall_trip_mismatch | ≥ 82 and ≤ 85.5 % | 83.24 to 84.86 | not run | not run | schematic | met |
 | pg_startup_glitch_mismatch | ≤ 0.1 V | 2.376e-08 | not run | not run | schematic | met |
 | pg_edges | ≥ 2 and ≤ 2 | 2 | not run | not run | schematic | met |
-| atest_vout | ≤ 24 mV | 6.425 | 7.188 | 5.299 | extracted ldo_core, other blocks schematic | met |
+| atest_vout | ≤ 24 mV | 6.434 | 7.173 | 5.342 | extracted ldo_core, other blocks schematic | met |
 | atest_pg | ≥ 1 | 1 | 1 | 1 | extracted ldo_core, other blocks schematic | met |
 | vout_sel10 | ≥ 1.176 and ≤ 1.224 V | 1.2 | 1.2 | 1.2 | extracted ldo_core, other blocks schematic | met |
-| sequencing_off | ≤ 0.1 V | 0.005744 | 0.004775 | 0.006985 | extracted ldo_core, other blocks schematic | met |
-| sequencing_on | ≤ 1.26 V | 1.208 | 1.202 | 1.204 | extracted ldo_core, other blocks schematic | met |
-| phase_margin_gm_sweep | ≥ 55 deg | 75.16 | 79.2 | 70.54 | extracted ldo_core, other blocks schematic | met |
-| psrr_100k_slow_hot | ≥ 26 dB | not run | 32.55 | not run | extracted ldo_core, other blocks schematic | met |
-| psrr_100k_fast_low_supply | ≥ 26 dB | not run | not run | 31.76 | extracted ldo_core, other blocks schematic | met |
-| undershoot_fast_low_supply | ≤ 150 mV | not run | not run | 200.9 | extracted ldo_core, other blocks schematic | missed, on signoff/pending: the same cause as undershoot: 200 mV at fast_hot with VIN 1.45 V and VAUX 3.0 V on the extracted core |
-| undershoot_mismatch | ≤ 150 mV | 175 | not run | not run | extracted ldo_core, other blocks schematic | missed, on signoff/pending: the same cause as undershoot: 162 to 175 mV over 20 mismatch samples at tt on the extracted core |
-| release_overshoot | ≤ 150 mV | 118.2 | 97.53 | 126 | extracted ldo_core, other blocks schematic | met |
+| sequencing_off | ≤ 0.1 V | 0.005773 | 0.004801 | 0.007019 | extracted ldo_core, other blocks schematic | met |
+| sequencing_on | ≤ 1.26 V | 1.206 | 1.202 | 1.204 | extracted ldo_core, other blocks schematic | met |
+| phase_margin_gm_sweep | ≥ 55 deg | 74.78 | 78.79 | 70.17 | extracted ldo_core, other blocks schematic | met |
+| psrr_100k_slow_hot | ≥ 26 dB | not run | 32.8 | not run | extracted ldo_core, other blocks schematic | met |
+| psrr_100k_fast_low_supply | ≥ 26 dB | not run | not run | 31.75 | extracted ldo_core, other blocks schematic | met |
+| undershoot_fast_low_supply | ≤ 150 mV | not run | not run | 132.9 | extracted ldo_core, other blocks schematic | met |
+| undershoot_mismatch | ≤ 150 mV | 126.6 | not run | not run | extracted ldo_core, other blocks schematic | met |
+| release_overshoot | ≤ 150 mV | 87.3 | 60.93 | 110.1 | extracted ldo_core, other blocks schematic | met |
 | loop_state_vout | ≥ 1.176 and ≤ 1.224 V | 1.2 | 1.2 | 1.2 | extracted ldo_core, other blocks schematic | met |
 | loop_state_pg | ≥ 1 | 1 | 1 | 1 | extracted ldo_core, other blocks schematic | met |
 | loop_state_bias_ok | ≥ 1 | 1 | 1 | 1 | extracted ldo_core, other blocks schematic | met |
 | psrr_state_vout | ≥ 1.176 and ≤ 1.224 V | 1.2 | 1.2 | 1.2 | extracted ldo_core, other blocks schematic | met |
 | psrr_state_pg | ≥ 1 | 1 | 1 | 1 | extracted ldo_core, other blocks schematic | met |
 | psrr_state_bias_ok | ≥ 1 | 1 | 1 | 1 | extracted ldo_core, other blocks schematic | met |
+| model_line_regulation | ≤ 0.1 mV/V | 0.01486 | 0.06595 | 0.03735 | model against the extracted core | met |
+| model_agreement_mismatch | ≤ 3 mV | 0.0106 | not run | not run | model against the extracted core | met |
 
 Notes of the same run:
 
@@ -186,11 +197,14 @@ Notes of the same run:
 - ldo_test: simulated from the SPICE netlist, with no layout extracted
 - sink_current_min_hot: the sink's resistor is highest at 85 C with high passives, which only slow_cold carries
 - sink_current_max_cold: the sink's resistor is lowest at -40 C with low passives, which only fast_hot carries
-- sink_edge_hot: the ramp's resistor is highest at 85 C with high passives, which only slow_cold carries
-- sink_edge_cold: the ramp's resistor is lowest at -40 C with low passives, which only fast_hot carries
-- sink_fall_edge_hot: the ramp's resistor is highest at 85 C with high passives, which only slow_cold carries
-- sink_fall_edge_cold: the ramp's resistor is lowest at -40 C with low passives, which only fast_hot carries
+- sink_edge_hot: the ramp current's resistor is highest at 85 C with high passives, which only slow_cold carries
+- sink_edge_cold: the ramp current's resistor is lowest at -40 C with low passives, which only fast_hot carries
+- sink_slope_ratio_hot: the ramp follower's rounding grows with temperature, and the ramp current is lowest at 85 C with high passives, which only slow_cold carries
+- sink_slope_ratio_cold: the ramp current is highest at -40 C with low passives, which only fast_hot carries
+- sink_fall_edge_hot: the ramp current's resistor is highest at 85 C with high passives, which only slow_cold carries
+- sink_fall_edge_cold: the ramp current's resistor is lowest at -40 C with low passives, which only fast_hot carries
 - sink_precurrent_cold: the preset replica draws most with fast transistors, and -40 C moves only the fast corner's temperature
+- ldo_bias, ldo_ea, ldo_pass: simulated from the SPICE netlist, with no layout extracted
 - ldo_pass, ldo_bias, ldo_pgood: simulated from the SPICE netlist, with no layout extracted
 - pg_rise_trip_mismatch: mismatch at the typical corner; the nominal trips hold at every corner in pg_rise_trip
 - pg_fall_trip_mismatch: mismatch at the typical corner; the nominal trips hold at every corner in pg_fall_trip
@@ -201,6 +215,7 @@ Notes of the same run:
 - psrr_100k_fast_low_supply: the fast and hot crossing at low supply moves only the fast corner's supplies
 - undershoot_fast_low_supply: the fast and hot crossing at low supply moves only the fast corner's supplies
 - undershoot_mismatch: mismatch is drawn about the typical corner
+- model_agreement_mismatch: mismatch at the typical corner; the nominal model holds at every corner in model_agreement
 - bench dc: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
 - bench loop: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
 - bench psrr: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
@@ -274,16 +289,17 @@ that everything that failed is listed in `signoff/pending`.
 | `make flow` | runs the sequencer through the stock OpenROAD flow in `build/flow` and prints its slack and violations, as bench sequencer_flow does (about 100 s on two threads) |
 | `make flow-png` | draws the routed sequencer into `doc/img/ldo_selftest_layout.png`, running the flow first if needed |
 | `make crossings` | runs each block's shortest bench at the crossing corners and writes `doc/crossings.rst` (outside CI) |
-| `make limits` | runs start-up and the model at the three corners and five crossings and the model's block simulations over 30 mismatch samples, then writes `doc/tester_limits.rst`, the datasheet's limits and `rtl/ldo_selftest_limits.sv` (outside CI) |
+| `make limits` | runs start-up and the model at the three corners and five crossings, start-up over 10 mismatch samples at the corner with the largest PG-to-2% gap and the model over 20 mismatch samples at tt, then writes `doc/tester_limits.rst`, the datasheet's limits and `rtl/ldo_selftest_limits.sv` (outside CI) |
 | `make noise` | runs the `.noise` estimate and the poly resistor check at tt, slow_cold and fast_hot and writes *Output noise* in `doc/` (outside CI) |
 | `python3 scripts/datasheet_tables.py --run TEXT` | rewrites the datasheet's electrical characteristics from the last `signoff run` of both configurations |
 | `python3 scripts/results_table.py --run TEXT` | rewrites the results table above from the last `signoff run signoff/flashstart.toml` in `build/signoff/flashstart`, naming the run as TEXT |
 
 CI runs `.ci/run`, which installs the Python packages, prints `signoff/pending` and calls
 `make test`. In a fresh clone with an empty HOME and nothing beside it, on 8 cores, `make test`
-took 967 s (about 16 minutes for the whole script), of which the specification rows of
-`signoff/flashstart.toml` took 871 s, its three planted faults 48 s, and the whole run of
-`signoff/ldo_core.toml` under a minute.
+took 3338 s (about 56 minutes), above the 30 minutes that CI aims at, with `make limits` running
+on the same machine for its last 13 minutes. Bench dc took 2350 s of it: its row vout_accuracy
+runs 480 mismatch and supply cases, and each takes ngspice's transient operating point on the
+extracted core.
 
 ## Layout of the repository
 
