@@ -809,61 +809,61 @@ commands that made them in the tester limits document (doc/tester_limits.rst).
      - line regulation, transistors (mV/V)
      - model error (mV)
    * - tt
-     - 1.19991
-     - 1.19989
-     - -0.020
-     - 0.381
-     - 0.379
-     - 0.0033
+     - 1.19985
+     - 1.19982
+     - -0.025
+     - 0.359
+     - 0.352
+     - 0.0083
    * - slow_cold
-     - 1.19992
-     - 1.19990
-     - -0.024
-     - 0.026
-     - 0.020
-     - 0.0037
+     - 1.19980
+     - 1.19977
+     - -0.031
+     - -0.007
+     - -0.063
+     - 0.0665
    * - fast_hot
-     - 1.19968
-     - 1.19963
-     - -0.051
-     - 1.549
-     - 1.508
+     - 1.19980
+     - 1.19976
+     - -0.039
+     - 1.531
+     - 1.494
      - 0.0001
    * - ss_hot
-     - 1.19976
-     - 1.19887
-     - -0.885
-     - 1.747
-     - 1.700
-     - 0.0236
+     - 1.19944
+     - 1.19853
+     - -0.903
+     - 1.657
+     - 1.590
+     - 0.0336
    * - ff_hot_low
-     - 1.19964
-     - 1.19876
-     - -0.882
-     - 1.717
-     - 1.675
-     - 0.0211
+     - 1.19972
+     - 1.19884
+     - -0.877
+     - 1.696
+     - 1.663
+     - 0.0194
    * - ff_cold_high
+     - 1.20000
      - 1.19999
-     - 1.19998
      - -0.009
-     - 0.027
-     - 0.027
-     - 0.0027
+     - 0.023
+     - 0.023
+     - 0.0008
    * - ss_low_rc
-     - 1.19992
-     - 1.19989
-     - -0.024
-     - 0.022
-     - 0.022
-     - 0.0024
+     - 1.19981
+     - 1.19978
+     - -0.030
+     - -0.008
+     - -0.011
+     - 0.0062
    * - ff_high_rc
-     - 1.19967
-     - 1.19962
-     - -0.049
-     - 1.937
-     - 1.874
-     - 0.0001
+     - 1.19978
+     - 1.19974
+     - -0.039
+     - 1.921
+     - 1.877
+     - 0.0075
 
 Line regulation is given at 10 mA. Over 20 fixed-seed mismatch samples at tt, the model
 follows each sample's offset and divider ratio, and its VOUT spreads by the 3-sigma
@@ -877,13 +877,13 @@ figures below; the accuracy row above is judged on the transistors instead.
      - VOUT 3 sigma (mV)
      - largest model error (mV)
    * - 0.5
-     - 2.414
-     - 15.12
-     - 0.0060
+     - 1.967
+     - 12.97
+     - 0.0106
    * - 10
-     - 2.414
-     - 15.11
-     - 0.0041
+     - 1.967
+     - 12.96
+     - 0.0061
 
 
 .. MODEL end
@@ -1010,20 +1010,20 @@ three sign-off corners, the five crossings and over mismatch, and writes doc/tes
      - unit
      - derivation
    * - VOUT at 0.5 mA
-     - 1.1784
-     - 1.2216
+     - 1.1786
+     - 1.2214
      - V
      - the specification's window less the model's error, the model's span over the corners and 2 mV of tester accuracy on each side
    * - VOUT at 10 mA
-     - 1.1792
-     - 1.2208
+     - 1.1795
+     - 1.2205
      - V
      - the specification's window less the model's error, the model's span over the corners and 2 mV of tester accuracy on each side
    * - count
      -
-     - 80
+     - 64
      - cycles
-     - 10 us less one clock, less the largest gap from PG rising at 0.5 mA to VOUT within 2% at 10 mA (1.821 us at slow_cold sample 5); it is LIMIT of the sequencer
+     - 10 us less one clock, less the largest gap from PG rising at 0.5 mA to VOUT within 2% at 10 mA (3.432 us at slow_cold sample 1); it is LIMIT of the sequencer
    * - pass
      - 1
      -

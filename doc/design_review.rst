@@ -261,7 +261,7 @@ findings are R10 to R20.
        the corners, the crossings and mismatch samples at slow_cold.
      - ``make limits`` (doc/tester_limits.rst names the worst case); rows selftest_pass and
        selftest_count at the test's load.
-     - LIMIT from the last make limits, named in doc/tester_limits.rst; selftest met at every corner (count within 0.49 cycles).
+     - LIMIT = 64 (89 before), from a largest gap of 3.432 us in slow_cold sample 1 (doc/tester_limits.rst, make limits on the final circuit); selftest met at every corner, count at most 34 and within 0.49 cycles.
    * - R25
      - The planted fb tap fault changed only the schematic, so model agreement failed for a
        reason that is LVS's; and the model row could not see a wrong offset term.

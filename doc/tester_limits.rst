@@ -17,9 +17,9 @@ EN to 2% within 10 us at every corner, crossing and mismatch sample below. The
 start-up bench loads VOUT with a resistor, which draws a little less than 0.5 mA below
 regulation and so gives PG slightly early and the gap slightly long.
 
-   LIMIT = floor((10 us - 0.1 us - 1.821 us) / 0.1 us) = 80
+   LIMIT = floor((10 us - 0.1 us - 3.432 us) / 0.1 us) = 64
 
-The worst case is slow_cold sample 5.
+The worst case is slow_cold sample 1.
 
 .. list-table::
    :header-rows: 1
@@ -30,52 +30,52 @@ The worst case is slow_cold sample 5.
      - EN to PG, 10 mA (us)
      - gap (us)
    * - tt
-     - 2.077
-     - 3.142
-     - 2.745
-     - 1.065
+     - 2.299
+     - 4.409
+     - 2.318
+     - 2.110
    * - slow_cold
-     - 3.197
-     - 4.628
-     - 4.387
-     - 1.432
+     - 3.435
+     - 6.383
+     - 3.464
+     - 2.948
    * - fast_hot
-     - 1.444
-     - 2.144
-     - 1.592
-     - 0.700
+     - 1.499
+     - 2.896
+     - 1.505
+     - 1.397
    * - ss_hot
-     - 2.341
-     - 3.694
-     - 3.401
-     - 1.353
+     - 2.505
+     - 4.806
+     - 2.528
+     - 2.301
    * - ff_hot_low
-     - 1.636
-     - 2.348
-     - 2.114
-     - 0.711
+     - 1.707
+     - 3.227
+     - 1.718
+     - 1.520
    * - ff_cold_high
-     - 1.786
-     - 2.636
-     - 1.884
-     - 0.850
+     - 2.011
+     - 4.040
+     - 2.017
+     - 2.028
    * - ss_low_rc
-     - 2.599
-     - 3.271
-     - 3.157
-     - 0.671
+     - 2.703
+     - 4.661
+     - 2.715
+     - 1.957
    * - ff_high_rc
-     - 1.790
-     - 2.891
-     - 1.964
-     - 1.100
+     - 1.842
+     - 4.057
+     - 1.853
+     - 2.214
    * - slow_cold, 9 mismatch samples
      -
      -
      -
-     - 0.516 to 1.821
+     - 0.394 to 3.432
 
-PG never rose at 0.5 mA in slow_cold sample 3, although VOUT regulated,
+PG never rose at 0.5 mA in slow_cold sample 2, although VOUT regulated,
 so the self-test times out and fails such a part. These cases bound no LIMIT.
 
 Commands: ``signoff sim crossings/crossings.toml startup --corner tt --samples 0 -j 1 --at iload=0.0005,0.01 --out build/limits/startup.tt`` and the
@@ -100,17 +100,17 @@ accuracy of 2 mV.
      - low (V)
      - high (V)
    * - 0.5 mA
-     - 0.0060
-     - 0.350
+     - 0.0665
+     - 0.560
      - 2
-     - 1.1784
-     - 1.2216
+     - 1.1786
+     - 1.2214
    * - 10 mA
-     - 0.0236
-     - 1.220
+     - 0.0423
+     - 1.460
      - 2
-     - 1.1792
-     - 1.2208
+     - 1.1795
+     - 1.2205
 
 The model's parameters and its VOUT against the transistor loop at each corner. Load
 regulation is the model's VOUT at 10 mA less that at 0.5 mA. Line regulation is the change of
@@ -133,180 +133,180 @@ loop of bench dc at both VIN ends.
      - line regulation, transistors (mV/V)
    * - tt
      - 0.5
-     - 1.19991
-     - 1.19991
-     - 0.0001
-     - 0.044
-     - 84.6
-     - 137.6
-     - -0.020
-     - 0.015
-     - 0.007
+     - 1.19985
+     - 1.19986
+     - 0.0083
+     - 0.078
+     - 82.6
+     - 137.8
+     - -0.025
+     - -0.004
+     - -0.019
    * - tt
      - 10
-     - 1.19989
-     - 1.19989
-     - 0.0033
-     - 0.044
-     - 84.6
-     - 137.6
-     - -0.020
-     - 0.381
-     - 0.379
-   * - slow_cold
-     - 0.5
-     - 1.19992
-     - 1.19992
-     - 0.0037
-     - 0.039
-     - 86.2
-     - 120.9
-     - -0.024
-     - 0.005
-     - 0.005
-   * - slow_cold
-     - 10
-     - 1.19990
-     - 1.19990
-     - 0.0029
-     - 0.039
-     - 86.2
-     - 120.9
-     - -0.024
-     - 0.026
-     - 0.020
-   * - fast_hot
-     - 0.5
-     - 1.19968
-     - 1.19968
-     - 0.0000
-     - 0.160
-     - 78.1
-     - 175.3
-     - -0.051
-     - 0.052
-     - 0.044
-   * - fast_hot
-     - 10
-     - 1.19963
-     - 1.19963
+     - 1.19982
+     - 1.19982
      - 0.0001
-     - 0.160
-     - 78.1
-     - 175.3
-     - -0.051
-     - 1.549
-     - 1.508
-   * - ss_hot
+     - 0.078
+     - 82.6
+     - 137.8
+     - -0.025
+     - 0.359
+     - 0.352
+   * - slow_cold
      - 0.5
+     - 1.19980
+     - 1.19986
+     - 0.0665
+     - 0.108
+     - 82.0
+     - 121.5
+     - -0.031
+     - -0.026
+     - -0.090
+   * - slow_cold
+     - 10
+     - 1.19977
+     - 1.19981
+     - 0.0423
+     - 0.108
+     - 82.0
+     - 121.5
+     - -0.031
+     - -0.007
+     - -0.063
+   * - fast_hot
+     - 0.5
+     - 1.19980
+     - 1.19980
+     - 0.0001
+     - 0.099
+     - 80.3
+     - 174.5
+     - -0.039
+     - 0.028
+     - 0.017
+   * - fast_hot
+     - 10
      - 1.19976
      - 1.19976
      - 0.0000
-     - 0.108
-     - 80.9
-     - 119.0
-     - -0.885
-     - 0.052
-     - 0.052
+     - 0.099
+     - 80.3
+     - 174.5
+     - -0.039
+     - 1.531
+     - 1.494
+   * - ss_hot
+     - 0.5
+     - 1.19944
+     - 1.19944
+     - 0.0006
+     - 0.285
+     - 75.9
+     - 120.0
+     - -0.903
+     - -0.016
+     - -0.015
    * - ss_hot
      - 10
-     - 1.19887
-     - 1.19890
-     - 0.0236
-     - 0.108
-     - 80.9
-     - 119.0
-     - -0.885
-     - 1.747
-     - 1.700
+     - 1.19853
+     - 1.19857
+     - 0.0336
+     - 0.285
+     - 75.9
+     - 120.0
+     - -0.903
+     - 1.657
+     - 1.590
    * - ff_hot_low
      - 0.5
-     - 1.19964
-     - 1.19964
-     - 0.0001
-     - 0.165
-     - 78.0
-     - 157.9
-     - -0.882
-     - 0.056
-     - 0.056
+     - 1.19972
+     - 1.19972
+     - 0.0000
+     - 0.131
+     - 79.1
+     - 157.5
+     - -0.877
+     - 0.031
+     - 0.040
    * - ff_hot_low
      - 10
-     - 1.19876
-     - 1.19878
-     - 0.0211
-     - 0.165
-     - 78.0
-     - 157.9
-     - -0.882
-     - 1.717
-     - 1.675
+     - 1.19884
+     - 1.19886
+     - 0.0194
+     - 0.131
+     - 79.1
+     - 157.5
+     - -0.877
+     - 1.696
+     - 1.663
    * - ff_cold_high
      - 0.5
-     - 1.19999
-     - 1.19999
+     - 1.20000
+     - 1.20000
      - 0.0000
-     - 0.006
-     - 89.5
-     - 180.1
+     - 0.002
+     - 90.0
+     - 180.0
      - -0.009
-     - 0.004
-     - -0.002
+     - 0.001
+     - -0.005
    * - ff_cold_high
      - 10
-     - 1.19998
-     - 1.19998
-     - 0.0027
-     - 0.006
-     - 89.5
-     - 180.1
+     - 1.19999
+     - 1.19999
+     - 0.0008
+     - 0.002
+     - 90.0
+     - 180.0
      - -0.009
-     - 0.027
-     - 0.027
+     - 0.023
+     - 0.023
    * - ss_low_rc
      - 0.5
-     - 1.19992
-     - 1.19992
-     - 0.0000
-     - 0.040
-     - 85.0
-     - 152.3
-     - -0.024
-     - 0.005
-     - 0.011
+     - 1.19981
+     - 1.19982
+     - 0.0062
+     - 0.099
+     - 81.7
+     - 153.0
+     - -0.030
+     - -0.023
+     - -0.022
    * - ss_low_rc
      - 10
-     - 1.19989
-     - 1.19990
-     - 0.0024
-     - 0.040
-     - 85.0
-     - 152.3
-     - -0.024
-     - 0.022
-     - 0.022
+     - 1.19978
+     - 1.19979
+     - 0.0013
+     - 0.099
+     - 81.7
+     - 153.0
+     - -0.030
+     - -0.008
+     - -0.011
    * - ff_high_rc
      - 0.5
-     - 1.19967
-     - 1.19967
-     - 0.0001
-     - 0.165
-     - 78.4
-     - 139.8
-     - -0.049
-     - 0.060
-     - 0.045
+     - 1.19978
+     - 1.19978
+     - 0.0075
+     - 0.112
+     - 80.3
+     - 139.1
+     - -0.039
+     - 0.037
+     - 0.037
    * - ff_high_rc
      - 10
-     - 1.19962
-     - 1.19962
-     - 0.0000
-     - 0.165
-     - 78.4
-     - 139.8
-     - -0.049
-     - 1.937
-     - 1.874
+     - 1.19974
+     - 1.19974
+     - 0.0057
+     - 0.112
+     - 80.3
+     - 139.1
+     - -0.039
+     - 1.921
+     - 1.877
 
 Commands: ``signoff sim crossings/crossings.toml model --corner tt --samples 0 -j 1 --out build/limits/model.tt`` and the same for each corner.
 
@@ -330,18 +330,18 @@ not on these figures.
      - VOUT 3 sigma (mV)
      - largest error (mV)
    * - 0.5
-     - -0.114
-     - 2.414
-     - -4.320 to 5.587
-     - 1.19989
-     - 15.12
-     - 0.0060
+     - -0.269
+     - 1.967
+     - -3.391 to 3.719
+     - 1.20053
+     - 12.97
+     - 0.0106
    * - 10
-     - -0.114
-     - 2.414
-     - -4.320 to 5.587
-     - 1.19987
-     - 15.11
-     - 0.0041
+     - -0.269
+     - 1.967
+     - -3.391 to 3.719
+     - 1.20051
+     - 12.96
+     - 0.0061
 
 Command: ``signoff sim signoff/flashstart.toml model --corner tt --samples 20 -j 2 --out build/limits/model_mismatch.tt``.
