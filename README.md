@@ -103,8 +103,8 @@ the row's limit (both ends for a two-sided row), the netlist it was simulated on
 Every bench that holds the whole circuit simulates ldo_core from its extracted layout and the
 other blocks from their schematics; signoff then labels the figure "schematic", and the view
 column names the extracted core. The drawn core alone passes DRC, LVS and its own row in
-`signoff/ldo_core.toml`. `signoff/pending` lists what is open, among them the undershoot rows,
-which the extracted core misses.
+`signoff/ldo_core.toml`. `signoff/pending` lists what is open: the operating point, the crossings, the
+bias detector under mismatch, the stretch rows and the CI time.
 
 <!-- RESULTS_TABLE begin: written by scripts/results_table.py, do not edit -->
 
