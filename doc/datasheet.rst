@@ -192,7 +192,7 @@ signoff/pending.
 
 .. CHARACTERISTICS begin: written by scripts/datasheet_tables.py, do not edit
 
-Figures of Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit 047bdce (the commit that carries these tables changes documentation, schematic comments and the sequencer's LIMIT from `make limits`), fixed seeds; last line `SIGNOFF PASS`.; its last line was ``SIGNOFF PASS``.
+Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit 047bdce (the commit that carries these tables changes documentation, schematic comments and the sequencer's LIMIT from `make limits`), fixed seeds; last line `SIGNOFF PASS`.; its last line was ``SIGNOFF PASS``.
 
 .. list-table::
    :header-rows: 1
@@ -893,7 +893,7 @@ Typical curves
 
 All curves are at tt, with the regulation core from its extracted layout and the other blocks
 from their schematics, from the runs that ``make plots`` started on the sources of commit
-cc094b1. No circuit, layout or bench deck has changed since.
+be95282, the circuit of the electrical characteristics above.
 
 .. figure:: img/startup_tt.png
 
@@ -934,39 +934,39 @@ gives the commands, the contributors and the check that the res_high_po divider 
    * - tt
      - 0.5 mA
      - 83.2
-     - 59.9
-     - 24.4
-     - 46.5
+     - 60.1
+     - 25.4
+     - 48.0
    * - tt
      - 10 mA
      - 83.2
-     - 59.4
-     - 23.9
-     - 44.7
+     - 59.5
+     - 24.9
+     - 46.2
    * - slow_cold
      - 0.5 mA
-     - 78.8
-     - 55.3
-     - 18.5
-     - 39.6
+     - 78.7
+     - 55.4
+     - 18.8
+     - 40.7
    * - slow_cold
      - 10 mA
-     - 78.8
-     - 54.6
-     - 18.0
-     - 38.3
+     - 78.6
+     - 54.7
+     - 18.3
+     - 39.3
    * - fast_hot
      - 0.5 mA
-     - 84.4
-     - 60.6
-     - 32.9
-     - 52.3
+     - 84.7
+     - 60.9
+     - 34.9
+     - 54.3
    * - fast_hot
      - 10 mA
-     - 84.4
-     - 60.1
-     - 30.7
-     - 49.4
+     - 84.7
+     - 60.4
+     - 32.7
+     - 51.1
 
 At 10 kHz about half of the noise power comes from the amplifier's folding current sources, a
 fifth from its input pair and 29% from the divider. The reference noise reaches VOUT with a

@@ -66,6 +66,16 @@ Devices longer than 20 um did not simulate
    The kit's bins stop at L 20 ("could not find a valid modelname"). Long devices are stacks of
    L 20 devices.
 
+bias_ok stayed low in some mismatch samples of the whole circuit
+   Bench startup at tt, sample 2, regulates VOUT but never raises PG, because bias_ok stays low;
+   bench loop and load_step show the same sample. The detector compares M29's current with the
+   degenerated replica M33, and in the worst of 40 samples of bench bias at tt it trips only when
+   the bias current reaches 99% of its final value, so a little more mismatch keeps it low. M28,
+   M29 and M33 at four times their area (same W/L, M29 then 30% wider) put the trip at 0.85 to
+   0.99 of the final current over 40 samples at each of the three corners (0.93 to 0.99 at
+   slow_cold), because the longer devices moved its nominal point, so that trial was not kept.
+   Figures from bench bias with ``--samples 40``. The item stands in signoff/pending (bias-ok-mismatch).
+
 Power-good
 ----------
 

@@ -31,12 +31,12 @@ of the output noise power at 10 kHz that comes from the res_high_po divider.
 =========  ======  ========  ======  =======  =====  ========  ===========
 corner     load    VOUT (V)  10 kHz  100 kHz  1 MHz  rms (uV)  divider (%)
 =========  ======  ========  ======  =======  =====  ========  ===========
-tt         0.5 mA  1.1999    83.2    59.9     24.4   46.5      28.7
-tt         10 mA   1.1999    83.2    59.4     23.9   44.7      28.7
-slow_cold  0.5 mA  1.1999    78.8    55.3     18.5   39.6      27.3
-slow_cold  10 mA   1.1999    78.8    54.6     18     38.3      27.4
-fast_hot   0.5 mA  1.1997    84.4    60.6     32.9   52.3      29.5
-fast_hot   10 mA   1.1996    84.4    60.1     30.7   49.4      29.5
+tt         0.5 mA  1.1999    83.2    60.1     25.4   48        28.7
+tt         10 mA   1.1998    83.2    59.5     24.9   46.2      28.7
+slow_cold  0.5 mA  1.1999    78.7    55.4     18.8   40.7      27.4
+slow_cold  10 mA   1.1998    78.6    54.7     18.3   39.3      27.4
+fast_hot   0.5 mA  1.1998    84.7    60.9     34.9   54.3      29.3
+fast_hot   10 mA   1.1998    84.7    60.4     32.7   51.1      29.3
 =========  ======  ========  ======  =======  =====  ========  ===========
 
 Contributors
@@ -49,14 +49,14 @@ their shares are summed. Devices of the other blocks are summed by block.
 =====================================  ============================  ================  ==============  =========
 instances                              role                          model             size            share (%)
 =====================================  ============================  ================  ==============  =========
-xea.xm11, xea.xm12                     folding current sources       nfet_g5v0d10v5    w=20 l=4 nf=10  48.9
+xea.xm11, xea.xm12                     folding current sources       nfet_g5v0d10v5    w=20 l=4 nf=10  48.8
 xpass.xr1 to xpass.xr96, 96 instances  divider                       res_high_po_1p41  l=4.22          28.7
 xea.xm9, xea.xm10                      input pair                    pfet_g5v0d10v5    w=90 l=1 nf=8   20.3
 xea.xm17, xea.xm18                     load mirror                   pfet_g5v0d10v5    w=8 l=4 nf=4    1.27
-xea.xm5, xea.xm13, xea.xm14            NMOS cascodes and their bias  nfet_g5v0d10v5    w=4 l=1         0.72
-xea.xm1, xea.xm2, xea.xm6              bias mirror                   nfet_g5v0d10v5    w=4 l=4 nf=2    0.0411
-xea.xm23 to xpass.xm3, 11 instances                                  nfet_g5v0d10v5    w=1 l=0.5       0.0191
-xbias                                                                                                  0.00997
+xea.xm5 to xea.xm56, 5 instances       NMOS cascodes and their bias  nfet_g5v0d10v5    w=4 l=1         0.776
+xea.xm23 to xpass.xm3, 10 instances                                  nfet_g5v0d10v5    w=1 l=0.5       0.0482
+xea.xm1, xea.xm2, xea.xm6              bias mirror                   nfet_g5v0d10v5    w=4 l=4 nf=2    0.0478
+xea.xm59                                                             nfet_g5v0d10v5    w=8 l=1 nf=2    0.0236
 =====================================  ============================  ================  ==============  =========
 
 The same power summed by block:
@@ -65,10 +65,10 @@ The same power summed by block:
 block            share (%)
 ===============  =========
 ldo_core         100
-ldo_bias         0.00997
+ldo_bias         0.0111
 ldo_pgood        3.29e-05
-ldo_test         7.24e-06
-bench resistors  4.29e-13
+ldo_test         5.78e-06
+bench resistors  3.48e-13
 ===============  =========
 
 Fully-on switches
@@ -90,12 +90,12 @@ path fails the run.
 =========  ======  ===================  ===================  =====================
 corner     load    negative generators  share removed (ppm)  rms without them (uV)
 =========  ======  ===================  ===================  =====================
-tt         0.5 mA  21                   0.297                46.5
-tt         10 mA   21                   0.298                44.8
-slow_cold  0.5 mA  22                   1.08                 39.6
-slow_cold  10 mA   22                   1.08                 38.3
-fast_hot   0.5 mA  21                   0.125                52.4
-fast_hot   10 mA   21                   0.126                49.4
+tt         0.5 mA  22                   0.217                48.1
+tt         10 mA   22                   0.202                46.2
+slow_cold  0.5 mA  23                   0.862                40.7
+slow_cold  10 mA   23                   0.807                39.3
+fast_hot   0.5 mA  22                   0.108                54.3
+fast_hot   10 mA   22                   0.108                51.1
 =========  ======  ===================  ===================  =====================
 
 ===========  =================================
@@ -120,9 +120,10 @@ xtest.xm59   every run
 xtest.xm63   every run
 xtest.xm81   every run
 xtest.xm87   every run
-xtest.xm90   every run
-xtest.xm91   every run
 xtest.xm92   every run
+xtest.xm108  every run
+xtest.xm117  every run
+xtest.xm119  every run
 ===========  =================================
 
 Poly resistor noise
@@ -151,14 +152,14 @@ error output.
 
 ::
 
-   noise tt iload=0.0005: vout_noise=1.1999, op_gate_v=1.9074, op_pg_high=1, op_bias_ok=1, noise_rms_uv=46.482, noise_10k_nv=83.248, noise_100k_nv=59.937, noise_1m_nv=24.372, rms_check_uv=46.499, rms_mismatch_pct=0.038255, rms_positive_uv=46.499, negative_share_ppm=0.29714, negative_generators=21, divider_share_10k_pct=28.677
-   noise tt iload=0.01: vout_noise=1.1999, op_gate_v=2.0785, op_pg_high=1, op_bias_ok=1, noise_rms_uv=44.742, noise_10k_nv=83.235, noise_100k_nv=59.351, noise_1m_nv=23.891, rms_check_uv=44.759, rms_mismatch_pct=0.036762, rms_positive_uv=44.759, negative_share_ppm=0.29849, negative_generators=21, divider_share_10k_pct=28.68
+   noise tt iload=0.0005: vout_noise=1.1999, op_gate_v=1.9074, op_pg_high=1, op_bias_ok=1, noise_rms_uv=48.031, noise_10k_nv=83.198, noise_100k_nv=60.063, noise_1m_nv=25.355, rms_check_uv=48.051, rms_mismatch_pct=0.041788, rms_positive_uv=48.051, negative_share_ppm=0.21687, negative_generators=22, divider_share_10k_pct=28.71
+   noise tt iload=0.01: vout_noise=1.1998, op_gate_v=2.0784, op_pg_high=1, op_bias_ok=1, noise_rms_uv=46.165, noise_10k_nv=83.191, noise_100k_nv=59.475, noise_1m_nv=24.857, rms_check_uv=46.184, rms_mismatch_pct=0.040168, rms_positive_uv=46.184, negative_share_ppm=0.20157, negative_generators=22, divider_share_10k_pct=28.709
    res_noise tt: res_ohm=1250, temp_c=27, noise_ratio=1
-   row noise_state_vout, met on the schematic: 1.19989 V (at least 1.176, at most 1.224) at tt iload=0.01; 2 values from 1.1999 to 1.1999
+   row noise_state_vout, met on the schematic: 1.19982 V (at least 1.176, at most 1.224) at tt iload=0.01; 2 values from 1.1998 to 1.1999
    row noise_state_pg, met on the schematic: 1 (at least 1) at tt iload=0.0005; 2 values from 1 to 1
    row noise_state_bias_ok, met on the schematic: 1 (at least 1) at tt iload=0.0005; 2 values from 1 to 1
-   row noise_negative_share, met on the schematic: 0.298487 ppm (at most 1000) at tt iload=0.01; 2 values from 0.29714 to 0.29849
-   row noise_integration, met on the schematic: 0.0382548 % (at most 2) at tt iload=0.0005; 2 values from 0.036762 to 0.038255
+   row noise_negative_share, met on the schematic: 0.216866 ppm (at most 1000) at tt iload=0.0005; 2 values from 0.20157 to 0.21687
+   row noise_integration, met on the schematic: 0.0417884 % (at most 2) at tt iload=0.0005; 2 values from 0.040168 to 0.041788
    row res_noise_ratio, met: 1 (at least 0.98, at most 1.02) at tt
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/noise/tt/spec
 
@@ -166,14 +167,14 @@ error output.
 
 ::
 
-   noise slow_cold iload=0.0005: vout_noise=1.1999, op_gate_v=2.0764, op_pg_high=1, op_bias_ok=1, noise_rms_uv=39.577, noise_10k_nv=78.812, noise_100k_nv=55.269, noise_1m_nv=18.471, rms_check_uv=39.591, rms_mismatch_pct=0.035063, rms_positive_uv=39.591, negative_share_ppm=1.085, negative_generators=22, divider_share_10k_pct=27.349
-   noise slow_cold iload=0.01: vout_noise=1.1999, op_gate_v=2.2109, op_pg_high=1, op_bias_ok=1, noise_rms_uv=38.316, noise_10k_nv=78.773, noise_100k_nv=54.6, noise_1m_nv=17.959, rms_check_uv=38.329, rms_mismatch_pct=0.033649, rms_positive_uv=38.329, negative_share_ppm=1.084, negative_generators=22, divider_share_10k_pct=27.351
+   noise slow_cold iload=0.0005: vout_noise=1.1999, op_gate_v=2.0764, op_pg_high=1, op_bias_ok=1, noise_rms_uv=40.67, noise_10k_nv=78.666, noise_100k_nv=55.371, noise_1m_nv=18.8, rms_check_uv=40.686, rms_mismatch_pct=0.0388, rms_positive_uv=40.686, negative_share_ppm=0.86203, negative_generators=23, divider_share_10k_pct=27.449
+   noise slow_cold iload=0.01: vout_noise=1.1998, op_gate_v=2.2107, op_pg_high=1, op_bias_ok=1, noise_rms_uv=39.32, noise_10k_nv=78.634, noise_100k_nv=54.701, noise_1m_nv=18.268, rms_check_uv=39.334, rms_mismatch_pct=0.037435, rms_positive_uv=39.334, negative_share_ppm=0.80697, negative_generators=23, divider_share_10k_pct=27.447
    res_noise slow_cold: res_ohm=1376.2, temp_c=-40, noise_ratio=1
-   row noise_state_vout, met on the schematic: 1.1999 V (at least 1.176, at most 1.224) at slow_cold iload=0.01; 2 values from 1.1999 to 1.1999
+   row noise_state_vout, met on the schematic: 1.19981 V (at least 1.176, at most 1.224) at slow_cold iload=0.01; 2 values from 1.1998 to 1.1999
    row noise_state_pg, met on the schematic: 1 (at least 1) at slow_cold iload=0.0005; 2 values from 1 to 1
    row noise_state_bias_ok, met on the schematic: 1 (at least 1) at slow_cold iload=0.0005; 2 values from 1 to 1
-   row noise_negative_share, met on the schematic: 1.08498 ppm (at most 1000) at slow_cold iload=0.0005; 2 values from 1.084 to 1.085
-   row noise_integration, met on the schematic: 0.0350631 % (at most 2) at slow_cold iload=0.0005; 2 values from 0.033649 to 0.035063
+   row noise_negative_share, met on the schematic: 0.862031 ppm (at most 1000) at slow_cold iload=0.0005; 2 values from 0.80697 to 0.86203
+   row noise_integration, met on the schematic: 0.0387995 % (at most 2) at slow_cold iload=0.0005; 2 values from 0.037435 to 0.0388
    row res_noise_ratio, met: 1 (at least 0.98, at most 1.02) at slow_cold
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/noise/slow_cold/spec
 
@@ -181,13 +182,13 @@ error output.
 
 ::
 
-   noise fast_hot iload=0.0005: vout_noise=1.1997, op_gate_v=1.7513, op_pg_high=1, op_bias_ok=1, noise_rms_uv=52.346, noise_10k_nv=84.442, noise_100k_nv=60.632, noise_1m_nv=32.912, rms_check_uv=52.367, rms_mismatch_pct=0.041019, rms_positive_uv=52.367, negative_share_ppm=0.12502, negative_generators=21, divider_share_10k_pct=29.488
-   noise fast_hot iload=0.01: vout_noise=1.1996, op_gate_v=1.9545, op_pg_high=1, op_bias_ok=1, noise_rms_uv=49.384, noise_10k_nv=84.405, noise_100k_nv=60.145, noise_1m_nv=30.739, rms_check_uv=49.403, rms_mismatch_pct=0.038378, rms_positive_uv=49.403, negative_share_ppm=0.12552, negative_generators=21, divider_share_10k_pct=29.51
+   noise fast_hot iload=0.0005: vout_noise=1.1998, op_gate_v=1.7515, op_pg_high=1, op_bias_ok=1, noise_rms_uv=54.276, noise_10k_nv=84.718, noise_100k_nv=60.864, noise_1m_nv=34.899, rms_check_uv=54.3, rms_mismatch_pct=0.044048, rms_positive_uv=54.3, negative_share_ppm=0.10789, negative_generators=22, divider_share_10k_pct=29.3
+   noise fast_hot iload=0.01: vout_noise=1.1998, op_gate_v=1.9546, op_pg_high=1, op_bias_ok=1, noise_rms_uv=51.092, noise_10k_nv=84.713, noise_100k_nv=60.383, noise_1m_nv=32.66, rms_check_uv=51.113, rms_mismatch_pct=0.041307, rms_positive_uv=51.113, negative_share_ppm=0.10806, negative_generators=22, divider_share_10k_pct=29.299
    res_noise fast_hot: res_ohm=1108.3, temp_c=85, noise_ratio=1
-   row noise_state_vout, met on the schematic: 1.19963 V (at least 1.176, at most 1.224) at fast_hot iload=0.01; 2 values from 1.1996 to 1.1997
+   row noise_state_vout, met on the schematic: 1.19976 V (at least 1.176, at most 1.224) at fast_hot iload=0.01; 2 values from 1.1998 to 1.1998
    row noise_state_pg, met on the schematic: 1 (at least 1) at fast_hot iload=0.0005; 2 values from 1 to 1
    row noise_state_bias_ok, met on the schematic: 1 (at least 1) at fast_hot iload=0.0005; 2 values from 1 to 1
-   row noise_negative_share, met on the schematic: 0.125524 ppm (at most 1000) at fast_hot iload=0.01; 2 values from 0.12502 to 0.12552
-   row noise_integration, met on the schematic: 0.0410191 % (at most 2) at fast_hot iload=0.0005; 2 values from 0.038378 to 0.041019
+   row noise_negative_share, met on the schematic: 0.108064 ppm (at most 1000) at fast_hot iload=0.01; 2 values from 0.10789 to 0.10806
+   row noise_integration, met on the schematic: 0.0440482 % (at most 2) at fast_hot iload=0.0005; 2 values from 0.041307 to 0.044048
    row res_noise_ratio, met: 1 (at least 0.98, at most 1.02) at fast_hot
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/noise/fast_hot/spec

@@ -108,7 +108,7 @@ bias detector under mismatch, the stretch rows and the CI time.
 
 <!-- RESULTS_TABLE begin: written by scripts/results_table.py, do not edit -->
 
-Figures of Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit 047bdce (the commit that carries these tables changes documentation, schematic comments and the sequencer's LIMIT from `make limits`), fixed seeds; last line `SIGNOFF PASS`.; last line `SIGNOFF PASS`.
+Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit 047bdce (the commit that carries these tables changes documentation, schematic comments and the sequencer's LIMIT from `make limits`), fixed seeds; last line `SIGNOFF PASS`.; last line `SIGNOFF PASS`.
 
 | row | limit | tt | slow_cold | fast_hot | view | status |
 |---|---|---|---|---|---|---|
@@ -234,8 +234,7 @@ Typical curves at the tt corner into 500 pF, with the drawn core as extracted an
 blocks from their schematics. `make plots` made them from its own
 `signoff sim signoff/flashstart.toml BENCH --corner tt --samples 0` runs of startup, load_step,
 psrr and loop, and `signoff sim noise/noise.toml noise --corner tt --samples 0`, on the sources
-of commit cc094b1; no circuit, layout or bench deck has changed since (`scripts/plot_figures.py`
-draws them). Start-up and PSRR are at 10 mA, and the
+of commit be95282, the circuit of the results table (`scripts/plot_figures.py` draws them). Start-up and PSRR are at 10 mA, and the
 loop gain and the noise at 0.5 and 10 mA.
 
 ![Start-up at tt: EN, gate, VOUT and PG](doc/img/startup_tt.png)
