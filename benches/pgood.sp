@@ -56,6 +56,7 @@ let vhalf = vin_cs/2
 let startup_max = 0
 let startup_o3 = vaux_cs
 let hold_max = 0
+let ramp_max = 0
 
 * sweep VOUT up and down, each way in ramp_us
 tran 10n $&sweep_end
@@ -94,7 +95,7 @@ echo "i_pgood_ua = $&i_pgood_ua"
 echo "ib_pg_ua = $&ib_pg_ua"
 
 * step the tap 10 mV past vref
-alter @Vout[pwl] = [ 0 0.9 2u 0.9 3u 1.1 5u 1.1 5.01u 1.1712 10u 1.1712 10.01u 0.9937 15u 0.9937 ]
+alter @Vout[pwl] = [ 0 0.9 2u 0.9 3u 1.1 5u 1.1 5.01u 1.1658 10u 1.1658 10.01u 0.9949 15u 0.9949 ]
 tran 1n 15u
 meas tran t_up10 when v(pg)=vhalf rise=1
 meas tran t_down10 when v(pg)=vhalf fall=1
@@ -120,6 +121,20 @@ let t_hold_us = const.hold_max*1e6
 echo "pg_startup_glitch_v = $&const.startup_max"
 echo "o3_startup_min_v = $&const.startup_o3"
 echo "t_hold_us = $&t_hold_us"
+
+* ramp VOUT once the comparator is up, as in a start-up, and hold it below the rising trip
+* A tap that leads VOUT on the ramp trips PG here, and the hysteresis then keeps it high.
+alter @Vout[pwl] = [ 0 0 6u 0 7u 1.14 16u 1.14 ]
+tran 10n 16u
+meas tran pg_ramp95 max v(pg) from=6u to=16u
+let const.ramp_max = pg_ramp95
+alter @Vout[pwl] = [ 0 0 6u 0 6.2u 1.05 16u 1.05 ]
+tran 10n 16u
+meas tran pg_ramp875 max v(pg) from=6u to=16u
+if pg_ramp875 > const.ramp_max
+  let const.ramp_max = pg_ramp875
+end
+echo "pg_ramp_peak_v = $&const.ramp_max"
 
 * hold EN low with VOUT in range
 alter @Vout[pwl] = [ 0 1.2 10u 1.2 ]

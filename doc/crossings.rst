@@ -89,7 +89,7 @@ dc
 
 ::
 
-   dc ff_cold_high: vout=1.2, pg_v=1.9369, vout_sel10=1.2
+   dc ff_cold_high: vout=1.2, pg_v=1.9691, vout_sel10=1.2
    row vout_sel10, met on the schematic: 1.2 V (at least 1.176, at most 1.224) at ff_cold_high
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/dc.ff_cold_high/spec
 
@@ -97,7 +97,7 @@ dc
 
 ::
 
-   dc ss_low_rc: vout=1.1998, pg_v=1.4491, vout_sel10=1.1998
+   dc ss_low_rc: vout=1.1998, pg_v=1.4588, vout_sel10=1.1998
    row vout_sel10, met on the schematic: 1.19982 V (at least 1.176, at most 1.224) at ss_low_rc
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/dc.ss_low_rc/spec
 
@@ -105,7 +105,7 @@ dc
 
 ::
 
-   dc ff_high_rc: vout=1.1998, pg_v=1.9604, vout_sel10=1.1998
+   dc ff_high_rc: vout=1.1998, pg_v=1.95, vout_sel10=1.1998
    row vout_sel10, met on the schematic: 1.19978 V (at least 1.176, at most 1.224) at ff_high_rc
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/dc.ff_high_rc/spec
 
@@ -116,15 +116,15 @@ loop
 
 ::
 
-   loop ss_hot iload=0.0005: vout_loop=1.1994, op_gate_v=1.8818, op_pg_high=1, op_bias_ok=1, pm_deg=77.206, ugf_mhz=0.24995, dc_gain_db=61.583
-   loop ss_hot iload=0.01: vout_loop=1.1986, op_gate_v=2.0835, op_pg_high=1, op_bias_ok=1, pm_deg=84.908, ugf_mhz=0.24627, dc_gain_db=35.448
-   loop ss_hot gm_scale=0.8 iload=0.0005: vout_loop=1.1993, op_gate_v=1.8817, op_pg_high=1, op_bias_ok=1, pm_deg=77.734, ugf_mhz=0.1978, dc_gain_db=59.67
-   loop ss_hot gm_scale=0.8 iload=0.01: vout_loop=1.1983, op_gate_v=2.0832, op_pg_high=1, op_bias_ok=1, pm_deg=84.359, ugf_mhz=0.19444, dc_gain_db=33.496
-   loop ss_hot gm_scale=1.2 iload=0.0005: vout_loop=1.1995, op_gate_v=1.882, op_pg_high=1, op_bias_ok=1, pm_deg=76.591, ugf_mhz=0.29853, dc_gain_db=62.992
-   loop ss_hot gm_scale=1.2 iload=0.01: vout_loop=1.1988, op_gate_v=2.0837, op_pg_high=1, op_bias_ok=1, pm_deg=85.376, ugf_mhz=0.29498, dc_gain_db=36.92
-   row phase_margin, met on the schematic: 77.2055 deg (at least 55) at ss_hot iload=0.0005; 2 values from 77.206 to 84.908
-   row phase_margin_gm_sweep, met on the schematic: 76.5912 deg (at least 55) at ss_hot gm_scale=1.2 iload=0.0005; 4 values from 76.591 to 85.376
-   row loop_state_vout, met on the schematic: 1.19857 V (at least 1.176, at most 1.224) at ss_hot iload=0.01; 2 values from 1.1986 to 1.1994
+   loop ss_hot iload=0.0005: vout_loop=1.1995, op_gate_v=1.8822, op_pg_high=1, op_bias_ok=1, pm_deg=77.922, ugf_mhz=0.25068, dc_gain_db=61.599
+   loop ss_hot iload=0.01: vout_loop=1.1986, op_gate_v=2.0835, op_pg_high=1, op_bias_ok=1, pm_deg=85.605, ugf_mhz=0.24713, dc_gain_db=35.447
+   loop ss_hot gm_scale=0.8 iload=0.0005: vout_loop=1.1994, op_gate_v=1.8822, op_pg_high=1, op_bias_ok=1, pm_deg=78.312, ugf_mhz=0.19811, dc_gain_db=59.711
+   loop ss_hot gm_scale=0.8 iload=0.01: vout_loop=1.1983, op_gate_v=2.0832, op_pg_high=1, op_bias_ok=1, pm_deg=84.923, ugf_mhz=0.1948, dc_gain_db=33.491
+   loop ss_hot gm_scale=1.2 iload=0.0005: vout_loop=1.1995, op_gate_v=1.8822, op_pg_high=1, op_bias_ok=1, pm_deg=77.411, ugf_mhz=0.29995, dc_gain_db=62.936
+   loop ss_hot gm_scale=1.2 iload=0.01: vout_loop=1.1988, op_gate_v=2.0838, op_pg_high=1, op_bias_ok=1, pm_deg=86.172, ugf_mhz=0.29639, dc_gain_db=36.918
+   row phase_margin, met on the schematic: 77.9219 deg (at least 55) at ss_hot iload=0.0005; 2 values from 77.922 to 85.605
+   row phase_margin_gm_sweep, met on the schematic: 77.4114 deg (at least 55) at ss_hot gm_scale=1.2 iload=0.0005; 4 values from 77.411 to 86.172
+   row loop_state_vout, met on the schematic: 1.19857 V (at least 1.176, at most 1.224) at ss_hot iload=0.01; 2 values from 1.1986 to 1.1995
    row loop_state_pg, met on the schematic: 1 (at least 1) at ss_hot iload=0.0005; 2 values from 1 to 1
    row loop_state_bias_ok, met on the schematic: 1 (at least 1) at ss_hot iload=0.0005; 2 values from 1 to 1
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/loop.ss_hot/spec
@@ -133,14 +133,14 @@ loop
 
 ::
 
-   loop ff_hot_low iload=0.0005: vout_loop=1.1997, op_gate_v=1.7817, op_pg_high=1, op_bias_ok=1, pm_deg=73.217, ugf_mhz=0.38368, dc_gain_db=63.201
-   loop ff_hot_low iload=0.01: vout_loop=1.1989, op_gate_v=1.981, op_pg_high=1, op_bias_ok=1, pm_deg=82.558, ugf_mhz=0.38025, dc_gain_db=35.356
-   loop ff_hot_low gm_scale=0.8 iload=0.0005: vout_loop=1.1997, op_gate_v=1.7817, op_pg_high=1, op_bias_ok=1, pm_deg=74.05, ugf_mhz=0.30672, dc_gain_db=61.419
-   loop ff_hot_low gm_scale=0.8 iload=0.01: vout_loop=1.1986, op_gate_v=1.9807, op_pg_high=1, op_bias_ok=1, pm_deg=82.07, ugf_mhz=0.30306, dc_gain_db=33.45
-   loop ff_hot_low gm_scale=1.2 iload=0.0005: vout_loop=1.1997, op_gate_v=1.7818, op_pg_high=1, op_bias_ok=1, pm_deg=72.369, ugf_mhz=0.45371, dc_gain_db=64.428
-   loop ff_hot_low gm_scale=1.2 iload=0.01: vout_loop=1.199, op_gate_v=1.9811, op_pg_high=1, op_bias_ok=1, pm_deg=82.974, ugf_mhz=0.4514, dc_gain_db=36.781
-   row phase_margin, met on the schematic: 73.2173 deg (at least 55) at ff_hot_low iload=0.0005; 2 values from 73.217 to 82.558
-   row phase_margin_gm_sweep, met on the schematic: 72.3686 deg (at least 55) at ff_hot_low gm_scale=1.2 iload=0.0005; 4 values from 72.369 to 82.974
+   loop ff_hot_low iload=0.0005: vout_loop=1.1997, op_gate_v=1.7821, op_pg_high=1, op_bias_ok=1, pm_deg=74.101, ugf_mhz=0.38506, dc_gain_db=63.158
+   loop ff_hot_low iload=0.01: vout_loop=1.1989, op_gate_v=1.981, op_pg_high=1, op_bias_ok=1, pm_deg=83.398, ugf_mhz=0.38169, dc_gain_db=35.351
+   loop ff_hot_low gm_scale=0.8 iload=0.0005: vout_loop=1.1997, op_gate_v=1.7821, op_pg_high=1, op_bias_ok=1, pm_deg=74.784, ugf_mhz=0.30746, dc_gain_db=61.373
+   loop ff_hot_low gm_scale=0.8 iload=0.01: vout_loop=1.1986, op_gate_v=1.9808, op_pg_high=1, op_bias_ok=1, pm_deg=82.761, ugf_mhz=0.30379, dc_gain_db=33.446
+   loop ff_hot_low gm_scale=1.2 iload=0.0005: vout_loop=1.1997, op_gate_v=1.7822, op_pg_high=1, op_bias_ok=1, pm_deg=73.366, ugf_mhz=0.45599, dc_gain_db=64.385
+   loop ff_hot_low gm_scale=1.2 iload=0.01: vout_loop=1.199, op_gate_v=1.9812, op_pg_high=1, op_bias_ok=1, pm_deg=83.941, ugf_mhz=0.45377, dc_gain_db=36.776
+   row phase_margin, met on the schematic: 74.1007 deg (at least 55) at ff_hot_low iload=0.0005; 2 values from 74.101 to 83.398
+   row phase_margin_gm_sweep, met on the schematic: 73.366 deg (at least 55) at ff_hot_low gm_scale=1.2 iload=0.0005; 4 values from 73.366 to 83.941
    row loop_state_vout, met on the schematic: 1.19886 V (at least 1.176, at most 1.224) at ff_hot_low iload=0.01; 2 values from 1.1989 to 1.1997
    row loop_state_pg, met on the schematic: 1 (at least 1) at ff_hot_low iload=0.0005; 2 values from 1 to 1
    row loop_state_bias_ok, met on the schematic: 1 (at least 1) at ff_hot_low iload=0.0005; 2 values from 1 to 1
@@ -150,14 +150,14 @@ loop
 
 ::
 
-   loop ff_cold_high iload=0.0005: vout_loop=1.2, op_gate_v=1.9507, op_pg_high=1, op_bias_ok=1, pm_deg=73.499, ugf_mhz=0.45376, dc_gain_db=73.624
-   loop ff_cold_high iload=0.01: vout_loop=1.2, op_gate_v=2.0863, op_pg_high=1, op_bias_ok=1, pm_deg=80.398, ugf_mhz=0.45911, dc_gain_db=73.684
-   loop ff_cold_high gm_scale=0.8 iload=0.0005: vout_loop=1.2, op_gate_v=1.9507, op_pg_high=1, op_bias_ok=1, pm_deg=73.669, ugf_mhz=0.36038, dc_gain_db=71.654
-   loop ff_cold_high gm_scale=0.8 iload=0.01: vout_loop=1.2, op_gate_v=2.0863, op_pg_high=1, op_bias_ok=1, pm_deg=79.159, ugf_mhz=0.36366, dc_gain_db=71.718
-   loop ff_cold_high gm_scale=1.2 iload=0.0005: vout_loop=1.2, op_gate_v=1.9507, op_pg_high=1, op_bias_ok=1, pm_deg=73.134, ugf_mhz=0.54013, dc_gain_db=75.078
-   loop ff_cold_high gm_scale=1.2 iload=0.01: vout_loop=1.2, op_gate_v=2.0863, op_pg_high=1, op_bias_ok=1, pm_deg=81.324, ugf_mhz=0.54837, dc_gain_db=75.141
-   row phase_margin, met on the schematic: 73.4992 deg (at least 55) at ff_cold_high iload=0.0005; 2 values from 73.499 to 80.398
-   row phase_margin_gm_sweep, met on the schematic: 73.134 deg (at least 55) at ff_cold_high gm_scale=1.2 iload=0.0005; 4 values from 73.134 to 81.324
+   loop ff_cold_high iload=0.0005: vout_loop=1.2, op_gate_v=1.951, op_pg_high=1, op_bias_ok=1, pm_deg=74.398, ugf_mhz=0.45565, dc_gain_db=73.623
+   loop ff_cold_high iload=0.01: vout_loop=1.2, op_gate_v=2.0863, op_pg_high=1, op_bias_ok=1, pm_deg=81.283, ugf_mhz=0.46114, dc_gain_db=73.684
+   loop ff_cold_high gm_scale=0.8 iload=0.0005: vout_loop=1.2, op_gate_v=1.951, op_pg_high=1, op_bias_ok=1, pm_deg=74.418, ugf_mhz=0.36129, dc_gain_db=71.651
+   loop ff_cold_high gm_scale=0.8 iload=0.01: vout_loop=1.2, op_gate_v=2.0863, op_pg_high=1, op_bias_ok=1, pm_deg=79.884, ugf_mhz=0.36465, dc_gain_db=71.714
+   loop ff_cold_high gm_scale=1.2 iload=0.0005: vout_loop=1.2, op_gate_v=1.951, op_pg_high=1, op_bias_ok=1, pm_deg=74.157, ugf_mhz=0.54324, dc_gain_db=75.076
+   loop ff_cold_high gm_scale=1.2 iload=0.01: vout_loop=1.2, op_gate_v=2.0863, op_pg_high=1, op_bias_ok=1, pm_deg=82.339, ugf_mhz=0.55177, dc_gain_db=75.141
+   row phase_margin, met on the schematic: 74.3981 deg (at least 55) at ff_cold_high iload=0.0005; 2 values from 74.398 to 81.283
+   row phase_margin_gm_sweep, met on the schematic: 74.1571 deg (at least 55) at ff_cold_high gm_scale=1.2 iload=0.0005; 4 values from 74.157 to 82.339
    row loop_state_vout, met on the schematic: 1.19999 V (at least 1.176, at most 1.224) at ff_cold_high iload=0.01; 2 values from 1.2 to 1.2
    row loop_state_pg, met on the schematic: 1 (at least 1) at ff_cold_high iload=0.0005; 2 values from 1 to 1
    row loop_state_bias_ok, met on the schematic: 1 (at least 1) at ff_cold_high iload=0.0005; 2 values from 1 to 1
@@ -167,14 +167,14 @@ loop
 
 ::
 
-   loop ss_low_rc iload=0.0005: vout_loop=1.1998, op_gate_v=2.0766, op_pg_high=1, op_bias_ok=1, pm_deg=75.845, ugf_mhz=0.38404, dc_gain_db=70.63
-   loop ss_low_rc iload=0.01: vout_loop=1.1998, op_gate_v=2.2107, op_pg_high=1, op_bias_ok=1, pm_deg=81.48, ugf_mhz=0.38111, dc_gain_db=66.204
-   loop ss_low_rc gm_scale=0.8 iload=0.0005: vout_loop=1.1998, op_gate_v=2.0765, op_pg_high=1, op_bias_ok=1, pm_deg=76.19, ugf_mhz=0.3006, dc_gain_db=68.418
-   loop ss_low_rc gm_scale=0.8 iload=0.01: vout_loop=1.1997, op_gate_v=2.2107, op_pg_high=1, op_bias_ok=1, pm_deg=80.664, ugf_mhz=0.29784, dc_gain_db=63.955
-   loop ss_low_rc gm_scale=1.2 iload=0.0005: vout_loop=1.1998, op_gate_v=2.0766, op_pg_high=1, op_bias_ok=1, pm_deg=75.442, ugf_mhz=0.46113, dc_gain_db=72.286
-   loop ss_low_rc gm_scale=1.2 iload=0.01: vout_loop=1.1998, op_gate_v=2.2108, op_pg_high=1, op_bias_ok=1, pm_deg=82.164, ugf_mhz=0.4584, dc_gain_db=67.846
-   row phase_margin, met on the schematic: 75.845 deg (at least 55) at ss_low_rc iload=0.0005; 2 values from 75.845 to 81.48
-   row phase_margin_gm_sweep, met on the schematic: 75.4425 deg (at least 55) at ss_low_rc gm_scale=1.2 iload=0.0005; 4 values from 75.442 to 82.164
+   loop ss_low_rc iload=0.0005: vout_loop=1.1998, op_gate_v=2.0769, op_pg_high=1, op_bias_ok=1, pm_deg=76.624, ugf_mhz=0.38519, dc_gain_db=70.627
+   loop ss_low_rc iload=0.01: vout_loop=1.1998, op_gate_v=2.2108, op_pg_high=1, op_bias_ok=1, pm_deg=82.227, ugf_mhz=0.38228, dc_gain_db=66.201
+   loop ss_low_rc gm_scale=0.8 iload=0.0005: vout_loop=1.1998, op_gate_v=2.0768, op_pg_high=1, op_bias_ok=1, pm_deg=76.827, ugf_mhz=0.30107, dc_gain_db=68.413
+   loop ss_low_rc gm_scale=0.8 iload=0.01: vout_loop=1.1997, op_gate_v=2.2107, op_pg_high=1, op_bias_ok=1, pm_deg=81.252, ugf_mhz=0.29831, dc_gain_db=64.004
+   loop ss_low_rc gm_scale=1.2 iload=0.0005: vout_loop=1.1998, op_gate_v=2.0768, op_pg_high=1, op_bias_ok=1, pm_deg=76.335, ugf_mhz=0.46318, dc_gain_db=72.265
+   loop ss_low_rc gm_scale=1.2 iload=0.01: vout_loop=1.1998, op_gate_v=2.2108, op_pg_high=1, op_bias_ok=1, pm_deg=83.031, ugf_mhz=0.46059, dc_gain_db=67.829
+   row phase_margin, met on the schematic: 76.6245 deg (at least 55) at ss_low_rc iload=0.0005; 2 values from 76.624 to 82.227
+   row phase_margin_gm_sweep, met on the schematic: 76.3349 deg (at least 55) at ss_low_rc gm_scale=1.2 iload=0.0005; 4 values from 76.335 to 83.031
    row loop_state_vout, met on the schematic: 1.19979 V (at least 1.176, at most 1.224) at ss_low_rc iload=0.01; 2 values from 1.1998 to 1.1998
    row loop_state_pg, met on the schematic: 1 (at least 1) at ss_low_rc iload=0.0005; 2 values from 1 to 1
    row loop_state_bias_ok, met on the schematic: 1 (at least 1) at ss_low_rc iload=0.0005; 2 values from 1 to 1
@@ -184,14 +184,14 @@ loop
 
 ::
 
-   loop ff_high_rc iload=0.0005: vout_loop=1.1998, op_gate_v=1.7511, op_pg_high=1, op_bias_ok=1, pm_deg=75.115, ugf_mhz=0.29485, dc_gain_db=68.498
-   loop ff_high_rc iload=0.01: vout_loop=1.1997, op_gate_v=1.9546, op_pg_high=1, op_bias_ok=1, pm_deg=83.253, ugf_mhz=0.30006, dc_gain_db=68.609
-   loop ff_high_rc gm_scale=0.8 iload=0.0005: vout_loop=1.1998, op_gate_v=1.7511, op_pg_high=1, op_bias_ok=1, pm_deg=75.62, ugf_mhz=0.23671, dc_gain_db=66.874
-   loop ff_high_rc gm_scale=0.8 iload=0.01: vout_loop=1.1997, op_gate_v=1.9546, op_pg_high=1, op_bias_ok=1, pm_deg=82.174, ugf_mhz=0.23988, dc_gain_db=66.974
-   loop ff_high_rc gm_scale=1.2 iload=0.0005: vout_loop=1.1998, op_gate_v=1.7511, op_pg_high=1, op_bias_ok=1, pm_deg=74.415, ugf_mhz=0.34957, dc_gain_db=69.605
-   loop ff_high_rc gm_scale=1.2 iload=0.01: vout_loop=1.1998, op_gate_v=1.9546, op_pg_high=1, op_bias_ok=1, pm_deg=84.022, ugf_mhz=0.35734, dc_gain_db=69.746
-   row phase_margin, met on the schematic: 75.1146 deg (at least 55) at ff_high_rc iload=0.0005; 2 values from 75.115 to 83.253
-   row phase_margin_gm_sweep, met on the schematic: 74.4154 deg (at least 55) at ff_high_rc gm_scale=1.2 iload=0.0005; 4 values from 74.415 to 84.022
+   loop ff_high_rc iload=0.0005: vout_loop=1.1998, op_gate_v=1.7514, op_pg_high=1, op_bias_ok=1, pm_deg=75.936, ugf_mhz=0.29618, dc_gain_db=68.486
+   loop ff_high_rc iload=0.01: vout_loop=1.1997, op_gate_v=1.9546, op_pg_high=1, op_bias_ok=1, pm_deg=84.078, ugf_mhz=0.30149, dc_gain_db=68.599
+   loop ff_high_rc gm_scale=0.8 iload=0.0005: vout_loop=1.1998, op_gate_v=1.7514, op_pg_high=1, op_bias_ok=1, pm_deg=76.316, ugf_mhz=0.23738, dc_gain_db=66.871
+   loop ff_high_rc gm_scale=0.8 iload=0.01: vout_loop=1.1997, op_gate_v=1.9546, op_pg_high=1, op_bias_ok=1, pm_deg=82.859, ugf_mhz=0.24063, dc_gain_db=66.974
+   loop ff_high_rc gm_scale=1.2 iload=0.0005: vout_loop=1.1998, op_gate_v=1.7514, op_pg_high=1, op_bias_ok=1, pm_deg=75.33, ugf_mhz=0.35166, dc_gain_db=69.602
+   loop ff_high_rc gm_scale=1.2 iload=0.01: vout_loop=1.1998, op_gate_v=1.9546, op_pg_high=1, op_bias_ok=1, pm_deg=84.957, ugf_mhz=0.3597, dc_gain_db=69.736
+   row phase_margin, met on the schematic: 75.9361 deg (at least 55) at ff_high_rc iload=0.0005; 2 values from 75.936 to 84.078
+   row phase_margin_gm_sweep, met on the schematic: 75.3296 deg (at least 55) at ff_high_rc gm_scale=1.2 iload=0.0005; 4 values from 75.33 to 84.957
    row loop_state_vout, met on the schematic: 1.19974 V (at least 1.176, at most 1.224) at ff_high_rc iload=0.01; 2 values from 1.1997 to 1.1998
    row loop_state_pg, met on the schematic: 1 (at least 1) at ff_high_rc iload=0.0005; 2 values from 1 to 1
    row loop_state_bias_ok, met on the schematic: 1 (at least 1) at ff_high_rc iload=0.0005; 2 values from 1 to 1
@@ -204,14 +204,14 @@ psrr
 
 ::
 
-   psrr ss_hot iload=0.01: vout_psrr=1.1986, op_gate_v=2.0835, op_pg_high=1, op_bias_ok=1, psrr_100k_db=32.799..32.799, psrr_1m_db=16.395..16.395
-   psrr ss_hot iload=0.01 temp=85: vout_psrr=1.1986, op_gate_v=2.0835, op_pg_high=1, op_bias_ok=1, psrr_100k_db=32.799..32.799, psrr_1m_db=16.395..16.395
-   psrr ss_hot iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1986, op_gate_v=2.0835, op_pg_high=1, op_bias_ok=1, psrr_100k_db=32.799..32.799, psrr_1m_db=16.395..16.395
-   row psrr_100k, met on the schematic: 32.7986 dB (at least 26) at ss_hot iload=0.01; 2 values from 32.799 to 32.799
-   row psrr_1m, missed on the schematic: 16.39508 dB (at least 20) at ss_hot iload=0.01; 2 values from 16.395 to 16.395, 2 outside
-   row psrr_100k_slow_hot, met on the schematic: 32.7986 dB (at least 26) at ss_hot iload=0.01 temp=85; 2 values from 32.799 to 32.799
-   row psrr_100k_fast_low_supply, met on the schematic: 32.7986 dB (at least 26) at ss_hot iload=0.01 vaux=3.0 vdd=1.45; 2 values from 32.799 to 32.799
-   row psrr_state_vout, met on the schematic: 1.19857 V (at least 1.176, at most 1.224) at ss_hot iload=0.01
+   psrr ss_hot iload=0.01: vout_psrr=1.1986, op_gate_v=2.0835, op_pg_high=1, op_bias_ok=1, psrr_100k_db=32.782..32.782, psrr_1m_db=16.445..16.445
+   psrr ss_hot iload=0.01 temp=85: vout_psrr=1.1986, op_gate_v=2.0835, op_pg_high=1, op_bias_ok=1, psrr_100k_db=32.782..32.782, psrr_1m_db=16.445..16.445
+   psrr ss_hot iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1986, op_gate_v=2.0835, op_pg_high=1, op_bias_ok=1, psrr_100k_db=32.782..32.782, psrr_1m_db=16.445..16.445
+   row psrr_100k, met on the schematic: 32.7815 dB (at least 26) at ss_hot iload=0.01; 2 values from 32.782 to 32.782
+   row psrr_1m, missed on the schematic: 16.4453 dB (at least 20) at ss_hot iload=0.01; 2 values from 16.445 to 16.445, 2 outside
+   row psrr_100k_slow_hot, met on the schematic: 32.7815 dB (at least 26) at ss_hot iload=0.01 temp=85; 2 values from 32.782 to 32.782
+   row psrr_100k_fast_low_supply, met on the schematic: 32.7815 dB (at least 26) at ss_hot iload=0.01 vaux=3.0 vdd=1.45; 2 values from 32.782 to 32.782
+   row psrr_state_vout, met on the schematic: 1.19856 V (at least 1.176, at most 1.224) at ss_hot iload=0.01
    row psrr_state_pg, met on the schematic: 1 (at least 1) at ss_hot iload=0.01
    row psrr_state_bias_ok, met on the schematic: 1 (at least 1) at ss_hot iload=0.01
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/psrr.ss_hot/spec
@@ -220,13 +220,13 @@ psrr
 
 ::
 
-   psrr ff_hot_low iload=0.01: vout_psrr=1.1989, op_gate_v=1.981, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.753..31.753, psrr_1m_db=15.494..15.494
-   psrr ff_hot_low iload=0.01 temp=85: vout_psrr=1.1989, op_gate_v=1.981, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.753..31.753, psrr_1m_db=15.494..15.494
-   psrr ff_hot_low iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1989, op_gate_v=1.981, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.753..31.753, psrr_1m_db=15.494..15.494
-   row psrr_100k, met on the schematic: 31.75277 dB (at least 26) at ff_hot_low iload=0.01; 2 values from 31.753 to 31.753
-   row psrr_1m, missed on the schematic: 15.4943 dB (at least 20) at ff_hot_low iload=0.01; 2 values from 15.494 to 15.494, 2 outside
-   row psrr_100k_slow_hot, met on the schematic: 31.75277 dB (at least 26) at ff_hot_low iload=0.01 temp=85; 2 values from 31.753 to 31.753
-   row psrr_100k_fast_low_supply, met on the schematic: 31.75277 dB (at least 26) at ff_hot_low iload=0.01 vaux=3.0 vdd=1.45; 2 values from 31.753 to 31.753
+   psrr ff_hot_low iload=0.01: vout_psrr=1.1989, op_gate_v=1.981, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.738..31.738, psrr_1m_db=15.584..15.584
+   psrr ff_hot_low iload=0.01 temp=85: vout_psrr=1.1989, op_gate_v=1.981, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.738..31.738, psrr_1m_db=15.584..15.584
+   psrr ff_hot_low iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1989, op_gate_v=1.981, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.738..31.738, psrr_1m_db=15.584..15.584
+   row psrr_100k, met on the schematic: 31.7383 dB (at least 26) at ff_hot_low iload=0.01; 2 values from 31.738 to 31.738
+   row psrr_1m, missed on the schematic: 15.5835 dB (at least 20) at ff_hot_low iload=0.01; 2 values from 15.584 to 15.584, 2 outside
+   row psrr_100k_slow_hot, met on the schematic: 31.7383 dB (at least 26) at ff_hot_low iload=0.01 temp=85; 2 values from 31.738 to 31.738
+   row psrr_100k_fast_low_supply, met on the schematic: 31.7383 dB (at least 26) at ff_hot_low iload=0.01 vaux=3.0 vdd=1.45; 2 values from 31.738 to 31.738
    row psrr_state_vout, met on the schematic: 1.19886 V (at least 1.176, at most 1.224) at ff_hot_low iload=0.01
    row psrr_state_pg, met on the schematic: 1 (at least 1) at ff_hot_low iload=0.01
    row psrr_state_bias_ok, met on the schematic: 1 (at least 1) at ff_hot_low iload=0.01
@@ -236,13 +236,13 @@ psrr
 
 ::
 
-   psrr ff_cold_high iload=0.01: vout_psrr=1.2, op_gate_v=2.0863, op_pg_high=1, op_bias_ok=1, psrr_100k_db=48.269..48.269, psrr_1m_db=19.875
-   psrr ff_cold_high iload=0.01 temp=85: vout_psrr=1.1998, op_gate_v=1.9546, op_pg_high=1, op_bias_ok=1, psrr_100k_db=46.818..46.818, psrr_1m_db=19.487..19.487
-   psrr ff_cold_high iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1999, op_gate_v=2.1082, op_pg_high=1, op_bias_ok=1, psrr_100k_db=35.977..35.977, psrr_1m_db=16.366..16.366
-   row psrr_100k, met on the schematic: 48.2687 dB (at least 26) at ff_cold_high iload=0.01; 2 values from 48.269 to 48.269
-   row psrr_1m, missed on the schematic: 19.8754 dB (at least 20) at ff_cold_high iload=0.01
-   row psrr_100k_slow_hot, met on the schematic: 46.81757 dB (at least 26) at ff_cold_high iload=0.01 temp=85; 2 values from 46.818 to 46.818
-   row psrr_100k_fast_low_supply, met on the schematic: 35.97668 dB (at least 26) at ff_cold_high iload=0.01 vaux=3.0 vdd=1.45; 2 values from 35.977 to 35.977
+   psrr ff_cold_high iload=0.01: vout_psrr=1.2, op_gate_v=2.0863, op_pg_high=1, op_bias_ok=1, psrr_100k_db=48.237..48.237, psrr_1m_db=19.979..19.979
+   psrr ff_cold_high iload=0.01 temp=85: vout_psrr=1.1998, op_gate_v=1.9547, op_pg_high=1, op_bias_ok=1, psrr_100k_db=46.752, psrr_1m_db=19.598..19.598
+   psrr ff_cold_high iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1999, op_gate_v=2.1082, op_pg_high=1, op_bias_ok=1, psrr_100k_db=35.948..35.948, psrr_1m_db=16.449..16.449
+   row psrr_100k, met on the schematic: 48.2372 dB (at least 26) at ff_cold_high iload=0.01; 2 values from 48.237 to 48.237
+   row psrr_1m, missed on the schematic: 19.97898 dB (at least 20) at ff_cold_high iload=0.01; 2 values from 19.979 to 19.979, 2 outside
+   row psrr_100k_slow_hot, met on the schematic: 46.7518 dB (at least 26) at ff_cold_high iload=0.01 temp=85
+   row psrr_100k_fast_low_supply, met on the schematic: 35.9482 dB (at least 26) at ff_cold_high iload=0.01 vaux=3.0 vdd=1.45; 2 values from 35.948 to 35.948
    row psrr_state_vout, met on the schematic: 1.19999 V (at least 1.176, at most 1.224) at ff_cold_high iload=0.01
    row psrr_state_pg, met on the schematic: 1 (at least 1) at ff_cold_high iload=0.01
    row psrr_state_bias_ok, met on the schematic: 1 (at least 1) at ff_cold_high iload=0.01
@@ -252,13 +252,13 @@ psrr
 
 ::
 
-   psrr ss_low_rc iload=0.01: vout_psrr=1.1998, op_gate_v=2.2107, op_pg_high=1, op_bias_ok=1, psrr_100k_db=37.267..37.267, psrr_1m_db=17.076..17.076
-   psrr ss_low_rc iload=0.01 temp=85: vout_psrr=1.1988, op_gate_v=2.0838, op_pg_high=1, op_bias_ok=1, psrr_100k_db=33.126..33.126, psrr_1m_db=15.953..15.954
-   psrr ss_low_rc iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1998, op_gate_v=2.2107, op_pg_high=1, op_bias_ok=1, psrr_100k_db=37.267..37.267, psrr_1m_db=17.076..17.076
-   row psrr_100k, met on the schematic: 37.26666 dB (at least 26) at ss_low_rc iload=0.01; 2 values from 37.267 to 37.267
-   row psrr_1m, missed on the schematic: 17.07578 dB (at least 20) at ss_low_rc iload=0.01; 2 values from 17.076 to 17.076, 2 outside
-   row psrr_100k_slow_hot, met on the schematic: 33.12626 dB (at least 26) at ss_low_rc iload=0.01 temp=85; 2 values from 33.126 to 33.126
-   row psrr_100k_fast_low_supply, met on the schematic: 37.26666 dB (at least 26) at ss_low_rc iload=0.01 vaux=3.0 vdd=1.45; 2 values from 37.267 to 37.267
+   psrr ss_low_rc iload=0.01: vout_psrr=1.1998, op_gate_v=2.2108, op_pg_high=1, op_bias_ok=1, psrr_100k_db=37.233..37.233, psrr_1m_db=17.156..17.156
+   psrr ss_low_rc iload=0.01 temp=85: vout_psrr=1.1988, op_gate_v=2.0838, op_pg_high=1, op_bias_ok=1, psrr_100k_db=33.107, psrr_1m_db=16.038..16.038
+   psrr ss_low_rc iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1998, op_gate_v=2.2108, op_pg_high=1, op_bias_ok=1, psrr_100k_db=37.233..37.233, psrr_1m_db=17.156..17.156
+   row psrr_100k, met on the schematic: 37.23307 dB (at least 26) at ss_low_rc iload=0.01; 2 values from 37.233 to 37.233
+   row psrr_1m, missed on the schematic: 17.15598 dB (at least 20) at ss_low_rc iload=0.01; 2 values from 17.156 to 17.156, 2 outside
+   row psrr_100k_slow_hot, met on the schematic: 33.1069 dB (at least 26) at ss_low_rc iload=0.01 temp=85
+   row psrr_100k_fast_low_supply, met on the schematic: 37.23307 dB (at least 26) at ss_low_rc iload=0.01 vaux=3.0 vdd=1.45; 2 values from 37.233 to 37.233
    row psrr_state_vout, met on the schematic: 1.19979 V (at least 1.176, at most 1.224) at ss_low_rc iload=0.01
    row psrr_state_pg, met on the schematic: 1 (at least 1) at ss_low_rc iload=0.01
    row psrr_state_bias_ok, met on the schematic: 1 (at least 1) at ss_low_rc iload=0.01
@@ -268,13 +268,13 @@ psrr
 
 ::
 
-   psrr ff_high_rc iload=0.01: vout_psrr=1.1997, op_gate_v=1.9546, op_pg_high=1, op_bias_ok=1, psrr_100k_db=42.29..42.29, psrr_1m_db=19.821..19.822
-   psrr ff_high_rc iload=0.01 temp=85: vout_psrr=1.1997, op_gate_v=1.9546, op_pg_high=1, op_bias_ok=1, psrr_100k_db=42.29..42.29, psrr_1m_db=19.821..19.822
-   psrr ff_high_rc iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1986, op_gate_v=1.9807, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.127..31.127, psrr_1m_db=15.922
-   row psrr_100k, met on the schematic: 42.2902 dB (at least 26) at ff_high_rc iload=0.01; 2 values from 42.29 to 42.29
-   row psrr_1m, missed on the schematic: 19.82147 dB (at least 20) at ff_high_rc iload=0.01; 2 values from 19.821 to 19.822, 2 outside
-   row psrr_100k_slow_hot, met on the schematic: 42.2902 dB (at least 26) at ff_high_rc iload=0.01 temp=85; 2 values from 42.29 to 42.29
-   row psrr_100k_fast_low_supply, met on the schematic: 31.12669 dB (at least 26) at ff_high_rc iload=0.01 vaux=3.0 vdd=1.45; 2 values from 31.127 to 31.127
+   psrr ff_high_rc iload=0.01: vout_psrr=1.1997, op_gate_v=1.9546, op_pg_high=1, op_bias_ok=1, psrr_100k_db=42.346..42.346, psrr_1m_db=19.889..19.889
+   psrr ff_high_rc iload=0.01 temp=85: vout_psrr=1.1997, op_gate_v=1.9546, op_pg_high=1, op_bias_ok=1, psrr_100k_db=42.346..42.346, psrr_1m_db=19.889..19.889
+   psrr ff_high_rc iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1986, op_gate_v=1.9807, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.117, psrr_1m_db=15.975..15.975
+   row psrr_100k, met on the schematic: 42.3462 dB (at least 26) at ff_high_rc iload=0.01; 2 values from 42.346 to 42.346
+   row psrr_1m, missed on the schematic: 19.88865 dB (at least 20) at ff_high_rc iload=0.01; 2 values from 19.889 to 19.889, 2 outside
+   row psrr_100k_slow_hot, met on the schematic: 42.3462 dB (at least 26) at ff_high_rc iload=0.01 temp=85; 2 values from 42.346 to 42.346
+   row psrr_100k_fast_low_supply, met on the schematic: 31.1166 dB (at least 26) at ff_high_rc iload=0.01 vaux=3.0 vdd=1.45
    row psrr_state_vout, met on the schematic: 1.19974 V (at least 1.176, at most 1.224) at ff_high_rc iload=0.01
    row psrr_state_pg, met on the schematic: 1 (at least 1) at ff_high_rc iload=0.01
    row psrr_state_bias_ok, met on the schematic: 1 (at least 1) at ff_high_rc iload=0.01
@@ -287,60 +287,71 @@ startup
 
 ::
 
-   startup ss_hot iload=0.01: t_settle_us=4.8064, t_pg_us=2.5277, pg_to_settle_us=2.2788, overshoot_mv=0.01397, gate_slew_v_per_us=6.6129, vout_final_v=1.1986
-   row enable_to_regulation, met on the schematic: 4.80643 us (at most 10) at ss_hot iload=0.01
-   row enable_to_regulation_tt, met on the schematic: 4.80643 us (at most 10) at ss_hot iload=0.01
-   row enable_to_regulation_4us, missed on the schematic: 4.80643 us (at most 4) at ss_hot iload=0.01
-   row startup_overshoot, met on the schematic: 0.0139698 mV (at most 24) at ss_hot iload=0.01
-   row power_good_time, met on the schematic: 2.52768 us (at most 10) at ss_hot iload=0.01
+   startup ss_hot iload=0.01: t_settle_us=4.819, t_pg_us=4.4493, pg_to_settle_us=0.36974, vout_pg_pct=96.629, overshoot_mv=0.005022, gate_slew_v_per_us=6.6106, vout_final_v=1.1986
+   startup ss_hot iload=0.0005: t_settle_us=4.9047, t_pg_us=2.9923, pg_to_settle_us=1.9125, vout_pg_pct=96.243, overshoot_mv=0.11551, gate_slew_v_per_us=6.451, vout_final_v=1.1994
+   row enable_to_regulation, met on the schematic: 4.81902 us (at most 10) at ss_hot iload=0.01
+   row enable_to_regulation_tt, met on the schematic: 4.81902 us (at most 10) at ss_hot iload=0.01
+   row enable_to_regulation_4us, missed on the schematic: 4.81902 us (at most 4) at ss_hot iload=0.01
+   row startup_overshoot, met on the schematic: 0.00502196 mV (at most 24) at ss_hot iload=0.01
+   row power_good_time, met on the schematic: 4.44928 us (at most 10) at ss_hot iload=0.01
+   row pg_rise_in_startup, met on the schematic: 96.6295 % (at least 94.5, at most 97.5) at ss_hot iload=0.01; 2 values from 96.243 to 96.629
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/startup.ss_hot/spec
 
 ``signoff sim crossings/crossings.toml startup --corner ff_hot_low --samples 0 -j 1 --out build/crossings/startup.ff_hot_low``
 
 ::
 
-   startup ff_hot_low iload=0.01: t_settle_us=3.2266, t_pg_us=1.7176, pg_to_settle_us=1.509, overshoot_mv=0.17888, gate_slew_v_per_us=10.339, vout_final_v=1.1989
-   row enable_to_regulation, met on the schematic: 3.22665 us (at most 10) at ff_hot_low iload=0.01
-   row enable_to_regulation_tt, met on the schematic: 3.22665 us (at most 10) at ff_hot_low iload=0.01
-   row enable_to_regulation_4us, met on the schematic: 3.22665 us (at most 4) at ff_hot_low iload=0.01
-   row startup_overshoot, met on the schematic: 0.178875 mV (at most 24) at ff_hot_low iload=0.01
-   row power_good_time, met on the schematic: 1.71761 us (at most 10) at ff_hot_low iload=0.01
+   startup ff_hot_low iload=0.01: t_settle_us=3.241, t_pg_us=3.0939, pg_to_settle_us=0.14705, vout_pg_pct=97.04, overshoot_mv=0.12202, gate_slew_v_per_us=10.337, vout_final_v=1.1989
+   startup ff_hot_low iload=0.0005: t_settle_us=3.1756, t_pg_us=3.0542, pg_to_settle_us=0.12132, vout_pg_pct=97.138, overshoot_mv=0.52209, gate_slew_v_per_us=10.056, vout_final_v=1.1997
+   row enable_to_regulation, met on the schematic: 3.24098 us (at most 10) at ff_hot_low iload=0.01
+   row enable_to_regulation_tt, met on the schematic: 3.24098 us (at most 10) at ff_hot_low iload=0.01
+   row enable_to_regulation_4us, met on the schematic: 3.24098 us (at most 4) at ff_hot_low iload=0.01
+   row startup_overshoot, met on the schematic: 0.122025 mV (at most 24) at ff_hot_low iload=0.01
+   row power_good_time, met on the schematic: 3.09393 us (at most 10) at ff_hot_low iload=0.01
+   row pg_rise_in_startup, met on the schematic: 97.1381 % (at least 94.5, at most 97.5) at ff_hot_low iload=0.0005; 2 values from 97.04 to 97.138
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/startup.ff_hot_low/spec
 
 ``signoff sim crossings/crossings.toml startup --corner ff_cold_high --samples 0 -j 1 --out build/crossings/startup.ff_cold_high``
 
 ::
 
-   startup ff_cold_high iload=0.01: t_settle_us=4.0395, t_pg_us=2.0168, pg_to_settle_us=2.0227, overshoot_mv=0.48867, gate_slew_v_per_us=9.6352, vout_final_v=1.2
-   row enable_to_regulation, met on the schematic: 4.0395 us (at most 10) at ff_cold_high iload=0.01
-   row enable_to_regulation_tt, met on the schematic: 4.0395 us (at most 10) at ff_cold_high iload=0.01
-   row enable_to_regulation_4us, missed on the schematic: 4.0395 us (at most 4) at ff_cold_high iload=0.01
-   row startup_overshoot, met on the schematic: 0.488671 mV (at most 24) at ff_cold_high iload=0.01
-   row power_good_time, met on the schematic: 2.01677 us (at most 10) at ff_cold_high iload=0.01
+   startup ff_cold_high iload=0.01: t_settle_us=4.0258, t_pg_us=3.8784, pg_to_settle_us=0.14737, vout_pg_pct=96.86, overshoot_mv=0.43123, gate_slew_v_per_us=9.6321, vout_final_v=1.2
+   startup ff_cold_high iload=0.0005: t_settle_us=3.8841, t_pg_us=2.5579, pg_to_settle_us=1.3261, vout_pg_pct=95.834, overshoot_mv=0.5731, gate_slew_v_per_us=9.4485, vout_final_v=1.2
+   row enable_to_regulation, met on the schematic: 4.02577 us (at most 10) at ff_cold_high iload=0.01
+   row enable_to_regulation_tt, met on the schematic: 4.02577 us (at most 10) at ff_cold_high iload=0.01
+   row enable_to_regulation_4us, missed on the schematic: 4.02577 us (at most 4) at ff_cold_high iload=0.01
+   row startup_overshoot, met on the schematic: 0.431231 mV (at most 24) at ff_cold_high iload=0.01
+   row power_good_time, met on the schematic: 3.87841 us (at most 10) at ff_cold_high iload=0.01
+   row pg_rise_in_startup, met on the schematic: 96.8596 % (at least 94.5, at most 97.5) at ff_cold_high iload=0.01; 2 values from 95.834 to 96.86
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/startup.ff_cold_high/spec
 
 ``signoff sim crossings/crossings.toml startup --corner ss_low_rc --samples 0 -j 1 --out build/crossings/startup.ss_low_rc``
 
 ::
 
-   startup ss_low_rc iload=0.01: t_settle_us=4.6606, t_pg_us=2.7153, pg_to_settle_us=1.9453, overshoot_mv=0.29236, gate_slew_v_per_us=7.4634, vout_final_v=1.1998
-   row enable_to_regulation, met on the schematic: 4.66061 us (at most 10) at ss_low_rc iload=0.01
-   row enable_to_regulation_tt, met on the schematic: 4.66061 us (at most 10) at ss_low_rc iload=0.01
-   row enable_to_regulation_4us, missed on the schematic: 4.66061 us (at most 4) at ss_low_rc iload=0.01
-   row startup_overshoot, met on the schematic: 0.292358 mV (at most 24) at ss_low_rc iload=0.01
-   row power_good_time, met on the schematic: 2.71527 us (at most 10) at ss_low_rc iload=0.01
+   startup ss_low_rc iload=0.01: t_settle_us=4.6674, t_pg_us=3.3012, pg_to_settle_us=1.3662, vout_pg_pct=96.17, overshoot_mv=0.26379, gate_slew_v_per_us=7.4609, vout_final_v=1.1998
+   startup ss_low_rc iload=0.0005: t_settle_us=4.7724, t_pg_us=2.9669, pg_to_settle_us=1.8055, vout_pg_pct=98.227, overshoot_mv=3.7879, gate_slew_v_per_us=7.3512, vout_final_v=1.1998
+   row enable_to_regulation, met on the schematic: 4.66736 us (at most 10) at ss_low_rc iload=0.01
+   row enable_to_regulation_tt, met on the schematic: 4.66736 us (at most 10) at ss_low_rc iload=0.01
+   row enable_to_regulation_4us, missed on the schematic: 4.66736 us (at most 4) at ss_low_rc iload=0.01
+   row startup_overshoot, met on the schematic: 0.263791 mV (at most 24) at ss_low_rc iload=0.01
+   row power_good_time, met on the schematic: 3.30119 us (at most 10) at ss_low_rc iload=0.01
+   row pg_rise_in_startup, missed on the schematic: 98.2269 % (at least 94.5, at most 97.5) at ss_low_rc iload=0.0005; 2 values from 96.17 to 98.227, 1 outside
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/startup.ss_low_rc/spec
+   exit code 1
 
 ``signoff sim crossings/crossings.toml startup --corner ff_high_rc --samples 0 -j 1 --out build/crossings/startup.ff_high_rc``
 
 ::
 
-   startup ff_high_rc iload=0.01: t_settle_us=4.0567, t_pg_us=1.853, pg_to_settle_us=2.2037, overshoot_mv=0.0082861, gate_slew_v_per_us=8.4587, vout_final_v=1.1997
-   row enable_to_regulation, met on the schematic: 4.0567 us (at most 10) at ff_high_rc iload=0.01
-   row enable_to_regulation_tt, met on the schematic: 4.0567 us (at most 10) at ff_high_rc iload=0.01
-   row enable_to_regulation_4us, missed on the schematic: 4.0567 us (at most 4) at ff_high_rc iload=0.01
-   row startup_overshoot, met on the schematic: 0.00828606 mV (at most 24) at ff_high_rc iload=0.01
-   row power_good_time, met on the schematic: 1.85297 us (at most 10) at ff_high_rc iload=0.01
+   startup ff_high_rc iload=0.01: t_settle_us=4.0828, t_pg_us=3.849, pg_to_settle_us=0.23382, vout_pg_pct=96.906, overshoot_mv=0.0026696, gate_slew_v_per_us=8.4547, vout_final_v=1.1997
+   startup ff_high_rc iload=0.0005: t_settle_us=3.9824, t_pg_us=3.7962, pg_to_settle_us=0.18621, vout_pg_pct=96.925, overshoot_mv=0.087045, gate_slew_v_per_us=8.1964, vout_final_v=1.1998
+   row enable_to_regulation, met on the schematic: 4.08278 us (at most 10) at ff_high_rc iload=0.01
+   row enable_to_regulation_tt, met on the schematic: 4.08278 us (at most 10) at ff_high_rc iload=0.01
+   row enable_to_regulation_4us, missed on the schematic: 4.08278 us (at most 4) at ff_high_rc iload=0.01
+   row startup_overshoot, met on the schematic: 0.00266955 mV (at most 24) at ff_high_rc iload=0.01
+   row power_good_time, met on the schematic: 3.84896 us (at most 10) at ff_high_rc iload=0.01
+   row pg_rise_in_startup, met on the schematic: 96.9248 % (at least 94.5, at most 97.5) at ff_high_rc iload=0.0005; 2 values from 96.906 to 96.925
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/startup.ff_high_rc/spec
 
 load_step
@@ -350,60 +361,60 @@ load_step
 
 ::
 
-   load_step ss_hot: undershoot_mv=116.64, release_overshoot_mv=89.866, release_rebound_mv=1.268, pg_held=1, vout_before_v=1.1994, vout_loaded_v=1.1981
-   load_step ss_hot vaux=3.0 vdd=1.45: undershoot_mv=116.64, release_overshoot_mv=89.866, release_rebound_mv=1.268, pg_held=1, vout_before_v=1.1994, vout_loaded_v=1.1981
-   row undershoot, met on the schematic: 116.64 mV (at most 150) at ss_hot
+   load_step ss_hot: undershoot_mv=114.03, release_overshoot_mv=87.019, release_rebound_mv=1.275, pg_held=1, vout_before_v=1.1994, vout_loaded_v=1.1981
+   load_step ss_hot vaux=3.0 vdd=1.45: undershoot_mv=114.03, release_overshoot_mv=87.019, release_rebound_mv=1.275, pg_held=1, vout_before_v=1.1994, vout_loaded_v=1.1981
+   row undershoot, met on the schematic: 114.033 mV (at most 150) at ss_hot
    row pg_through_step, met on the schematic: 1 (at least 1) at ss_hot
-   row undershoot_fast_low_supply, met on the schematic: 116.64 mV (at most 150) at ss_hot vaux=3.0 vdd=1.45
-   row release_overshoot, met on the schematic: 89.8661 mV (at most 150) at ss_hot
+   row undershoot_fast_low_supply, met on the schematic: 114.033 mV (at most 150) at ss_hot vaux=3.0 vdd=1.45
+   row release_overshoot, met on the schematic: 87.0188 mV (at most 150) at ss_hot
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/load_step.ss_hot/spec
 
 ``signoff sim crossings/crossings.toml load_step --corner ff_hot_low --samples 0 -j 1 --out build/crossings/load_step.ff_hot_low``
 
 ::
 
-   load_step ff_hot_low: undershoot_mv=132.86, release_overshoot_mv=110.37, release_rebound_mv=2.9343, pg_held=1, vout_before_v=1.1997, vout_loaded_v=1.1979
-   load_step ff_hot_low vaux=3.0 vdd=1.45: undershoot_mv=132.86, release_overshoot_mv=110.37, release_rebound_mv=2.9343, pg_held=1, vout_before_v=1.1997, vout_loaded_v=1.1979
-   row undershoot, met on the schematic: 132.861 mV (at most 150) at ff_hot_low
+   load_step ff_hot_low: undershoot_mv=131.49, release_overshoot_mv=105.11, release_rebound_mv=2.5371, pg_held=1, vout_before_v=1.1997, vout_loaded_v=1.1979
+   load_step ff_hot_low vaux=3.0 vdd=1.45: undershoot_mv=131.49, release_overshoot_mv=105.11, release_rebound_mv=2.5371, pg_held=1, vout_before_v=1.1997, vout_loaded_v=1.1979
+   row undershoot, met on the schematic: 131.487 mV (at most 150) at ff_hot_low
    row pg_through_step, met on the schematic: 1 (at least 1) at ff_hot_low
-   row undershoot_fast_low_supply, met on the schematic: 132.861 mV (at most 150) at ff_hot_low vaux=3.0 vdd=1.45
-   row release_overshoot, met on the schematic: 110.374 mV (at most 150) at ff_hot_low
+   row undershoot_fast_low_supply, met on the schematic: 131.487 mV (at most 150) at ff_hot_low vaux=3.0 vdd=1.45
+   row release_overshoot, met on the schematic: 105.108 mV (at most 150) at ff_hot_low
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/load_step.ff_hot_low/spec
 
 ``signoff sim crossings/crossings.toml load_step --corner ff_cold_high --samples 0 -j 1 --out build/crossings/load_step.ff_cold_high``
 
 ::
 
-   load_step ff_cold_high: undershoot_mv=95.483, release_overshoot_mv=81.87, release_rebound_mv=3.5399, pg_held=1, vout_before_v=1.2, vout_loaded_v=1.1994
-   load_step ff_cold_high vaux=3.0 vdd=1.45: undershoot_mv=94.599, release_overshoot_mv=84.018, release_rebound_mv=2.7332, pg_held=1, vout_before_v=1.2, vout_loaded_v=1.1993
-   row undershoot, met on the schematic: 95.4831 mV (at most 150) at ff_cold_high
+   load_step ff_cold_high: undershoot_mv=93.068, release_overshoot_mv=80.92, release_rebound_mv=3.1873, pg_held=1, vout_before_v=1.2, vout_loaded_v=1.1994
+   load_step ff_cold_high vaux=3.0 vdd=1.45: undershoot_mv=91.718, release_overshoot_mv=80.538, release_rebound_mv=2.444, pg_held=1, vout_before_v=1.2, vout_loaded_v=1.1993
+   row undershoot, met on the schematic: 93.0683 mV (at most 150) at ff_cold_high
    row pg_through_step, met on the schematic: 1 (at least 1) at ff_cold_high
-   row undershoot_fast_low_supply, met on the schematic: 94.5991 mV (at most 150) at ff_cold_high vaux=3.0 vdd=1.45
-   row release_overshoot, met on the schematic: 81.87 mV (at most 150) at ff_cold_high
+   row undershoot_fast_low_supply, met on the schematic: 91.7179 mV (at most 150) at ff_cold_high vaux=3.0 vdd=1.45
+   row release_overshoot, met on the schematic: 80.9198 mV (at most 150) at ff_cold_high
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/load_step.ff_cold_high/spec
 
 ``signoff sim crossings/crossings.toml load_step --corner ss_low_rc --samples 0 -j 1 --out build/crossings/load_step.ss_low_rc``
 
 ::
 
-   load_step ss_low_rc: undershoot_mv=88.507, release_overshoot_mv=66.724, release_rebound_mv=1.1428, pg_held=1, vout_before_v=1.1998, vout_loaded_v=1.1992
-   load_step ss_low_rc vaux=3.0 vdd=1.45: undershoot_mv=88.507, release_overshoot_mv=66.724, release_rebound_mv=1.1428, pg_held=1, vout_before_v=1.1998, vout_loaded_v=1.1992
-   row undershoot, met on the schematic: 88.5066 mV (at most 150) at ss_low_rc
+   load_step ss_low_rc: undershoot_mv=87.118, release_overshoot_mv=67.391, release_rebound_mv=0.94523, pg_held=1, vout_before_v=1.1998, vout_loaded_v=1.1992
+   load_step ss_low_rc vaux=3.0 vdd=1.45: undershoot_mv=87.118, release_overshoot_mv=67.391, release_rebound_mv=0.94523, pg_held=1, vout_before_v=1.1998, vout_loaded_v=1.1992
+   row undershoot, met on the schematic: 87.1178 mV (at most 150) at ss_low_rc
    row pg_through_step, met on the schematic: 1 (at least 1) at ss_low_rc
-   row undershoot_fast_low_supply, met on the schematic: 88.5066 mV (at most 150) at ss_low_rc vaux=3.0 vdd=1.45
-   row release_overshoot, met on the schematic: 66.7242 mV (at most 150) at ss_low_rc
+   row undershoot_fast_low_supply, met on the schematic: 87.1178 mV (at most 150) at ss_low_rc vaux=3.0 vdd=1.45
+   row release_overshoot, met on the schematic: 67.3908 mV (at most 150) at ss_low_rc
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/load_step.ss_low_rc/spec
 
 ``signoff sim crossings/crossings.toml load_step --corner ff_high_rc --samples 0 -j 1 --out build/crossings/load_step.ff_high_rc``
 
 ::
 
-   load_step ff_high_rc: undershoot_mv=129.8, release_overshoot_mv=100.14, release_rebound_mv=2.1427, pg_held=1, vout_before_v=1.1998, vout_loaded_v=1.1993
-   load_step ff_high_rc vaux=3.0 vdd=1.45: undershoot_mv=127.22, release_overshoot_mv=102.3, release_rebound_mv=1.2837, pg_held=1, vout_before_v=1.1997, vout_loaded_v=1.1982
-   row undershoot, met on the schematic: 129.796 mV (at most 150) at ff_high_rc
+   load_step ff_high_rc: undershoot_mv=126.26, release_overshoot_mv=98.054, release_rebound_mv=1.8, pg_held=1, vout_before_v=1.1998, vout_loaded_v=1.1993
+   load_step ff_high_rc vaux=3.0 vdd=1.45: undershoot_mv=125.64, release_overshoot_mv=99.131, release_rebound_mv=1.3013, pg_held=1, vout_before_v=1.1997, vout_loaded_v=1.1982
+   row undershoot, met on the schematic: 126.259 mV (at most 150) at ff_high_rc
    row pg_through_step, met on the schematic: 1 (at least 1) at ff_high_rc
-   row undershoot_fast_low_supply, met on the schematic: 127.224 mV (at most 150) at ff_high_rc vaux=3.0 vdd=1.45
-   row release_overshoot, met on the schematic: 100.138 mV (at most 150) at ff_high_rc
+   row undershoot_fast_low_supply, met on the schematic: 125.645 mV (at most 150) at ff_high_rc vaux=3.0 vdd=1.45
+   row release_overshoot, met on the schematic: 98.0543 mV (at most 150) at ff_high_rc
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/load_step.ff_high_rc/spec
 
 sink
@@ -542,18 +553,18 @@ iq
 
 ::
 
-   iq ss_hot iload=0.0005: i_vin=-0.00055883, i_vaux=-4.8704e-05, i_load=0.00049977, vout_iq=1.1994..1.1994, ignd_ua=107.77, ivaux_ua=48.704, ivin_ua=59.061
-   row ground_current, met on the schematic: 107.765 uA (at most 120) at ss_hot iload=0.0005
-   row vaux_current, met on the schematic: 48.7044 uA (at most 80) at ss_hot iload=0.0005
+   iq ss_hot iload=0.0005: i_vin=-0.00056151, i_vaux=-4.8704e-05, i_load=0.00049977, vout_iq=1.1994, ignd_ua=110.45, ivaux_ua=48.705, ivin_ua=61.747
+   row ground_current, met on the schematic: 110.451 uA (at most 120) at ss_hot iload=0.0005
+   row vaux_current, met on the schematic: 48.7045 uA (at most 80) at ss_hot iload=0.0005
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/iq.ss_hot/spec
 
 ``signoff sim crossings/crossings.toml iq --corner ff_hot_low --samples 0 -j 1 --out build/crossings/iq.ff_hot_low``
 
 ::
 
-   iq ff_hot_low iload=0.0005: i_vin=-0.00057502, i_vaux=-6.686e-05, i_load=0.00049988, vout_iq=1.1997..1.1997, ignd_ua=141.99, ivaux_ua=66.859, ivin_ua=75.132
-   row ground_current, missed on the schematic: 141.992 uA (at most 120) at ff_hot_low iload=0.0005
-   row vaux_current, met on the schematic: 66.8595 uA (at most 80) at ff_hot_low iload=0.0005
+   iq ff_hot_low iload=0.0005: i_vin=-0.00057848, i_vaux=-6.686e-05, i_load=0.00049988, vout_iq=1.1997..1.1997, ignd_ua=145.46, ivaux_ua=66.86, ivin_ua=78.597
+   row ground_current, missed on the schematic: 145.457 uA (at most 120) at ff_hot_low iload=0.0005
+   row vaux_current, met on the schematic: 66.8599 uA (at most 80) at ff_hot_low iload=0.0005
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/iq.ff_hot_low/spec
    exit code 1
 
@@ -561,27 +572,28 @@ iq
 
 ::
 
-   iq ff_cold_high iload=0.0005: i_vin=-0.00056493, i_vaux=-5.2597e-05, i_load=0.0005, vout_iq=1.2..1.2, ignd_ua=117.53, ivaux_ua=52.597, ivin_ua=64.933
-   row ground_current, met on the schematic: 117.53 uA (at most 120) at ff_cold_high iload=0.0005
-   row vaux_current, met on the schematic: 52.5968 uA (at most 80) at ff_cold_high iload=0.0005
+   iq ff_cold_high iload=0.0005: i_vin=-0.0005686, i_vaux=-5.2597e-05, i_load=0.0005, vout_iq=1.2..1.2, ignd_ua=121.2, ivaux_ua=52.597, ivin_ua=68.6
+   row ground_current, missed on the schematic: 121.196 uA (at most 120) at ff_cold_high iload=0.0005
+   row vaux_current, met on the schematic: 52.5969 uA (at most 80) at ff_cold_high iload=0.0005
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/iq.ff_cold_high/spec
+   exit code 1
 
 ``signoff sim crossings/crossings.toml iq --corner ss_low_rc --samples 0 -j 1 --out build/crossings/iq.ss_low_rc``
 
 ::
 
-   iq ss_low_rc iload=0.0005: i_vin=-0.00055934, i_vaux=-4.4925e-05, i_load=0.00049992, vout_iq=1.1998..1.1998, ignd_ua=104.34, ivaux_ua=44.925, ivin_ua=59.414
-   row ground_current, met on the schematic: 104.34 uA (at most 120) at ss_low_rc iload=0.0005
-   row vaux_current, met on the schematic: 44.9255 uA (at most 80) at ss_low_rc iload=0.0005
+   iq ss_low_rc iload=0.0005: i_vin=-0.00056312, i_vaux=-4.4926e-05, i_load=0.00049992, vout_iq=1.1998..1.1998, ignd_ua=108.12, ivaux_ua=44.926, ivin_ua=63.197
+   row ground_current, met on the schematic: 108.123 uA (at most 120) at ss_low_rc iload=0.0005
+   row vaux_current, met on the schematic: 44.9256 uA (at most 80) at ss_low_rc iload=0.0005
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/iq.ss_low_rc/spec
 
 ``signoff sim crossings/crossings.toml iq --corner ff_high_rc --samples 0 -j 1 --out build/crossings/iq.ff_high_rc``
 
 ::
 
-   iq ff_high_rc iload=0.0005: i_vin=-0.00056325, i_vaux=-5.7105e-05, i_load=0.00049991, vout_iq=1.1998..1.1998, ignd_ua=120.44, ivaux_ua=57.105, ivin_ua=63.34
-   row ground_current, missed on the schematic: 120.445 uA (at most 120) at ff_high_rc iload=0.0005
-   row vaux_current, met on the schematic: 57.105 uA (at most 80) at ff_high_rc iload=0.0005
+   iq ff_high_rc iload=0.0005: i_vin=-0.00056585, i_vaux=-5.7105e-05, i_load=0.00049991, vout_iq=1.1998..1.1998, ignd_ua=123.05, ivaux_ua=57.105, ivin_ua=65.943
+   row ground_current, missed on the schematic: 123.048 uA (at most 120) at ff_high_rc iload=0.0005
+   row vaux_current, met on the schematic: 57.1051 uA (at most 80) at ff_high_rc iload=0.0005
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/iq.ff_high_rc/spec
    exit code 1
 
@@ -592,55 +604,60 @@ pgood
 
 ::
 
-   pgood ss_hot: v_rise=1.1568, v_fall=1.0087, pg_rise_pct=96.402, pg_fall_pct=84.055, pg_edges=2, t_up=5.1066e-06, t_down=1.009e-05, iaux_low=-4.4295e-06, iin_low=-2.156e-11, iaux_high=-3.9723e-06, iin_high=-2.5664e-11, ib_pg=1.0171e-06, t_pg_delay_us=0.10159, t_pg_fall_delay_us=0.08535, i_pgood_low_ua=4.4296, i_pgood_high_ua=3.9724, i_pgood_ua=4.4296, ib_pg_ua=1.0171, t_up10=5.1206e-06, t_down10=1.0092e-05, t_pg_delay_10mv_us=0.11558, t_pg_fall_delay_10mv_us=0.08733, pg_start=2.8848e-08..2.8882e-08, o3_start=2.9606..2.9748, hold_area=3.6734e-06..3.6734e-06, pg_startup_glitch_v=2.8882e-08, o3_startup_min_v=2.9606, t_hold_us=1.2245, iaux_off=-1.5871e-10, iin_off=-2.156e-11 and 5 more
-   row pg_rise_trip, met on the schematic: 96.4021 % (at least 94.5, at most 97.5) at ss_hot
-   row pg_fall_trip, met on the schematic: 84.0554 % (at least 82, at most 86) at ss_hot
-   row pg_delay, met on the schematic: 0.101587 us (at most 0.5) at ss_hot
-   row pg_startup_glitch, met on the schematic: 2.88822e-08 V (at most 0.1) at ss_hot
+   pgood ss_hot: v_rise=1.1539, v_fall=1.008, pg_rise_pct=96.154, pg_fall_pct=83.997, pg_edges=2, t_up=5.1586e-06, t_down=1.0205e-05, iaux_low=-4.4297e-06, iin_low=-2.156e-11, iaux_high=-3.9724e-06, iin_high=-2.5655e-11, ib_pg=1.0171e-06, t_pg_delay_us=0.15358, t_pg_fall_delay_us=0.19998, i_pgood_low_ua=4.4297, i_pgood_high_ua=3.9724, i_pgood_ua=4.4297, ib_pg_ua=1.0171, t_up10=5.2146e-06, t_down10=1.0213e-05, t_pg_delay_10mv_us=0.20958, t_pg_fall_delay_10mv_us=0.20843, pg_start=2.889e-08..2.8934e-08, o3_start=2.9574..2.9748, hold_area=3.6733e-06..3.6734e-06, pg_startup_glitch_v=2.8934e-08, o3_startup_min_v=2.9574, t_hold_us=1.2245, pg_ramp95=6.4689e-09, pg_ramp875=6.5403e-09 and 8 more
+   row pg_rise_trip, met on the schematic: 96.1542 % (at least 94.5, at most 97.5) at ss_hot
+   row pg_fall_trip, met on the schematic: 83.9971 % (at least 82, at most 86) at ss_hot
+   row pg_delay, met on the schematic: 0.153577 us (at most 0.5) at ss_hot
+   row pg_startup_glitch, met on the schematic: 2.89337e-08 V (at most 0.1) at ss_hot
+   row pg_ramp_held_low, met on the schematic: 6.54029e-09 V (at most 0.1) at ss_hot
    Not a sign-off. Schematic of ldo_pass, ldo_bias, ldo_pgood; runs in build/crossings/pgood.ss_hot/spec
 
 ``signoff sim crossings/crossings.toml pgood --corner ff_hot_low --samples 0 -j 1 --out build/crossings/pgood.ff_hot_low``
 
 ::
 
-   pgood ff_hot_low: v_rise=1.1566, v_fall=1.0099, pg_rise_pct=96.38, pg_fall_pct=84.162, pg_edges=2, t_up=5.0766e-06, t_down=1.007e-05, iaux_low=-6.8143e-06, iin_low=-1.2243e-10, iaux_high=-6.1069e-06, iin_high=-1.3406e-10, ib_pg=1.389e-06, t_pg_delay_us=0.071607, t_pg_fall_delay_us=0.06496, i_pgood_low_ua=6.8144, i_pgood_high_ua=6.107, i_pgood_ua=6.8144, ib_pg_ua=1.389, t_up10=5.0875e-06, t_down10=1.0072e-05, t_pg_delay_10mv_us=0.082536, t_pg_fall_delay_10mv_us=0.06656, pg_start=3.2813e-08..3.3036e-08, o3_start=2.9368..2.9664, hold_area=2.4732e-06..2.5387e-06, pg_startup_glitch_v=3.3036e-08, o3_startup_min_v=2.9368, t_hold_us=0.84622, iaux_off=-5.9869e-10, iin_off=-1.2243e-10 and 5 more
-   row pg_rise_trip, met on the schematic: 96.3804 % (at least 94.5, at most 97.5) at ff_hot_low
+   pgood ff_hot_low: v_rise=1.1525, v_fall=1.0099, pg_rise_pct=96.045, pg_fall_pct=84.162, pg_edges=2, t_up=5.1136e-06, t_down=1.0152e-05, iaux_low=-6.8144e-06, iin_low=-1.2243e-10, iaux_high=-6.1072e-06, iin_high=-1.3406e-10, ib_pg=1.389e-06, t_pg_delay_us=0.10861, t_pg_fall_delay_us=0.14651, i_pgood_low_ua=6.8146, i_pgood_high_ua=6.1073, i_pgood_ua=6.8146, ib_pg_ua=1.389, t_up10=5.1536e-06, t_down10=1.0157e-05, t_pg_delay_10mv_us=0.14861, t_pg_fall_delay_10mv_us=0.15152, pg_start=3.2629e-08..3.3e-08, o3_start=2.9348..2.9647, hold_area=2.5386e-06..2.5389e-06, pg_startup_glitch_v=3.3e-08, o3_startup_min_v=2.9348, t_hold_us=0.8463, pg_ramp95=9.5973e-09, pg_ramp875=9.662e-09 and 8 more
+   row pg_rise_trip, met on the schematic: 96.045 % (at least 94.5, at most 97.5) at ff_hot_low
    row pg_fall_trip, met on the schematic: 84.1617 % (at least 82, at most 86) at ff_hot_low
-   row pg_delay, met on the schematic: 0.071607 us (at most 0.5) at ff_hot_low
-   row pg_startup_glitch, met on the schematic: 3.30363e-08 V (at most 0.1) at ff_hot_low
+   row pg_delay, met on the schematic: 0.108608 us (at most 0.5) at ff_hot_low
+   row pg_startup_glitch, met on the schematic: 3.30004e-08 V (at most 0.1) at ff_hot_low
+   row pg_ramp_held_low, met on the schematic: 9.66195e-09 V (at most 0.1) at ff_hot_low
    Not a sign-off. Schematic of ldo_pass, ldo_bias, ldo_pgood; runs in build/crossings/pgood.ff_hot_low/spec
 
 ``signoff sim crossings/crossings.toml pgood --corner ff_cold_high --samples 0 -j 1 --out build/crossings/pgood.ff_cold_high``
 
 ::
 
-   pgood ff_cold_high: v_rise=1.1568, v_fall=1.0081, pg_rise_pct=96.397, pg_fall_pct=84.008, pg_edges=2, t_up=5.0834e-06, t_down=1.0059e-05, iaux_low=-5.2716e-06, iin_low=-3.9488e-12, iaux_high=-4.7397e-06, iin_high=-3.8137e-12, ib_pg=1.0784e-06, t_pg_delay_us=0.078406, t_pg_fall_delay_us=0.05431, i_pgood_low_ua=5.2716, i_pgood_high_ua=4.7397, i_pgood_ua=5.2716, ib_pg_ua=1.0784, t_up10=5.0934e-06, t_down10=1.0061e-05, t_pg_delay_10mv_us=0.088407, t_pg_fall_delay_10mv_us=0.05581, pg_start=1.9318e-08..1.9427e-08, o3_start=3.5697..3.5774, hold_area=3.4613e-06..3.4613e-06, pg_startup_glitch_v=1.9427e-08, o3_startup_min_v=3.5697, t_hold_us=0.96147, iaux_off=-9.1701e-11, iin_off=-3.9488e-12 and 5 more
-   row pg_rise_trip, met on the schematic: 96.3972 % (at least 94.5, at most 97.5) at ff_cold_high
-   row pg_fall_trip, met on the schematic: 84.0084 % (at least 82, at most 86) at ff_cold_high
-   row pg_delay, met on the schematic: 0.078406 us (at most 0.5) at ff_cold_high
-   row pg_startup_glitch, met on the schematic: 1.94268e-08 V (at most 0.1) at ff_cold_high
+   pgood ff_cold_high: v_rise=1.1527, v_fall=1.0083, pg_rise_pct=96.062, pg_fall_pct=84.023, pg_edges=2, t_up=5.1184e-06, t_down=1.014e-05, iaux_low=-5.2716e-06, iin_low=-3.9489e-12, iaux_high=-4.7398e-06, iin_high=-3.8201e-12, ib_pg=1.0784e-06, t_pg_delay_us=0.11341, t_pg_fall_delay_us=0.13481, i_pgood_low_ua=5.2716, i_pgood_high_ua=4.7398, i_pgood_ua=5.2716, ib_pg_ua=1.0784, t_up10=5.1604e-06, t_down10=1.0148e-05, t_pg_delay_10mv_us=0.15541, t_pg_fall_delay_10mv_us=0.14281, pg_start=1.9384e-08..1.948e-08, o3_start=3.569..3.5774, hold_area=3.4613e-06..3.4613e-06, pg_startup_glitch_v=1.948e-08, o3_startup_min_v=3.569, t_hold_us=0.96147, pg_ramp95=2.6811e-09, pg_ramp875=2.7206e-09 and 8 more
+   row pg_rise_trip, met on the schematic: 96.0618 % (at least 94.5, at most 97.5) at ff_cold_high
+   row pg_fall_trip, met on the schematic: 84.023 % (at least 82, at most 86) at ff_cold_high
+   row pg_delay, met on the schematic: 0.113406 us (at most 0.5) at ff_cold_high
+   row pg_startup_glitch, met on the schematic: 1.94797e-08 V (at most 0.1) at ff_cold_high
+   row pg_ramp_held_low, met on the schematic: 2.72059e-09 V (at most 0.1) at ff_cold_high
    Not a sign-off. Schematic of ldo_pass, ldo_bias, ldo_pgood; runs in build/crossings/pgood.ff_cold_high/spec
 
 ``signoff sim crossings/crossings.toml pgood --corner ss_low_rc --samples 0 -j 1 --out build/crossings/pgood.ss_low_rc``
 
 ::
 
-   pgood ss_low_rc: v_rise=1.1582, v_fall=1.0073, pg_rise_pct=96.513, pg_fall_pct=83.94, pg_edges=2, t_up=5.1164e-06, t_down=1.0079e-05, iaux_low=-3.8941e-06, iin_low=-2.9024e-12, iaux_high=-3.4966e-06, iin_high=-4.1044e-12, ib_pg=9.4978e-07, t_pg_delay_us=0.11139, t_pg_fall_delay_us=0.07392, i_pgood_low_ua=3.8941, i_pgood_high_ua=3.4966, i_pgood_ua=3.8941, ib_pg_ua=0.94978, t_up10=5.1314e-06, t_down10=1.0081e-05, t_pg_delay_10mv_us=0.12639, t_pg_fall_delay_10mv_us=0.07605, pg_start=1.6996e-08..9.6894e-08, o3_start=2.9797..2.9867, hold_area=3.8824e-06..3.9029e-06, pg_startup_glitch_v=9.6894e-08, o3_startup_min_v=2.9797, t_hold_us=1.301, iaux_off=-7.2488e-11, iin_off=-2.9024e-12 and 5 more
-   row pg_rise_trip, met on the schematic: 96.5132 % (at least 94.5, at most 97.5) at ss_low_rc
-   row pg_fall_trip, met on the schematic: 83.9398 % (at least 82, at most 86) at ss_low_rc
-   row pg_delay, met on the schematic: 0.11139 us (at most 0.5) at ss_low_rc
-   row pg_startup_glitch, met on the schematic: 9.68937e-08 V (at most 0.1) at ss_low_rc
+   pgood ss_low_rc: v_rise=1.1542, v_fall=1.0075, pg_rise_pct=96.182, pg_fall_pct=83.954, pg_edges=2, t_up=5.1564e-06, t_down=1.0169e-05, iaux_low=-3.8947e-06, iin_low=-2.9024e-12, iaux_high=-3.4967e-06, iin_high=-4.1086e-12, ib_pg=9.4978e-07, t_pg_delay_us=0.15139, t_pg_fall_delay_us=0.16405, i_pgood_low_ua=3.8947, i_pgood_high_ua=3.4967, i_pgood_ua=3.8947, ib_pg_ua=0.94978, t_up10=5.2094e-06, t_down10=1.0179e-05, t_pg_delay_10mv_us=0.20439, t_pg_fall_delay_10mv_us=0.17406, pg_start=1.7039e-08..5.9654e-08, o3_start=2.9792..2.9866, hold_area=3.8824e-06..3.9054e-06, pg_startup_glitch_v=5.9654e-08, o3_startup_min_v=2.9792, t_hold_us=1.3018, pg_ramp95=6.418e-09, pg_ramp875=6.418e-09 and 8 more
+   row pg_rise_trip, met on the schematic: 96.1816 % (at least 94.5, at most 97.5) at ss_low_rc
+   row pg_fall_trip, met on the schematic: 83.9543 % (at least 82, at most 86) at ss_low_rc
+   row pg_delay, met on the schematic: 0.151388 us (at most 0.5) at ss_low_rc
+   row pg_startup_glitch, met on the schematic: 5.96538e-08 V (at most 0.1) at ss_low_rc
+   row pg_ramp_held_low, met on the schematic: 6.41798e-09 V (at most 0.1) at ss_low_rc
    Not a sign-off. Schematic of ldo_pass, ldo_bias, ldo_pgood; runs in build/crossings/pgood.ss_low_rc/spec
 
 ``signoff sim crossings/crossings.toml pgood --corner ff_high_rc --samples 0 -j 1 --out build/crossings/pgood.ff_high_rc``
 
 ::
 
-   pgood ff_high_rc: v_rise=1.1558, v_fall=1.0098, pg_rise_pct=96.316, pg_fall_pct=84.152, pg_edges=2, t_up=5.0837e-06, t_down=1.007e-05, iaux_low=-5.8564e-06, iin_low=-1.5468e-10, iaux_high=-5.2651e-06, iin_high=-1.6882e-10, ib_pg=1.1641e-06, t_pg_delay_us=0.078707, t_pg_fall_delay_us=0.0647, i_pgood_low_ua=5.8566, i_pgood_high_ua=5.2653, i_pgood_ua=5.8566, ib_pg_ua=1.1641, t_up10=5.0937e-06, t_down10=1.0071e-05, t_pg_delay_10mv_us=0.088707, t_pg_fall_delay_10mv_us=0.06571, pg_start=3.4383e-08..3.4632e-08, o3_start=3.5473..3.5634, hold_area=3.3205e-06..3.3205e-06, pg_startup_glitch_v=3.4632e-08, o3_startup_min_v=3.5473, t_hold_us=0.92237, iaux_off=-7.0675e-10, iin_off=-1.5468e-10 and 5 more
-   row pg_rise_trip, met on the schematic: 96.3156 % (at least 94.5, at most 97.5) at ff_high_rc
-   row pg_fall_trip, met on the schematic: 84.1518 % (at least 82, at most 86) at ff_high_rc
-   row pg_delay, met on the schematic: 0.078707 us (at most 0.5) at ff_high_rc
-   row pg_startup_glitch, met on the schematic: 3.46324e-08 V (at most 0.1) at ff_high_rc
+   pgood ff_high_rc: v_rise=1.1528, v_fall=1.0091, pg_rise_pct=96.068, pg_fall_pct=84.093, pg_edges=2, t_up=5.1307e-06, t_down=1.0175e-05, iaux_low=-5.8563e-06, iin_low=-1.5468e-10, iaux_high=-5.2652e-06, iin_high=-1.6881e-10, ib_pg=1.1641e-06, t_pg_delay_us=0.12571, t_pg_fall_delay_us=0.16972, i_pgood_low_ua=5.8565, i_pgood_high_ua=5.2654, i_pgood_ua=5.8565, ib_pg_ua=1.1641, t_up10=5.1757e-06, t_down10=1.0181e-05, t_pg_delay_10mv_us=0.17071, t_pg_fall_delay_10mv_us=0.17584, pg_start=3.4447e-08..3.4663e-08, o3_start=3.5458..3.5634, hold_area=3.3205e-06..3.3205e-06, pg_startup_glitch_v=3.4663e-08, o3_startup_min_v=3.5458, t_hold_us=0.92237, pg_ramp95=9.2265e-09, pg_ramp875=9.2265e-09 and 8 more
+   row pg_rise_trip, met on the schematic: 96.0677 % (at least 94.5, at most 97.5) at ff_high_rc
+   row pg_fall_trip, met on the schematic: 84.0934 % (at least 82, at most 86) at ff_high_rc
+   row pg_delay, met on the schematic: 0.125707 us (at most 0.5) at ff_high_rc
+   row pg_startup_glitch, met on the schematic: 3.46633e-08 V (at most 0.1) at ff_high_rc
+   row pg_ramp_held_low, met on the schematic: 9.22648e-09 V (at most 0.1) at ff_high_rc
    Not a sign-off. Schematic of ldo_pass, ldo_bias, ldo_pgood; runs in build/crossings/pgood.ff_high_rc/spec
 
 sequencing
@@ -650,78 +667,78 @@ sequencing
 
 ::
 
-   sequencing ss_hot en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0049499..0.0049499, vout_end_v=8.4687e-05, i_aux_alone=6.046e-08, i_vin_alone=-9.7846e-08, i_one_rail_ua=0.097846
-   sequencing ss_hot en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0048366..0.0048366, vout_end_v=8.4797e-05, i_aux_alone=-7.4543e-08, i_vin_alone=2.8413e-09, i_one_rail_ua=0.074543
-   sequencing ss_hot en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00018336..0.00018336, vout_end_v=8.4955e-05, i_aux_alone=2.926e-08, i_vin_alone=-6.6369e-08, i_one_rail_ua=0.066369
-   sequencing ss_hot en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00019692..0.00019692, vout_end_v=8.524e-05, i_aux_alone=-2.6311e-08, i_vin_alone=1.3923e-09, i_one_rail_ua=0.026311
-   sequencing ss_hot en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.1996..1.1997, vout_end_v=1.1994, i_aux_alone=6.046e-08, i_vin_alone=-9.7846e-08, i_one_rail_ua=0.097846
-   sequencing ss_hot en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.1996..1.1996, vout_end_v=1.1994, i_aux_alone=-7.4493e-08, i_vin_alone=2.8402e-09, i_one_rail_ua=0.074493
-   sequencing ss_hot en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2015..1.2015, vout_end_v=1.1994, i_aux_alone=2.926e-08, i_vin_alone=-6.6369e-08, i_one_rail_ua=0.066369
-   sequencing ss_hot en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2053..1.2053, vout_end_v=1.1994, i_aux_alone=-2.6311e-08, i_vin_alone=1.3925e-09, i_one_rail_ua=0.026311
-   row sequencing_off, met on the schematic: 0.00494988 V (at most 0.1) at ss_hot en_level=0 ramp_us=1 vaux_first=0; 8 values from 0.00018336 to 0.0049499
-   row sequencing_on, met on the schematic: 1.20529 V (at most 1.26) at ss_hot en_level=1 ramp_us=100 vaux_first=1; 8 values from 1.1996 to 1.2053
+   sequencing ss_hot en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0049385..0.0049385, vout_end_v=8.4242e-05, i_aux_alone=6.046e-08, i_vin_alone=-9.7842e-08, i_one_rail_ua=0.097842
+   sequencing ss_hot en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0048248..0.0048248, vout_end_v=8.4351e-05, i_aux_alone=-7.4522e-08, i_vin_alone=2.8506e-09, i_one_rail_ua=0.074522
+   sequencing ss_hot en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00018238, vout_end_v=8.4509e-05, i_aux_alone=2.926e-08, i_vin_alone=-6.6369e-08, i_one_rail_ua=0.066369
+   sequencing ss_hot en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00019586..0.00019586, vout_end_v=8.4793e-05, i_aux_alone=-2.6311e-08, i_vin_alone=1.3922e-09, i_one_rail_ua=0.026311
+   sequencing ss_hot en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.1996..1.1996, vout_end_v=1.1994, i_aux_alone=6.046e-08, i_vin_alone=-9.7842e-08, i_one_rail_ua=0.097842
+   sequencing ss_hot en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.1996..1.1996, vout_end_v=1.1994, i_aux_alone=-7.4522e-08, i_vin_alone=2.8516e-09, i_one_rail_ua=0.074522
+   sequencing ss_hot en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2016..1.2016, vout_end_v=1.1994, i_aux_alone=2.926e-08, i_vin_alone=-6.6369e-08, i_one_rail_ua=0.066369
+   sequencing ss_hot en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2052..1.2052, vout_end_v=1.1994, i_aux_alone=-2.6311e-08, i_vin_alone=1.3924e-09, i_one_rail_ua=0.026311
+   row sequencing_off, met on the schematic: 0.0049385 V (at most 0.1) at ss_hot en_level=0 ramp_us=1 vaux_first=0; 7 values from 0.00018238 to 0.0049385
+   row sequencing_on, met on the schematic: 1.205193 V (at most 1.26) at ss_hot en_level=1 ramp_us=100 vaux_first=1; 8 values from 1.1996 to 1.2052
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/sequencing.ss_hot/spec
 
 ``signoff sim crossings/crossings.toml sequencing --corner ff_hot_low --samples 0 -j 1 --out build/crossings/sequencing.ff_hot_low``
 
 ::
 
-   sequencing ff_hot_low en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0053086..0.0053086, vout_end_v=0.0003969, i_aux_alone=5.633e-08, i_vin_alone=-2.4398e-07, i_one_rail_ua=0.24398
-   sequencing ff_hot_low en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0051833..0.0051833, vout_end_v=0.000397, i_aux_alone=-1.2871e-07, i_vin_alone=5.9524e-09, i_one_rail_ua=0.12871
-   sequencing ff_hot_low en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00047544..0.00047544, vout_end_v=0.00039719, i_aux_alone=2.4165e-08, i_vin_alone=-2.1195e-07, i_one_rail_ua=0.21194
-   sequencing ff_hot_low en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00049666..0.00049666, vout_end_v=0.00039742, i_aux_alone=-5.0131e-08, i_vin_alone=2.0826e-09, i_one_rail_ua=0.050131
-   sequencing ff_hot_low en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.2009..1.2009, vout_end_v=1.1997, i_aux_alone=5.633e-08, i_vin_alone=-2.4398e-07, i_one_rail_ua=0.24398
-   sequencing ff_hot_low en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.2002..1.2002, vout_end_v=1.1997, i_aux_alone=-1.287e-07, i_vin_alone=5.9557e-09, i_one_rail_ua=0.12871
-   sequencing ff_hot_low en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.201..1.201, vout_end_v=1.1997, i_aux_alone=2.4164e-08, i_vin_alone=-2.1194e-07, i_one_rail_ua=0.21194
-   sequencing ff_hot_low en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2021..1.2021, vout_end_v=1.1997, i_aux_alone=-5.0131e-08, i_vin_alone=2.0826e-09, i_one_rail_ua=0.050131
-   row sequencing_off, met on the schematic: 0.00530865 V (at most 0.1) at ff_hot_low en_level=0 ramp_us=1 vaux_first=0; 8 values from 0.00047544 to 0.0053086
-   row sequencing_on, met on the schematic: 1.202141 V (at most 1.26) at ff_hot_low en_level=1 ramp_us=100 vaux_first=1; 8 values from 1.2002 to 1.2021
+   sequencing ff_hot_low en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0052909..0.0052909, vout_end_v=0.00039425, i_aux_alone=5.6331e-08, i_vin_alone=-2.44e-07, i_one_rail_ua=0.24399
+   sequencing ff_hot_low en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0051662..0.0051662, vout_end_v=0.00039434, i_aux_alone=-1.2852e-07, i_vin_alone=5.9423e-09, i_one_rail_ua=0.12852
+   sequencing ff_hot_low en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00047225..0.00047225, vout_end_v=0.00039453, i_aux_alone=2.4165e-08, i_vin_alone=-2.1195e-07, i_one_rail_ua=0.21195
+   sequencing ff_hot_low en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00049332..0.00049332, vout_end_v=0.00039476, i_aux_alone=-5.0131e-08, i_vin_alone=2.0825e-09, i_one_rail_ua=0.050131
+   sequencing ff_hot_low en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.2006..1.2006, vout_end_v=1.1997, i_aux_alone=5.633e-08, i_vin_alone=-2.4399e-07, i_one_rail_ua=0.24399
+   sequencing ff_hot_low en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.2001, vout_end_v=1.1997, i_aux_alone=-1.285e-07, i_vin_alone=5.945e-09, i_one_rail_ua=0.1285
+   sequencing ff_hot_low en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2011..1.2011, vout_end_v=1.1997, i_aux_alone=2.4164e-08, i_vin_alone=-2.1195e-07, i_one_rail_ua=0.21195
+   sequencing ff_hot_low en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2021..1.2021, vout_end_v=1.1997, i_aux_alone=-5.0131e-08, i_vin_alone=2.0825e-09, i_one_rail_ua=0.050131
+   row sequencing_off, met on the schematic: 0.005290914 V (at most 0.1) at ff_hot_low en_level=0 ramp_us=1 vaux_first=0; 8 values from 0.00047225 to 0.0052909
+   row sequencing_on, met on the schematic: 1.20208 V (at most 1.26) at ff_hot_low en_level=1 ramp_us=100 vaux_first=1; 7 values from 1.2001 to 1.2021
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/sequencing.ff_hot_low/spec
 
 ``signoff sim crossings/crossings.toml sequencing --corner ff_cold_high --samples 0 -j 1 --out build/crossings/sequencing.ff_cold_high``
 
 ::
 
-   sequencing ff_cold_high en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0066598..0.0066598, vout_end_v=1.3842e-08, i_aux_alone=6.5081e-08, i_vin_alone=-6.3274e-08, i_one_rail_ua=0.063274
-   sequencing ff_cold_high en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0064844..0.0064844, vout_end_v=2.8228e-08, i_aux_alone=-2.3309e-07, i_vin_alone=2.4434e-09, i_one_rail_ua=0.23309
-   sequencing ff_cold_high en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00013969..0.00013969, vout_end_v=2.4269e-08, i_aux_alone=2.4569e-08, i_vin_alone=-2.3837e-08, i_one_rail_ua=0.023837
-   sequencing ff_cold_high en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00013969..0.00013969, vout_end_v=6.7566e-08, i_aux_alone=-9.7752e-08, i_vin_alone=9.0841e-10, i_one_rail_ua=0.097752
-   sequencing ff_cold_high en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.2008..1.2008, vout_end_v=1.2, i_aux_alone=6.5079e-08, i_vin_alone=-6.3272e-08, i_one_rail_ua=0.063272
-   sequencing ff_cold_high en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.2008..1.2008, vout_end_v=1.2, i_aux_alone=-2.331e-07, i_vin_alone=2.4438e-09, i_one_rail_ua=0.2331
-   sequencing ff_cold_high en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2015..1.2015, vout_end_v=1.2, i_aux_alone=2.4569e-08, i_vin_alone=-2.3837e-08, i_one_rail_ua=0.023837
-   sequencing ff_cold_high en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2019, vout_end_v=1.2, i_aux_alone=-9.7752e-08, i_vin_alone=9.0842e-10, i_one_rail_ua=0.097752
-   row sequencing_off, met on the schematic: 0.006659792 V (at most 0.1) at ff_cold_high en_level=0 ramp_us=1 vaux_first=0; 8 values from 0.00013969 to 0.0066598
-   row sequencing_on, met on the schematic: 1.2019 V (at most 1.26) at ff_cold_high en_level=1 ramp_us=100 vaux_first=1; 7 values from 1.2008 to 1.2019
+   sequencing ff_cold_high en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0066365..0.0066365, vout_end_v=1.3593e-08, i_aux_alone=6.5081e-08, i_vin_alone=-6.3262e-08, i_one_rail_ua=0.063262
+   sequencing ff_cold_high en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0064609..0.0064609, vout_end_v=2.7839e-08, i_aux_alone=-2.3412e-07, i_vin_alone=2.4523e-09, i_one_rail_ua=0.23412
+   sequencing ff_cold_high en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00014077..0.00014077, vout_end_v=2.3853e-08, i_aux_alone=2.4569e-08, i_vin_alone=-2.3837e-08, i_one_rail_ua=0.023837
+   sequencing ff_cold_high en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00014077..0.00014077, vout_end_v=6.7107e-08, i_aux_alone=-9.7752e-08, i_vin_alone=9.084e-10, i_one_rail_ua=0.097752
+   sequencing ff_cold_high en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.2006..1.2006, vout_end_v=1.2, i_aux_alone=6.5079e-08, i_vin_alone=-6.326e-08, i_one_rail_ua=0.06326
+   sequencing ff_cold_high en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.2009..1.2009, vout_end_v=1.2, i_aux_alone=-2.3389e-07, i_vin_alone=2.4488e-09, i_one_rail_ua=0.23389
+   sequencing ff_cold_high en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2016..1.2016, vout_end_v=1.2, i_aux_alone=2.4569e-08, i_vin_alone=-2.3836e-08, i_one_rail_ua=0.023836
+   sequencing ff_cold_high en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2018..1.2018, vout_end_v=1.2, i_aux_alone=-9.7752e-08, i_vin_alone=9.0841e-10, i_one_rail_ua=0.097752
+   row sequencing_off, met on the schematic: 0.00663649 V (at most 0.1) at ff_cold_high en_level=0 ramp_us=1 vaux_first=0; 8 values from 0.00014077 to 0.0066365
+   row sequencing_on, met on the schematic: 1.20179 V (at most 1.26) at ff_cold_high en_level=1 ramp_us=100 vaux_first=1; 8 values from 1.2006 to 1.2018
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/sequencing.ff_cold_high/spec
 
 ``signoff sim crossings/crossings.toml sequencing --corner ss_low_rc --samples 0 -j 1 --out build/crossings/sequencing.ss_low_rc``
 
 ::
 
-   sequencing ss_low_rc en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0055371..0.0055371, vout_end_v=-2.7213e-08, i_aux_alone=5.9822e-08, i_vin_alone=-5.7824e-08, i_one_rail_ua=0.057825
-   sequencing ss_low_rc en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0053716, vout_end_v=-1.3909e-08, i_aux_alone=-4.286e-08, i_vin_alone=1.7313e-09, i_one_rail_ua=0.04286
-   sequencing ss_low_rc en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00015128..0.00015128, vout_end_v=-1.4302e-08, i_aux_alone=2.3694e-08, i_vin_alone=-2.2661e-08, i_one_rail_ua=0.022661
-   sequencing ss_low_rc en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00015128..0.00015128, vout_end_v=1.7024e-08, i_aux_alone=-2.2185e-08, i_vin_alone=7.289e-10, i_one_rail_ua=0.022185
-   sequencing ss_low_rc en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.2004..1.2004, vout_end_v=1.1998, i_aux_alone=5.9824e-08, i_vin_alone=-5.7827e-08, i_one_rail_ua=0.057827
-   sequencing ss_low_rc en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.2001..1.2001, vout_end_v=1.1998, i_aux_alone=-4.2682e-08, i_vin_alone=1.7205e-09, i_one_rail_ua=0.042682
-   sequencing ss_low_rc en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2011..1.2011, vout_end_v=1.1998, i_aux_alone=2.3694e-08, i_vin_alone=-2.2661e-08, i_one_rail_ua=0.022661
-   sequencing ss_low_rc en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2016..1.2016, vout_end_v=1.1998, i_aux_alone=-2.2185e-08, i_vin_alone=7.2891e-10, i_one_rail_ua=0.022185
-   row sequencing_off, met on the schematic: 0.005537121 V (at most 0.1) at ss_low_rc en_level=0 ramp_us=1 vaux_first=0; 7 values from 0.00015128 to 0.0055371
-   row sequencing_on, met on the schematic: 1.201634 V (at most 1.26) at ss_low_rc en_level=1 ramp_us=100 vaux_first=1; 8 values from 1.2001 to 1.2016
+   sequencing ss_low_rc en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0055199..0.0055199, vout_end_v=-2.7237e-08, i_aux_alone=5.9822e-08, i_vin_alone=-5.7813e-08, i_one_rail_ua=0.057813
+   sequencing ss_low_rc en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0053466..0.0053466, vout_end_v=-1.3965e-08, i_aux_alone=-4.2735e-08, i_vin_alone=1.7168e-09, i_one_rail_ua=0.042735
+   sequencing ss_low_rc en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00015236..0.00015236, vout_end_v=-1.4391e-08, i_aux_alone=2.3694e-08, i_vin_alone=-2.2661e-08, i_one_rail_ua=0.022661
+   sequencing ss_low_rc en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00015236..0.00015236, vout_end_v=1.6917e-08, i_aux_alone=-2.2185e-08, i_vin_alone=7.2889e-10, i_one_rail_ua=0.022185
+   sequencing ss_low_rc en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.2004..1.2004, vout_end_v=1.1998, i_aux_alone=5.9824e-08, i_vin_alone=-5.7816e-08, i_one_rail_ua=0.057816
+   sequencing ss_low_rc en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.2003..1.2003, vout_end_v=1.1998, i_aux_alone=-4.2781e-08, i_vin_alone=1.7243e-09, i_one_rail_ua=0.042781
+   sequencing ss_low_rc en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2012..1.2012, vout_end_v=1.1998, i_aux_alone=2.3694e-08, i_vin_alone=-2.266e-08, i_one_rail_ua=0.02266
+   sequencing ss_low_rc en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2016..1.2016, vout_end_v=1.1998, i_aux_alone=-2.2185e-08, i_vin_alone=7.289e-10, i_one_rail_ua=0.022185
+   row sequencing_off, met on the schematic: 0.005519931 V (at most 0.1) at ss_low_rc en_level=0 ramp_us=1 vaux_first=0; 8 values from 0.00015236 to 0.0055199
+   row sequencing_on, met on the schematic: 1.20156 V (at most 1.26) at ss_low_rc en_level=1 ramp_us=100 vaux_first=1; 8 values from 1.2003 to 1.2016
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/sequencing.ss_low_rc/spec
 
 ``signoff sim crossings/crossings.toml sequencing --corner ff_high_rc --samples 0 -j 1 --out build/crossings/sequencing.ff_high_rc``
 
 ::
 
-   sequencing ff_high_rc en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0061306..0.0061306, vout_end_v=0.00050244, i_aux_alone=6.9494e-08, i_vin_alone=-3.0351e-07, i_one_rail_ua=0.30351
-   sequencing ff_high_rc en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.006027..0.006027, vout_end_v=0.00050253, i_aux_alone=-1.502e-07, i_vin_alone=6.6596e-09, i_one_rail_ua=0.1502
-   sequencing ff_high_rc en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00060499, vout_end_v=0.00050273, i_aux_alone=3.5363e-08, i_vin_alone=-2.6929e-07, i_one_rail_ua=0.2693
-   sequencing ff_high_rc en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00060496..0.00060496, vout_end_v=0.00050298, i_aux_alone=-6.1677e-08, i_vin_alone=2.3059e-09, i_one_rail_ua=0.061677
-   sequencing ff_high_rc en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.1999..1.1999, vout_end_v=1.1998, i_aux_alone=6.942e-08, i_vin_alone=-3.0347e-07, i_one_rail_ua=0.30347
-   sequencing ff_high_rc en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.1999..1.1999, vout_end_v=1.1998, i_aux_alone=-1.502e-07, i_vin_alone=6.664e-09, i_one_rail_ua=0.1502
-   sequencing ff_high_rc en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2022, vout_end_v=1.1998, i_aux_alone=3.5363e-08, i_vin_alone=-2.6932e-07, i_one_rail_ua=0.26932
-   sequencing ff_high_rc en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2058..1.2058, vout_end_v=1.1998, i_aux_alone=-6.1677e-08, i_vin_alone=2.3059e-09, i_one_rail_ua=0.061677
-   row sequencing_off, met on the schematic: 0.006130644 V (at most 0.1) at ff_high_rc en_level=0 ramp_us=1 vaux_first=0; 7 values from 0.00060496 to 0.0061306
-   row sequencing_on, met on the schematic: 1.205794 V (at most 1.26) at ff_high_rc en_level=1 ramp_us=100 vaux_first=1; 7 values from 1.1999 to 1.2058
+   sequencing ff_high_rc en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0061172..0.0061172, vout_end_v=0.0004999, i_aux_alone=6.9495e-08, i_vin_alone=-3.0353e-07, i_one_rail_ua=0.30353
+   sequencing ff_high_rc en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0060141..0.0060141, vout_end_v=0.00049999, i_aux_alone=-1.5019e-07, i_vin_alone=6.659e-09, i_one_rail_ua=0.15019
+   sequencing ff_high_rc en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00060192..0.00060192, vout_end_v=0.00050019, i_aux_alone=3.5363e-08, i_vin_alone=-2.693e-07, i_one_rail_ua=0.2693
+   sequencing ff_high_rc en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00060189..0.00060189, vout_end_v=0.00050044, i_aux_alone=-6.1677e-08, i_vin_alone=2.3058e-09, i_one_rail_ua=0.061677
+   sequencing ff_high_rc en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.1999..1.1999, vout_end_v=1.1998, i_aux_alone=6.9441e-08, i_vin_alone=-3.0351e-07, i_one_rail_ua=0.30351
+   sequencing ff_high_rc en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.1998..1.1999, vout_end_v=1.1998, i_aux_alone=-1.5019e-07, i_vin_alone=6.6634e-09, i_one_rail_ua=0.15019
+   sequencing ff_high_rc en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2024..1.2024, vout_end_v=1.1998, i_aux_alone=3.5363e-08, i_vin_alone=-2.6933e-07, i_one_rail_ua=0.26933
+   sequencing ff_high_rc en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2057..1.2057, vout_end_v=1.1998, i_aux_alone=-6.1677e-08, i_vin_alone=2.3058e-09, i_one_rail_ua=0.061677
+   row sequencing_off, met on the schematic: 0.006117171 V (at most 0.1) at ff_high_rc en_level=0 ramp_us=1 vaux_first=0; 8 values from 0.00060189 to 0.0061172
+   row sequencing_on, met on the schematic: 1.205685 V (at most 1.26) at ff_high_rc en_level=1 ramp_us=100 vaux_first=1; 8 values from 1.1998 to 1.2057
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/sequencing.ff_high_rc/spec

@@ -16,7 +16,8 @@ in the amplifier charges or discharges the gate capacitor with up to about 300 u
 a window around the reference (20 to 38 mV below it, depending on temperature), which makes
 start-up and load steps fast while the small-signal Gm stays low. The boost reaches full current
 within a few mV of its threshold.
-A power-good comparator, a switched test sink on VOUT and an analog test mux complete the macro.
+A power-good comparator on a divider of its own, a switched test sink on VOUT and an analog test
+mux complete the macro.
 
 Pins
 ----
@@ -160,11 +161,16 @@ Normal operation
 
 Keep EN low while VIN and VAUX come up, in either order. With EN low, or with either rail
 absent, every current path from VAUX is off, the gate is held at VSS from the VIN side, PG is
-low and VOUT discharges through the 120 kohm divider. When EN rises with both rails present the
-bias starts within about 1 us, the boost slews the gate, and the loop takes over as fb comes
-within the boost's window of VREF. PG rises when VOUT passes 96% of 1.2 V and falls only below
-84%, which lies under the lowest VOUT of an in-specification load step, so a load step never
-clears PG.
+low and VOUT discharges through the two dividers (120 and 385 kohm). When EN rises with both
+rails present the bias starts within about 1 us, the boost slews the gate, and the loop takes
+over as fb comes within the boost's window of VREF. PG rises when VOUT passes 96% of 1.2 V and
+falls only below 84%, which lies under the lowest VOUT of an in-specification load step, so a
+load step never clears PG. The comparator reads VOUT through its own 385 kohm divider, which has
+no capacitor, so it sees VOUT as it is during start-up and not the lead that the loop's
+feed-forward capacitor gives fb. Its taps lie at 95.56% and 84.31% of 1.2 V, and the
+comparator's own delay brings the rising trip to about 96.1% on a 20 us sweep. In a start-up
+VOUT still rises while the comparator responds, so PG rises with VOUT at about 96.5 to 97.2% of
+1.2 V (row pg_rise_in_startup).
 
 The regulator only sources current. When the load falls quickly, a discharge path in the
 amplifier takes up to a few mA from VOUT while fb stays well above VREF, so VOUT returns within
@@ -812,58 +818,58 @@ commands that made them in the tester limits document (doc/tester_limits.rst).
      - 1.19985
      - 1.19982
      - -0.025
-     - 0.359
-     - 0.352
-     - 0.0083
+     - 0.360
+     - 0.362
+     - 0.0028
    * - slow_cold
      - 1.19980
      - 1.19977
      - -0.031
      - -0.007
-     - -0.063
-     - 0.0665
+     - -0.060
+     - 0.0674
    * - fast_hot
      - 1.19980
      - 1.19976
      - -0.039
-     - 1.531
-     - 1.494
+     - 1.532
+     - 1.501
      - 0.0001
    * - ss_hot
      - 1.19944
      - 1.19853
      - -0.903
-     - 1.657
-     - 1.590
-     - 0.0336
+     - 1.658
+     - 1.612
+     - 0.0231
    * - ff_hot_low
      - 1.19972
      - 1.19884
      - -0.877
-     - 1.696
-     - 1.663
-     - 0.0194
+     - 1.697
+     - 1.656
+     - 0.0206
    * - ff_cold_high
      - 1.20000
      - 1.19999
      - -0.009
      - 0.023
      - 0.023
-     - 0.0008
+     - 0.0022
    * - ss_low_rc
      - 1.19981
      - 1.19978
      - -0.030
      - -0.008
-     - -0.011
-     - 0.0062
+     - -0.006
+     - 0.0059
    * - ff_high_rc
      - 1.19978
      - 1.19974
      - -0.039
-     - 1.921
-     - 1.877
-     - 0.0075
+     - 1.923
+     - 1.875
+     - 0.0000
 
 Line regulation is given at 10 mA. Over 20 fixed-seed mismatch samples at tt, the model
 follows each sample's offset and divider ratio, and its VOUT spreads by the 3-sigma
@@ -877,13 +883,13 @@ figures below; the accuracy row above is judged on the transistors instead.
      - VOUT 3 sigma (mV)
      - largest model error (mV)
    * - 0.5
-     - 1.967
-     - 12.97
-     - 0.0106
+     - 1.867
+     - 13.51
+     - 0.0117
    * - 10
-     - 1.967
-     - 12.96
-     - 0.0061
+     - 1.867
+     - 13.51
+     - 0.0079
 
 
 .. MODEL end
@@ -1021,9 +1027,9 @@ three sign-off corners, the five crossings and over mismatch, and writes doc/tes
      - the specification's window less the model's error, the model's span over the corners and 2 mV of tester accuracy on each side
    * - count
      -
-     - 64
+     - 53
      - cycles
-     - 10 us less one clock, less the largest gap from PG rising at 0.5 mA to VOUT within 2% at 10 mA (3.432 us at slow_cold sample 1); it is LIMIT of the sequencer
+     - 10 us less one clock, less the gap from PG rising at 0.5 mA to VOUT within 2% at 10 mA (4.585 us, its mean plus 3 sigma over mismatch at the worst corner); it is LIMIT of the sequencer
    * - pass
      - 1
      -
@@ -1031,9 +1037,9 @@ three sign-off corners, the five crossings and over mismatch, and writes doc/tes
      - PG held through the sink window, count at most LIMIT, no time-out
 
 Count with 0.5 mA on VOUT, so that the sink's step is the specified 0.5 to
-10 mA step. A count within LIMIT then proves EN to 2% at 10 mA within 10 us at the corners,
-crossings and mismatch samples that the start-up bench covers, because the count reads EN to PG
-within one cycle and VOUT settles at most that gap after PG.
+10 mA step. A count within LIMIT then proves EN to 2% at 10 mA within 10 us at the corners and
+crossings that the start-up bench covers, and over mismatch to 3 sigma of the gap's spread, because
+the count reads EN to PG within one cycle and VOUT settles at most that gap after PG.
 
 .. TESTER end
 
@@ -1042,8 +1048,9 @@ Layout
 
 The regulation core (amplifier, pass array, divider, Cp and the feed-forward capacitor) is drawn
 by a Magic script and passes DRC and LVS in the sign-off. The amplifier sits west of the pass
-stage. The input pair is a common centroid with dummies, and the divider is 96 equal units with
-dummies at both ends. Cp lies over the pass array in its deep n-well.
+stage. The input pair is a common centroid with dummies. The loop divider is 96 equal units and
+the power-good divider, south of the pass stage's rails, 86 equal units, each with dummies at
+both ends. Cp lies over the pass array in its deep n-well.
 
 .. figure:: img/ldo_core_layout.png
    :width: 50%

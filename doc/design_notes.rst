@@ -178,6 +178,37 @@ Rising trip 0.5% above the divider on the 20 us sweep with the larger mirrors
    EN in bench startup. The rising-trip margin at tt is therefore smaller than the first cut's, and
    the slow_cold sample is listed as open.
 
+PG rose in start-up with VOUT at 83 to 90% of 1.2 V
+   pg_rise and pg_fall were taps of the loop divider, and the 3.2 pF feed-forward capacitor spans
+   its upper half, so while VOUT rose the taps led it (pg_rise at 0.634 V where the ratio gives
+   0.594 V) and the hysteresis then held PG high. No row read VOUT when PG rose in a start-up.
+   Row pg_rise_in_startup (VOUT at PG's rising edge in bench startup, 0.5 and 10 mA, within the
+   94.5 to 97.5% band of pg_rise_trip) read 84.98 and 85.23% at tt, 90.44 and 90.02% at
+   slow_cold, and 83.02 and 84.54% at fast_hot (10 and 0.5 mA). Row pg_ramp_held_low (bench
+   pgood, VOUT ramped to 95% in 1 us and to 87.5% in 0.2 us, then held) read PG at 1.70 V at tt.
+   The comparator now reads a divider of its own on VOUT, with no capacitor. Attempts, each on
+   bench startup at the three corners with the extracted core, 10 and 0.5 mA:
+
+   1. A divider of 96 units of res_high_po_0p69, W 0.69 L 8.442 (4.48 kohm, 2.8 uA), with the
+      same tap ratios: 97.43 and 97.52% at tt, 96.49 and 96.57% at slow_cold, 97.50 and 98.37%
+      at fast_hot. pg_ramp_held_low met. VOUT now crosses 96% at about 60 to 100 mV/us, and the
+      comparator's o2 node needs 0.2 us to slew to the second stage's trip on the small
+      overdrive, so PG rose about 1.4% late. At fast_hot and 0.5 mA VOUT rings by about 50 mV at
+      some 40 MHz as it reaches regulation, and PG rose after the ringing.
+   2. Attempt 1 with a 4 uA tail in the comparator: 97.31 and 97.37% at tt, 98.11 and 98.68% at
+      fast_hot. With a second stage of W 1 L 1 on a 1 uA load besides, 97.13 and 97.16% at tt,
+      98.12 and 98.67% at fast_hot. At 2 uA the W 1 L 10 PMOS mirror onto o2 nears the edge of
+      saturation below the second stage's trip, so o2 stalls there at fast_hot. Not kept.
+   3. Attempt 1 with 86 units and taps at 45 and 51 units from VSS (95.56% and 84.31% of 1.2 V,
+      3.1 uA), so that the comparator's delay of about 0.45% on the 20 us sweep centres the
+      measured trip on 96%: 96.91 and 96.94% at tt, 96.51 and 96.60% at slow_cold, 97.15 and
+      96.96% at fast_hot. Bench pgood at tt: rising trip 96.12% (96.41% before), falling trip
+      84.00%, over 20 mismatch samples 95.58 to 96.83% rising and a falling mean plus 3 sigma of
+      84.84%. Ground current at tt 111.8 uA (108.7 uA before).
+
+   Attempt 3 is kept. The fast_hot figure at 0.5 mA depends on where in the ringing the
+   comparator fires, which no comparator at these currents can follow.
+
 Test block
 ----------
 
@@ -841,6 +872,18 @@ LIMIT could pass a part that settles after 10 us
    10 mismatch samples at the corner with the largest nominal gap. LIMIT is 80, set by slow_cold
    sample 5 (gap 1.821 us). In slow_cold sample 3 PG never rose although VOUT regulated, so the
    self-test fails that part (see the tester limits document).
+
+LIMIT taken from the largest gap of nine samples
+   Once PG read VOUT without the loop divider's lead, it rose later and the gap to 2% shrank at
+   every corner but slow_cold, where VOUT reaches 96% and then creeps to 98% over about 2 us:
+   2.207 us nominal, 0.306 to 2.892 us over the 19 samples of 20 whose PG rose. The largest of a
+   few samples says little about the spread, so ``make limits`` now runs 20 samples and takes the
+   gap as the larger of the largest seen and the samples' mean plus a guard over their spread.
+   A one-sided normal tolerance bound (mean plus 4.24 sigma, 99.865% of parts with 95%
+   confidence) gave a gap of 5.650 us and LIMIT 42, and bench selftest at slow_cold then counted
+   43 and failed a nominal part. The guard is now 3 sigma, the statistic of the specification's
+   accuracy row: a gap of 4.585 us and LIMIT 53, which bench selftest at slow_cold passes with a
+   count of 43. Slow_cold sample 6 raises PG 6.3 us after EN and would fail the test.
 
 Tap fault caught for the wrong reason
    The planted fault tests/faults/fb_tap_one_unit_low.patch moved the fb tap in the schematic

@@ -107,8 +107,7 @@ their schematics.
        and the reset test with and without an edge at time 0. ``make limits`` derives LIMIT
        from bench startup at the three corners and five crossings (doc/tester_limits.rst).
      - Met: PASS latched at every corner; count within 0.24, 0.44 and 0.01 cycles at tt, slow_cold
-       and fast_hot (limit 1). Bench sequencer: no failure. LIMIT is 89 cycles, from a largest
-       gap of 0.926 us at the crossing ff_high_rc.
+       and fast_hot (limit 1). Bench sequencer: no failure. LIMIT is 53 cycles (see R24).
 
 Review of the first cut
 -----------------------
@@ -257,11 +256,12 @@ findings are R10 to R20.
      - LIMIT covered the PG-to-2% gap at 10 mA, but the test counts EN to PG at 0.5 mA, so a part
        settling after 10 us could pass.
      - high
-     - LIMIT is 10 us less one clock less the largest gap from PG at 0.5 mA to 2% at 10 mA over
-       the corners, the crossings and mismatch samples at slow_cold.
+     - LIMIT is 10 us less one clock less the gap from PG at 0.5 mA to 2% at 10 mA: the largest
+       over the corners and crossings, or its mean plus 3 sigma over 20 mismatch samples at the
+       worst corner if higher.
      - ``make limits`` (doc/tester_limits.rst names the worst case); rows selftest_pass and
        selftest_count at the test's load.
-     - LIMIT = 64 (89 before), from a largest gap of 3.432 us in slow_cold sample 1 (doc/tester_limits.rst, make limits on the final circuit); selftest met at every corner, count at most 34 and within 0.49 cycles.
+     - LIMIT = 53, from a gap of 4.585 us, the mean plus 3 sigma over 19 samples at slow_cold whose PG rose (doc/tester_limits.rst, make limits on the final circuit); selftest met at every corner, count at most 34 and within 0.49 cycles.
    * - R25
      - The planted fb tap fault changed only the schematic, so model agreement failed for a
        reason that is LVS's; and the model row could not see a wrong offset term.
@@ -270,3 +270,9 @@ findings are R10 to R20.
        vout_sel10; a model row over mismatch samples.
      - The [[fault]] on vout_sel10; row model_agreement_mismatch (20 samples at tt, both loads).
      - Met: the fault fails vout_sel10; model agreement within 0.011 mV over 20 samples at tt (limit 3).
+   * - R26
+     - PG rose at 83 to 90% of 1.2 V in start-up: its taps shared the feed-forward capacitor's lead.
+     - high
+     - Own capacitor-free divider, taps at 95.56 and 84.31%.
+     - Rows pg_rise_in_startup, pg_ramp_held_low.
+     - Met: 96.51 to 97.15% at three corners.

@@ -17,70 +17,95 @@ EN to 2% within 10 us at every corner, crossing and mismatch sample below. The
 start-up bench loads VOUT with a resistor, which draws a little less than 0.5 mA below
 regulation and so gives PG slightly early and the gap slightly long.
 
-   LIMIT = floor((10 us - 0.1 us - 3.432 us) / 0.1 us) = 64
+The gap G that LIMIT covers is the larger of the largest gap below (2.892 us, at
+slow_cold sample 1) and the guard over the 19 mismatch samples at slow_cold: their
+mean (2.011 us) plus 3 times their standard deviation (0.858 us), the statistic
+of the specification's accuracy row. G is 4.585 us.
 
-The worst case is slow_cold sample 1.
+   LIMIT = floor((10 us - 0.1 us - 4.585 us) / 0.1 us) = 53
 
 .. list-table::
    :header-rows: 1
 
    * - case
      - EN to PG, 0.5 mA (us)
+     - VOUT at PG, 0.5 mA (%)
      - EN to 2%, 10 mA (us)
      - EN to PG, 10 mA (us)
+     - VOUT at PG, 10 mA (%)
      - gap (us)
    * - tt
-     - 2.299
-     - 4.409
-     - 2.318
-     - 2.110
+     - 4.299
+     - 96.94
+     - 4.432
+     - 4.207
+     - 96.91
+     - 0.134
    * - slow_cold
-     - 3.435
-     - 6.383
-     - 3.464
-     - 2.948
+     - 4.183
+     - 96.60
+     - 6.391
+     - 4.395
+     - 96.51
+     - 2.207
    * - fast_hot
-     - 1.499
-     - 2.896
-     - 1.505
-     - 1.397
+     - 1.796
+     - 96.96
+     - 2.974
+     - 2.852
+     - 97.15
+     - 1.178
    * - ss_hot
-     - 2.505
-     - 4.806
-     - 2.528
-     - 2.301
+     - 2.992
+     - 96.24
+     - 4.819
+     - 4.449
+     - 96.63
+     - 1.827
    * - ff_hot_low
-     - 1.707
-     - 3.227
-     - 1.718
-     - 1.520
+     - 3.054
+     - 97.14
+     - 3.241
+     - 3.094
+     - 97.04
+     - 0.187
    * - ff_cold_high
-     - 2.011
-     - 4.040
-     - 2.017
-     - 2.028
+     - 2.558
+     - 95.83
+     - 4.026
+     - 3.878
+     - 96.86
+     - 1.468
    * - ss_low_rc
-     - 2.703
-     - 4.661
-     - 2.715
-     - 1.957
+     - 2.967
+     - 98.23
+     - 4.667
+     - 3.301
+     - 96.17
+     - 1.700
    * - ff_high_rc
-     - 1.842
-     - 4.057
-     - 1.853
-     - 2.214
-   * - slow_cold, 9 mismatch samples
+     - 3.796
+     - 96.92
+     - 4.083
+     - 3.849
+     - 96.91
+     - 0.287
+   * - slow_cold, 19 mismatch samples
+     -
+     - 95.53 to 101.33
      -
      -
      -
-     - 0.394 to 3.432
+     - 0.306 to 2.892
+
+VOUT at PG is the output when PG rises, as a share of 1.2 V.
 
 PG never rose at 0.5 mA in slow_cold sample 2, although VOUT regulated,
 so the self-test times out and fails such a part. These cases bound no LIMIT.
 
 Commands: ``signoff sim crossings/crossings.toml startup --corner tt --samples 0 -j 1 --at iload=0.0005,0.01 --out build/limits/startup.tt`` and the
 same for each corner; the mismatch samples at the corner with the largest nominal gap:
-``signoff sim crossings/crossings.toml startup --corner slow_cold --samples 10 -j 2 --at iload=0.0005,0.01 --out build/limits/startup_mismatch``.
+``signoff sim crossings/crossings.toml startup --corner slow_cold --samples 20 -j 2 --at iload=0.0005,0.01 --out build/limits/startup_mismatch``.
 
 VOUT window
 -----------
@@ -100,13 +125,13 @@ accuracy of 2 mV.
      - low (V)
      - high (V)
    * - 0.5 mA
-     - 0.0665
+     - 0.0674
      - 0.560
      - 2
      - 1.1786
      - 1.2214
    * - 10 mA
-     - 0.0423
+     - 0.0414
      - 1.460
      - 2
      - 1.1795
@@ -134,47 +159,47 @@ loop of bench dc at both VIN ends.
    * - tt
      - 0.5
      - 1.19985
-     - 1.19986
-     - 0.0083
+     - 1.19985
+     - 0.0001
      - 0.078
      - 82.6
      - 137.8
      - -0.025
      - -0.004
-     - -0.019
+     - -0.002
    * - tt
      - 10
      - 1.19982
-     - 1.19982
-     - 0.0001
+     - 1.19983
+     - 0.0028
      - 0.078
      - 82.6
      - 137.8
      - -0.025
-     - 0.359
-     - 0.352
+     - 0.360
+     - 0.362
    * - slow_cold
      - 0.5
      - 1.19980
      - 1.19986
-     - 0.0665
+     - 0.0674
      - 0.108
      - 82.0
      - 121.5
      - -0.031
      - -0.026
-     - -0.090
+     - -0.092
    * - slow_cold
      - 10
      - 1.19977
      - 1.19981
-     - 0.0423
+     - 0.0414
      - 0.108
      - 82.0
      - 121.5
      - -0.031
      - -0.007
-     - -0.063
+     - -0.060
    * - fast_hot
      - 0.5
      - 1.19980
@@ -182,43 +207,43 @@ loop of bench dc at both VIN ends.
      - 0.0001
      - 0.099
      - 80.3
-     - 174.5
+     - 174.4
      - -0.039
      - 0.028
-     - 0.017
+     - 0.029
    * - fast_hot
      - 10
      - 1.19976
      - 1.19976
-     - 0.0000
+     - 0.0001
      - 0.099
      - 80.3
-     - 174.5
+     - 174.4
      - -0.039
-     - 1.531
-     - 1.494
+     - 1.532
+     - 1.501
    * - ss_hot
      - 0.5
      - 1.19944
-     - 1.19944
-     - 0.0006
+     - 1.19946
+     - 0.0189
      - 0.285
      - 75.9
      - 120.0
      - -0.903
      - -0.016
-     - -0.015
+     - -0.032
    * - ss_hot
      - 10
      - 1.19853
-     - 1.19857
-     - 0.0336
+     - 1.19856
+     - 0.0231
      - 0.285
      - 75.9
      - 120.0
      - -0.903
-     - 1.657
-     - 1.590
+     - 1.658
+     - 1.612
    * - ff_hot_low
      - 0.5
      - 1.19972
@@ -228,35 +253,35 @@ loop of bench dc at both VIN ends.
      - 79.1
      - 157.5
      - -0.877
-     - 0.031
-     - 0.040
+     - 0.032
+     - 0.032
    * - ff_hot_low
      - 10
      - 1.19884
-     - 1.19886
-     - 0.0194
+     - 1.19887
+     - 0.0206
      - 0.131
      - 79.1
      - 157.5
      - -0.877
-     - 1.696
-     - 1.663
+     - 1.697
+     - 1.656
    * - ff_cold_high
      - 0.5
      - 1.20000
      - 1.20000
-     - 0.0000
+     - 0.0022
      - 0.002
      - 90.0
      - 180.0
      - -0.009
      - 0.001
-     - -0.005
+     - 0.005
    * - ff_cold_high
      - 10
      - 1.19999
      - 1.19999
-     - 0.0008
+     - 0.0005
      - 0.002
      - 90.0
      - 180.0
@@ -267,32 +292,32 @@ loop of bench dc at both VIN ends.
      - 0.5
      - 1.19981
      - 1.19982
-     - 0.0062
+     - 0.0059
      - 0.099
      - 81.7
      - 153.0
      - -0.030
      - -0.023
-     - -0.022
+     - -0.035
    * - ss_low_rc
      - 10
      - 1.19978
      - 1.19979
-     - 0.0013
+     - 0.0010
      - 0.099
      - 81.7
      - 153.0
      - -0.030
      - -0.008
-     - -0.011
+     - -0.006
    * - ff_high_rc
      - 0.5
      - 1.19978
      - 1.19978
-     - 0.0075
+     - 0.0000
      - 0.112
      - 80.3
-     - 139.1
+     - 139.0
      - -0.039
      - 0.037
      - 0.037
@@ -300,13 +325,13 @@ loop of bench dc at both VIN ends.
      - 10
      - 1.19974
      - 1.19974
-     - 0.0057
+     - 0.0000
      - 0.112
      - 80.3
-     - 139.1
+     - 139.0
      - -0.039
-     - 1.921
-     - 1.877
+     - 1.923
+     - 1.875
 
 Commands: ``signoff sim crossings/crossings.toml model --corner tt --samples 0 -j 1 --out build/limits/model.tt`` and the same for each corner.
 
@@ -330,18 +355,18 @@ not on these figures.
      - VOUT 3 sigma (mV)
      - largest error (mV)
    * - 0.5
-     - -0.269
-     - 1.967
-     - -3.391 to 3.719
-     - 1.20053
-     - 12.97
-     - 0.0106
+     - -0.482
+     - 1.867
+     - -3.748 to 3.482
+     - 1.20110
+     - 13.51
+     - 0.0117
    * - 10
-     - -0.269
-     - 1.967
-     - -3.391 to 3.719
-     - 1.20051
-     - 12.96
-     - 0.0061
+     - -0.482
+     - 1.867
+     - -3.748 to 3.482
+     - 1.20107
+     - 13.51
+     - 0.0079
 
 Command: ``signoff sim signoff/flashstart.toml model --corner tt --samples 20 -j 2 --out build/limits/model_mismatch.tt``.

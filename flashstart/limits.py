@@ -19,7 +19,9 @@ TEST_LOAD = "0.0005"
 SETTLE_LOAD = "0.01"
 MODEL_SAMPLE_CORNER = "tt"
 SAMPLES = 20
-STARTUP_SAMPLES = 10
+STARTUP_SAMPLES = 20
+MIN_SAMPLE_GAPS = 10
+GAP_SIGMAS = 3.0
 OUT = "build/limits"
 
 VOUT_MIN = 1.176
@@ -50,6 +52,17 @@ def sequencer_limit(gaps_us, settle_max_us=SETTLE_MAX_US, clock_us=CLOCK_US):
     if not 0 < limit < 255:
         raise LimitsError(f"LIMIT {limit} lies outside the counter's range")
     return limit
+
+
+def guarded_gap(gaps_us, sample_gaps_us, sigmas=GAP_SIGMAS):
+    """Gap that LIMIT must cover: the largest seen, or the mismatch mean plus sigmas standard deviations if higher."""
+    samples = np.asarray(list(sample_gaps_us), dtype=float)
+    if samples.size < MIN_SAMPLE_GAPS:
+        raise LimitsError(f"{samples.size} mismatch samples gave a gap, at least {MIN_SAMPLE_GAPS} are needed")
+    mean = float(np.mean(samples))
+    sigma = float(np.std(samples, ddof=1))
+    largest = max(list(gaps_us) + list(samples))
+    return max(largest, mean + sigmas * sigma), mean, sigma, sigmas
 
 
 def vout_window(model_error_mv, span_mv, accuracy_mv=TESTER_ACCURACY_MV, low=VOUT_MIN, high=VOUT_MAX):
@@ -114,7 +127,7 @@ def run_folder(out, bench, case):
     return os.path.join(OUT, out, "spec", bench, case)
 
 
-STARTUP_FIGURES = ["t_pg_us", "t_settle_us", "pg_to_settle_us"]
+STARTUP_FIGURES = ["t_pg_us", "t_settle_us", "pg_to_settle_us", "vout_pg_pct"]
 MODEL_FIGURES = ["vout_model_v", "vout_transistor_v", "error_mv", "offset_mv", "beta", "gain_db", "gm_us",
                  "load_regulation_mv", "line_regulation_mv_per_v", "line_transistor_mv_per_v",
                  "line_error_mv_per_v"]
@@ -173,8 +186,16 @@ def command_text(line):
     return "``" + " ".join(line) + "``"
 
 
-def write_doc(path, startup, sample_corner, gaps, limit, models, samples, windows, guards):
+def sample_figures(startup, gaps):
+    """Gaps and VOUT at PG (0.5 mA) of the mismatch samples whose PG rose."""
+    cases = [case for case in gaps if not isinstance(case, str)]
+    return [gaps[case] for case in cases], [startup[case][TEST_LOAD]["vout_pg_pct"] for case in cases]
+
+
+def write_doc(path, startup, sample_corner, gaps, guard, limit, models, samples, windows, guards):
     worst, worst_gap = worst_case(gaps)
+    bound, mean, sigma, factor = guard
+    sample_gaps, sample_vout = sample_figures(startup, gaps)
     title = "Tester limits"
     out = [title, "=" * len(title), "",
            "This page is written by ``make limits`` (flashstart/limits.py) and is not edited by hand.",
@@ -190,17 +211,23 @@ def write_doc(path, startup, sample_corner, gaps, limit, models, samples, window
             f"EN to 2% within {SETTLE_MAX_US:g} us at every corner, crossing and mismatch sample below. The",
             "start-up bench loads VOUT with a resistor, which draws a little less than 0.5 mA below",
             "regulation and so gives PG slightly early and the gap slightly long.", "",
-            f"   LIMIT = floor(({SETTLE_MAX_US:g} us - {CLOCK_US:g} us - {worst_gap:.3f} us) / {CLOCK_US:g} us) = {limit}",
-            "", f"The worst case is {case_name(worst)}.", ""]
-    rows = [[case_name(case), f"{loads[TEST_LOAD]['t_pg_us']:.3f}", f"{loads[SETTLE_LOAD]['t_settle_us']:.3f}",
-             f"{loads[SETTLE_LOAD]['t_pg_us']:.3f}", f"{gaps[case]:.3f}"]
+            f"The gap G that LIMIT covers is the larger of the largest gap below ({worst_gap:.3f} us, at",
+            f"{case_name(worst)}) and the guard over the {len(sample_gaps)} mismatch samples at {sample_corner}: their",
+            f"mean ({mean:.3f} us) plus {factor:g} times their standard deviation ({sigma:.3f} us), the statistic",
+            f"of the specification's accuracy row. G is {bound:.3f} us.", "",
+            f"   LIMIT = floor(({SETTLE_MAX_US:g} us - {CLOCK_US:g} us - {bound:.3f} us) / {CLOCK_US:g} us) = {limit}",
+            ""]
+    rows = [[case_name(case), f"{loads[TEST_LOAD]['t_pg_us']:.3f}", f"{loads[TEST_LOAD]['vout_pg_pct']:.2f}",
+             f"{loads[SETTLE_LOAD]['t_settle_us']:.3f}", f"{loads[SETTLE_LOAD]['t_pg_us']:.3f}",
+             f"{loads[SETTLE_LOAD]['vout_pg_pct']:.2f}", f"{gaps[case]:.3f}"]
             for case, loads in startup.items() if isinstance(case, str)]
-    sample_gaps = [gap for case, gap in gaps.items() if not isinstance(case, str)]
-    rows.append([f"{sample_corner}, {len(sample_gaps)} mismatch samples", "", "", "",
+    rows.append([f"{sample_corner}, {len(sample_gaps)} mismatch samples", "",
+                 f"{min(sample_vout):.2f} to {max(sample_vout):.2f}", "", "", "",
                  f"{min(sample_gaps):.3f} to {max(sample_gaps):.3f}"])
     silent = [case_name(case) for case, loads in startup.items() if loads is None]
-    out += rst_table(["case", "EN to PG, 0.5 mA (us)", "EN to 2%, 10 mA (us)", "EN to PG, 10 mA (us)", "gap (us)"],
-                     rows)
+    out += rst_table(["case", "EN to PG, 0.5 mA (us)", "VOUT at PG, 0.5 mA (%)", "EN to 2%, 10 mA (us)",
+                      "EN to PG, 10 mA (us)", "VOUT at PG, 10 mA (%)", "gap (us)"], rows)
+    out += ["VOUT at PG is the output when PG rises, as a share of 1.2 V.", ""]
     if silent:
         out += [f"PG never rose at {float(TEST_LOAD) * 1e3:g} mA in {', '.join(silent)}, although VOUT regulated,",
                 "so the self-test times out and fails such a part. These cases bound no LIMIT.", ""]
@@ -269,24 +296,25 @@ def replace_block(path, name, lines):
         handle.write(text[:start] + "\n".join(block) + text[stop:])
 
 
-def datasheet_blocks(gaps, limit, models, samples, windows):
+def datasheet_blocks(gaps, guard, limit, models, samples, windows):
     """The model's figures and the tester limits, for the datasheet."""
-    worst, worst_gap = worst_case(gaps)
+    bound, mean, sigma, factor = guard
     tester = [f"The limits come from ``make limits``, which runs the start-up bench and the model at the",
               "three sign-off corners, the five crossings and over mismatch, and writes doc/tester_limits.rst.", ""]
     rows = [[f"VOUT at {float(load) * 1e3:g} mA", f"{windows[load][0]:.4f}", f"{windows[load][1]:.4f}", "V",
              "the specification's window less the model's error, the model's span over the corners and "
              f"{TESTER_ACCURACY_MV:g} mV of tester accuracy on each side"] for load in LOADS]
     rows.append(["count", "", str(limit), "cycles",
-                 f"{SETTLE_MAX_US:g} us less one clock, less the largest gap from PG rising at "
+                 f"{SETTLE_MAX_US:g} us less one clock, less the gap from PG rising at "
                  f"{float(TEST_LOAD) * 1e3:g} mA to VOUT within 2% at {float(SETTLE_LOAD) * 1e3:g} mA "
-                 f"({worst_gap:.3f} us at {case_name(worst)}); it is LIMIT of the sequencer"])
+                 f"({bound:.3f} us, its mean plus 3 sigma over mismatch at the worst corner); "
+                 "it is LIMIT of the sequencer"])
     rows.append(["pass", "1", "", "", "PG held through the sink window, count at most LIMIT, no time-out"])
     tester += rst_table(["measurement", "low", "high", "unit", "derivation"], rows)
     tester += [f"Count with {float(TEST_LOAD) * 1e3:g} mA on VOUT, so that the sink's step is the specified 0.5 to",
-               "10 mA step. A count within LIMIT then proves EN to 2% at 10 mA within 10 us at the corners,",
-               "crossings and mismatch samples that the start-up bench covers, because the count reads EN to PG",
-               "within one cycle and VOUT settles at most that gap after PG."]
+               "10 mA step. A count within LIMIT then proves EN to 2% at 10 mA within 10 us at the corners and",
+               "crossings that the start-up bench covers, and over mismatch to 3 sigma of the gap's spread, because",
+               "the count reads EN to PG within one cycle and VOUT settles at most that gap after PG."]
 
     model_lines = rst_table(
         ["corner", "VOUT at 0.5 mA (V)", "VOUT at 10 mA (V)", "load regulation (mV)",
@@ -351,7 +379,9 @@ def main(argv=None):
 
         # derive the limits
         gaps = settle_gaps(startup)
-        limit = sequencer_limit(gaps.values())
+        guard = guarded_gap([gap for case, gap in gaps.items() if isinstance(case, str)],
+                            sample_figures(startup, gaps)[0])
+        limit = sequencer_limit([guard[0]])
         models, samples = collect_models()
         windows, guards = {}, {}
         for load in LOADS:
@@ -363,8 +393,8 @@ def main(argv=None):
             windows[load] = vout_window(error, span)
 
         write_rtl(args.rtl, limit)
-        write_doc(args.doc, startup, sample_corner, gaps, limit, models, samples, windows, guards)
-        model_lines, tester = datasheet_blocks(gaps, limit, models, samples, windows)
+        write_doc(args.doc, startup, sample_corner, gaps, guard, limit, models, samples, windows, guards)
+        model_lines, tester = datasheet_blocks(gaps, guard, limit, models, samples, windows)
         replace_block(args.datasheet, "MODEL", model_lines)
         replace_block(args.datasheet, "TESTER", tester)
     except (LimitsError, MeasureError) as error:

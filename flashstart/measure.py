@@ -154,6 +154,14 @@ def crossing(time, value, level, rising=True, after=None):
     raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level}")
 
 
+def value_at(time, value, when):
+    """Value at a time inside the record, interpolated."""
+    time, value = _check_series(time, np.asarray(value, dtype=float))
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError("time lies outside the record")
+    return float(np.interp(when, time, value))
+
+
 def overshoot(time, value, start, final):
     """Largest excursion above final after start, zero if none."""
     time, value = _check_series(time, np.asarray(value, dtype=float))

@@ -9,6 +9,9 @@ from flashstart import measure
 from flashstart import noise as noise_table
 
 
+TARGET_V = 1.2
+
+
 def _table(name, columns):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     return measure.read_columns(os.path.join(folder, name), columns)
@@ -58,6 +61,7 @@ def startup():
     tail = time >= time[-1] - 0.02 * (time[-1] - time[0])
     final = float(np.mean(data["vvout"][tail]))
     t_pg = measure.crossing(time, data["vpg"], _supply() / 2, rising=True, after=t_en) - t_en
+    vout_pg = measure.value_at(time, data["vvout"], t_en + t_pg)
     gate_final = float(np.mean(data["gate"][tail]))
     t20 = measure.crossing(time, data["gate"], 0.2 * gate_final, rising=True, after=t_en)
     t80 = measure.crossing(time, data["gate"], 0.8 * gate_final, rising=True, after=t20)
@@ -65,6 +69,7 @@ def startup():
         "t_settle_us": settle * 1e6,
         "t_pg_us": t_pg * 1e6,
         "pg_to_settle_us": (settle - t_pg) * 1e6,
+        "vout_pg_pct": vout_pg / TARGET_V * 100,
         "overshoot_mv": measure.overshoot(time, data["vvout"], t_en, final) * 1e3,
         "gate_slew_v_per_us": 0.6 * gate_final / (t80 - t20) / 1e6,
         "vout_final_v": final,

@@ -17,8 +17,8 @@ set pass_pins {
     gate    {metal4 70.0 74.0}
     run_lv  {metal2 -55.25 -54.75}
     fb      {metal2 -2.7 -2.3}
-    pg_rise {metal2 -3.7 -3.3}
-    pg_fall {metal2 -4.7 -4.3}
+    pg_rise {metal2 -75.2 -74.8}
+    pg_fall {metal2 -76.0 -75.6}
 }
 
 # Nets that join the two cells, west to east in the channel

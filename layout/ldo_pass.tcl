@@ -2,9 +2,9 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-proc pad {y end} {
+proc pad {y end {length 4.221}} {
     if {$end eq "top"} {
-        return [list [expr {$y + 6.245}] [expr {$y + 8.35}]]
+        return [list [expr {$y + $length + 2.024}] [expr {$y + $length + 4.129}]]
     }
     return [list [expr {$y + 0.03}] [expr {$y + 2.135}]]
 }
@@ -195,9 +195,7 @@ proc draw_ldo_pass {} {
     # taps up to the channel under the array
     set gap [expr {$res_pitch - 1.31}]
     foreach {name x y level} [list \
-            fb [expr {[res_left 49] + 0.655}] -17.3 -2.5 \
-            pg_rise [expr {[res_left 48] - $gap / 2}] [expr {$ya + 1.08}] -3.5 \
-            pg_fall [expr {[res_left 41] - $gap / 2}] [expr {$ya + 7.3}] -4.5] {
+            fb [expr {[res_left 49] + 0.655}] -17.3 -2.5] {
         via_stack $x $y 2
         rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$level + 0.2}]
         rect metal2 -20.0 [expr {$level - 0.2}] [expr {$x + 0.2}] [expr {$level + 0.2}]
@@ -215,6 +213,75 @@ proc draw_ldo_pass {} {
     rect metal2 -20.0 [expr {$ff_y + 13.6}] 28.4 [expr {$ff_y + 14.4}]
     rect metal2 26.0 [expr {$ff_y + 10}] 28.4 [expr {$ff_y + 18}]
     rect via2 26.2 [expr {$ff_y + 10.2}] 28.2 [expr {$ff_y + 17.8}]
+
+    # power-good divider south of the rails: 86 units in two rows of 43, two dummies at each end
+    # VOUT enters unit 1 at the top so that unit 43 leaves row c at the bottom, beside row d.
+    set pg_unit {l 8.442 guard 0}
+    set pg_len 8.442
+    set pg_half 43
+    set pg_pitch 1.3
+    set pg_w 0.59
+    set pg_rows {-89.0 -104.6}
+    set pg_last [expr {$pg_half + 3}]
+    for {set j 0} {$j <= $pg_last} {incr j} {
+        foreach y $pg_rows side {c d} {
+            device res_high_po_0p69 r$side$j [expr {$res_x + $j * $pg_pitch}] $y $pg_unit
+        }
+    }
+    set yc [lindex $pg_rows 0]
+    set yd [lindex $pg_rows 1]
+    proc pg_left {j} "expr {$res_x + \$j * $pg_pitch + 0.05}"
+    proc pg_bridge {j1 j2 y end} "
+        set span \[pad \$y \$end $pg_len\]
+        rect metal1 \[pg_left \$j1\] \[lindex \$span 0\] \[expr {\[pg_left \$j2\] + $pg_w}\] \[lindex \$span 1\]
+    "
+    for {set k 1} {$k < $pg_half} {incr k} {
+        pg_bridge [expr {$k + 1}] [expr {$k + 2}] $yc [expr {$k % 2 ? "bottom" : "top"}]
+    }
+    for {set k [expr {$pg_half + 1}]} {$k < 2 * $pg_half} {incr k} {
+        set j [expr {2 * $pg_half + 1 - $k}]
+        pg_bridge $j [expr {$j + 1}] $yd [expr {$k % 2 ? "top" : "bottom"}]
+    }
+    set j [expr {$pg_half + 1}]
+    rect metal1 [pg_left $j] [lindex [pad $yd top $pg_len] 0] [expr {[pg_left $j] + $pg_w}] [lindex [pad $yc bottom $pg_len] 1]
+
+    # its dummies on VSS, with unit 86's free end
+    set pg_east [expr {[pg_left $pg_last] + $pg_w}]
+    foreach y $pg_rows {
+        foreach {j1 j2} [list 0 1 [expr {$pg_last - 1}] $pg_last] {
+            pg_bridge $j1 $j2 $y top
+            pg_bridge $j1 $j2 $y bottom
+        }
+        rect metal1 [expr {[pg_left 0] - 1.2}] [lindex [pad $y bottom $pg_len] 0] [expr {[pg_left 0] - 0.6}] [lindex [pad $y top $pg_len] 1]
+        rect metal1 [expr {[pg_left 0] - 1.2}] [lindex [pad $y bottom $pg_len] 0] [pg_left 0] [lindex [pad $y bottom $pg_len] 1]
+        rect metal1 [expr {[pg_left 0] - 1.2}] [lindex [pad $y top $pg_len] 0] [pg_left 0] [lindex [pad $y top $pg_len] 1]
+        rect metal1 $pg_east [lindex [pad $y bottom $pg_len] 0] [expr {$pg_east + 0.6}] [lindex [pad $y top $pg_len] 1]
+    }
+    pg_bridge 1 2 $yd bottom
+    foreach x [list [expr {[pg_left 0] - 0.9}] [expr {$pg_east + 0.3}]] {
+        rect metal1 [expr {$x - 0.3}] [lindex [pad $yd bottom $pg_len] 0] [expr {$x + 0.3}] [lindex [pad $yc top $pg_len] 1]
+        via_stack $x [expr {$yd + 6.3}] 3
+        rect metal3 [expr {$x - 0.3}] [expr {$yd + 6.0}] [expr {$x + 0.3}] -71.5
+    }
+
+    # VOUT into unit 1 on met4, over the rails from the VOUT bus
+    set x [expr {[pg_left 2] + $pg_w / 2}]
+    set y [expr {$yc + $pg_len + 3.08}]
+    via_stack $x $y 3
+    via3_at $x $y
+    rect metal4 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] -15.0
+    via3_at $x -15.5
+
+    # taps up to met2 tracks between the divider and the rails
+    set pg_gap [expr {$pg_pitch - $pg_w}]
+    foreach {name unit level} {pg_rise 41 -75.0 pg_fall 35 -75.8} {
+        set x [expr {[pg_left [expr {$unit + 2}]] - $pg_gap / 2}]
+        set y [expr {$yc + 1.08}]
+        via_stack $x $y 2
+        rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$level + 0.2}]
+        rect metal2 -20.0 [expr {$level - 0.2}] [expr {$x + 0.2}] [expr {$level + 0.2}]
+        set tap($name) $level
+    }
 
     # gate clamp M5 under the divider: drains and gates on gate, sources on VIN
     set bounds [device nfet_g5v0d10v5 clamp 38.0 -50.0 {w 10 l 0.5 nf 20 guard 1}]

@@ -4,7 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from flashstart import measure
+from flashstart import measure, post
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -124,6 +124,47 @@ def test_edge_of_linear_ramp_and_exponential():
     assert measure.edge_10_90(time, ramp) == pytest.approx(80e-9, rel=0.01)
     time, value = exponential(tau=40e-9, start=0.1e-6)
     assert measure.edge_10_90(time, value) == pytest.approx(np.log(9) * 40e-9, rel=0.01)
+
+
+def test_value_at_interpolates_a_ramp():
+    time = np.linspace(0, 1e-6, 11)
+    value = 2.0 * time / 1e-6
+    assert measure.value_at(time, value, 0.25e-6) == pytest.approx(0.5)
+    assert measure.value_at(time, value[::-1], 0.25e-6) == pytest.approx(1.5)
+
+
+def test_value_at_fails_outside_the_record():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.value_at(time, time, 2e-6)
+
+
+def startup_table(path, t_pg):
+    time = np.linspace(0, 10e-6, 10001)
+    vout = 1.2 * np.clip((time - 2e-6) / 4e-6, 0, 1)
+    pg = np.where(time >= t_pg, 1.7, 0.0)
+    en = np.where(time >= 1e-6, 1.8, 0.0)
+    rows = ["time vvout gate vpg ven"]
+    rows += [f"{t:.9e} {v:.6f} {v * 1.7:.6f} {p:.3f} {e:.3f}" for t, v, p, e in zip(time, vout, pg, en)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("t_pg, percent", [(5e-6, 75.0), (5.8e-6, 95.0)])
+def test_startup_reads_vout_at_the_pg_edge(tmp_path, monkeypatch, t_pg, percent):
+    startup_table(tmp_path / "startup.txt", t_pg)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.7")
+    figures = post.startup()
+    assert figures["vout_pg_pct"] == pytest.approx(percent, abs=0.1)
+    assert figures["t_pg_us"] == pytest.approx(t_pg * 1e6 - 1.0, abs=0.01)
+
+
+def test_startup_fails_when_pg_never_rises(tmp_path, monkeypatch):
+    startup_table(tmp_path / "startup.txt", 20e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.7")
+    with pytest.raises(measure.MeasureError):
+        post.startup()
 
 
 # tables

@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -186,6 +188,27 @@ def test_settle_gaps_fail_on_a_missing_load_or_no_runs():
         limits.settle_gaps({"tt": {limits.SETTLE_LOAD: {"t_pg_us": 1.0, "t_settle_us": 2.0}}})
     with pytest.raises(limits.LimitsError):
         limits.worst_case({})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_guarded_gap_bounds_the_spread_in_either_order(order):
+    samples = [1.0, 3.0] * 10
+    bound, mean, sigma, factor = limits.guarded_gap([2.5, 0.4][::order], samples[::order])
+    assert mean == pytest.approx(2.0)
+    assert sigma == pytest.approx(np.std(samples, ddof=1))
+    assert factor == 3.0
+    assert bound == pytest.approx(2.0 + 3.0 * sigma)
+    assert limits.sequencer_limit([bound]) == math.floor((9.9 - bound) / 0.1 + 1e-9)
+
+
+def test_guarded_gap_keeps_a_larger_nominal_gap():
+    bound, _, _, _ = limits.guarded_gap([9.0], [1.0, 1.1] * 10)
+    assert bound == 9.0
+
+
+def test_guarded_gap_fails_with_few_samples():
+    with pytest.raises(limits.LimitsError):
+        limits.guarded_gap([1.0], [1.0, 2.0, 1.5])
 
 
 def test_sequencer_limit_fails_without_gaps_or_on_negative_gap():

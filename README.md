@@ -22,7 +22,8 @@ threshold. While fb lies well above vref, the pull-down also discharges VOUT by 
 a few mA, since the follower can only source. A 3.6 pF capacitor from VIN into the load mirror's
 diode cancels the VIN ripple that the pass array's Cgd injects into the gate. A diode from the
 gate to VIN keeps the gate within about 1 V of VIN in dropout, so VOUT leaves dropout without
-overshoot when VIN rises after VAUX. A power-good comparator, a test block with a switched sink
+overshoot when VIN rises after VAUX. A power-good comparator on a divider of its own without a
+capacitor, so that it sees VOUT and not fb's lead, a test block with a switched sink
 and an analog mux, and a small SystemVerilog sequencer let a tester measure the
 enable-to-regulation time in clock cycles.
 
@@ -51,9 +52,9 @@ from the start-up bench, and writes them to `doc/tester_limits.rst`, the datashe
         | beta mult.    |      | boost up/dn |  ===  pull-down (run_lv) +------+------> VOUT
         +---------------+      +-------------+  VSS  clamp diode gate->VIN |   500 pF MIM,
           | en_hv bias_ok run_lv (+) vref (-) fb <-------------|-- divider 120 kohm  0.5-10 mA
-          |                                                    |   fb, pg_rise, pg_fall, 3.2 pF feed-forward
-        +---------------+  pg_rise / pg_fall against vref      |              |
-        |   ldo_pgood   |<--------------------------------------              |
+          |                                                    |   fb, 3.2 pF feed-forward
+        +---------------+  pg_rise / pg_fall against vref      |-- divider 385 kohm
+        |   ldo_pgood   |<--------------------------------------   pg_rise, pg_fall, no capacitor
         +---------------+--> PG (VIN level, 96% rising, 84% falling)          |
         +---------------+  sink 9.5-13 mA, linear 60-80 ns <------------------+
         |   ldo_test    |  mux: gate / fb -> ATEST   (SINK_EN, SEL1:0)
@@ -262,8 +263,10 @@ interdigitated. The boost detector's nodes keep to one short channel, since thei
 sets the boost's delay, and the detector's 1.8 V mirror (M61 to M63) sits in its own n-wells on
 VIN. The pass stage (east) holds the pass array in ten rows of 60 fingers in
 its deep n-well, with the p-well on VOUT and an n-well ring on VIN. Cp is placed over the array
-and north of it, the divider is 96 equal units in two rows with dummies at both ends, and the
-gate clamp and hold sit south of it. `make layout` writes the GDS and a flat extraction with
+and north of it, the loop divider is 96 equal units in two rows with dummies at both ends, and
+the gate clamp and hold sit south of it. The power-good divider, 86 equal units in two rows with
+dummies, lies south of the rails, away from the feed-forward capacitor, and its VOUT feed crosses
+the rails on met4. `make layout` writes the GDS and a flat extraction with
 parallel fingers merged under `build/layout/`. `make plots` draws the picture below.
 
 ![ldo_core layout: amplifier west, pass stage east](doc/img/ldo_core_layout.png)
