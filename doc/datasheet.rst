@@ -170,7 +170,9 @@ no capacitor, so it sees VOUT as it is during start-up and not the lead that the
 feed-forward capacitor gives fb. Its taps lie at 95.56% and 84.31% of 1.2 V, and the
 comparator's own delay brings the rising trip to about 96.1% on a 20 us sweep. In a start-up
 VOUT still rises while the comparator responds, so PG rises with VOUT at about 96.5 to 97.2% of
-1.2 V (row pg_rise_in_startup).
+1.2 V (row pg_rise_in_startup). At 0.5 mA VOUT can ring by some tens of mV as it reaches
+regulation, faster than the comparator follows, and PG then rises after the ringing, with VOUT
+at up to 98.2% of 1.2 V in the runs at the crossings.
 
 The regulator only sources current. When the load falls quickly, a discharge path in the
 amplifier takes up to a few mA from VOUT while fb stays well above VREF, so VOUT returns within
