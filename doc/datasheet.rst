@@ -68,7 +68,7 @@ Pins
    * - ATEST
      - analog
      - 0 to VAUX
-     - test mux output, through 1 Mohm; read it with at least 1 Gohm
+     - test mux output: the gate through 4.4 Mohm, or fb through a buffer; read it with at least 1 Gohm
 
 The sequencer ldo_selftest (rtl/ldo_selftest.sv) is synthesised with the digital domain of your
 chip on sky130hd cells and connects to the macro as below.
@@ -176,14 +176,17 @@ at up to 98.2% of 1.2 V in the runs at the crossings.
 
 The regulator only sources current. When the load falls quickly, a discharge path in the
 amplifier takes up to a few mA from VOUT while fb stays well above VREF, so VOUT returns within
-about 1 us. VOUT carries the 500 pF capacitor of the bench in every figure below; a smaller
-capacitor moves the output pole and is not characterised.
+about 1 us. The same path also acts for a short time after EN rises, whatever fb is, so an
+output that still holds charge at enable is discharged before it is regulated. VOUT carries the
+500 pF capacitor of the bench in every figure below; a smaller capacitor moves the output pole
+and is not characterised.
 
-The test mux connects the gate (SEL = 01) or fb (SEL = 10) to ATEST, each through a 1 Mohm
-resistor, so you can change SEL while the regulator runs. Leave SEL at 00 in the application.
-SINK_EN switches a sink of 9.5 to 13 mA onto VOUT on a linear ramp, 60 to 80 ns from 10 to 90%,
-and releases it over 60 to 100 ns. It is
-the load step of the undershoot row, and the sequencer uses it to check that PG holds.
+The test mux connects the gate (SEL = 01) to ATEST through a 4.4 Mohm resistor, or fb (SEL = 10)
+through a unity-gain buffer in the test block, so you can change SEL while the regulator runs.
+The buffer has an untrimmed offset of its own, so the fb reading carries it. Leave SEL at 00 in
+the application. SINK_EN switches a sink of 9.5 to 13 mA onto VOUT on a linear ramp, 60 to 80 ns
+from 10 to 90%, and releases it over 60 to 100 ns. It is the load step of the undershoot row,
+and the sequencer uses it to check that PG holds.
 
 Electrical characteristics
 --------------------------
@@ -1000,9 +1003,10 @@ typical values and VREF from a source accurate to 0.1 mV.
 3. With EN still high and the sink off, measure VOUT at 0.5 mA and at 10 mA and hold each
    against its window below. Measure the ground current at 0.5 mA (the current from both rails
    less the load).
-4. Optionally set SEL = 10 and read fb on ATEST with at least 1 Gohm. VREF less fb is the
-   amplifier's input offset and the loop's finite gain, which the model puts at well under 1 mV
-   at nominal devices. SEL = 01 reads the gate, which less VOUT is the pass device's VGS.
+4. Optionally set SEL = 10 and read fb on ATEST with at least 1 Gohm. ATEST reads fb through
+   a buffer (the follower in the test block) with an untrimmed offset of its own, so VREF less
+   the ATEST reading does not give the amplifier's input offset. SEL = 01 reads the gate, which
+   less VOUT is the pass device's VGS.
 
 .. TESTER begin: written by make limits (flashstart/limits.py), do not edit
 
@@ -1072,11 +1076,7 @@ it is placed and routed with the rest of the digital domain.
 Limitations
 -----------
 
-The undershoot rows are not met on the extracted core (see the table above). The boost reaches
-its full current 16 to 20 ns after fb leaves its window, which lets VOUT fall too far during
-the edge of the sink at tt and at fast and hot corners. At fast_hot the sink also gives a
-harsher step than the specification's (12.5 mA in 66 ns, sink rows above), and a trial sink of
-exactly 9.5 mA in 109 ns still gave 162 mV there on the extracted core. The design notes record
-that trial and the attempts (Amplifier and loop). The stretch rows for
-start-up within 4 us and PSRR of 20 dB at 1 MHz are not met at every corner. Noise figures are
-an estimate, as explained above.
+The stretch rows for start-up within 4 us and PSRR of 20 dB at 1 MHz are not met at every
+corner. Noise figures are an estimate, as explained above. In some mismatch samples the bias
+block's bias_ok stays low, so PG never rises although VOUT regulates, and the self-test then
+fails such a part.

@@ -276,3 +276,10 @@ findings are R10 to R20.
      - Own capacitor-free divider, taps at 95.56 and 84.31%.
      - Rows pg_rise_in_startup, pg_ramp_held_low.
      - Met: 96.51 to 97.15% at three corners.
+   * - R27
+     - Documents called undershoot unmet, read amplifier offset through the fb buffer, tied the
+       enable pull-down to fb, and omitted the bias_ok miss.
+     - low
+     - Statements corrected.
+     - Reading of datasheet and README.
+     - Done.

@@ -13,13 +13,15 @@ across the upper divider adds a zero near crossover, so fb leads VOUT. Both shap
 for the phase margin, the feed-forward capacitor for the phase margin and for how early the boost
 sees a load step. A dead-zone boost in the amplifier adds up to about 300 uA into the gate while fb lies
 more than 20 to 38 mV below vref (less when cold), and a matching pull-down acts while fb lies
-well above it, so Cp slews fast at start-up and after a load step while the small-signal Gm stays
+well above it and for a short time after EN rises, so Cp slews fast at start-up and after a load step while the small-signal Gm stays
 modest. The boost's own input pair runs into diodes, and its vref side is mirrored six times
 into the detector node ahead of the threshold, a current from a low-threshold 1.8 V mirror on
 VIN. The threshold and the rest clamps cost no VAUX current, and the detector node is charged by
 six times the pair's signal current. The boost reaches full current within a few mV of its
 threshold. While fb lies well above vref, the pull-down also discharges VOUT by up to
-a few mA, since the follower can only source. A 3.6 pF capacitor from VIN into the load mirror's
+a few mA, since the follower can only source. It also acts for a short time after EN rises,
+whatever fb is, so an output that still holds charge at enable is discharged before it is
+regulated. A 3.6 pF capacitor from VIN into the load mirror's
 diode cancels the VIN ripple that the pass array's Cgd injects into the gate. A diode from the
 gate to VIN keeps the gate within about 1 V of VIN in dropout, so VOUT leaves dropout without
 overshoot when VIN rises after VAUX. A power-good comparator on a divider of its own without a
@@ -77,11 +79,12 @@ from the start-up bench, and writes them to `doc/tester_limits.rst`, the datashe
 | SEL0, SEL1 | input | 0 / 1.8 V | test mux select: 01 gate, 10 fb, 00 and 11 open |
 | ATEST | analog | 0 to VAUX | test mux output, read with at least 1 Gohm |
 
-With EN low, or with either rail absent, every current path from VAUX is off, the gate is held at
-VSS from the VIN side and PG is low. The select inputs reach the gate and fb through a 1 Mohm or
-larger resistor, so changing SEL while the regulator runs keeps VOUT within its window. The test
-sink draws 9.5 to 13 mA from VOUT on a linear ramp with a 60 to 80 ns edge, which is the load
-step of the undershoot row.
+With EN low, or with either rail absent, every current path from VAUX is off, the gate is held
+at VSS from the VIN side and PG is low. The mux reaches the gate through a 4.4 Mohm resistor and
+fb through a unity-gain buffer, so changing SEL while the regulator runs keeps VOUT within its
+window. The buffer has an untrimmed offset of its own, which the fb reading on ATEST carries.
+The test sink draws 9.5 to 13 mA from VOUT on a linear ramp with a 60 to 80 ns edge, which is
+the load step of the undershoot row.
 
 The sequencer ldo_selftest counts 100 ns clock cycles from its en output to the synchronised PG,
 then switches the sink on, watches PG for 32 cycles and samples it. It sets pass when PG stayed
