@@ -105,7 +105,7 @@ so the self-test times out and fails such a part. These cases bound no LIMIT.
 
 Commands: ``signoff sim crossings/crossings.toml startup --corner tt --samples 0 -j 1 --at iload=0.0005,0.01 --out build/limits/startup.tt`` and the
 same for each corner; the mismatch samples at the corner with the largest nominal gap:
-``signoff sim crossings/crossings.toml startup --corner slow_cold --samples 20 -j 2 --at iload=0.0005,0.01 --out build/limits/startup_mismatch``.
+``signoff sim crossings/crossings.toml startup --corner slow_cold --samples 20 -j 4 --at iload=0.0005,0.01 --out build/limits/startup_mismatch``.
 
 VOUT window
 -----------
@@ -369,4 +369,4 @@ not on these figures.
      - 13.51
      - 0.0079
 
-Command: ``signoff sim signoff/flashstart.toml model --corner tt --samples 20 -j 2 --out build/limits/model_mismatch.tt``.
+Command: ``signoff sim signoff/flashstart.toml model --corner tt --samples 20 -j 4 --out build/limits/model_mismatch.tt``.

@@ -192,7 +192,7 @@ def sample_figures(startup, gaps):
     return [gaps[case] for case in cases], [startup[case][TEST_LOAD]["vout_pg_pct"] for case in cases]
 
 
-def write_doc(path, startup, sample_corner, gaps, guard, limit, models, samples, windows, guards):
+def write_doc(path, startup, sample_corner, gaps, guard, limit, models, samples, windows, guards, jobs):
     worst, worst_gap = worst_case(gaps)
     bound, mean, sigma, factor = guard
     sample_gaps, sample_vout = sample_figures(startup, gaps)
@@ -233,7 +233,7 @@ def write_doc(path, startup, sample_corner, gaps, guard, limit, models, samples,
                 "so the self-test times out and fails such a part. These cases bound no LIMIT.", ""]
     out += [f"Commands: {command_text(command(CONFIG, 'startup', CORNERS[0], 0, [TEST_LOAD, SETTLE_LOAD]))} and the",
             "same for each corner; the mismatch samples at the corner with the largest nominal gap:",
-            f"{command_text(command(CONFIG, 'startup', sample_corner, STARTUP_SAMPLES, [TEST_LOAD, SETTLE_LOAD], 'startup_mismatch', 2))}.",
+            f"{command_text(command(CONFIG, 'startup', sample_corner, STARTUP_SAMPLES, [TEST_LOAD, SETTLE_LOAD], 'startup_mismatch', jobs))}.",
             ""]
 
     out += ["VOUT window", "-----------", "",
@@ -278,7 +278,7 @@ def write_doc(path, startup, sample_corner, gaps, guard, limit, models, samples,
                      f"{3e3 * np.std(vout, ddof=1):.2f}", f"{error.max():.4f}"])
     out += rst_table(["load (mA)", "offset mean (mV)", "offset sigma (mV)", "offset range (mV)", "VOUT mean (V)",
                       "VOUT 3 sigma (mV)", "largest error (mV)"], rows)
-    out += [f"Command: {command_text(command(MODEL_CONFIG, 'model', MODEL_SAMPLE_CORNER, SAMPLES, out='model_mismatch.' + MODEL_SAMPLE_CORNER, cores=2))}.", ""]
+    out += [f"Command: {command_text(command(MODEL_CONFIG, 'model', MODEL_SAMPLE_CORNER, SAMPLES, out='model_mismatch.' + MODEL_SAMPLE_CORNER, cores=jobs))}.", ""]
     with open(path, "w") as handle:
         handle.write("\n".join(out))
 
@@ -393,7 +393,7 @@ def main(argv=None):
             windows[load] = vout_window(error, span)
 
         write_rtl(args.rtl, limit)
-        write_doc(args.doc, startup, sample_corner, gaps, guard, limit, models, samples, windows, guards)
+        write_doc(args.doc, startup, sample_corner, gaps, guard, limit, models, samples, windows, guards, args.jobs)
         model_lines, tester = datasheet_blocks(gaps, guard, limit, models, samples, windows)
         replace_block(args.datasheet, "MODEL", model_lines)
         replace_block(args.datasheet, "TESTER", tester)
