@@ -73,40 +73,40 @@ dc
 
 ::
 
-   dc ss_hot: vout=1.1994, pg_v=1.45, vout_sel10=1.1994
-   row vout_sel10, met on the schematic: 1.19944 V (at least 1.176, at most 1.224) at ss_hot
+   dc ss_hot: vout=1.1997, pg_v=1.45, vout_sel10=1.1997
+   row vout_sel10, met on the schematic: 1.19967 V (at least 1.176, at most 1.224) at ss_hot
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/dc.ss_hot/spec
 
 ``signoff sim crossings/crossings.toml dc --corner ff_hot_low --samples 0 -j 1 --out build/crossings/dc.ff_hot_low``
 
 ::
 
-   dc ff_hot_low: vout=1.1997, pg_v=1.45, vout_sel10=1.1997
-   row vout_sel10, met on the schematic: 1.19972 V (at least 1.176, at most 1.224) at ff_hot_low
+   dc ff_hot_low: vout=1.1998, pg_v=1.453, vout_sel10=1.1998
+   row vout_sel10, met on the schematic: 1.19982 V (at least 1.176, at most 1.224) at ff_hot_low
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/dc.ff_hot_low/spec
 
 ``signoff sim crossings/crossings.toml dc --corner ff_cold_high --samples 0 -j 1 --out build/crossings/dc.ff_cold_high``
 
 ::
 
-   dc ff_cold_high: vout=1.2, pg_v=1.9691, vout_sel10=1.2
-   row vout_sel10, met on the schematic: 1.2 V (at least 1.176, at most 1.224) at ff_cold_high
+   dc ff_cold_high: vout=1.2, pg_v=1.95, vout_sel10=1.2
+   row vout_sel10, met on the schematic: 1.20001 V (at least 1.176, at most 1.224) at ff_cold_high
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/dc.ff_cold_high/spec
 
 ``signoff sim crossings/crossings.toml dc --corner ss_low_rc --samples 0 -j 1 --out build/crossings/dc.ss_low_rc``
 
 ::
 
-   dc ss_low_rc: vout=1.1998, pg_v=1.4588, vout_sel10=1.1998
-   row vout_sel10, met on the schematic: 1.19982 V (at least 1.176, at most 1.224) at ss_low_rc
+   dc ss_low_rc: vout=1.1999, pg_v=1.4443, vout_sel10=1.1999
+   row vout_sel10, met on the schematic: 1.19988 V (at least 1.176, at most 1.224) at ss_low_rc
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/dc.ss_low_rc/spec
 
 ``signoff sim crossings/crossings.toml dc --corner ff_high_rc --samples 0 -j 1 --out build/crossings/dc.ff_high_rc``
 
 ::
 
-   dc ff_high_rc: vout=1.1998, pg_v=1.95, vout_sel10=1.1998
-   row vout_sel10, met on the schematic: 1.19978 V (at least 1.176, at most 1.224) at ff_high_rc
+   dc ff_high_rc: vout=1.1999, pg_v=1.95, vout_sel10=1.1999
+   row vout_sel10, met on the schematic: 1.19986 V (at least 1.176, at most 1.224) at ff_high_rc
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/dc.ff_high_rc/spec
 
 loop
@@ -116,15 +116,15 @@ loop
 
 ::
 
-   loop ss_hot iload=0.0005: vout_loop=1.1995, op_gate_v=1.8822, op_pg_high=1, op_bias_ok=1, pm_deg=77.922, ugf_mhz=0.25068, dc_gain_db=61.599
-   loop ss_hot iload=0.01: vout_loop=1.1986, op_gate_v=2.0835, op_pg_high=1, op_bias_ok=1, pm_deg=85.605, ugf_mhz=0.24713, dc_gain_db=35.447
-   loop ss_hot gm_scale=0.8 iload=0.0005: vout_loop=1.1994, op_gate_v=1.8822, op_pg_high=1, op_bias_ok=1, pm_deg=78.312, ugf_mhz=0.19811, dc_gain_db=59.711
-   loop ss_hot gm_scale=0.8 iload=0.01: vout_loop=1.1983, op_gate_v=2.0832, op_pg_high=1, op_bias_ok=1, pm_deg=84.923, ugf_mhz=0.1948, dc_gain_db=33.491
-   loop ss_hot gm_scale=1.2 iload=0.0005: vout_loop=1.1995, op_gate_v=1.8822, op_pg_high=1, op_bias_ok=1, pm_deg=77.411, ugf_mhz=0.29995, dc_gain_db=62.936
-   loop ss_hot gm_scale=1.2 iload=0.01: vout_loop=1.1988, op_gate_v=2.0838, op_pg_high=1, op_bias_ok=1, pm_deg=86.172, ugf_mhz=0.29639, dc_gain_db=36.918
-   row phase_margin, met on the schematic: 77.9219 deg (at least 55) at ss_hot iload=0.0005; 2 values from 77.922 to 85.605
-   row phase_margin_gm_sweep, met on the schematic: 77.4114 deg (at least 55) at ss_hot gm_scale=1.2 iload=0.0005; 4 values from 77.411 to 86.172
-   row loop_state_vout, met on the schematic: 1.19857 V (at least 1.176, at most 1.224) at ss_hot iload=0.01; 2 values from 1.1986 to 1.1995
+   loop ss_hot iload=0.0005: vout_loop=1.1997, op_gate_v=1.8824, op_pg_high=1, op_bias_ok=1, pm_deg=77.904, ugf_mhz=0.24894, dc_gain_db=62.427
+   loop ss_hot iload=0.01: vout_loop=1.1988, op_gate_v=2.0838, op_pg_high=1, op_bias_ok=1, pm_deg=85.546, ugf_mhz=0.24526, dc_gain_db=35.396
+   loop ss_hot gm_scale=0.8 iload=0.0005: vout_loop=1.1996, op_gate_v=1.8824, op_pg_high=1, op_bias_ok=1, pm_deg=78.282, ugf_mhz=0.19656, dc_gain_db=60.435
+   loop ss_hot gm_scale=0.8 iload=0.01: vout_loop=1.1985, op_gate_v=2.0835, op_pg_high=1, op_bias_ok=1, pm_deg=84.874, ugf_mhz=0.1933, dc_gain_db=33.429
+   loop ss_hot gm_scale=1.2 iload=0.0005: vout_loop=1.1997, op_gate_v=1.8825, op_pg_high=1, op_bias_ok=1, pm_deg=77.405, ugf_mhz=0.29788, dc_gain_db=63.918
+   loop ss_hot gm_scale=1.2 iload=0.01: vout_loop=1.199, op_gate_v=2.084, op_pg_high=1, op_bias_ok=1, pm_deg=86.119, ugf_mhz=0.29428, dc_gain_db=36.88
+   row phase_margin, met on the schematic: 77.904 deg (at least 55) at ss_hot iload=0.0005; 2 values from 77.904 to 85.546
+   row phase_margin_gm_sweep, met on the schematic: 77.4054 deg (at least 55) at ss_hot gm_scale=1.2 iload=0.0005; 4 values from 77.405 to 86.119
+   row loop_state_vout, met on the schematic: 1.19879 V (at least 1.176, at most 1.224) at ss_hot iload=0.01; 2 values from 1.1988 to 1.1997
    row loop_state_pg, met on the schematic: 1 (at least 1) at ss_hot iload=0.0005; 2 values from 1 to 1
    row loop_state_bias_ok, met on the schematic: 1 (at least 1) at ss_hot iload=0.0005; 2 values from 1 to 1
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/loop.ss_hot/spec
@@ -133,15 +133,15 @@ loop
 
 ::
 
-   loop ff_hot_low iload=0.0005: vout_loop=1.1997, op_gate_v=1.7821, op_pg_high=1, op_bias_ok=1, pm_deg=74.101, ugf_mhz=0.38506, dc_gain_db=63.158
-   loop ff_hot_low iload=0.01: vout_loop=1.1989, op_gate_v=1.981, op_pg_high=1, op_bias_ok=1, pm_deg=83.398, ugf_mhz=0.38169, dc_gain_db=35.351
-   loop ff_hot_low gm_scale=0.8 iload=0.0005: vout_loop=1.1997, op_gate_v=1.7821, op_pg_high=1, op_bias_ok=1, pm_deg=74.784, ugf_mhz=0.30746, dc_gain_db=61.373
-   loop ff_hot_low gm_scale=0.8 iload=0.01: vout_loop=1.1986, op_gate_v=1.9808, op_pg_high=1, op_bias_ok=1, pm_deg=82.761, ugf_mhz=0.30379, dc_gain_db=33.446
-   loop ff_hot_low gm_scale=1.2 iload=0.0005: vout_loop=1.1997, op_gate_v=1.7822, op_pg_high=1, op_bias_ok=1, pm_deg=73.366, ugf_mhz=0.45599, dc_gain_db=64.385
-   loop ff_hot_low gm_scale=1.2 iload=0.01: vout_loop=1.199, op_gate_v=1.9812, op_pg_high=1, op_bias_ok=1, pm_deg=83.941, ugf_mhz=0.45377, dc_gain_db=36.776
-   row phase_margin, met on the schematic: 74.1007 deg (at least 55) at ff_hot_low iload=0.0005; 2 values from 74.101 to 83.398
-   row phase_margin_gm_sweep, met on the schematic: 73.366 deg (at least 55) at ff_hot_low gm_scale=1.2 iload=0.0005; 4 values from 73.366 to 83.941
-   row loop_state_vout, met on the schematic: 1.19886 V (at least 1.176, at most 1.224) at ff_hot_low iload=0.01; 2 values from 1.1989 to 1.1997
+   loop ff_hot_low iload=0.0005: vout_loop=1.1998, op_gate_v=1.7822, op_pg_high=1, op_bias_ok=1, pm_deg=74.103, ugf_mhz=0.38416, dc_gain_db=63.666
+   loop ff_hot_low iload=0.01: vout_loop=1.199, op_gate_v=1.9811, op_pg_high=1, op_bias_ok=1, pm_deg=83.384, ugf_mhz=0.38074, dc_gain_db=35.338
+   loop ff_hot_low gm_scale=0.8 iload=0.0005: vout_loop=1.1998, op_gate_v=1.7823, op_pg_high=1, op_bias_ok=1, pm_deg=74.779, ugf_mhz=0.3067, dc_gain_db=61.801
+   loop ff_hot_low gm_scale=0.8 iload=0.01: vout_loop=1.1987, op_gate_v=1.9809, op_pg_high=1, op_bias_ok=1, pm_deg=82.747, ugf_mhz=0.30301, dc_gain_db=33.428
+   loop ff_hot_low gm_scale=1.2 iload=0.0005: vout_loop=1.1998, op_gate_v=1.7823, op_pg_high=1, op_bias_ok=1, pm_deg=73.372, ugf_mhz=0.45487, dc_gain_db=64.963
+   loop ff_hot_low gm_scale=1.2 iload=0.01: vout_loop=1.1991, op_gate_v=1.9813, op_pg_high=1, op_bias_ok=1, pm_deg=83.928, ugf_mhz=0.45265, dc_gain_db=36.767
+   row phase_margin, met on the schematic: 74.1026 deg (at least 55) at ff_hot_low iload=0.0005; 2 values from 74.103 to 83.384
+   row phase_margin_gm_sweep, met on the schematic: 73.3723 deg (at least 55) at ff_hot_low gm_scale=1.2 iload=0.0005; 4 values from 73.372 to 83.928
+   row loop_state_vout, met on the schematic: 1.19896 V (at least 1.176, at most 1.224) at ff_hot_low iload=0.01; 2 values from 1.199 to 1.1998
    row loop_state_pg, met on the schematic: 1 (at least 1) at ff_hot_low iload=0.0005; 2 values from 1 to 1
    row loop_state_bias_ok, met on the schematic: 1 (at least 1) at ff_hot_low iload=0.0005; 2 values from 1 to 1
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/loop.ff_hot_low/spec
@@ -150,15 +150,15 @@ loop
 
 ::
 
-   loop ff_cold_high iload=0.0005: vout_loop=1.2, op_gate_v=1.951, op_pg_high=1, op_bias_ok=1, pm_deg=74.398, ugf_mhz=0.45565, dc_gain_db=73.623
-   loop ff_cold_high iload=0.01: vout_loop=1.2, op_gate_v=2.0863, op_pg_high=1, op_bias_ok=1, pm_deg=81.283, ugf_mhz=0.46114, dc_gain_db=73.684
-   loop ff_cold_high gm_scale=0.8 iload=0.0005: vout_loop=1.2, op_gate_v=1.951, op_pg_high=1, op_bias_ok=1, pm_deg=74.418, ugf_mhz=0.36129, dc_gain_db=71.651
-   loop ff_cold_high gm_scale=0.8 iload=0.01: vout_loop=1.2, op_gate_v=2.0863, op_pg_high=1, op_bias_ok=1, pm_deg=79.884, ugf_mhz=0.36465, dc_gain_db=71.714
-   loop ff_cold_high gm_scale=1.2 iload=0.0005: vout_loop=1.2, op_gate_v=1.951, op_pg_high=1, op_bias_ok=1, pm_deg=74.157, ugf_mhz=0.54324, dc_gain_db=75.076
-   loop ff_cold_high gm_scale=1.2 iload=0.01: vout_loop=1.2, op_gate_v=2.0863, op_pg_high=1, op_bias_ok=1, pm_deg=82.339, ugf_mhz=0.55177, dc_gain_db=75.141
-   row phase_margin, met on the schematic: 74.3981 deg (at least 55) at ff_cold_high iload=0.0005; 2 values from 74.398 to 81.283
-   row phase_margin_gm_sweep, met on the schematic: 74.1571 deg (at least 55) at ff_cold_high gm_scale=1.2 iload=0.0005; 4 values from 74.157 to 82.339
-   row loop_state_vout, met on the schematic: 1.19999 V (at least 1.176, at most 1.224) at ff_cold_high iload=0.01; 2 values from 1.2 to 1.2
+   loop ff_cold_high iload=0.0005: vout_loop=1.2, op_gate_v=1.951, op_pg_high=1, op_bias_ok=1, pm_deg=74.406, ugf_mhz=0.45543, dc_gain_db=73.679
+   loop ff_cold_high iload=0.01: vout_loop=1.2, op_gate_v=2.0863, op_pg_high=1, op_bias_ok=1, pm_deg=81.286, ugf_mhz=0.46096, dc_gain_db=73.742
+   loop ff_cold_high gm_scale=0.8 iload=0.0005: vout_loop=1.2, op_gate_v=1.951, op_pg_high=1, op_bias_ok=1, pm_deg=74.426, ugf_mhz=0.36104, dc_gain_db=71.7
+   loop ff_cold_high gm_scale=0.8 iload=0.01: vout_loop=1.2, op_gate_v=2.0863, op_pg_high=1, op_bias_ok=1, pm_deg=79.883, ugf_mhz=0.36448, dc_gain_db=71.766
+   loop ff_cold_high gm_scale=1.2 iload=0.0005: vout_loop=1.2, op_gate_v=1.951, op_pg_high=1, op_bias_ok=1, pm_deg=74.162, ugf_mhz=0.54306, dc_gain_db=75.141
+   loop ff_cold_high gm_scale=1.2 iload=0.01: vout_loop=1.2, op_gate_v=2.0863, op_pg_high=1, op_bias_ok=1, pm_deg=82.341, ugf_mhz=0.55154, dc_gain_db=75.205
+   row phase_margin, met on the schematic: 74.4065 deg (at least 55) at ff_cold_high iload=0.0005; 2 values from 74.406 to 81.286
+   row phase_margin_gm_sweep, met on the schematic: 74.1624 deg (at least 55) at ff_cold_high gm_scale=1.2 iload=0.0005; 4 values from 74.162 to 82.341
+   row loop_state_vout, met on the schematic: 1.20001 V (at least 1.176, at most 1.224) at ff_cold_high iload=0.0005; 2 values from 1.2 to 1.2
    row loop_state_pg, met on the schematic: 1 (at least 1) at ff_cold_high iload=0.0005; 2 values from 1 to 1
    row loop_state_bias_ok, met on the schematic: 1 (at least 1) at ff_cold_high iload=0.0005; 2 values from 1 to 1
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/loop.ff_cold_high/spec
@@ -167,15 +167,15 @@ loop
 
 ::
 
-   loop ss_low_rc iload=0.0005: vout_loop=1.1998, op_gate_v=2.0769, op_pg_high=1, op_bias_ok=1, pm_deg=76.624, ugf_mhz=0.38519, dc_gain_db=70.627
-   loop ss_low_rc iload=0.01: vout_loop=1.1998, op_gate_v=2.2108, op_pg_high=1, op_bias_ok=1, pm_deg=82.227, ugf_mhz=0.38228, dc_gain_db=66.201
-   loop ss_low_rc gm_scale=0.8 iload=0.0005: vout_loop=1.1998, op_gate_v=2.0768, op_pg_high=1, op_bias_ok=1, pm_deg=76.827, ugf_mhz=0.30107, dc_gain_db=68.413
-   loop ss_low_rc gm_scale=0.8 iload=0.01: vout_loop=1.1997, op_gate_v=2.2107, op_pg_high=1, op_bias_ok=1, pm_deg=81.252, ugf_mhz=0.29831, dc_gain_db=64.004
-   loop ss_low_rc gm_scale=1.2 iload=0.0005: vout_loop=1.1998, op_gate_v=2.0768, op_pg_high=1, op_bias_ok=1, pm_deg=76.335, ugf_mhz=0.46318, dc_gain_db=72.265
-   loop ss_low_rc gm_scale=1.2 iload=0.01: vout_loop=1.1998, op_gate_v=2.2108, op_pg_high=1, op_bias_ok=1, pm_deg=83.031, ugf_mhz=0.46059, dc_gain_db=67.829
-   row phase_margin, met on the schematic: 76.6245 deg (at least 55) at ss_low_rc iload=0.0005; 2 values from 76.624 to 82.227
-   row phase_margin_gm_sweep, met on the schematic: 76.3349 deg (at least 55) at ss_low_rc gm_scale=1.2 iload=0.0005; 4 values from 76.335 to 83.031
-   row loop_state_vout, met on the schematic: 1.19979 V (at least 1.176, at most 1.224) at ss_low_rc iload=0.01; 2 values from 1.1998 to 1.1998
+   loop ss_low_rc iload=0.0005: vout_loop=1.1999, op_gate_v=2.0769, op_pg_high=1, op_bias_ok=1, pm_deg=76.621, ugf_mhz=0.38403, dc_gain_db=71.093
+   loop ss_low_rc iload=0.01: vout_loop=1.1999, op_gate_v=2.2108, op_pg_high=1, op_bias_ok=1, pm_deg=82.198, ugf_mhz=0.3812, dc_gain_db=66.638
+   loop ss_low_rc gm_scale=0.8 iload=0.0005: vout_loop=1.1999, op_gate_v=2.0769, op_pg_high=1, op_bias_ok=1, pm_deg=76.812, ugf_mhz=0.30021, dc_gain_db=68.816
+   loop ss_low_rc gm_scale=0.8 iload=0.01: vout_loop=1.1998, op_gate_v=2.2108, op_pg_high=1, op_bias_ok=1, pm_deg=81.222, ugf_mhz=0.29738, dc_gain_db=64.367
+   loop ss_low_rc gm_scale=1.2 iload=0.0005: vout_loop=1.1999, op_gate_v=2.0769, op_pg_high=1, op_bias_ok=1, pm_deg=76.333, ugf_mhz=0.4619, dc_gain_db=72.786
+   loop ss_low_rc gm_scale=1.2 iload=0.01: vout_loop=1.1999, op_gate_v=2.2109, op_pg_high=1, op_bias_ok=1, pm_deg=83.008, ugf_mhz=0.45922, dc_gain_db=68.33
+   row phase_margin, met on the schematic: 76.621 deg (at least 55) at ss_low_rc iload=0.0005; 2 values from 76.621 to 82.198
+   row phase_margin_gm_sweep, met on the schematic: 76.3326 deg (at least 55) at ss_low_rc gm_scale=1.2 iload=0.0005; 4 values from 76.333 to 83.008
+   row loop_state_vout, met on the schematic: 1.19985 V (at least 1.176, at most 1.224) at ss_low_rc iload=0.01; 2 values from 1.1999 to 1.1999
    row loop_state_pg, met on the schematic: 1 (at least 1) at ss_low_rc iload=0.0005; 2 values from 1 to 1
    row loop_state_bias_ok, met on the schematic: 1 (at least 1) at ss_low_rc iload=0.0005; 2 values from 1 to 1
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/loop.ss_low_rc/spec
@@ -184,15 +184,15 @@ loop
 
 ::
 
-   loop ff_high_rc iload=0.0005: vout_loop=1.1998, op_gate_v=1.7514, op_pg_high=1, op_bias_ok=1, pm_deg=75.936, ugf_mhz=0.29618, dc_gain_db=68.486
-   loop ff_high_rc iload=0.01: vout_loop=1.1997, op_gate_v=1.9546, op_pg_high=1, op_bias_ok=1, pm_deg=84.078, ugf_mhz=0.30149, dc_gain_db=68.599
-   loop ff_high_rc gm_scale=0.8 iload=0.0005: vout_loop=1.1998, op_gate_v=1.7514, op_pg_high=1, op_bias_ok=1, pm_deg=76.316, ugf_mhz=0.23738, dc_gain_db=66.871
-   loop ff_high_rc gm_scale=0.8 iload=0.01: vout_loop=1.1997, op_gate_v=1.9546, op_pg_high=1, op_bias_ok=1, pm_deg=82.859, ugf_mhz=0.24063, dc_gain_db=66.974
-   loop ff_high_rc gm_scale=1.2 iload=0.0005: vout_loop=1.1998, op_gate_v=1.7514, op_pg_high=1, op_bias_ok=1, pm_deg=75.33, ugf_mhz=0.35166, dc_gain_db=69.602
-   loop ff_high_rc gm_scale=1.2 iload=0.01: vout_loop=1.1998, op_gate_v=1.9546, op_pg_high=1, op_bias_ok=1, pm_deg=84.957, ugf_mhz=0.3597, dc_gain_db=69.736
-   row phase_margin, met on the schematic: 75.9361 deg (at least 55) at ff_high_rc iload=0.0005; 2 values from 75.936 to 84.078
-   row phase_margin_gm_sweep, met on the schematic: 75.3296 deg (at least 55) at ff_high_rc gm_scale=1.2 iload=0.0005; 4 values from 75.33 to 84.957
-   row loop_state_vout, met on the schematic: 1.19974 V (at least 1.176, at most 1.224) at ff_high_rc iload=0.01; 2 values from 1.1997 to 1.1998
+   loop ff_high_rc iload=0.0005: vout_loop=1.1999, op_gate_v=1.7515, op_pg_high=1, op_bias_ok=1, pm_deg=75.935, ugf_mhz=0.29548, dc_gain_db=68.968
+   loop ff_high_rc iload=0.01: vout_loop=1.1998, op_gate_v=1.9547, op_pg_high=1, op_bias_ok=1, pm_deg=84.054, ugf_mhz=0.3007, dc_gain_db=69.08
+   loop ff_high_rc gm_scale=0.8 iload=0.0005: vout_loop=1.1999, op_gate_v=1.7515, op_pg_high=1, op_bias_ok=1, pm_deg=76.307, ugf_mhz=0.23679, dc_gain_db=67.258
+   loop ff_high_rc gm_scale=0.8 iload=0.01: vout_loop=1.1998, op_gate_v=1.9547, op_pg_high=1, op_bias_ok=1, pm_deg=82.831, ugf_mhz=0.23998, dc_gain_db=67.36
+   loop ff_high_rc gm_scale=1.2 iload=0.0005: vout_loop=1.1999, op_gate_v=1.7515, op_pg_high=1, op_bias_ok=1, pm_deg=75.335, ugf_mhz=0.35085, dc_gain_db=70.185
+   loop ff_high_rc gm_scale=1.2 iload=0.01: vout_loop=1.1999, op_gate_v=1.9547, op_pg_high=1, op_bias_ok=1, pm_deg=84.938, ugf_mhz=0.35877, dc_gain_db=70.318
+   row phase_margin, met on the schematic: 75.9348 deg (at least 55) at ff_high_rc iload=0.0005; 2 values from 75.935 to 84.054
+   row phase_margin_gm_sweep, met on the schematic: 75.3349 deg (at least 55) at ff_high_rc gm_scale=1.2 iload=0.0005; 4 values from 75.335 to 84.938
+   row loop_state_vout, met on the schematic: 1.19983 V (at least 1.176, at most 1.224) at ff_high_rc iload=0.01; 2 values from 1.1998 to 1.1999
    row loop_state_pg, met on the schematic: 1 (at least 1) at ff_high_rc iload=0.0005; 2 values from 1 to 1
    row loop_state_bias_ok, met on the schematic: 1 (at least 1) at ff_high_rc iload=0.0005; 2 values from 1 to 1
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/loop.ff_high_rc/spec
@@ -204,14 +204,14 @@ psrr
 
 ::
 
-   psrr ss_hot iload=0.01: vout_psrr=1.1986, op_gate_v=2.0835, op_pg_high=1, op_bias_ok=1, psrr_100k_db=32.782..32.782, psrr_1m_db=16.445..16.445
-   psrr ss_hot iload=0.01 temp=85: vout_psrr=1.1986, op_gate_v=2.0835, op_pg_high=1, op_bias_ok=1, psrr_100k_db=32.782..32.782, psrr_1m_db=16.445..16.445
-   psrr ss_hot iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1986, op_gate_v=2.0835, op_pg_high=1, op_bias_ok=1, psrr_100k_db=32.782..32.782, psrr_1m_db=16.445..16.445
-   row psrr_100k, met on the schematic: 32.7815 dB (at least 26) at ss_hot iload=0.01; 2 values from 32.782 to 32.782
-   row psrr_1m, missed on the schematic: 16.4453 dB (at least 20) at ss_hot iload=0.01; 2 values from 16.445 to 16.445, 2 outside
-   row psrr_100k_slow_hot, met on the schematic: 32.7815 dB (at least 26) at ss_hot iload=0.01 temp=85; 2 values from 32.782 to 32.782
-   row psrr_100k_fast_low_supply, met on the schematic: 32.7815 dB (at least 26) at ss_hot iload=0.01 vaux=3.0 vdd=1.45; 2 values from 32.782 to 32.782
-   row psrr_state_vout, met on the schematic: 1.19856 V (at least 1.176, at most 1.224) at ss_hot iload=0.01
+   psrr ss_hot iload=0.01: vout_psrr=1.1988, op_gate_v=2.0838, op_pg_high=1, op_bias_ok=1, psrr_100k_db=32.609..32.609, psrr_1m_db=16.424..16.424
+   psrr ss_hot iload=0.01 temp=85: vout_psrr=1.1988, op_gate_v=2.0838, op_pg_high=1, op_bias_ok=1, psrr_100k_db=32.609..32.609, psrr_1m_db=16.424..16.424
+   psrr ss_hot iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1988, op_gate_v=2.0838, op_pg_high=1, op_bias_ok=1, psrr_100k_db=32.609..32.609, psrr_1m_db=16.424..16.424
+   row psrr_100k, met on the schematic: 32.6093 dB (at least 26) at ss_hot iload=0.01; 2 values from 32.609 to 32.609
+   row psrr_1m, missed on the schematic: 16.42385 dB (at least 20) at ss_hot iload=0.01; 2 values from 16.424 to 16.424, 2 outside
+   row psrr_100k_slow_hot, met on the schematic: 32.6093 dB (at least 26) at ss_hot iload=0.01 temp=85; 2 values from 32.609 to 32.609
+   row psrr_100k_fast_low_supply, met on the schematic: 32.6093 dB (at least 26) at ss_hot iload=0.01 vaux=3.0 vdd=1.45; 2 values from 32.609 to 32.609
+   row psrr_state_vout, met on the schematic: 1.19879 V (at least 1.176, at most 1.224) at ss_hot iload=0.01
    row psrr_state_pg, met on the schematic: 1 (at least 1) at ss_hot iload=0.01
    row psrr_state_bias_ok, met on the schematic: 1 (at least 1) at ss_hot iload=0.01
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/psrr.ss_hot/spec
@@ -220,14 +220,14 @@ psrr
 
 ::
 
-   psrr ff_hot_low iload=0.01: vout_psrr=1.1989, op_gate_v=1.981, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.738..31.738, psrr_1m_db=15.584..15.584
-   psrr ff_hot_low iload=0.01 temp=85: vout_psrr=1.1989, op_gate_v=1.981, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.738..31.738, psrr_1m_db=15.584..15.584
-   psrr ff_hot_low iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1989, op_gate_v=1.981, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.738..31.738, psrr_1m_db=15.584..15.584
-   row psrr_100k, met on the schematic: 31.7383 dB (at least 26) at ff_hot_low iload=0.01; 2 values from 31.738 to 31.738
-   row psrr_1m, missed on the schematic: 15.5835 dB (at least 20) at ff_hot_low iload=0.01; 2 values from 15.584 to 15.584, 2 outside
-   row psrr_100k_slow_hot, met on the schematic: 31.7383 dB (at least 26) at ff_hot_low iload=0.01 temp=85; 2 values from 31.738 to 31.738
-   row psrr_100k_fast_low_supply, met on the schematic: 31.7383 dB (at least 26) at ff_hot_low iload=0.01 vaux=3.0 vdd=1.45; 2 values from 31.738 to 31.738
-   row psrr_state_vout, met on the schematic: 1.19886 V (at least 1.176, at most 1.224) at ff_hot_low iload=0.01
+   psrr ff_hot_low iload=0.01: vout_psrr=1.199, op_gate_v=1.9811, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.69..31.69, psrr_1m_db=15.575..15.575
+   psrr ff_hot_low iload=0.01 temp=85: vout_psrr=1.199, op_gate_v=1.9811, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.69..31.69, psrr_1m_db=15.575..15.575
+   psrr ff_hot_low iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.199, op_gate_v=1.9811, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.69..31.69, psrr_1m_db=15.575..15.575
+   row psrr_100k, met on the schematic: 31.68969 dB (at least 26) at ff_hot_low iload=0.01; 2 values from 31.69 to 31.69
+   row psrr_1m, missed on the schematic: 15.57525 dB (at least 20) at ff_hot_low iload=0.01; 2 values from 15.575 to 15.575, 2 outside
+   row psrr_100k_slow_hot, met on the schematic: 31.68969 dB (at least 26) at ff_hot_low iload=0.01 temp=85; 2 values from 31.69 to 31.69
+   row psrr_100k_fast_low_supply, met on the schematic: 31.68969 dB (at least 26) at ff_hot_low iload=0.01 vaux=3.0 vdd=1.45; 2 values from 31.69 to 31.69
+   row psrr_state_vout, met on the schematic: 1.19896 V (at least 1.176, at most 1.224) at ff_hot_low iload=0.01
    row psrr_state_pg, met on the schematic: 1 (at least 1) at ff_hot_low iload=0.01
    row psrr_state_bias_ok, met on the schematic: 1 (at least 1) at ff_hot_low iload=0.01
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/psrr.ff_hot_low/spec
@@ -236,14 +236,14 @@ psrr
 
 ::
 
-   psrr ff_cold_high iload=0.01: vout_psrr=1.2, op_gate_v=2.0863, op_pg_high=1, op_bias_ok=1, psrr_100k_db=48.237..48.237, psrr_1m_db=19.979..19.979
-   psrr ff_cold_high iload=0.01 temp=85: vout_psrr=1.1998, op_gate_v=1.9547, op_pg_high=1, op_bias_ok=1, psrr_100k_db=46.752, psrr_1m_db=19.598..19.598
-   psrr ff_cold_high iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1999, op_gate_v=2.1082, op_pg_high=1, op_bias_ok=1, psrr_100k_db=35.948..35.948, psrr_1m_db=16.449..16.449
-   row psrr_100k, met on the schematic: 48.2372 dB (at least 26) at ff_cold_high iload=0.01; 2 values from 48.237 to 48.237
-   row psrr_1m, missed on the schematic: 19.97898 dB (at least 20) at ff_cold_high iload=0.01; 2 values from 19.979 to 19.979, 2 outside
-   row psrr_100k_slow_hot, met on the schematic: 46.7518 dB (at least 26) at ff_cold_high iload=0.01 temp=85
-   row psrr_100k_fast_low_supply, met on the schematic: 35.9482 dB (at least 26) at ff_cold_high iload=0.01 vaux=3.0 vdd=1.45; 2 values from 35.948 to 35.948
-   row psrr_state_vout, met on the schematic: 1.19999 V (at least 1.176, at most 1.224) at ff_cold_high iload=0.01
+   psrr ff_cold_high iload=0.01: vout_psrr=1.2, op_gate_v=2.0863, op_pg_high=1, op_bias_ok=1, psrr_100k_db=48.232..48.232, psrr_1m_db=19.979
+   psrr ff_cold_high iload=0.01 temp=85: vout_psrr=1.1999, op_gate_v=1.9548, op_pg_high=1, op_bias_ok=1, psrr_100k_db=46.69..46.69, psrr_1m_db=19.593..19.593
+   psrr ff_cold_high iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.2, op_gate_v=2.1082, op_pg_high=1, op_bias_ok=1, psrr_100k_db=35.942..35.942, psrr_1m_db=16.45..16.45
+   row psrr_100k, met on the schematic: 48.2317 dB (at least 26) at ff_cold_high iload=0.01; 2 values from 48.232 to 48.232
+   row psrr_1m, missed on the schematic: 19.9794 dB (at least 20) at ff_cold_high iload=0.01
+   row psrr_100k_slow_hot, met on the schematic: 46.6898 dB (at least 26) at ff_cold_high iload=0.01 temp=85; 2 values from 46.69 to 46.69
+   row psrr_100k_fast_low_supply, met on the schematic: 35.94217 dB (at least 26) at ff_cold_high iload=0.01 vaux=3.0 vdd=1.45; 2 values from 35.942 to 35.942
+   row psrr_state_vout, met on the schematic: 1.2 V (at least 1.176, at most 1.224) at ff_cold_high iload=0.01
    row psrr_state_pg, met on the schematic: 1 (at least 1) at ff_cold_high iload=0.01
    row psrr_state_bias_ok, met on the schematic: 1 (at least 1) at ff_cold_high iload=0.01
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/psrr.ff_cold_high/spec
@@ -252,14 +252,14 @@ psrr
 
 ::
 
-   psrr ss_low_rc iload=0.01: vout_psrr=1.1998, op_gate_v=2.2108, op_pg_high=1, op_bias_ok=1, psrr_100k_db=37.233..37.233, psrr_1m_db=17.156..17.156
-   psrr ss_low_rc iload=0.01 temp=85: vout_psrr=1.1988, op_gate_v=2.0838, op_pg_high=1, op_bias_ok=1, psrr_100k_db=33.107, psrr_1m_db=16.038..16.038
-   psrr ss_low_rc iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1998, op_gate_v=2.2108, op_pg_high=1, op_bias_ok=1, psrr_100k_db=37.233..37.233, psrr_1m_db=17.156..17.156
-   row psrr_100k, met on the schematic: 37.23307 dB (at least 26) at ss_low_rc iload=0.01; 2 values from 37.233 to 37.233
-   row psrr_1m, missed on the schematic: 17.15598 dB (at least 20) at ss_low_rc iload=0.01; 2 values from 17.156 to 17.156, 2 outside
-   row psrr_100k_slow_hot, met on the schematic: 33.1069 dB (at least 26) at ss_low_rc iload=0.01 temp=85
-   row psrr_100k_fast_low_supply, met on the schematic: 37.23307 dB (at least 26) at ss_low_rc iload=0.01 vaux=3.0 vdd=1.45; 2 values from 37.233 to 37.233
-   row psrr_state_vout, met on the schematic: 1.19979 V (at least 1.176, at most 1.224) at ss_low_rc iload=0.01
+   psrr ss_low_rc iload=0.01: vout_psrr=1.1999, op_gate_v=2.2108, op_pg_high=1, op_bias_ok=1, psrr_100k_db=37.168..37.168, psrr_1m_db=17.147..17.147
+   psrr ss_low_rc iload=0.01 temp=85: vout_psrr=1.199, op_gate_v=2.0841, op_pg_high=1, op_bias_ok=1, psrr_100k_db=32.958..32.958, psrr_1m_db=16.013..16.013
+   psrr ss_low_rc iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1999, op_gate_v=2.2108, op_pg_high=1, op_bias_ok=1, psrr_100k_db=37.168..37.168, psrr_1m_db=17.147..17.147
+   row psrr_100k, met on the schematic: 37.16785 dB (at least 26) at ss_low_rc iload=0.01; 2 values from 37.168 to 37.168
+   row psrr_1m, missed on the schematic: 17.1466 dB (at least 20) at ss_low_rc iload=0.01; 2 values from 17.147 to 17.147, 2 outside
+   row psrr_100k_slow_hot, met on the schematic: 32.95815 dB (at least 26) at ss_low_rc iload=0.01 temp=85; 2 values from 32.958 to 32.958
+   row psrr_100k_fast_low_supply, met on the schematic: 37.16785 dB (at least 26) at ss_low_rc iload=0.01 vaux=3.0 vdd=1.45; 2 values from 37.168 to 37.168
+   row psrr_state_vout, met on the schematic: 1.19985 V (at least 1.176, at most 1.224) at ss_low_rc iload=0.01
    row psrr_state_pg, met on the schematic: 1 (at least 1) at ss_low_rc iload=0.01
    row psrr_state_bias_ok, met on the schematic: 1 (at least 1) at ss_low_rc iload=0.01
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/psrr.ss_low_rc/spec
@@ -268,14 +268,14 @@ psrr
 
 ::
 
-   psrr ff_high_rc iload=0.01: vout_psrr=1.1997, op_gate_v=1.9546, op_pg_high=1, op_bias_ok=1, psrr_100k_db=42.346..42.346, psrr_1m_db=19.889..19.889
-   psrr ff_high_rc iload=0.01 temp=85: vout_psrr=1.1997, op_gate_v=1.9546, op_pg_high=1, op_bias_ok=1, psrr_100k_db=42.346..42.346, psrr_1m_db=19.889..19.889
-   psrr ff_high_rc iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1986, op_gate_v=1.9807, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.117, psrr_1m_db=15.975..15.975
-   row psrr_100k, met on the schematic: 42.3462 dB (at least 26) at ff_high_rc iload=0.01; 2 values from 42.346 to 42.346
-   row psrr_1m, missed on the schematic: 19.88865 dB (at least 20) at ff_high_rc iload=0.01; 2 values from 19.889 to 19.889, 2 outside
-   row psrr_100k_slow_hot, met on the schematic: 42.3462 dB (at least 26) at ff_high_rc iload=0.01 temp=85; 2 values from 42.346 to 42.346
-   row psrr_100k_fast_low_supply, met on the schematic: 31.1166 dB (at least 26) at ff_high_rc iload=0.01 vaux=3.0 vdd=1.45
-   row psrr_state_vout, met on the schematic: 1.19974 V (at least 1.176, at most 1.224) at ff_high_rc iload=0.01
+   psrr ff_high_rc iload=0.01: vout_psrr=1.1998, op_gate_v=1.9547, op_pg_high=1, op_bias_ok=1, psrr_100k_db=42.348..42.348, psrr_1m_db=19.885..19.885
+   psrr ff_high_rc iload=0.01 temp=85: vout_psrr=1.1998, op_gate_v=1.9547, op_pg_high=1, op_bias_ok=1, psrr_100k_db=42.348..42.348, psrr_1m_db=19.885..19.885
+   psrr ff_high_rc iload=0.01 vaux=3.0 vdd=1.45: vout_psrr=1.1987, op_gate_v=1.9808, op_pg_high=1, op_bias_ok=1, psrr_100k_db=31.063..31.063, psrr_1m_db=15.968..15.968
+   row psrr_100k, met on the schematic: 42.3476 dB (at least 26) at ff_high_rc iload=0.01; 2 values from 42.348 to 42.348
+   row psrr_1m, missed on the schematic: 19.8853 dB (at least 20) at ff_high_rc iload=0.01; 2 values from 19.885 to 19.885, 2 outside
+   row psrr_100k_slow_hot, met on the schematic: 42.3476 dB (at least 26) at ff_high_rc iload=0.01 temp=85; 2 values from 42.348 to 42.348
+   row psrr_100k_fast_low_supply, met on the schematic: 31.063 dB (at least 26) at ff_high_rc iload=0.01 vaux=3.0 vdd=1.45; 2 values from 31.063 to 31.063
+   row psrr_state_vout, met on the schematic: 1.19983 V (at least 1.176, at most 1.224) at ff_high_rc iload=0.01
    row psrr_state_pg, met on the schematic: 1 (at least 1) at ff_high_rc iload=0.01
    row psrr_state_bias_ok, met on the schematic: 1 (at least 1) at ff_high_rc iload=0.01
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/psrr.ff_high_rc/spec
@@ -287,71 +287,70 @@ startup
 
 ::
 
-   startup ss_hot iload=0.01: t_settle_us=4.819, t_pg_us=4.4493, pg_to_settle_us=0.36974, vout_pg_pct=96.629, overshoot_mv=0.005022, gate_slew_v_per_us=6.6106, vout_final_v=1.1986
-   startup ss_hot iload=0.0005: t_settle_us=4.9047, t_pg_us=2.9923, pg_to_settle_us=1.9125, vout_pg_pct=96.243, overshoot_mv=0.11551, gate_slew_v_per_us=6.451, vout_final_v=1.1994
-   row enable_to_regulation, met on the schematic: 4.81902 us (at most 10) at ss_hot iload=0.01
-   row enable_to_regulation_tt, met on the schematic: 4.81902 us (at most 10) at ss_hot iload=0.01
-   row enable_to_regulation_4us, missed on the schematic: 4.81902 us (at most 4) at ss_hot iload=0.01
-   row startup_overshoot, met on the schematic: 0.00502196 mV (at most 24) at ss_hot iload=0.01
-   row power_good_time, met on the schematic: 4.44928 us (at most 10) at ss_hot iload=0.01
-   row pg_rise_in_startup, met on the schematic: 96.6295 % (at least 94.5, at most 97.5) at ss_hot iload=0.01; 2 values from 96.243 to 96.629
+   startup ss_hot iload=0.01: t_settle_us=4.8423, t_pg_us=4.4694, pg_to_settle_us=0.37287, vout_pg_pct=96.636, overshoot_mv=0.00039357, gate_slew_v_per_us=6.5556, vout_final_v=1.1988
+   startup ss_hot iload=0.0005: t_settle_us=4.8106, t_pg_us=4.4141, pg_to_settle_us=0.39651, vout_pg_pct=96.546, overshoot_mv=0.13022, gate_slew_v_per_us=6.3922, vout_final_v=1.1997
+   row enable_to_regulation, met on the schematic: 4.84228 us (at most 10) at ss_hot iload=0.01
+   row enable_to_regulation_tt, met on the schematic: 4.84228 us (at most 10) at ss_hot iload=0.01
+   row enable_to_regulation_4us, missed on the schematic: 4.84228 us (at most 4) at ss_hot iload=0.01
+   row startup_overshoot, met on the schematic: 0.000393566 mV (at most 24) at ss_hot iload=0.01
+   row power_good_time, met on the schematic: 4.46942 us (at most 10) at ss_hot iload=0.01
+   row pg_rise_in_startup, met on the schematic: 96.6361 % (at least 94.5, at most 97.5) at ss_hot iload=0.01; 2 values from 96.546 to 96.636
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/startup.ss_hot/spec
 
 ``signoff sim crossings/crossings.toml startup --corner ff_hot_low --samples 0 -j 1 --out build/crossings/startup.ff_hot_low``
 
 ::
 
-   startup ff_hot_low iload=0.01: t_settle_us=3.241, t_pg_us=3.0939, pg_to_settle_us=0.14705, vout_pg_pct=97.04, overshoot_mv=0.12202, gate_slew_v_per_us=10.337, vout_final_v=1.1989
-   startup ff_hot_low iload=0.0005: t_settle_us=3.1756, t_pg_us=3.0542, pg_to_settle_us=0.12132, vout_pg_pct=97.138, overshoot_mv=0.52209, gate_slew_v_per_us=10.056, vout_final_v=1.1997
-   row enable_to_regulation, met on the schematic: 3.24098 us (at most 10) at ff_hot_low iload=0.01
-   row enable_to_regulation_tt, met on the schematic: 3.24098 us (at most 10) at ff_hot_low iload=0.01
-   row enable_to_regulation_4us, met on the schematic: 3.24098 us (at most 4) at ff_hot_low iload=0.01
-   row startup_overshoot, met on the schematic: 0.122025 mV (at most 24) at ff_hot_low iload=0.01
-   row power_good_time, met on the schematic: 3.09393 us (at most 10) at ff_hot_low iload=0.01
-   row pg_rise_in_startup, met on the schematic: 97.1381 % (at least 94.5, at most 97.5) at ff_hot_low iload=0.0005; 2 values from 97.04 to 97.138
+   startup ff_hot_low iload=0.01: t_settle_us=3.2305, t_pg_us=3.083, pg_to_settle_us=0.14746, vout_pg_pct=97.047, overshoot_mv=0.082794, gate_slew_v_per_us=10.214, vout_final_v=1.199
+   startup ff_hot_low iload=0.0005: t_settle_us=3.2475, t_pg_us=3.1425, pg_to_settle_us=0.10499, vout_pg_pct=97.234, overshoot_mv=0.59866, gate_slew_v_per_us=9.9318, vout_final_v=1.1998
+   row enable_to_regulation, met on the schematic: 3.23047 us (at most 10) at ff_hot_low iload=0.01
+   row enable_to_regulation_tt, met on the schematic: 3.23047 us (at most 10) at ff_hot_low iload=0.01
+   row enable_to_regulation_4us, met on the schematic: 3.23047 us (at most 4) at ff_hot_low iload=0.01
+   row startup_overshoot, met on the schematic: 0.0827935 mV (at most 24) at ff_hot_low iload=0.01
+   row power_good_time, met on the schematic: 3.08301 us (at most 10) at ff_hot_low iload=0.01
+   row pg_rise_in_startup, met on the schematic: 97.234 % (at least 94.5, at most 97.5) at ff_hot_low iload=0.0005; 2 values from 97.047 to 97.234
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/startup.ff_hot_low/spec
 
 ``signoff sim crossings/crossings.toml startup --corner ff_cold_high --samples 0 -j 1 --out build/crossings/startup.ff_cold_high``
 
 ::
 
-   startup ff_cold_high iload=0.01: t_settle_us=4.0258, t_pg_us=3.8784, pg_to_settle_us=0.14737, vout_pg_pct=96.86, overshoot_mv=0.43123, gate_slew_v_per_us=9.6321, vout_final_v=1.2
-   startup ff_cold_high iload=0.0005: t_settle_us=3.8841, t_pg_us=2.5579, pg_to_settle_us=1.3261, vout_pg_pct=95.834, overshoot_mv=0.5731, gate_slew_v_per_us=9.4485, vout_final_v=1.2
-   row enable_to_regulation, met on the schematic: 4.02577 us (at most 10) at ff_cold_high iload=0.01
-   row enable_to_regulation_tt, met on the schematic: 4.02577 us (at most 10) at ff_cold_high iload=0.01
-   row enable_to_regulation_4us, missed on the schematic: 4.02577 us (at most 4) at ff_cold_high iload=0.01
-   row startup_overshoot, met on the schematic: 0.431231 mV (at most 24) at ff_cold_high iload=0.01
-   row power_good_time, met on the schematic: 3.87841 us (at most 10) at ff_cold_high iload=0.01
-   row pg_rise_in_startup, met on the schematic: 96.8596 % (at least 94.5, at most 97.5) at ff_cold_high iload=0.01; 2 values from 95.834 to 96.86
+   startup ff_cold_high iload=0.01: t_settle_us=3.9362, t_pg_us=3.7521, pg_to_settle_us=0.18408, vout_pg_pct=96.748, overshoot_mv=0.28915, gate_slew_v_per_us=9.5255, vout_final_v=1.2
+   startup ff_cold_high iload=0.0005: t_settle_us=3.9058, t_pg_us=3.0877, pg_to_settle_us=0.81807, vout_pg_pct=95.748, overshoot_mv=0.58118, gate_slew_v_per_us=9.3375, vout_final_v=1.2
+   row enable_to_regulation, met on the schematic: 3.93616 us (at most 10) at ff_cold_high iload=0.01
+   row enable_to_regulation_tt, met on the schematic: 3.93616 us (at most 10) at ff_cold_high iload=0.01
+   row enable_to_regulation_4us, met on the schematic: 3.93616 us (at most 4) at ff_cold_high iload=0.01
+   row startup_overshoot, met on the schematic: 0.289146 mV (at most 24) at ff_cold_high iload=0.01
+   row power_good_time, met on the schematic: 3.75208 us (at most 10) at ff_cold_high iload=0.01
+   row pg_rise_in_startup, met on the schematic: 96.7478 % (at least 94.5, at most 97.5) at ff_cold_high iload=0.01; 2 values from 95.748 to 96.748
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/startup.ff_cold_high/spec
 
 ``signoff sim crossings/crossings.toml startup --corner ss_low_rc --samples 0 -j 1 --out build/crossings/startup.ss_low_rc``
 
 ::
 
-   startup ss_low_rc iload=0.01: t_settle_us=4.6674, t_pg_us=3.3012, pg_to_settle_us=1.3662, vout_pg_pct=96.17, overshoot_mv=0.26379, gate_slew_v_per_us=7.4609, vout_final_v=1.1998
-   startup ss_low_rc iload=0.0005: t_settle_us=4.7724, t_pg_us=2.9669, pg_to_settle_us=1.8055, vout_pg_pct=98.227, overshoot_mv=3.7879, gate_slew_v_per_us=7.3512, vout_final_v=1.1998
-   row enable_to_regulation, met on the schematic: 4.66736 us (at most 10) at ss_low_rc iload=0.01
-   row enable_to_regulation_tt, met on the schematic: 4.66736 us (at most 10) at ss_low_rc iload=0.01
-   row enable_to_regulation_4us, missed on the schematic: 4.66736 us (at most 4) at ss_low_rc iload=0.01
-   row startup_overshoot, met on the schematic: 0.263791 mV (at most 24) at ss_low_rc iload=0.01
-   row power_good_time, met on the schematic: 3.30119 us (at most 10) at ss_low_rc iload=0.01
-   row pg_rise_in_startup, missed on the schematic: 98.2269 % (at least 94.5, at most 97.5) at ss_low_rc iload=0.0005; 2 values from 96.17 to 98.227, 1 outside
+   startup ss_low_rc iload=0.01: t_settle_us=4.6769, t_pg_us=3.2474, pg_to_settle_us=1.4296, vout_pg_pct=96.354, overshoot_mv=0.19997, gate_slew_v_per_us=7.4056, vout_final_v=1.1999
+   startup ss_low_rc iload=0.0005: t_settle_us=4.7188, t_pg_us=2.9981, pg_to_settle_us=1.7207, vout_pg_pct=96.707, overshoot_mv=0.25202, gate_slew_v_per_us=7.2932, vout_final_v=1.1999
+   row enable_to_regulation, met on the schematic: 4.67692 us (at most 10) at ss_low_rc iload=0.01
+   row enable_to_regulation_tt, met on the schematic: 4.67692 us (at most 10) at ss_low_rc iload=0.01
+   row enable_to_regulation_4us, missed on the schematic: 4.67692 us (at most 4) at ss_low_rc iload=0.01
+   row startup_overshoot, met on the schematic: 0.199965 mV (at most 24) at ss_low_rc iload=0.01
+   row power_good_time, met on the schematic: 3.24737 us (at most 10) at ss_low_rc iload=0.01
+   row pg_rise_in_startup, met on the schematic: 96.7065 % (at least 94.5, at most 97.5) at ss_low_rc iload=0.0005; 2 values from 96.354 to 96.707
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/startup.ss_low_rc/spec
-   exit code 1
 
 ``signoff sim crossings/crossings.toml startup --corner ff_high_rc --samples 0 -j 1 --out build/crossings/startup.ff_high_rc``
 
 ::
 
-   startup ff_high_rc iload=0.01: t_settle_us=4.0828, t_pg_us=3.849, pg_to_settle_us=0.23382, vout_pg_pct=96.906, overshoot_mv=0.0026696, gate_slew_v_per_us=8.4547, vout_final_v=1.1997
-   startup ff_high_rc iload=0.0005: t_settle_us=3.9824, t_pg_us=3.7962, pg_to_settle_us=0.18621, vout_pg_pct=96.925, overshoot_mv=0.087045, gate_slew_v_per_us=8.1964, vout_final_v=1.1998
-   row enable_to_regulation, met on the schematic: 4.08278 us (at most 10) at ff_high_rc iload=0.01
-   row enable_to_regulation_tt, met on the schematic: 4.08278 us (at most 10) at ff_high_rc iload=0.01
-   row enable_to_regulation_4us, missed on the schematic: 4.08278 us (at most 4) at ff_high_rc iload=0.01
-   row startup_overshoot, met on the schematic: 0.00266955 mV (at most 24) at ff_high_rc iload=0.01
-   row power_good_time, met on the schematic: 3.84896 us (at most 10) at ff_high_rc iload=0.01
-   row pg_rise_in_startup, met on the schematic: 96.9248 % (at least 94.5, at most 97.5) at ff_high_rc iload=0.0005; 2 values from 96.906 to 96.925
+   startup ff_high_rc iload=0.01: t_settle_us=4.1014, t_pg_us=3.8657, pg_to_settle_us=0.23572, vout_pg_pct=96.906, overshoot_mv=0.0016399, gate_slew_v_per_us=8.3536, vout_final_v=1.1998
+   startup ff_high_rc iload=0.0005: t_settle_us=4.0054, t_pg_us=3.7874, pg_to_settle_us=0.21806, vout_pg_pct=96.901, overshoot_mv=0.11943, gate_slew_v_per_us=8.092, vout_final_v=1.1999
+   row enable_to_regulation, met on the schematic: 4.10141 us (at most 10) at ff_high_rc iload=0.01
+   row enable_to_regulation_tt, met on the schematic: 4.10141 us (at most 10) at ff_high_rc iload=0.01
+   row enable_to_regulation_4us, missed on the schematic: 4.10141 us (at most 4) at ff_high_rc iload=0.01
+   row startup_overshoot, met on the schematic: 0.0016399 mV (at most 24) at ff_high_rc iload=0.01
+   row power_good_time, met on the schematic: 3.8657 us (at most 10) at ff_high_rc iload=0.01
+   row pg_rise_in_startup, met on the schematic: 96.9062 % (at least 94.5, at most 97.5) at ff_high_rc iload=0.01; 2 values from 96.901 to 96.906
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/startup.ff_high_rc/spec
 
 load_step
@@ -361,60 +360,60 @@ load_step
 
 ::
 
-   load_step ss_hot: undershoot_mv=114.03, release_overshoot_mv=87.019, release_rebound_mv=1.275, pg_held=1, vout_before_v=1.1994, vout_loaded_v=1.1981
-   load_step ss_hot vaux=3.0 vdd=1.45: undershoot_mv=114.03, release_overshoot_mv=87.019, release_rebound_mv=1.275, pg_held=1, vout_before_v=1.1994, vout_loaded_v=1.1981
-   row undershoot, met on the schematic: 114.033 mV (at most 150) at ss_hot
+   load_step ss_hot: undershoot_mv=114.2, release_overshoot_mv=114.15, release_rebound_mv=1.1121, pg_held=1, vout_before_v=1.1997, vout_loaded_v=1.1984
+   load_step ss_hot vaux=3.0 vdd=1.45: undershoot_mv=114.2, release_overshoot_mv=114.15, release_rebound_mv=1.1121, pg_held=1, vout_before_v=1.1997, vout_loaded_v=1.1984
+   row undershoot, met on the schematic: 114.204 mV (at most 150) at ss_hot
    row pg_through_step, met on the schematic: 1 (at least 1) at ss_hot
-   row undershoot_fast_low_supply, met on the schematic: 114.033 mV (at most 150) at ss_hot vaux=3.0 vdd=1.45
-   row release_overshoot, met on the schematic: 87.0188 mV (at most 150) at ss_hot
+   row undershoot_fast_low_supply, met on the schematic: 114.204 mV (at most 150) at ss_hot vaux=3.0 vdd=1.45
+   row release_overshoot, met on the schematic: 114.147 mV (at most 150) at ss_hot
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/load_step.ss_hot/spec
 
 ``signoff sim crossings/crossings.toml load_step --corner ff_hot_low --samples 0 -j 1 --out build/crossings/load_step.ff_hot_low``
 
 ::
 
-   load_step ff_hot_low: undershoot_mv=131.49, release_overshoot_mv=105.11, release_rebound_mv=2.5371, pg_held=1, vout_before_v=1.1997, vout_loaded_v=1.1979
-   load_step ff_hot_low vaux=3.0 vdd=1.45: undershoot_mv=131.49, release_overshoot_mv=105.11, release_rebound_mv=2.5371, pg_held=1, vout_before_v=1.1997, vout_loaded_v=1.1979
-   row undershoot, met on the schematic: 131.487 mV (at most 150) at ff_hot_low
+   load_step ff_hot_low: undershoot_mv=131.05, release_overshoot_mv=132.32, release_rebound_mv=3.6821, pg_held=1, vout_before_v=1.1998, vout_loaded_v=1.198
+   load_step ff_hot_low vaux=3.0 vdd=1.45: undershoot_mv=131.05, release_overshoot_mv=132.32, release_rebound_mv=3.6821, pg_held=1, vout_before_v=1.1998, vout_loaded_v=1.198
+   row undershoot, met on the schematic: 131.046 mV (at most 150) at ff_hot_low
    row pg_through_step, met on the schematic: 1 (at least 1) at ff_hot_low
-   row undershoot_fast_low_supply, met on the schematic: 131.487 mV (at most 150) at ff_hot_low vaux=3.0 vdd=1.45
-   row release_overshoot, met on the schematic: 105.108 mV (at most 150) at ff_hot_low
+   row undershoot_fast_low_supply, met on the schematic: 131.046 mV (at most 150) at ff_hot_low vaux=3.0 vdd=1.45
+   row release_overshoot, met on the schematic: 132.316 mV (at most 150) at ff_hot_low
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/load_step.ff_hot_low/spec
 
 ``signoff sim crossings/crossings.toml load_step --corner ff_cold_high --samples 0 -j 1 --out build/crossings/load_step.ff_cold_high``
 
 ::
 
-   load_step ff_cold_high: undershoot_mv=93.068, release_overshoot_mv=80.92, release_rebound_mv=3.1873, pg_held=1, vout_before_v=1.2, vout_loaded_v=1.1994
-   load_step ff_cold_high vaux=3.0 vdd=1.45: undershoot_mv=91.718, release_overshoot_mv=80.538, release_rebound_mv=2.444, pg_held=1, vout_before_v=1.2, vout_loaded_v=1.1993
-   row undershoot, met on the schematic: 93.0683 mV (at most 150) at ff_cold_high
+   load_step ff_cold_high: undershoot_mv=91.937, release_overshoot_mv=102.06, release_rebound_mv=4.2581, pg_held=1, vout_before_v=1.2, vout_loaded_v=1.1994
+   load_step ff_cold_high vaux=3.0 vdd=1.45: undershoot_mv=91.723, release_overshoot_mv=102.08, release_rebound_mv=3.4603, pg_held=1, vout_before_v=1.2, vout_loaded_v=1.1993
+   row undershoot, met on the schematic: 91.9367 mV (at most 150) at ff_cold_high
    row pg_through_step, met on the schematic: 1 (at least 1) at ff_cold_high
-   row undershoot_fast_low_supply, met on the schematic: 91.7179 mV (at most 150) at ff_cold_high vaux=3.0 vdd=1.45
-   row release_overshoot, met on the schematic: 80.9198 mV (at most 150) at ff_cold_high
+   row undershoot_fast_low_supply, met on the schematic: 91.723 mV (at most 150) at ff_cold_high vaux=3.0 vdd=1.45
+   row release_overshoot, met on the schematic: 102.063 mV (at most 150) at ff_cold_high
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/load_step.ff_cold_high/spec
 
 ``signoff sim crossings/crossings.toml load_step --corner ss_low_rc --samples 0 -j 1 --out build/crossings/load_step.ss_low_rc``
 
 ::
 
-   load_step ss_low_rc: undershoot_mv=87.118, release_overshoot_mv=67.391, release_rebound_mv=0.94523, pg_held=1, vout_before_v=1.1998, vout_loaded_v=1.1992
-   load_step ss_low_rc vaux=3.0 vdd=1.45: undershoot_mv=87.118, release_overshoot_mv=67.391, release_rebound_mv=0.94523, pg_held=1, vout_before_v=1.1998, vout_loaded_v=1.1992
-   row undershoot, met on the schematic: 87.1178 mV (at most 150) at ss_low_rc
+   load_step ss_low_rc: undershoot_mv=87.159, release_overshoot_mv=85.748, release_rebound_mv=1.8853, pg_held=1, vout_before_v=1.1999, vout_loaded_v=1.1992
+   load_step ss_low_rc vaux=3.0 vdd=1.45: undershoot_mv=87.159, release_overshoot_mv=85.748, release_rebound_mv=1.8853, pg_held=1, vout_before_v=1.1999, vout_loaded_v=1.1992
+   row undershoot, met on the schematic: 87.1585 mV (at most 150) at ss_low_rc
    row pg_through_step, met on the schematic: 1 (at least 1) at ss_low_rc
-   row undershoot_fast_low_supply, met on the schematic: 87.1178 mV (at most 150) at ss_low_rc vaux=3.0 vdd=1.45
-   row release_overshoot, met on the schematic: 67.3908 mV (at most 150) at ss_low_rc
+   row undershoot_fast_low_supply, met on the schematic: 87.1585 mV (at most 150) at ss_low_rc vaux=3.0 vdd=1.45
+   row release_overshoot, met on the schematic: 85.7482 mV (at most 150) at ss_low_rc
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/load_step.ss_low_rc/spec
 
 ``signoff sim crossings/crossings.toml load_step --corner ff_high_rc --samples 0 -j 1 --out build/crossings/load_step.ff_high_rc``
 
 ::
 
-   load_step ff_high_rc: undershoot_mv=126.26, release_overshoot_mv=98.054, release_rebound_mv=1.8, pg_held=1, vout_before_v=1.1998, vout_loaded_v=1.1993
-   load_step ff_high_rc vaux=3.0 vdd=1.45: undershoot_mv=125.64, release_overshoot_mv=99.131, release_rebound_mv=1.3013, pg_held=1, vout_before_v=1.1997, vout_loaded_v=1.1982
-   row undershoot, met on the schematic: 126.259 mV (at most 150) at ff_high_rc
+   load_step ff_high_rc: undershoot_mv=126.33, release_overshoot_mv=123.13, release_rebound_mv=2.1849, pg_held=1, vout_before_v=1.1999, vout_loaded_v=1.1994
+   load_step ff_high_rc vaux=3.0 vdd=1.45: undershoot_mv=125.69, release_overshoot_mv=123.39, release_rebound_mv=1.216, pg_held=1, vout_before_v=1.1998, vout_loaded_v=1.1983
+   row undershoot, met on the schematic: 126.325 mV (at most 150) at ff_high_rc
    row pg_through_step, met on the schematic: 1 (at least 1) at ff_high_rc
-   row undershoot_fast_low_supply, met on the schematic: 125.645 mV (at most 150) at ff_high_rc vaux=3.0 vdd=1.45
-   row release_overshoot, met on the schematic: 98.0543 mV (at most 150) at ff_high_rc
+   row undershoot_fast_low_supply, met on the schematic: 125.687 mV (at most 150) at ff_high_rc vaux=3.0 vdd=1.45
+   row release_overshoot, met on the schematic: 123.133 mV (at most 150) at ff_high_rc
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/load_step.ff_high_rc/spec
 
 sink
@@ -553,18 +552,18 @@ iq
 
 ::
 
-   iq ss_hot iload=0.0005: i_vin=-0.00056151, i_vaux=-4.8704e-05, i_load=0.00049977, vout_iq=1.1994, ignd_ua=110.45, ivaux_ua=48.705, ivin_ua=61.747
-   row ground_current, met on the schematic: 110.451 uA (at most 120) at ss_hot iload=0.0005
-   row vaux_current, met on the schematic: 48.7045 uA (at most 80) at ss_hot iload=0.0005
+   iq ss_hot iload=0.0005: i_vin=-0.0005615, i_vaux=-4.8671e-05, i_load=0.00049986, vout_iq=1.1997..1.1997, ignd_ua=110.31, ivaux_ua=48.671, ivin_ua=61.636
+   row ground_current, met on the schematic: 110.307 uA (at most 120) at ss_hot iload=0.0005
+   row vaux_current, met on the schematic: 48.671 uA (at most 80) at ss_hot iload=0.0005
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/iq.ss_hot/spec
 
 ``signoff sim crossings/crossings.toml iq --corner ff_hot_low --samples 0 -j 1 --out build/crossings/iq.ff_hot_low``
 
 ::
 
-   iq ff_hot_low iload=0.0005: i_vin=-0.00057848, i_vaux=-6.686e-05, i_load=0.00049988, vout_iq=1.1997..1.1997, ignd_ua=145.46, ivaux_ua=66.86, ivin_ua=78.597
-   row ground_current, missed on the schematic: 145.457 uA (at most 120) at ff_hot_low iload=0.0005
-   row vaux_current, met on the schematic: 66.8599 uA (at most 80) at ff_hot_low iload=0.0005
+   iq ff_hot_low iload=0.0005: i_vin=-0.00057787, i_vaux=-6.6841e-05, i_load=0.00049992, vout_iq=1.1998..1.1998, ignd_ua=144.79, ivaux_ua=66.841, ivin_ua=77.947
+   row ground_current, missed on the schematic: 144.788 uA (at most 120) at ff_hot_low iload=0.0005
+   row vaux_current, met on the schematic: 66.8415 uA (at most 80) at ff_hot_low iload=0.0005
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/iq.ff_hot_low/spec
    exit code 1
 
@@ -572,9 +571,9 @@ iq
 
 ::
 
-   iq ff_cold_high iload=0.0005: i_vin=-0.0005686, i_vaux=-5.2597e-05, i_load=0.0005, vout_iq=1.2..1.2, ignd_ua=121.2, ivaux_ua=52.597, ivin_ua=68.6
-   row ground_current, missed on the schematic: 121.196 uA (at most 120) at ff_cold_high iload=0.0005
-   row vaux_current, met on the schematic: 52.5969 uA (at most 80) at ff_cold_high iload=0.0005
+   iq ff_cold_high iload=0.0005: i_vin=-0.00056857, i_vaux=-5.2594e-05, i_load=0.0005, vout_iq=1.2..1.2, ignd_ua=121.16, ivaux_ua=52.594, ivin_ua=68.564
+   row ground_current, missed on the schematic: 121.158 uA (at most 120) at ff_cold_high iload=0.0005
+   row vaux_current, met on the schematic: 52.5945 uA (at most 80) at ff_cold_high iload=0.0005
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/iq.ff_cold_high/spec
    exit code 1
 
@@ -582,18 +581,18 @@ iq
 
 ::
 
-   iq ss_low_rc iload=0.0005: i_vin=-0.00056312, i_vaux=-4.4926e-05, i_load=0.00049992, vout_iq=1.1998..1.1998, ignd_ua=108.12, ivaux_ua=44.926, ivin_ua=63.197
-   row ground_current, met on the schematic: 108.123 uA (at most 120) at ss_low_rc iload=0.0005
-   row vaux_current, met on the schematic: 44.9256 uA (at most 80) at ss_low_rc iload=0.0005
+   iq ss_low_rc iload=0.0005: i_vin=-0.00056313, i_vaux=-4.4913e-05, i_load=0.00049995, vout_iq=1.1999..1.1999, ignd_ua=108.09, ivaux_ua=44.913, ivin_ua=63.18
+   row ground_current, met on the schematic: 108.093 uA (at most 120) at ss_low_rc iload=0.0005
+   row vaux_current, met on the schematic: 44.9134 uA (at most 80) at ss_low_rc iload=0.0005
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/iq.ss_low_rc/spec
 
 ``signoff sim crossings/crossings.toml iq --corner ff_high_rc --samples 0 -j 1 --out build/crossings/iq.ff_high_rc``
 
 ::
 
-   iq ff_high_rc iload=0.0005: i_vin=-0.00056585, i_vaux=-5.7105e-05, i_load=0.00049991, vout_iq=1.1998..1.1998, ignd_ua=123.05, ivaux_ua=57.105, ivin_ua=65.943
-   row ground_current, missed on the schematic: 123.048 uA (at most 120) at ff_high_rc iload=0.0005
-   row vaux_current, met on the schematic: 57.1051 uA (at most 80) at ff_high_rc iload=0.0005
+   iq ff_high_rc iload=0.0005: i_vin=-0.00056537, i_vaux=-5.7087e-05, i_load=0.00049994, vout_iq=1.1999..1.1999, ignd_ua=122.52, ivaux_ua=57.087, ivin_ua=65.431
+   row ground_current, missed on the schematic: 122.518 uA (at most 120) at ff_high_rc iload=0.0005
+   row vaux_current, met on the schematic: 57.0874 uA (at most 80) at ff_high_rc iload=0.0005
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/iq.ff_high_rc/spec
    exit code 1
 
@@ -667,78 +666,78 @@ sequencing
 
 ::
 
-   sequencing ss_hot en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0049385..0.0049385, vout_end_v=8.4242e-05, i_aux_alone=6.046e-08, i_vin_alone=-9.7842e-08, i_one_rail_ua=0.097842
-   sequencing ss_hot en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0048248..0.0048248, vout_end_v=8.4351e-05, i_aux_alone=-7.4522e-08, i_vin_alone=2.8506e-09, i_one_rail_ua=0.074522
-   sequencing ss_hot en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00018238, vout_end_v=8.4509e-05, i_aux_alone=2.926e-08, i_vin_alone=-6.6369e-08, i_one_rail_ua=0.066369
-   sequencing ss_hot en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00019586..0.00019586, vout_end_v=8.4793e-05, i_aux_alone=-2.6311e-08, i_vin_alone=1.3922e-09, i_one_rail_ua=0.026311
-   sequencing ss_hot en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.1996..1.1996, vout_end_v=1.1994, i_aux_alone=6.046e-08, i_vin_alone=-9.7842e-08, i_one_rail_ua=0.097842
-   sequencing ss_hot en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.1996..1.1996, vout_end_v=1.1994, i_aux_alone=-7.4522e-08, i_vin_alone=2.8516e-09, i_one_rail_ua=0.074522
-   sequencing ss_hot en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2016..1.2016, vout_end_v=1.1994, i_aux_alone=2.926e-08, i_vin_alone=-6.6369e-08, i_one_rail_ua=0.066369
-   sequencing ss_hot en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2052..1.2052, vout_end_v=1.1994, i_aux_alone=-2.6311e-08, i_vin_alone=1.3924e-09, i_one_rail_ua=0.026311
-   row sequencing_off, met on the schematic: 0.0049385 V (at most 0.1) at ss_hot en_level=0 ramp_us=1 vaux_first=0; 7 values from 0.00018238 to 0.0049385
-   row sequencing_on, met on the schematic: 1.205193 V (at most 1.26) at ss_hot en_level=1 ramp_us=100 vaux_first=1; 8 values from 1.1996 to 1.2052
+   sequencing ss_hot en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0049385..0.0049385, vout_end_v=8.4242e-05, i_aux_alone=6.0442e-08, i_vin_alone=-9.7781e-08, i_one_rail_ua=0.097781
+   sequencing ss_hot en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0048248..0.0048248, vout_end_v=8.4351e-05, i_aux_alone=-7.4597e-08, i_vin_alone=2.9894e-09, i_one_rail_ua=0.074597
+   sequencing ss_hot en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00018242..0.00018242, vout_end_v=8.4509e-05, i_aux_alone=2.9259e-08, i_vin_alone=-6.6361e-08, i_one_rail_ua=0.066361
+   sequencing ss_hot en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00019586..0.00019586, vout_end_v=8.4793e-05, i_aux_alone=-2.6333e-08, i_vin_alone=1.4344e-09, i_one_rail_ua=0.026333
+   sequencing ss_hot en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.1997..1.1998, vout_end_v=1.1997, i_aux_alone=6.0442e-08, i_vin_alone=-9.7781e-08, i_one_rail_ua=0.097781
+   sequencing ss_hot en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.1998..1.1998, vout_end_v=1.1997, i_aux_alone=-7.4597e-08, i_vin_alone=2.9903e-09, i_one_rail_ua=0.074597
+   sequencing ss_hot en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2019, vout_end_v=1.1997, i_aux_alone=2.9259e-08, i_vin_alone=-6.6361e-08, i_one_rail_ua=0.066362
+   sequencing ss_hot en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2054..1.2054, vout_end_v=1.1997, i_aux_alone=-2.6333e-08, i_vin_alone=1.4346e-09, i_one_rail_ua=0.026333
+   row sequencing_off, met on the schematic: 0.004938504 V (at most 0.1) at ss_hot en_level=0 ramp_us=1 vaux_first=0; 8 values from 0.00018242 to 0.0049385
+   row sequencing_on, met on the schematic: 1.205434 V (at most 1.26) at ss_hot en_level=1 ramp_us=100 vaux_first=1; 7 values from 1.1997 to 1.2054
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/sequencing.ss_hot/spec
 
 ``signoff sim crossings/crossings.toml sequencing --corner ff_hot_low --samples 0 -j 1 --out build/crossings/sequencing.ff_hot_low``
 
 ::
 
-   sequencing ff_hot_low en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0052909..0.0052909, vout_end_v=0.00039425, i_aux_alone=5.6331e-08, i_vin_alone=-2.44e-07, i_one_rail_ua=0.24399
-   sequencing ff_hot_low en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0051662..0.0051662, vout_end_v=0.00039434, i_aux_alone=-1.2852e-07, i_vin_alone=5.9423e-09, i_one_rail_ua=0.12852
-   sequencing ff_hot_low en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00047225..0.00047225, vout_end_v=0.00039453, i_aux_alone=2.4165e-08, i_vin_alone=-2.1195e-07, i_one_rail_ua=0.21195
-   sequencing ff_hot_low en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00049332..0.00049332, vout_end_v=0.00039476, i_aux_alone=-5.0131e-08, i_vin_alone=2.0825e-09, i_one_rail_ua=0.050131
-   sequencing ff_hot_low en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.2006..1.2006, vout_end_v=1.1997, i_aux_alone=5.633e-08, i_vin_alone=-2.4399e-07, i_one_rail_ua=0.24399
-   sequencing ff_hot_low en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.2001, vout_end_v=1.1997, i_aux_alone=-1.285e-07, i_vin_alone=5.945e-09, i_one_rail_ua=0.1285
-   sequencing ff_hot_low en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2011..1.2011, vout_end_v=1.1997, i_aux_alone=2.4164e-08, i_vin_alone=-2.1195e-07, i_one_rail_ua=0.21195
-   sequencing ff_hot_low en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2021..1.2021, vout_end_v=1.1997, i_aux_alone=-5.0131e-08, i_vin_alone=2.0825e-09, i_one_rail_ua=0.050131
-   row sequencing_off, met on the schematic: 0.005290914 V (at most 0.1) at ff_hot_low en_level=0 ramp_us=1 vaux_first=0; 8 values from 0.00047225 to 0.0052909
-   row sequencing_on, met on the schematic: 1.20208 V (at most 1.26) at ff_hot_low en_level=1 ramp_us=100 vaux_first=1; 7 values from 1.2001 to 1.2021
+   sequencing ff_hot_low en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0052913..0.0052913, vout_end_v=0.00039425, i_aux_alone=5.6618e-08, i_vin_alone=-2.4402e-07, i_one_rail_ua=0.24402
+   sequencing ff_hot_low en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0051662..0.0051662, vout_end_v=0.00039434, i_aux_alone=-1.2892e-07, i_vin_alone=6.1314e-09, i_one_rail_ua=0.12892
+   sequencing ff_hot_low en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00047225..0.00047225, vout_end_v=0.00039453, i_aux_alone=2.4166e-08, i_vin_alone=-2.117e-07, i_one_rail_ua=0.2117
+   sequencing ff_hot_low en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00049332..0.00049332, vout_end_v=0.00039476, i_aux_alone=-5.0145e-08, i_vin_alone=2.1084e-09, i_one_rail_ua=0.050145
+   sequencing ff_hot_low en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.2006..1.2006, vout_end_v=1.1998, i_aux_alone=5.6617e-08, i_vin_alone=-2.4401e-07, i_one_rail_ua=0.24401
+   sequencing ff_hot_low en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.2002..1.2002, vout_end_v=1.1998, i_aux_alone=-1.2891e-07, i_vin_alone=6.1341e-09, i_one_rail_ua=0.12891
+   sequencing ff_hot_low en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2012..1.2012, vout_end_v=1.1998, i_aux_alone=2.4165e-08, i_vin_alone=-2.1169e-07, i_one_rail_ua=0.21169
+   sequencing ff_hot_low en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2022, vout_end_v=1.1998, i_aux_alone=-5.0145e-08, i_vin_alone=2.1085e-09, i_one_rail_ua=0.050145
+   row sequencing_off, met on the schematic: 0.005291301 V (at most 0.1) at ff_hot_low en_level=0 ramp_us=1 vaux_first=0; 8 values from 0.00047225 to 0.0052913
+   row sequencing_on, met on the schematic: 1.20217 V (at most 1.26) at ff_hot_low en_level=1 ramp_us=100 vaux_first=1; 7 values from 1.2002 to 1.2022
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/sequencing.ff_hot_low/spec
 
 ``signoff sim crossings/crossings.toml sequencing --corner ff_cold_high --samples 0 -j 1 --out build/crossings/sequencing.ff_cold_high``
 
 ::
 
-   sequencing ff_cold_high en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0066365..0.0066365, vout_end_v=1.3593e-08, i_aux_alone=6.5081e-08, i_vin_alone=-6.3262e-08, i_one_rail_ua=0.063262
-   sequencing ff_cold_high en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0064609..0.0064609, vout_end_v=2.7839e-08, i_aux_alone=-2.3412e-07, i_vin_alone=2.4523e-09, i_one_rail_ua=0.23412
-   sequencing ff_cold_high en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00014077..0.00014077, vout_end_v=2.3853e-08, i_aux_alone=2.4569e-08, i_vin_alone=-2.3837e-08, i_one_rail_ua=0.023837
-   sequencing ff_cold_high en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00014077..0.00014077, vout_end_v=6.7107e-08, i_aux_alone=-9.7752e-08, i_vin_alone=9.084e-10, i_one_rail_ua=0.097752
-   sequencing ff_cold_high en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.2006..1.2006, vout_end_v=1.2, i_aux_alone=6.5079e-08, i_vin_alone=-6.326e-08, i_one_rail_ua=0.06326
-   sequencing ff_cold_high en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.2009..1.2009, vout_end_v=1.2, i_aux_alone=-2.3389e-07, i_vin_alone=2.4488e-09, i_one_rail_ua=0.23389
-   sequencing ff_cold_high en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2016..1.2016, vout_end_v=1.2, i_aux_alone=2.4569e-08, i_vin_alone=-2.3836e-08, i_one_rail_ua=0.023836
-   sequencing ff_cold_high en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2018..1.2018, vout_end_v=1.2, i_aux_alone=-9.7752e-08, i_vin_alone=9.0841e-10, i_one_rail_ua=0.097752
-   row sequencing_off, met on the schematic: 0.00663649 V (at most 0.1) at ff_cold_high en_level=0 ramp_us=1 vaux_first=0; 8 values from 0.00014077 to 0.0066365
-   row sequencing_on, met on the schematic: 1.20179 V (at most 1.26) at ff_cold_high en_level=1 ramp_us=100 vaux_first=1; 8 values from 1.2006 to 1.2018
+   sequencing ff_cold_high en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0066365..0.0066365, vout_end_v=1.3587e-08, i_aux_alone=6.5072e-08, i_vin_alone=-6.3253e-08, i_one_rail_ua=0.063253
+   sequencing ff_cold_high en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0064619..0.0064619, vout_end_v=2.7823e-08, i_aux_alone=-2.3444e-07, i_vin_alone=2.4695e-09, i_one_rail_ua=0.23444
+   sequencing ff_cold_high en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00014077..0.00014077, vout_end_v=2.3847e-08, i_aux_alone=2.4566e-08, i_vin_alone=-2.3834e-08, i_one_rail_ua=0.023834
+   sequencing ff_cold_high en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00014077..0.00014077, vout_end_v=6.7102e-08, i_aux_alone=-9.7759e-08, i_vin_alone=9.2058e-10, i_one_rail_ua=0.097759
+   sequencing ff_cold_high en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.2006..1.2006, vout_end_v=1.2, i_aux_alone=6.5069e-08, i_vin_alone=-6.3251e-08, i_one_rail_ua=0.063251
+   sequencing ff_cold_high en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.2007..1.2007, vout_end_v=1.2, i_aux_alone=-2.3413e-07, i_vin_alone=2.4658e-09, i_one_rail_ua=0.23413
+   sequencing ff_cold_high en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2017..1.2017, vout_end_v=1.2, i_aux_alone=2.4566e-08, i_vin_alone=-2.3833e-08, i_one_rail_ua=0.023833
+   sequencing ff_cold_high en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2019..1.2019, vout_end_v=1.2, i_aux_alone=-9.7759e-08, i_vin_alone=9.2059e-10, i_one_rail_ua=0.097759
+   row sequencing_off, met on the schematic: 0.006636483 V (at most 0.1) at ff_cold_high en_level=0 ramp_us=1 vaux_first=0; 8 values from 0.00014077 to 0.0066365
+   row sequencing_on, met on the schematic: 1.20187 V (at most 1.26) at ff_cold_high en_level=1 ramp_us=100 vaux_first=1; 8 values from 1.2006 to 1.2019
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/sequencing.ff_cold_high/spec
 
 ``signoff sim crossings/crossings.toml sequencing --corner ss_low_rc --samples 0 -j 1 --out build/crossings/sequencing.ss_low_rc``
 
 ::
 
-   sequencing ss_low_rc en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0055199..0.0055199, vout_end_v=-2.7237e-08, i_aux_alone=5.9822e-08, i_vin_alone=-5.7813e-08, i_one_rail_ua=0.057813
-   sequencing ss_low_rc en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0053466..0.0053466, vout_end_v=-1.3965e-08, i_aux_alone=-4.2735e-08, i_vin_alone=1.7168e-09, i_one_rail_ua=0.042735
-   sequencing ss_low_rc en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00015236..0.00015236, vout_end_v=-1.4391e-08, i_aux_alone=2.3694e-08, i_vin_alone=-2.2661e-08, i_one_rail_ua=0.022661
-   sequencing ss_low_rc en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00015236..0.00015236, vout_end_v=1.6917e-08, i_aux_alone=-2.2185e-08, i_vin_alone=7.2889e-10, i_one_rail_ua=0.022185
-   sequencing ss_low_rc en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.2004..1.2004, vout_end_v=1.1998, i_aux_alone=5.9824e-08, i_vin_alone=-5.7816e-08, i_one_rail_ua=0.057816
-   sequencing ss_low_rc en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.2003..1.2003, vout_end_v=1.1998, i_aux_alone=-4.2781e-08, i_vin_alone=1.7243e-09, i_one_rail_ua=0.042781
-   sequencing ss_low_rc en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2012..1.2012, vout_end_v=1.1998, i_aux_alone=2.3694e-08, i_vin_alone=-2.266e-08, i_one_rail_ua=0.02266
-   sequencing ss_low_rc en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2016..1.2016, vout_end_v=1.1998, i_aux_alone=-2.2185e-08, i_vin_alone=7.289e-10, i_one_rail_ua=0.022185
-   row sequencing_off, met on the schematic: 0.005519931 V (at most 0.1) at ss_low_rc en_level=0 ramp_us=1 vaux_first=0; 8 values from 0.00015236 to 0.0055199
-   row sequencing_on, met on the schematic: 1.20156 V (at most 1.26) at ss_low_rc en_level=1 ramp_us=100 vaux_first=1; 8 values from 1.2003 to 1.2016
+   sequencing ss_low_rc en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0055198..0.0055198, vout_end_v=-2.7237e-08, i_aux_alone=5.9829e-08, i_vin_alone=-5.782e-08, i_one_rail_ua=0.05782
+   sequencing ss_low_rc en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0053459..0.0053459, vout_end_v=-1.3966e-08, i_aux_alone=-4.2735e-08, i_vin_alone=1.7169e-09, i_one_rail_ua=0.042735
+   sequencing ss_low_rc en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00015237..0.00015237, vout_end_v=-1.4391e-08, i_aux_alone=2.3692e-08, i_vin_alone=-2.2659e-08, i_one_rail_ua=0.022659
+   sequencing ss_low_rc en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00015237..0.00015237, vout_end_v=1.6916e-08, i_aux_alone=-2.2185e-08, i_vin_alone=7.2891e-10, i_one_rail_ua=0.022185
+   sequencing ss_low_rc en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.2003..1.2003, vout_end_v=1.1999, i_aux_alone=5.9832e-08, i_vin_alone=-5.7822e-08, i_one_rail_ua=0.057822
+   sequencing ss_low_rc en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.2003..1.2003, vout_end_v=1.1999, i_aux_alone=-4.2778e-08, i_vin_alone=1.7223e-09, i_one_rail_ua=0.042778
+   sequencing ss_low_rc en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2013..1.2013, vout_end_v=1.1999, i_aux_alone=2.3691e-08, i_vin_alone=-2.2658e-08, i_one_rail_ua=0.022658
+   sequencing ss_low_rc en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2015..1.2016, vout_end_v=1.1999, i_aux_alone=-2.2185e-08, i_vin_alone=7.2891e-10, i_one_rail_ua=0.022185
+   row sequencing_off, met on the schematic: 0.005519802 V (at most 0.1) at ss_low_rc en_level=0 ramp_us=1 vaux_first=0; 8 values from 0.00015237 to 0.0055198
+   row sequencing_on, met on the schematic: 1.201553 V (at most 1.26) at ss_low_rc en_level=1 ramp_us=100 vaux_first=1; 8 values from 1.2003 to 1.2016
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/sequencing.ss_low_rc/spec
 
 ``signoff sim crossings/crossings.toml sequencing --corner ff_high_rc --samples 0 -j 1 --out build/crossings/sequencing.ff_high_rc``
 
 ::
 
-   sequencing ff_high_rc en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0061172..0.0061172, vout_end_v=0.0004999, i_aux_alone=6.9495e-08, i_vin_alone=-3.0353e-07, i_one_rail_ua=0.30353
-   sequencing ff_high_rc en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0060141..0.0060141, vout_end_v=0.00049999, i_aux_alone=-1.5019e-07, i_vin_alone=6.659e-09, i_one_rail_ua=0.15019
-   sequencing ff_high_rc en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00060192..0.00060192, vout_end_v=0.00050019, i_aux_alone=3.5363e-08, i_vin_alone=-2.693e-07, i_one_rail_ua=0.2693
-   sequencing ff_high_rc en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00060189..0.00060189, vout_end_v=0.00050044, i_aux_alone=-6.1677e-08, i_vin_alone=2.3058e-09, i_one_rail_ua=0.061677
-   sequencing ff_high_rc en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.1999..1.1999, vout_end_v=1.1998, i_aux_alone=6.9441e-08, i_vin_alone=-3.0351e-07, i_one_rail_ua=0.30351
-   sequencing ff_high_rc en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.1998..1.1999, vout_end_v=1.1998, i_aux_alone=-1.5019e-07, i_vin_alone=6.6634e-09, i_one_rail_ua=0.15019
-   sequencing ff_high_rc en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2024..1.2024, vout_end_v=1.1998, i_aux_alone=3.5363e-08, i_vin_alone=-2.6933e-07, i_one_rail_ua=0.26933
-   sequencing ff_high_rc en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2057..1.2057, vout_end_v=1.1998, i_aux_alone=-6.1677e-08, i_vin_alone=2.3058e-09, i_one_rail_ua=0.061677
-   row sequencing_off, met on the schematic: 0.006117171 V (at most 0.1) at ff_high_rc en_level=0 ramp_us=1 vaux_first=0; 8 values from 0.00060189 to 0.0061172
-   row sequencing_on, met on the schematic: 1.205685 V (at most 1.26) at ff_high_rc en_level=1 ramp_us=100 vaux_first=1; 8 values from 1.1998 to 1.2057
+   sequencing ff_high_rc en_level=0 ramp_us=1 vaux_first=0: vout_peak_v=0.0061176..0.0061176, vout_end_v=0.0004999, i_aux_alone=6.9924e-08, i_vin_alone=-3.0368e-07, i_one_rail_ua=0.30368
+   sequencing ff_high_rc en_level=0 ramp_us=1 vaux_first=1: vout_peak_v=0.0060141..0.0060141, vout_end_v=0.00049999, i_aux_alone=-1.5025e-07, i_vin_alone=6.7624e-09, i_one_rail_ua=0.15025
+   sequencing ff_high_rc en_level=0 ramp_us=100 vaux_first=0: vout_peak_v=0.00060192..0.00060192, vout_end_v=0.00050019, i_aux_alone=3.5365e-08, i_vin_alone=-2.6904e-07, i_one_rail_ua=0.26904
+   sequencing ff_high_rc en_level=0 ramp_us=100 vaux_first=1: vout_peak_v=0.00060189..0.00060189, vout_end_v=0.00050044, i_aux_alone=-6.1693e-08, i_vin_alone=2.335e-09, i_one_rail_ua=0.061693
+   sequencing ff_high_rc en_level=1 ramp_us=1 vaux_first=0: vout_peak_v=1.2..1.2, vout_end_v=1.1999, i_aux_alone=6.9923e-08, i_vin_alone=-3.0371e-07, i_one_rail_ua=0.30371
+   sequencing ff_high_rc en_level=1 ramp_us=1 vaux_first=1: vout_peak_v=1.2..1.2, vout_end_v=1.1999, i_aux_alone=-1.5025e-07, i_vin_alone=6.7668e-09, i_one_rail_ua=0.15025
+   sequencing ff_high_rc en_level=1 ramp_us=100 vaux_first=0: vout_peak_v=1.2025..1.2025, vout_end_v=1.1999, i_aux_alone=3.5365e-08, i_vin_alone=-2.6907e-07, i_one_rail_ua=0.26907
+   sequencing ff_high_rc en_level=1 ramp_us=100 vaux_first=1: vout_peak_v=1.2058..1.2058, vout_end_v=1.1999, i_aux_alone=-6.1693e-08, i_vin_alone=2.3351e-09, i_one_rail_ua=0.061693
+   row sequencing_off, met on the schematic: 0.00611759 V (at most 0.1) at ff_high_rc en_level=0 ramp_us=1 vaux_first=0; 8 values from 0.00060189 to 0.0061176
+   row sequencing_on, met on the schematic: 1.20578 V (at most 1.26) at ff_high_rc en_level=1 ramp_us=100 vaux_first=1; 8 values from 1.2 to 1.2058
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/crossings/sequencing.ff_high_rc/spec

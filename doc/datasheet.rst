@@ -165,14 +165,16 @@ low and VOUT discharges through the two dividers (120 and 385 kohm). When EN ris
 rails present the bias starts within about 1 us, the boost slews the gate, and the loop takes
 over as fb comes within the boost's window of VREF. PG rises when VOUT passes 96% of 1.2 V and
 falls only below 84%, which lies under the lowest VOUT of an in-specification load step, so a
-load step never clears PG. The comparator reads VOUT through its own 385 kohm divider, which has
-no capacitor, so it sees VOUT as it is during start-up and not the lead that the loop's
-feed-forward capacitor gives fb. Its taps lie at 95.56% and 84.31% of 1.2 V, and the
-comparator's own delay brings the rising trip to about 96.1% on a 20 us sweep. In a start-up
-VOUT still rises while the comparator responds, so PG rises with VOUT at about 96.5 to 97.2% of
-1.2 V (row pg_rise_in_startup). At 0.5 mA VOUT can ring by some tens of mV as it reaches
-regulation, faster than the comparator follows, and PG then rises after the ringing, with VOUT
-at up to 98.2% of 1.2 V in the runs at the crossings.
+load step never clears PG.
+
+The comparator reads VOUT through its own 385 kohm divider, which has no capacitor, so it sees
+VOUT as it is during start-up and not the lead that the loop's feed-forward capacitor gives fb.
+Its taps lie at 95.56% and 84.31% of 1.2 V, and the comparator's own delay brings the rising
+trip to about 96.1% on a 20 us sweep. In a start-up VOUT still rises while the comparator
+responds, so PG rises with VOUT at about 96.5 to 97.2% of 1.2 V (row pg_rise_in_startup). At 0.5
+mA VOUT can ring by some tens of mV as it reaches regulation, faster than the comparator
+follows. Over 19 mismatch samples at slow_cold, with the comparator's and the loop's offsets, PG
+rose with VOUT at 95.4 to 100.5% of 1.2 V (tester limits document).
 
 The regulator only sources current. When the load falls quickly, a discharge path in the
 amplifier takes up to a few mA from VOUT while fb stays well above VREF, so VOUT returns within
@@ -820,60 +822,60 @@ commands that made them in the tester limits document (doc/tester_limits.rst).
      - line regulation, transistors (mV/V)
      - model error (mV)
    * - tt
-     - 1.19985
-     - 1.19982
-     - -0.025
-     - 0.360
-     - 0.362
-     - 0.0028
+     - 1.19991
+     - 1.19989
+     - -0.020
+     - 0.371
+     - 0.370
+     - 0.0061
    * - slow_cold
-     - 1.19980
-     - 1.19977
+     - 1.19987
+     - 1.19984
+     - -0.027
+     - 0.013
      - -0.031
-     - -0.007
-     - -0.060
-     - 0.0674
+     - 0.0512
    * - fast_hot
-     - 1.19980
-     - 1.19976
-     - -0.039
-     - 1.532
-     - 1.501
-     - 0.0001
+     - 1.19989
+     - 1.19986
+     - -0.031
+     - 1.544
+     - 1.516
+     - 0.0000
    * - ss_hot
-     - 1.19944
-     - 1.19853
-     - -0.903
-     - 1.658
-     - 1.612
-     - 0.0231
-   * - ff_hot_low
-     - 1.19972
-     - 1.19884
-     - -0.877
-     - 1.697
-     - 1.656
+     - 1.19967
+     - 1.19877
+     - -0.891
+     - 1.716
+     - 1.675
      - 0.0206
-   * - ff_cold_high
-     - 1.20000
-     - 1.19999
-     - -0.009
-     - 0.023
-     - 0.023
-     - 0.0022
-   * - ss_low_rc
+   * - ff_hot_low
      - 1.19981
-     - 1.19978
-     - -0.030
+     - 1.19894
+     - -0.871
+     - 1.712
+     - 1.676
+     - 0.0178
+   * - ff_cold_high
+     - 1.20001
+     - 1.20000
      - -0.008
-     - -0.006
-     - 0.0059
+     - 0.025
+     - 0.025
+     - 0.0024
+   * - ss_low_rc
+     - 1.19988
+     - 1.19985
+     - -0.026
+     - 0.010
+     - 0.011
+     - 0.0044
    * - ff_high_rc
-     - 1.19978
-     - 1.19974
-     - -0.039
-     - 1.923
-     - 1.875
+     - 1.19986
+     - 1.19983
+     - -0.031
+     - 1.935
+     - 1.892
      - 0.0000
 
 Line regulation is given at 10 mA. Over 20 fixed-seed mismatch samples at tt, the model
@@ -888,13 +890,13 @@ figures below; the accuracy row above is judged on the transistors instead.
      - VOUT 3 sigma (mV)
      - largest model error (mV)
    * - 0.5
-     - 1.867
-     - 13.51
-     - 0.0117
+     - 1.868
+     - 13.53
+     - 0.0092
    * - 10
-     - 1.867
-     - 13.51
-     - 0.0079
+     - 1.868
+     - 13.53
+     - 0.0031
 
 
 .. MODEL end
@@ -1022,20 +1024,20 @@ three sign-off corners, the five crossings and over mismatch, and writes doc/tes
      - unit
      - derivation
    * - VOUT at 0.5 mA
-     - 1.1786
-     - 1.2214
+     - 1.1784
+     - 1.2216
      - V
      - the specification's window less the model's error, the model's span over the corners and 2 mV of tester accuracy on each side
    * - VOUT at 10 mA
-     - 1.1795
-     - 1.2205
+     - 1.1793
+     - 1.2207
      - V
      - the specification's window less the model's error, the model's span over the corners and 2 mV of tester accuracy on each side
    * - count
      -
-     - 53
+     - 56
      - cycles
-     - 10 us less one clock, less the gap from PG rising at 0.5 mA to VOUT within 2% at 10 mA (4.585 us, its mean plus 3 sigma over mismatch at the worst corner); it is LIMIT of the sequencer
+     - 10 us less one clock, less the gap from PG rising at 0.5 mA to VOUT within 2% at 10 mA (4.273 us, its mean plus 3 sigma over mismatch at the worst corner); it is LIMIT of the sequencer
    * - pass
      - 1
      -

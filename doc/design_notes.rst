@@ -207,7 +207,9 @@ PG rose in start-up with VOUT at 83 to 90% of 1.2 V
       84.84%. Ground current at tt 111.8 uA (108.7 uA before).
 
    Attempt 3 is kept. The fast_hot figure at 0.5 mA depends on where in the ringing the
-   comparator fires, which no comparator at these currents can follow.
+   comparator fires, which no comparator at these currents can follow. With the pull-down
+   threshold moved later (Amplifier and loop), the row reads 96.42 to 97.15% at the three corners
+   and 95.75 to 97.23% at the five crossings (make crossings).
 
 Test block
 ----------
@@ -645,6 +647,25 @@ Boost 20 to 28 ns late on the extracted core, so the undershoot missed at every 
    regulation in some samples at slow_cold. The ground current at tt rose from 57 to about 107 uA
    (row ground_current, at most 120), mostly the mirrored rest current drawn from VIN.
 
+Pull-down boost on in regulation in 1 of 100 samples at slow_cold (rows phase_margin_mismatch, vout_accuracy)
+   Once the power-good divider entered ldo_pass, the extracted netlist drew other mismatch
+   samples, and in slow_cold sample 8 at 0.5 mA bench loop found VOUT at 1.221 V with a crossover
+   of 29.7 MHz and a phase margin of -8.2 degrees, and bench dc read 1.254 V there (vout_accuracy
+   1.2418 V as 3 sigma). The pull-down boost ran in regulation. Bench boost_idle over 100 samples
+   at slow_cold (``--samples 100``) showed the same in its sample 63 (357 nA from the gate and
+   5.1 uA from VOUT), so the pull-down threshold at 0.73 of the mirrored rest current, about
+   15 mV above vref at -40 C, was too near the main pair's offset. Settings of M63, each on bench
+   boost_idle over those 100 samples, worst pull-down current at slow_cold:
+
+   1. W 16.4: 75 nA.
+   2. W 15.8: 45 nA.
+   3. W 15 (0.62 of the rest current, about 22 mV at -40 C): 29 nA, and 28 nA at fast_hot.
+
+   Setting 3 is kept. Bench loop at slow_cold over 20 samples then gives 77.7 to 86.4 degrees.
+   The pull-down acts later when the sink lets go: bench load_step gives a release overshoot of
+   109.6 mV at tt and 133.7 mV at fast_hot on the extracted core (87.3 and 110.1 mV before, row
+   release_overshoot at most 150).
+
 EN to 2% of 6.38 us at slow_cold after the boost redesign (row enable_to_regulation, at most 10)
    The sign-off run of the final circuit gave 6.38 us at slow_cold and 4.41 us at tt, against 4.63
    and 3.14 us before; the row is met. In bench startup at slow_cold on the extracted core the gate
@@ -875,15 +896,17 @@ LIMIT could pass a part that settles after 10 us
 
 LIMIT taken from the largest gap of nine samples
    Once PG read VOUT without the loop divider's lead, it rose later and the gap to 2% shrank at
-   every corner but slow_cold, where VOUT reaches 96% and then creeps to 98% over about 2 us:
-   2.207 us nominal, 0.306 to 2.892 us over the 19 samples of 20 whose PG rose. The largest of a
-   few samples says little about the spread, so ``make limits`` now runs 20 samples and takes the
-   gap as the larger of the largest seen and the samples' mean plus a guard over their spread.
-   A one-sided normal tolerance bound (mean plus 4.24 sigma, 99.865% of parts with 95%
-   confidence) gave a gap of 5.650 us and LIMIT 42, and bench selftest at slow_cold then counted
-   43 and failed a nominal part. The guard is now 3 sigma, the statistic of the specification's
-   accuracy row: a gap of 4.585 us and LIMIT 53, which bench selftest at slow_cold passes with a
-   count of 43. Slow_cold sample 6 raises PG 6.3 us after EN and would fail the test.
+   every corner but slow_cold, where VOUT reaches 96% and then creeps to 98% over about 2 us. The
+   largest of a few samples says little about the spread, so ``make limits`` now runs 20 samples
+   and takes the gap as the larger of the largest seen and the samples' mean plus a guard over
+   their spread. Before the pull-down threshold moved (Amplifier and loop), the gap at slow_cold
+   was 2.207 us nominal and 0.306 to 2.892 us over the 19 samples of 20 whose PG rose. A
+   one-sided normal tolerance bound (mean plus 4.24 sigma, 99.865% of parts with 95% confidence)
+   gave a gap of 5.650 us and LIMIT 42, and bench selftest at slow_cold then counted 43 and failed
+   a nominal part. The guard is now 3 sigma, the statistic of the specification's accuracy row,
+   which gave LIMIT 53 there. On the final circuit the gap at slow_cold is 2.493 us nominal and
+   0.264 to 2.840 us over 19 samples, the guard 4.273 us, and LIMIT 56. The latest PG over those
+   samples comes 4.384 us after EN, a count of about 44.
 
 Tap fault caught for the wrong reason
    The planted fault tests/faults/fb_tap_one_unit_low.patch moved the fb tap in the schematic

@@ -107,7 +107,7 @@ their schematics.
        and the reset test with and without an edge at time 0. ``make limits`` derives LIMIT
        from bench startup at the three corners and five crossings (doc/tester_limits.rst).
      - Met: PASS latched at every corner; count within 0.24, 0.44 and 0.01 cycles at tt, slow_cold
-       and fast_hot (limit 1). Bench sequencer: no failure. LIMIT is 53 cycles (see R24).
+       and fast_hot (limit 1). Bench sequencer: no failure. LIMIT is 56 cycles (see R24).
 
 Review of the first cut
 -----------------------
@@ -261,7 +261,7 @@ findings are R10 to R20.
        worst corner if higher.
      - ``make limits`` (doc/tester_limits.rst names the worst case); rows selftest_pass and
        selftest_count at the test's load.
-     - LIMIT = 53, from a gap of 4.585 us, the mean plus 3 sigma over 19 samples at slow_cold whose PG rose (doc/tester_limits.rst, make limits on the final circuit); selftest met at every corner, count at most 34 and within 0.49 cycles.
+     - LIMIT = 56, from a gap of 4.273 us, the mean plus 3 sigma over 19 samples at slow_cold whose PG rose (doc/tester_limits.rst, make limits on the final circuit); selftest met at every corner, count at most 34 and within 0.49 cycles.
    * - R25
      - The planted fb tap fault changed only the schematic, so model agreement failed for a
        reason that is LVS's; and the model row could not see a wrong offset term.

@@ -17,12 +17,12 @@ EN to 2% within 10 us at every corner, crossing and mismatch sample below. The
 start-up bench loads VOUT with a resistor, which draws a little less than 0.5 mA below
 regulation and so gives PG slightly early and the gap slightly long.
 
-The gap G that LIMIT covers is the larger of the largest gap below (2.892 us, at
-slow_cold sample 1) and the guard over the 19 mismatch samples at slow_cold: their
-mean (2.011 us) plus 3 times their standard deviation (0.858 us), the statistic
-of the specification's accuracy row. G is 4.585 us.
+The gap G that LIMIT covers is the larger of the largest gap below (2.840 us, at
+slow_cold sample 11) and the guard over the 19 mismatch samples at slow_cold: their
+mean (2.046 us) plus 3 times their standard deviation (0.743 us), the statistic
+of the specification's accuracy row. G is 4.273 us.
 
-   LIMIT = floor((10 us - 0.1 us - 4.585 us) / 0.1 us) = 53
+   LIMIT = floor((10 us - 0.1 us - 4.273 us) / 0.1 us) = 56
 
 .. list-table::
    :header-rows: 1
@@ -35,68 +35,68 @@ of the specification's accuracy row. G is 4.585 us.
      - VOUT at PG, 10 mA (%)
      - gap (us)
    * - tt
-     - 4.299
-     - 96.94
-     - 4.432
-     - 4.207
-     - 96.91
-     - 0.134
+     - 4.277
+     - 96.89
+     - 4.447
+     - 4.228
+     - 96.93
+     - 0.170
    * - slow_cold
-     - 4.183
-     - 96.60
-     - 6.391
-     - 4.395
-     - 96.51
-     - 2.207
+     - 3.913
+     - 96.88
+     - 6.406
+     - 4.334
+     - 96.42
+     - 2.493
    * - fast_hot
-     - 1.796
+     - 2.747
      - 96.96
-     - 2.974
-     - 2.852
+     - 2.959
+     - 2.837
      - 97.15
-     - 1.178
+     - 0.212
    * - ss_hot
-     - 2.992
-     - 96.24
-     - 4.819
-     - 4.449
-     - 96.63
-     - 1.827
+     - 4.414
+     - 96.55
+     - 4.842
+     - 4.469
+     - 96.64
+     - 0.428
    * - ff_hot_low
-     - 3.054
-     - 97.14
-     - 3.241
-     - 3.094
-     - 97.04
-     - 0.187
+     - 3.143
+     - 97.23
+     - 3.230
+     - 3.083
+     - 97.05
+     - 0.088
    * - ff_cold_high
-     - 2.558
-     - 95.83
-     - 4.026
-     - 3.878
-     - 96.86
-     - 1.468
+     - 3.088
+     - 95.75
+     - 3.936
+     - 3.752
+     - 96.75
+     - 0.848
    * - ss_low_rc
-     - 2.967
-     - 98.23
-     - 4.667
-     - 3.301
-     - 96.17
-     - 1.700
+     - 2.998
+     - 96.71
+     - 4.677
+     - 3.247
+     - 96.35
+     - 1.679
    * - ff_high_rc
-     - 3.796
-     - 96.92
-     - 4.083
-     - 3.849
+     - 3.787
+     - 96.90
+     - 4.101
+     - 3.866
      - 96.91
-     - 0.287
+     - 0.314
    * - slow_cold, 19 mismatch samples
      -
-     - 95.53 to 101.33
+     - 95.43 to 100.48
      -
      -
      -
-     - 0.306 to 2.892
+     - 0.264 to 2.840
 
 VOUT at PG is the output when PG rises, as a share of 1.2 V.
 
@@ -125,17 +125,17 @@ accuracy of 2 mV.
      - low (V)
      - high (V)
    * - 0.5 mA
-     - 0.0674
-     - 0.560
+     - 0.0512
+     - 0.340
      - 2
-     - 1.1786
-     - 1.2214
+     - 1.1784
+     - 1.2216
    * - 10 mA
-     - 0.0414
-     - 1.460
+     - 0.0244
+     - 1.230
      - 2
-     - 1.1795
-     - 1.2205
+     - 1.1793
+     - 1.2207
 
 The model's parameters and its VOUT against the transistor loop at each corner. Load
 regulation is the model's VOUT at 10 mA less that at 0.5 mA. Line regulation is the change of
@@ -158,180 +158,180 @@ loop of bench dc at both VIN ends.
      - line regulation, transistors (mV/V)
    * - tt
      - 0.5
-     - 1.19985
-     - 1.19985
-     - 0.0001
-     - 0.078
-     - 82.6
-     - 137.8
-     - -0.025
-     - -0.004
-     - -0.002
+     - 1.19991
+     - 1.19992
+     - 0.0061
+     - 0.044
+     - 84.6
+     - 137.5
+     - -0.020
+     - 0.006
+     - 0.007
    * - tt
      - 10
-     - 1.19982
-     - 1.19983
-     - 0.0028
-     - 0.078
-     - 82.6
-     - 137.8
-     - -0.025
-     - 0.360
-     - 0.362
+     - 1.19989
+     - 1.19989
+     - 0.0014
+     - 0.044
+     - 84.6
+     - 137.5
+     - -0.020
+     - 0.371
+     - 0.370
    * - slow_cold
      - 0.5
-     - 1.19980
-     - 1.19986
-     - 0.0674
-     - 0.108
-     - 82.0
-     - 121.5
-     - -0.031
-     - -0.026
-     - -0.092
-   * - slow_cold
-     - 10
-     - 1.19977
-     - 1.19981
-     - 0.0414
-     - 0.108
-     - 82.0
-     - 121.5
-     - -0.031
-     - -0.007
-     - -0.060
-   * - fast_hot
-     - 0.5
-     - 1.19980
-     - 1.19980
-     - 0.0001
-     - 0.099
-     - 80.3
-     - 174.4
-     - -0.039
-     - 0.028
-     - 0.029
-   * - fast_hot
-     - 10
-     - 1.19976
-     - 1.19976
-     - 0.0001
-     - 0.099
-     - 80.3
-     - 174.4
-     - -0.039
-     - 1.532
-     - 1.501
-   * - ss_hot
-     - 0.5
-     - 1.19944
-     - 1.19946
-     - 0.0189
-     - 0.285
-     - 75.9
-     - 120.0
-     - -0.903
-     - -0.016
-     - -0.032
-   * - ss_hot
-     - 10
-     - 1.19853
-     - 1.19856
-     - 0.0231
-     - 0.285
-     - 75.9
-     - 120.0
-     - -0.903
-     - 1.658
-     - 1.612
-   * - ff_hot_low
-     - 0.5
-     - 1.19972
-     - 1.19972
-     - 0.0000
-     - 0.131
-     - 79.1
-     - 157.5
-     - -0.877
-     - 0.032
-     - 0.032
-   * - ff_hot_low
-     - 10
-     - 1.19884
-     - 1.19887
-     - 0.0206
-     - 0.131
-     - 79.1
-     - 157.5
-     - -0.877
-     - 1.697
-     - 1.656
-   * - ff_cold_high
-     - 0.5
-     - 1.20000
-     - 1.20000
-     - 0.0022
-     - 0.002
-     - 90.0
-     - 180.0
-     - -0.009
-     - 0.001
-     - 0.005
-   * - ff_cold_high
-     - 10
-     - 1.19999
-     - 1.19999
-     - 0.0005
-     - 0.002
-     - 90.0
-     - 180.0
-     - -0.009
-     - 0.023
-     - 0.023
-   * - ss_low_rc
-     - 0.5
-     - 1.19981
-     - 1.19982
-     - 0.0059
-     - 0.099
-     - 81.7
-     - 153.0
-     - -0.030
-     - -0.023
-     - -0.035
-   * - ss_low_rc
-     - 10
-     - 1.19978
-     - 1.19979
-     - 0.0010
-     - 0.099
-     - 81.7
-     - 153.0
-     - -0.030
+     - 1.19987
+     - 1.19992
+     - 0.0512
+     - 0.068
+     - 84.1
+     - 121.1
+     - -0.027
      - -0.008
+     - -0.066
+   * - slow_cold
+     - 10
+     - 1.19984
+     - 1.19986
+     - 0.0244
+     - 0.068
+     - 84.1
+     - 121.1
+     - -0.027
+     - 0.013
+     - -0.031
+   * - fast_hot
+     - 0.5
+     - 1.19989
+     - 1.19989
+     - 0.0000
+     - 0.056
+     - 82.3
+     - 174.1
+     - -0.031
+     - 0.037
+     - 0.037
+   * - fast_hot
+     - 10
+     - 1.19986
+     - 1.19986
+     - 0.0000
+     - 0.056
+     - 82.3
+     - 174.1
+     - -0.031
+     - 1.544
+     - 1.516
+   * - ss_hot
+     - 0.5
+     - 1.19967
+     - 1.19967
+     - 0.0000
+     - 0.161
+     - 79.0
+     - 119.1
+     - -0.891
+     - 0.025
+     - 0.039
+   * - ss_hot
+     - 10
+     - 1.19877
+     - 1.19879
+     - 0.0206
+     - 0.161
+     - 79.0
+     - 119.1
+     - -0.891
+     - 1.716
+     - 1.675
+   * - ff_hot_low
+     - 0.5
+     - 1.19981
+     - 1.19982
+     - 0.0036
+     - 0.083
+     - 81.0
+     - 157.1
+     - -0.871
+     - 0.042
+     - 0.034
+   * - ff_hot_low
+     - 10
+     - 1.19894
+     - 1.19896
+     - 0.0178
+     - 0.083
+     - 81.0
+     - 157.1
+     - -0.871
+     - 1.712
+     - 1.676
+   * - ff_cold_high
+     - 0.5
+     - 1.20001
+     - 1.20001
+     - 0.0024
+     - -0.003
+     - 90.6
+     - 180.0
+     - -0.008
+     - 0.002
+     - 0.007
+   * - ff_cold_high
+     - 10
+     - 1.20000
+     - 1.20000
+     - 0.0006
+     - -0.003
+     - 90.6
+     - 180.0
+     - -0.008
+     - 0.025
+     - 0.025
+   * - ss_low_rc
+     - 0.5
+     - 1.19988
+     - 1.19988
+     - 0.0044
+     - 0.062
+     - 83.6
+     - 152.5
+     - -0.026
      - -0.006
+     - -0.006
+   * - ss_low_rc
+     - 10
+     - 1.19985
+     - 1.19985
+     - 0.0006
+     - 0.062
+     - 83.6
+     - 152.5
+     - -0.026
+     - 0.010
+     - 0.011
    * - ff_high_rc
      - 0.5
-     - 1.19978
-     - 1.19978
+     - 1.19986
+     - 1.19986
      - 0.0000
-     - 0.112
-     - 80.3
-     - 139.0
-     - -0.039
-     - 0.037
-     - 0.037
+     - 0.069
+     - 82.3
+     - 138.8
+     - -0.031
+     - 0.045
+     - 0.045
    * - ff_high_rc
      - 10
-     - 1.19974
-     - 1.19974
+     - 1.19983
+     - 1.19983
      - 0.0000
-     - 0.112
-     - 80.3
-     - 139.0
-     - -0.039
-     - 1.923
-     - 1.875
+     - 0.069
+     - 82.3
+     - 138.8
+     - -0.031
+     - 1.935
+     - 1.892
 
 Commands: ``signoff sim crossings/crossings.toml model --corner tt --samples 0 -j 1 --out build/limits/model.tt`` and the same for each corner.
 
@@ -355,18 +355,18 @@ not on these figures.
      - VOUT 3 sigma (mV)
      - largest error (mV)
    * - 0.5
-     - -0.482
-     - 1.867
-     - -3.748 to 3.482
-     - 1.20110
-     - 13.51
-     - 0.0117
+     - -0.526
+     - 1.868
+     - -3.787 to 3.452
+     - 1.20118
+     - 13.53
+     - 0.0092
    * - 10
-     - -0.482
-     - 1.867
-     - -3.748 to 3.482
-     - 1.20107
-     - 13.51
-     - 0.0079
+     - -0.526
+     - 1.868
+     - -3.787 to 3.452
+     - 1.20116
+     - 13.53
+     - 0.0031
 
 Command: ``signoff sim signoff/flashstart.toml model --corner tt --samples 20 -j 4 --out build/limits/model_mismatch.tt``.

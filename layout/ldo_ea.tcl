@@ -65,7 +65,7 @@ set ea_rows {
     }
     {
         {m59 n 4 1 2 VSS boost_dn pair_fb VSS down}
-        {m63 l 4.4 4 4 VIN boost_dn pvin VIN down}
+        {m63 l 3.75 4 4 VIN boost_dn pvin VIN down}
         {m61 l 4 4 1 VIN pvin pvin VIN down}
         {m62 l 4.3 4 12 VIN boost pvin VIN down}
         {m58 n 2 0.5 8 boost_n boost ncas VSS down}

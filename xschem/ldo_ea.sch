@@ -615,7 +615,7 @@ C {devices/lab_pin.sym} 4820 -130 0 1 {name=l9147 lab=boost}
 C {devices/lab_pin.sym} 4780 -160 0 0 {name=l9148 lab=pvin}
 C {devices/lab_pin.sym} 4820 -160 0 1 {name=l9149 lab=VIN}
 T {threshold 0.72 of the mirrored rest current: fb 20 mV low at -40 C to 38 mV at 85 C turns the boost on; from VIN, off the VAUX budget; L 4 for match} 4900 -180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 -20 0 0 {name=M63 L=4 W=17.6 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 -20 0 0 {name=M63 L=4 W=15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -623,7 +623,7 @@ C {devices/lab_pin.sym} 4820 -50 0 1 {name=l9150 lab=VIN}
 C {devices/lab_pin.sym} 4820 10 0 1 {name=l9151 lab=boost_dn}
 C {devices/lab_pin.sym} 4780 -20 0 0 {name=l9152 lab=pvin}
 C {devices/lab_pin.sym} 4820 -20 0 1 {name=l9153 lab=VIN}
-T {pull-down threshold, 0.73 of the mirrored rest current} 4900 -40 0 0 0.25 0.25 {}
+T {pull-down threshold, 0.62 of the mirrored rest current: at 0.73 the main pair's offset left the pull-down on in regulation in 1 of 100 samples at slow_cold} 4900 -40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4800 120 0 0 {name=M64 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
