@@ -171,7 +171,7 @@ The comparator reads VOUT through its own 385 kohm divider, which has no capacit
 VOUT as it is during start-up and not the lead that the loop's feed-forward capacitor gives fb.
 Its taps lie at 95.56% and 84.31% of 1.2 V, and the comparator's own delay brings the rising
 trip to about 96.1% on a 20 us sweep. In a start-up VOUT still rises while the comparator
-responds, so PG rises with VOUT at about 96.5 to 97.2% of 1.2 V (row pg_rise_in_startup). At 0.5
+responds, so PG rises with VOUT at about 96.4 to 97.2% of 1.2 V (row pg_rise_in_startup). At 0.5
 mA VOUT can ring by some tens of mV as it reaches regulation, faster than the comparator
 follows. Over 19 mismatch samples at slow_cold, with the comparator's and the loop's offsets, PG
 rose with VOUT at 95.4 to 100.5% of 1.2 V (tester limits document).
@@ -205,7 +205,7 @@ signoff/pending.
 
 .. CHARACTERISTICS begin: written by scripts/datasheet_tables.py, do not edit
 
-Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit 047bdce (the commit that carries these tables changes documentation, schematic comments and the sequencer's LIMIT from `make limits`), fixed seeds; last line `SIGNOFF PASS`.; its last line was ``SIGNOFF PASS``.
+Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit e5c1ee8 (the commit that carries these tables changes documentation only), fixed seeds; its last line was ``SIGNOFF PASS``.
 
 .. list-table::
    :header-rows: 1
@@ -221,47 +221,47 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
      - status
    * - vout_accuracy
      - VOUT, systematic plus 3 sigma mismatch, untrimmed, exact 0.6 V reference, both load ends and both supply ends (schematic transistors)
-     - 1.187 / 1.2 / 1.214
+     - 1.187 / 1.201 / 1.215
+     - 1.187 / 1.201 / 1.215
      - 1.187 / 1.201 / 1.214
-     - 1.187 / 1.2 / 1.213
      - ≥ 1.176 and ≤ 1.224 V
      - extracted ldo_core, other blocks schematic
      - met
    * - phase_margin
      - regulation loop phase margin at 0.5 and 10 mA into 500 pF (extracted core)
-     - 75.31 / 78.65 / 81.98
-     - 78.92 / 81.22 / 83.51
-     - 71.18 / 76.13 / 81.08
+     - 76.09 / 79.41 / 82.73
+     - 79.58 / 81.85 / 84.12
+     - 72.17 / 77.1 / 82.03
      - ≥ 55 deg
      - extracted ldo_core, other blocks schematic
      - met
    * - psrr_100k
      - rejection of VIN ripple at 100 kHz, 10 mA (extracted core)
-     - 43.55
-     - 36.51
-     - 46.82
+     - 43.52
+     - 36.43
+     - 46.69
      - ≥ 26 dB
      - extracted ldo_core, other blocks schematic
      - met
    * - enable_to_regulation
      - EN to VOUT within 2% of its final value, 10 mA load (whole circuit, transistors)
-     - 4.409
-     - 6.383
-     - 2.896
+     - 4.447
+     - 6.406
+     - 2.959
      - ≤ 10 us
      - extracted ldo_core, other blocks schematic
      - met
    * - undershoot
      - VOUT undershoot for a 0.5 to 10 mA step with a 100 ns edge from the on-chip sink (extracted core)
-     - 111.9
-     - 83.27
-     - 138.9
+     - 109.9
+     - 81.72
+     - 132.5
      - ≤ 150 mV
      - extracted ldo_core, other blocks schematic
      - met
    * - ground_current
      - current from VIN and VAUX less the load current, 0.5 mA load (transistors)
-     - 108.7
+     - 111.7
      - not run
      - not run
      - ≤ 120 uA
@@ -269,15 +269,15 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
      - met
    * - shutdown_current
      - current from VIN and VAUX with EN low, at 85 C (transistors)
-     - 0.09781
+     - 0.09777
      - 0.03994
-     - 0.2465
+     - 0.2462
      - ≤ 1 uA
      - extracted ldo_core, other blocks schematic
      - met
    * - enable_to_regulation_tt
      - EN to VOUT within 2% of its final value, 10 mA load, whole circuit at the typical corner
-     - 4.409
+     - 4.447
      - not run
      - not run
      - ≤ 10 us
@@ -301,17 +301,17 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
      - met
    * - selftest_count
      - sequencer count against the transistor-level EN to power-good time
-     - 0.1183
-     - 0.4883
-     - 0.01093
+     - 0.5515
+     - 0.3068
+     - 0.4759
      - ≤ 1 cycles
      - extracted ldo_core, other blocks schematic
      - met
    * - model_agreement
      - DC output error model against the transistor-level loop, at 0.5 and 10 mA
-     - 9.512e-05 / 0.004181 / 0.008268
-     - 0.04212 / 0.05436 / 0.0666
-     - 1.637e-05 / 5.046e-05 / 8.456e-05
+     - 0.001372 / 0.003743 / 0.006115
+     - 0.02429 / 0.0377 / 0.05112
+     - 9.782e-06 / 2.262e-05 / 3.545e-05
      - ≤ 3 mV
      - model against the extracted core
      - met
@@ -325,7 +325,7 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
      - met
    * - sequencer_setup_slack
      - worst setup slack of the routed sequencer, slow and fast Liberty corners, 5% derate
-     - 8.003
+     - 7.991
      - not run
      - not run
      - ≥ 0 ns
@@ -333,7 +333,7 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
      - met
    * - sequencer_hold_slack
      - worst hold slack of the routed sequencer, slow and fast Liberty corners, 5% derate
-     - 0.1575
+     - 0.1511
      - not run
      - not run
      - ≥ 0 ns
@@ -349,17 +349,17 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
      - met
    * - enable_to_regulation_4us
      - 
-     - 4.409
-     - 6.383
-     - 2.896
+     - 4.447
+     - 6.406
+     - 2.959
      - ≤ 4 us
      - extracted ldo_core, other blocks schematic
      - stretch, missed
    * - psrr_1m
      - 
-     - 19.3
-     - 17.56
-     - 19.49
+     - 19.37
+     - 17.6
+     - 19.59
      - ≥ 20 dB
      - extracted ldo_core, other blocks schematic
      - stretch, missed
@@ -509,49 +509,49 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
      - met
    * - phase_margin_mismatch
      - phase margin in every one of 20 mismatch samples at 0.5 and 10 mA, so that no sample runs the boost in regulation
-     - 72.05 / 77.55 / 83.41
-     - 74.33 / 80.4 / 85.35
-     - 68.89 / 75.52 / 82.1
+     - 74.46 / 79.67 / 84.62
+     - 77.71 / 82.15 / 86.42
+     - 70.9 / 77.34 / 83.44
      - ≥ 55 deg
      - extracted ldo_core, other blocks schematic
      - met
    * - boost_idle_up
      - boost output current into the gate in regulation, in every one of 20 mismatch samples, at 0.5 and 10 mA (amplifier and pass stage schematics: a DC state)
-     - 4.162e-05 / 5.044e-05 / 6.484e-05
-     - 8.276e-10 / 1.035e-09 / 1.41e-09
-     - 0.02496 / 0.0296 / 0.0373
+     - 4.161e-05 / 5.043e-05 / 6.481e-05
+     - 8.274e-10 / 1.034e-09 / 1.409e-09
+     - 0.02496 / 0.02959 / 0.03728
      - ≤ 100 nA
      - schematic
      - met
    * - boost_idle_down
      - pull-down boost current out of the gate in regulation, in every one of 20 mismatch samples, at 0.5 and 10 mA (amplifier and pass stage schematics: a DC state)
-     - 6.016 / 11.48 / 16.93
-     - 4.235 / 10.32 / 17.5
-     - 15.4 / 21.63 / 27.4
+     - 4.072 / 6.956 / 10.64
+     - 2.957 / 6.136 / 10.78
+     - 10.99 / 14.36 / 17.91
      - ≤ 100 nA
      - schematic
      - met
    * - vaux_current
      - VAUX load at 0.5 mA, so that a later charge pump can supply it
-     - 48.65
-     - 34.17
-     - 74.48
+     - 48.64
+     - 34.16
+     - 74.46
      - ≤ 80 uA
      - extracted ldo_core, other blocks schematic
      - met
    * - startup_overshoot
      - VOUT overshoot after EN at 10 mA
-     - 0.1868
-     - 0.1399
-     - 0.3426
+     - 0.1216
+     - 0.08118
+     - 0.2813
      - ≤ 24 mV
      - extracted ldo_core, other blocks schematic
      - met
    * - power_good_time
      - EN to PG rising at 10 mA
-     - 2.318
-     - 3.464
-     - 1.505
+     - 4.228
+     - 4.334
+     - 2.837
      - ≤ 10 us
      - extracted ldo_core, other blocks schematic
      - met
@@ -565,39 +565,55 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
      - met
    * - pg_rise_trip
      - PG rising threshold as a share of 1.2 V
-     - 96.41
-     - 96.53
-     - 96.36
+     - 96.12
+     - 96.26
+     - 96.02
      - ≥ 94.5 and ≤ 97.5 %
      - schematic
      - met
    * - pg_fall_trip
      - PG falling threshold as a share of 1.2 V
-     - 84.02
-     - 83.91
-     - 84.17
+     - 84
+     - 83.87
+     - 84.18
      - ≥ 82 and ≤ 86 %
      - schematic
      - met
    * - pg_delay
      - tap crossing to PG
-     - 0.09089
-     - 0.1324
-     - 0.06571
+     - 0.1349
+     - 0.1854
+     - 0.1017
      - ≤ 0.5 us
      - schematic
      - met
    * - pg_startup_glitch
      - PG peak after EN with VOUT held at 0, 0.6, 1.0 and 1.14 V, below the rising trip
-     - 2.332e-08
-     - 7.975e-08
-     - 3.444e-08
+     - 2.334e-08
+     - 1.065e-07
+     - 3.452e-08
      - ≤ 0.1 V
      - schematic
      - met
+   * - pg_ramp_held_low
+     - PG peak with VOUT ramped to 95% of 1.2 V in 1 us, or to 87.5% in 0.2 us, once the comparator is up, and then held
+     - 4.719e-09
+     - 4.023e-09
+     - 8.52e-09
+     - ≤ 0.1 V
+     - schematic
+     - met
+   * - pg_rise_in_startup
+     - VOUT when PG rises after EN, as a share of 1.2 V, at 0.5 and 10 mA: the band of pg_rise_trip in a real start-up
+     - 96.89 / 96.91 / 96.93
+     - 96.42 / 96.65 / 96.88
+     - 96.96 / 97.06 / 97.15
+     - ≥ 94.5 and ≤ 97.5 %
+     - extracted ldo_core, other blocks schematic
+     - met
    * - pg_rise_trip_mismatch
      - PG rising threshold in every one of 20 mismatch samples
-     - 95.91 / 96.43 / 97.16
+     - 95.57 / 96.07 / 96.83
      - not run
      - not run
      - ≥ 94.5 and ≤ 97.5 %
@@ -605,7 +621,7 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
      - met
    * - pg_fall_trip_mismatch
      - PG falling threshold, mean and 3 sigma over 20 mismatch samples: below 1.026 V, the lowest VOUT of an in-spec load step
-     - 83.24 / 84.05 / 84.86
+     - 83.1 / 83.97 / 84.84
      - not run
      - not run
      - ≥ 82 and ≤ 85.5 %
@@ -613,7 +629,7 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
      - met
    * - pg_startup_glitch_mismatch
      - PG peak after EN with VOUT held below the rising trip, in every one of 20 mismatch samples
-     - 1.583e-08 / 2.333e-08 / 2.376e-08
+     - 2.142e-08 / 2.33e-08 / 2.353e-08
      - not run
      - not run
      - ≤ 0.1 V
@@ -629,9 +645,9 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
      - met
    * - atest_vout
      - VOUT excursion while SEL steps 00, 01, 00, 10, 01, 10 with ATEST precharged to 0 V or VAUX
-     - 3.807 / 5.153 / 6.434
-     - 3.306 / 5.231 / 7.173
-     - 3.799 / 4.729 / 5.342
+     - 4.326 / 5.414 / 6.434
+     - 3.321 / 5.239 / 7.18
+     - 4.506 / 5.075 / 5.337
      - ≤ 24 mV
      - extracted ldo_core, other blocks schematic
      - met
@@ -653,15 +669,15 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
      - met
    * - sequencing_off
      - VOUT peak with EN low, either rail first, 1 and 100 us ramps
-     - 0.0001286 / 0.0001292 / 0.005773
-     - 0.0001259 / 0.002392 / 0.004801
-     - 0.0006028 / 0.0006028 / 0.007019
+     - 0.0001278 / 0.002867 / 0.005757
+     - 0.0001248 / 0.002385 / 0.004789
+     - 0.0005988 / 0.0005988 / 0.006997
      - ≤ 0.1 V
      - extracted ldo_core, other blocks schematic
      - met
    * - sequencing_on
      - VOUT peak with EN high, either rail first, 1 and 100 us ramps
-     - 1.2 / 1.201 / 1.206
+     - 1.2 / 1.202 / 1.206
      - 1.2 / 1.201 / 1.202
      - 1.2 / 1.201 / 1.204
      - ≤ 1.26 V
@@ -669,16 +685,16 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
      - met
    * - phase_margin_gm_sweep
      - phase margin with the amplifier's bias current 20% low and 20% high, at 0.5 and 10 mA
-     - 74.78 / 78.37 / 82.74
-     - 78.79 / 80.65 / 84.36
-     - 70.17 / 76.2 / 81.71
+     - 75.67 / 78.98 / 83.61
+     - 79.33 / 81.28 / 85.08
+     - 71.26 / 77 / 82.78
      - ≥ 55 deg
      - extracted ldo_core, other blocks schematic
      - met
    * - psrr_100k_slow_hot
      - rejection of VIN ripple at 100 kHz, 10 mA, slow transistors at 85 C and the lowest supplies
      - not run
-     - 32.8
+     - 32.61
      - not run
      - ≥ 26 dB
      - extracted ldo_core, other blocks schematic
@@ -687,7 +703,7 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
      - rejection of VIN ripple at 100 kHz, 10 mA, fast transistors at 85 C with VIN 1.45 V and VAUX 3.0 V
      - not run
      - not run
-     - 31.75
+     - 31.69
      - ≥ 26 dB
      - extracted ldo_core, other blocks schematic
      - met
@@ -695,13 +711,13 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
      - undershoot of the sink's load step, fast transistors at 85 C with VIN 1.45 V and VAUX 3.0 V
      - not run
      - not run
-     - 132.9
+     - 131
      - ≤ 150 mV
      - extracted ldo_core, other blocks schematic
      - met
    * - undershoot_mismatch
      - undershoot of the sink's load step in every one of 20 mismatch samples
-     - 87.46 / 111.2 / 126.6
+     - 94.21 / 107 / 116.6
      - not run
      - not run
      - ≤ 150 mV
@@ -709,9 +725,9 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
      - met
    * - release_overshoot
      - VOUT overshoot when the sink lets go, 10 to 0.5 mA
-     - 87.3
-     - 60.93
-     - 110.1
+     - 109.6
+     - 79.92
+     - 133.7
      - ≤ 150 mV
      - extracted ldo_core, other blocks schematic
      - met
@@ -765,15 +781,15 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
      - met
    * - model_line_regulation
      - model's line regulation, VIN 1.45 to 1.95 V, less that of the transistor loop of bench dc at the same VIN ends, at 0.5 and 10 mA
-     - 0.007565 / 0.01121 / 0.01486
-     - 0.05582 / 0.06089 / 0.06595
-     - 0.01159 / 0.02447 / 0.03735
+     - 0.0008415 / 0.001182 / 0.001522
+     - 0.04359 / 0.05065 / 0.05771
+     - 5.872e-05 / 0.01411 / 0.02817
      - ≤ 0.1 mV/V
      - model against the extracted core
      - met
    * - model_agreement_mismatch
      - DC output error model against the transistor-level loop at 0.5 and 10 mA, in every one of 20 mismatch samples
-     - 0.0001144 / 0.001283 / 0.0106
+     - 2.313e-05 / 0.0007332 / 0.009197
      - not run
      - not run
      - ≤ 3 mV
@@ -796,9 +812,9 @@ The drawn regulation core on its own, extracted, in the same run (``signoff run 
      - status
    * - core_phase_margin
      - phase margin of the regulation core alone, bench bias and enables, 0.5 and 10 mA into 500 pF
-     - 75.99 / 79.33 / 82.67
-     - 79.38 / 82.59 / 85.8
-     - 73.47 / 76.73 / 79.99
+     - 76.04 / 79.35 / 82.66
+     - 79.42 / 82.61 / 85.79
+     - 73.53 / 76.75 / 79.97
      - ≥ 55 deg
      - layout
      - met
@@ -906,7 +922,7 @@ Typical curves
 
 All curves are at tt, with the regulation core from its extracted layout and the other blocks
 from their schematics, from the runs that ``make plots`` started on the sources of commit
-be95282, the circuit of the electrical characteristics above.
+e5c1ee8, the circuit of the electrical characteristics above.
 
 .. figure:: img/startup_tt.png
 
@@ -946,40 +962,40 @@ gives the commands, the contributors and the check that the res_high_po divider 
      - 10 Hz to 1 MHz (uV rms)
    * - tt
      - 0.5 mA
-     - 83.2
-     - 60.1
-     - 25.4
-     - 48.0
+     - 83.3
+     - 60.0
+     - 25.1
+     - 47.6
    * - tt
      - 10 mA
-     - 83.2
-     - 59.5
-     - 24.9
-     - 46.2
+     - 83.3
+     - 59.4
+     - 24.5
+     - 45.8
    * - slow_cold
      - 0.5 mA
+     - 78.8
+     - 55.3
+     - 18.6
+     - 40.4
+   * - slow_cold
+     - 10 mA
      - 78.7
-     - 55.4
-     - 18.8
-     - 40.7
-   * - slow_cold
-     - 10 mA
-     - 78.6
-     - 54.7
-     - 18.3
-     - 39.3
+     - 54.6
+     - 18.1
+     - 39.1
    * - fast_hot
      - 0.5 mA
-     - 84.7
-     - 60.9
-     - 34.9
-     - 54.3
+     - 84.8
+     - 60.8
+     - 34.3
+     - 53.7
    * - fast_hot
      - 10 mA
-     - 84.7
+     - 84.8
      - 60.4
-     - 32.7
-     - 51.1
+     - 32.0
+     - 50.6
 
 At 10 kHz about half of the noise power comes from the amplifier's folding current sources, a
 fifth from its input pair and 29% from the divider. The reference noise reaches VOUT with a

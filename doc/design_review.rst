@@ -24,15 +24,15 @@ their schematics.
      - Dead-zone boost in ldo_ea (up to about 300 uA into the gate while fb is more than about 16 mV
        low, none in regulation); pass array kept near 6 mm.
      - Row undershoot at every corner (bench load_step).
-     - Met since R21: 111.9 mV at tt, 83.3 at slow_cold and 138.9 at fast_hot on the extracted
-       core (limit 150).
+     - Met since R21: 109.9 mV at tt, 81.7 at slow_cold and 132.5 at fast_hot on the extracted core
+       (limit 150).
    * - R2
      - The sink's spread made the undershoot row test a different step at each corner.
      - medium
      - Sink of at least 9.5 mA and at most 13 mA, with a 60 to 100 ns edge, at every corner.
      - Rows sink_current_min, sink_current_max and sink_edge (bench sink).
-     - Met: 9.89 to 12.50 mA over the three corners (limits 9.5 and 13), 9.56 mA slow and hot and
-       12.90 mA fast and cold; edge 66.4 to 89.5 ns (limits 60 and 100).
+     - Met: 9.93 to 12.46 mA over the three corners (limits 9.5 and 13), 9.54 mA slow and hot and 12.91
+       mA fast and cold; edge 65.0 to 75.3 ns (limits 60 and 80).
    * - R3
      - Phase margin of 52 to 58 degrees at fast_hot and 0.5 mA against a 62 degree budget.
      - medium
@@ -40,15 +40,15 @@ their schematics.
        feed-forward capacitor, CGS counted in the pole budget.
      - Row phase_margin at every corner (bench loop); project row phase_margin_mismatch, 20
        mismatch samples at every corner; row phase_margin_gm_sweep (R14).
-     - Met: 75.7, 79.3 and 71.6 degrees at tt, slow_cold and fast_hot on the extracted core (limit
-       55), at least 71.0 degrees in all 120 mismatch samples and 70.5 with the Gm moved by 20%.
+     - Met: 76.1, 79.6 and 72.2 degrees at tt, slow_cold and fast_hot on the extracted core (limit 55),
+       at least 70.9 degrees in all 120 mismatch samples and 71.3 with the Gm moved by 20%.
    * - R4
      - Slew, ground-current and VAUX budgets could not all hold at slow_cold and fast_hot.
      - medium
      - Amplifier quiescent current of about 40 uA at tt, large-signal current from the boost, VAUX
        budgeted at fast_hot.
      - Rows ground_current (bench iq, tt) and vaux_current (bench iq, every corner).
-     - Met: ground current 57.2 uA at tt (limit 120); VAUX current 47.1, 33.5 and 71.0 uA at tt,
+     - Met: ground current 111.7 uA at tt (limit 120); VAUX current 48.6, 34.2 and 74.5 uA at tt,
        slow_cold and fast_hot (limit 80).
    * - R5
      - Start-up budget used a 1.9 V gate target and the typical slew, so it missed 4 us at
@@ -57,9 +57,9 @@ their schematics.
      - The boost slews Cp at start-up; the budget is set at slow_cold.
      - Rows enable_to_regulation and enable_to_regulation_4us; bench startup also prints the gate
        slew, the overshoot and t_pg.
-     - Met: EN to regulation 3.14, 4.63 and 2.14 us at tt, slow_cold and fast_hot (limit 10); the
-       4 us stretch row misses at slow_cold. Overshoot below 0.04 mV; EN to PG 2.75, 4.39 and
-       1.59 us.
+     - Met: EN to regulation 4.45, 6.41 and 2.96 us at tt, slow_cold and fast_hot (limit 10); the 4 us
+       stretch row misses at tt and slow_cold. Overshoot below 0.3 mV; EN to PG 4.23, 4.33 and
+       2.84 us.
    * - R6
      - Changing the test mux select disturbed the loop: ATEST's 10 pF shared charge with Cp, and a
        10 Mohm pin load shifted VOUT.
@@ -77,9 +77,9 @@ their schematics.
        side holds the gate low whenever the VAUX side is not running.
      - Rows sequencing_off and sequencing_on (bench sequencing at every corner, either
        rail first, 1 and 100 us ramps, EN low and high); row shutdown_current.
-     - Met: VOUT peak with EN low 5.7, 4.8 and 7.0 mV (limit 100 mV), with EN high 1.208, 1.202 and
-       1.204 V (limit 1.26) at tt, slow_cold and fast_hot; shutdown current 0.095, 0.039 and
-       0.232 uA (limit 1).
+     - Met: VOUT peak with EN low 5.8, 4.8 and 7.0 mV (limit 100 mV), with EN high 1.206, 1.202 and
+       1.204 V (limit 1.26) at tt, slow_cold and fast_hot; shutdown current 0.098, 0.040 and
+       0.246 uA (limit 1).
    * - R8
      - A falling power-good trip at 92% fell on every in-spec load step.
      - medium
@@ -89,11 +89,11 @@ their schematics.
        load_step). Row sequencer_bench (bench sequencer): a 30 ns PG dip in each of the 32
        cycles of the sink window, dips of 1, 3, 5 and 99 ns, a 450 ns drop, and two dips after
        the window that must not count.
-     - Met: rising trip 96.41, 96.53 and 96.36%, falling trip 84.02, 83.91 and 84.17%, tap to PG
-       0.091, 0.132 and 0.066 us, PG held through the step at every corner. Bench sequencer: no
-       failure in 129 checks and the reset test. It found that a dip in the last two cycles of
-       the window was lost, and the sequencer now waits two cycles before it decides (design
-       notes, Sequencer).
+     - Met: rising trip 96.12, 96.26 and 96.02%, falling trip 84.00, 83.87 and 84.18%, tap to PG 0.135,
+       0.185 and 0.102 us, PG held through the step at every corner. Bench sequencer: no failure
+       in 129 checks and the reset test. It found that a dip in the last two cycles of the
+       window was lost, and the sequencer now waits two cycles before it decides (design notes,
+       Sequencer).
    * - R9
      - The sequencer could pass before regulation, wrap its count, or ignore the gap between PG
        and settling.
@@ -106,8 +106,8 @@ their schematics.
        one cycle and pass exactly when count <= LIMIT over 31 delays on both sides of LIMIT,
        and the reset test with and without an edge at time 0. ``make limits`` derives LIMIT
        from bench startup at the three corners and five crossings (doc/tester_limits.rst).
-     - Met: PASS latched at every corner; count within 0.24, 0.44 and 0.01 cycles at tt, slow_cold
-       and fast_hot (limit 1). Bench sequencer: no failure. LIMIT is 56 cycles (see R24).
+     - Met: PASS latched at every corner; count within 0.55, 0.31 and 0.48 cycles at tt, slow_cold and
+       fast_hot (limit 1). Bench sequencer: no failure. LIMIT is 56 cycles (see R24).
 
 Review of the first cut
 -----------------------
@@ -135,8 +135,8 @@ findings are R10 to R20.
      - Rows psrr_100k, psrr_100k_slow_hot (slow_cold at 85 C) and psrr_100k_fast_low_supply
        (fast_hot at VIN 1.45 V, VAUX 3.0 V); bench psrr at the five crossings.
      - Met: 43.5, 36.4 and 46.7 dB at tt, slow_cold and fast_hot on the extracted core, 32.6 dB slow
-       and hot and 31.8 dB fast and hot at low supply (limit 26). The 1 MHz stretch row misses
-       (17.4 dB at slow_cold).
+       and hot and 31.7 dB fast and hot at low supply (limit 26). The 1 MHz stretch row misses
+       (17.6 dB at slow_cold).
    * - R11
      - Undershoot of 142.5 mV at tt and 147.6 mV fast and hot at low supply, no margin for
        extraction, up to 150.5 mV over mismatch.
@@ -145,9 +145,9 @@ findings are R10 to R20.
        kept to one short channel in the layout. Not enough: see the open rows.
      - Rows undershoot, undershoot_fast_low_supply and undershoot_mismatch (20 samples at tt) on
        the extracted core; bench load_step at the five crossings.
-     - Met since R21: 111.9, 83.3 and 138.9 mV at tt, slow_cold and fast_hot, 132.9 mV fast and
-       hot at low supply, at most 126.6 mV over 20 samples at tt, on the extracted core. The
-       margin for extraction asked here is 11 mV at fast_hot.
+     - Met since R21: 109.9, 81.7 and 132.5 mV at tt, slow_cold and fast_hot, 131.0 mV fast and hot at
+       low supply, at most 116.6 mV over 20 samples at tt, on the extracted core. The margin
+       left at fast_hot is 17.5 mV.
    * - R12
      - The test sink left its window at the crossings (9.39 to 13.15 mA, 45.5 to 112.7 ns), and
        then drew 0.5 to 0.9 mA before its ramp.
@@ -156,9 +156,9 @@ findings are R10 to R20.
        amplifier, the gate held below threshold and the amplifier's output off until the ramp.
      - Rows sink_current_min, sink_current_max, sink_edge, sink_precurrent and their hot and cold
        rows; bench sink at the five crossings.
-     - Met: the current, edge, fall and pre-ramp rows at the three corners and the two crossing
-       rows (9.56 to 12.90 mA, rise 64.7 to 91.4 ns, fall 63.0 to 95.1 ns, at most 14.9 uA
-       before the ramp); the five crossings are in doc/crossings.rst.
+     - Met: the current, edge, fall and pre-ramp rows at the three corners and the two crossing rows
+       (9.54 to 12.91 mA, rise 65.0 to 75.3 ns, fall 68.9 to 89.4 ns, at most 12.9 uA before the
+       ramp); the five crossings are in doc/crossings.rst.
    * - R13
      - No operating point converged without ngspice's transient fallback.
      - medium
@@ -174,7 +174,7 @@ findings are R10 to R20.
      - medium
      - Bench loop scales the amplifier's bias line by gm_scale through a current-controlled source.
      - Row phase_margin_gm_sweep (bias 20% low and high, 0.5 and 10 mA, every corner).
-     - Met: at least 75.2, 79.2 and 70.5 degrees at tt, slow_cold and fast_hot (limit 55).
+     - Met: at least 75.7, 79.3 and 71.3 degrees at tt, slow_cold and fast_hot (limit 55).
    * - R15
      - A test skipped when ngspice was missing.
      - low
@@ -200,24 +200,24 @@ findings are R10 to R20.
        the tap switches, and bench pgood fed by ldo_bias.
      - Rows pg_rise_trip_mismatch, pg_fall_trip_mismatch (3 sigma) and pg_edges over 20 samples
        at tt; the nominal pg rows at every corner and crossing.
-     - Met: rising trip 95.91 to 97.16% and falling trip mean and 3 sigma 83.24 to 84.86% over 20
-       samples, exactly two edges in every sample, PG at most 80 nV after EN with VOUT below the
-       trip.
+     - Met: rising trip 95.57 to 96.83% and falling trip mean and 3 sigma 83.10 to 84.84% over 20
+       samples, exactly two edges in every sample, PG at most 107 nV after EN with VOUT below
+       the trip.
    * - R19
      - VOUT overshot 149.5 mV at tt and 170.7 mV at fast_hot when the sink let go.
      - medium
      - A VOUT discharge path driven by the pull-down boost, and the sink's release ramped over 60
        to 100 ns.
      - Rows release_overshoot and sink_fall_edge with its hot and cold rows.
-     - Met: release overshoot 118.2, 97.5 and 126.0 mV at tt, slow_cold and fast_hot (limit 150);
-       fall 67.9 to 95.1 ns.
+     - Met: release overshoot 109.6, 79.9 and 133.7 mV at tt, slow_cold and fast_hot (limit 150); fall
+       68.9 to 89.4 ns.
    * - R20
      - The sink's amplifier and the fb follower had no stability row.
      - medium
      - Benches sink_loop and follower_loop inject at each amplifier's input on the whole macro with
        its board loads and take the loop gain from the closed-loop ratio.
      - Rows sink_amp_phase_margin and follower_phase_margin, at least 45 degrees, every corner.
-     - Met: sink amplifier 62.8, 59.3 and 67.0 degrees, follower 92.7, 92.5 and 93.0 degrees at tt,
+     - Met: sink amplifier 88.0, 86.1 and 89.8 degrees, follower 92.7, 92.5 and 93.0 degrees at tt,
        slow_cold and fast_hot (limit 45).
    * - R21
      - The boost acted 20 to 28 ns after fb left its dead zone, so the extracted core undershot
@@ -232,7 +232,11 @@ findings are R10 to R20.
      - Rows undershoot, undershoot_fast_low_supply and undershoot_mismatch on the extracted core;
        rows boost_idle_up and boost_idle_down (bench boost_idle, 20 samples, every corner, both
        loads); phase_margin_mismatch.
-     - Met: undershoot 111.9 mV at tt, 83.3 at slow_cold and 138.9 at fast_hot, 132.9 fast and hot at low supply, at most 126.6 over 20 samples at tt (limit 150); the aim of 120 mV is missed at fast_hot (see the design notes); boost currents in regulation at most 0.04 nA up and 27.4 nA down over 20 samples at every corner and both loads (limit 100); phase margin over mismatch at least 68.9 degrees. EN to 2% slowed to 6.38 us at slow_cold (limit 10).
+     - Met: undershoot 109.9 mV at tt, 81.7 at slow_cold and 132.5 at fast_hot, 131.0 fast and hot at
+       low supply, at most 116.6 over 20 samples at tt (limit 150); the aim of 120 mV is missed
+       at fast_hot (see the design notes); boost currents in regulation at most 0.04 nA up and
+       17.9 nA down over 20 samples at every corner and both loads (limit 100); phase margin
+       over mismatch at least 70.9 degrees. EN to 2% slowed to 6.41 us at slow_cold (limit 10).
    * - R22
      - The test sink's current rose as an RC charge, 4.5 times steeper at its start than the
        specified 0.5 to 10 mA in 100 ns, and its 64 ns edge met the old 60 to 100 ns row.
@@ -251,7 +255,8 @@ findings are R10 to R20.
        on bench dc's own deck so that each mismatch sample draws the same devices.
      - Row model_line_regulation (model against bench dc, at most 0.1 mV/V, every corner, both
        loads).
-     - Met: the model's line regulation within 0.015, 0.066 and 0.037 mV/V of bench dc at tt, slow_cold and fast_hot (limit 0.1).
+     - Met: the model's line regulation within 0.002, 0.058 and 0.028 mV/V of bench dc at tt, slow_cold
+       and fast_hot (limit 0.1).
    * - R24
      - LIMIT covered the PG-to-2% gap at 10 mA, but the test counts EN to PG at 0.5 mA, so a part
        settling after 10 us could pass.
@@ -261,7 +266,9 @@ findings are R10 to R20.
        worst corner if higher.
      - ``make limits`` (doc/tester_limits.rst names the worst case); rows selftest_pass and
        selftest_count at the test's load.
-     - LIMIT = 56, from a gap of 4.273 us, the mean plus 3 sigma over 19 samples at slow_cold whose PG rose (doc/tester_limits.rst, make limits on the final circuit); selftest met at every corner, count at most 34 and within 0.49 cycles.
+     - LIMIT = 56, from a gap of 4.273 us, the mean plus 3 sigma over 19 samples at slow_cold whose PG
+       rose (doc/tester_limits.rst, make limits on the final circuit); selftest met at every
+       corner, count at most 42 and within 0.55 cycles.
    * - R25
      - The planted fb tap fault changed only the schematic, so model agreement failed for a
        reason that is LVS's; and the model row could not see a wrong offset term.
@@ -269,13 +276,14 @@ findings are R10 to R20.
      - The tap slip is made in the schematic, its generator and the layout, and its fault names
        vout_sel10; a model row over mismatch samples.
      - The [[fault]] on vout_sel10; row model_agreement_mismatch (20 samples at tt, both loads).
-     - Met: the fault fails vout_sel10; model agreement within 0.011 mV over 20 samples at tt (limit 3).
+     - Met: the fault fails vout_sel10; model agreement within 0.009 mV over 20 samples at tt (limit
+       3).
    * - R26
      - PG rose at 83 to 90% of 1.2 V in start-up: its taps shared the feed-forward capacitor's lead.
      - high
      - Own capacitor-free divider, taps at 95.56 and 84.31%.
      - Rows pg_rise_in_startup, pg_ramp_held_low.
-     - Met: 96.51 to 97.15% at three corners.
+     - Met: 96.42 to 97.15% at three corners.
    * - R27
      - Documents called undershoot unmet, read amplifier offset through the fb buffer, tied the
        enable pull-down to fb, and omitted the bias_ok miss.

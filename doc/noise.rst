@@ -31,12 +31,12 @@ of the output noise power at 10 kHz that comes from the res_high_po divider.
 =========  ======  ========  ======  =======  =====  ========  ===========
 corner     load    VOUT (V)  10 kHz  100 kHz  1 MHz  rms (uV)  divider (%)
 =========  ======  ========  ======  =======  =====  ========  ===========
-tt         0.5 mA  1.1999    83.2    60.1     25.4   48        28.7
-tt         10 mA   1.1998    83.2    59.5     24.9   46.2      28.7
-slow_cold  0.5 mA  1.1999    78.7    55.4     18.8   40.7      27.4
-slow_cold  10 mA   1.1998    78.6    54.7     18.3   39.3      27.4
-fast_hot   0.5 mA  1.1998    84.7    60.9     34.9   54.3      29.3
-fast_hot   10 mA   1.1998    84.7    60.4     32.7   51.1      29.3
+tt         0.5 mA  1.1999    83.3    60       25.1   47.6      28.7
+tt         10 mA   1.1999    83.3    59.4     24.5   45.8      28.7
+slow_cold  0.5 mA  1.1999    78.8    55.3     18.6   40.4      27.4
+slow_cold  10 mA   1.1999    78.7    54.6     18.1   39.1      27.4
+fast_hot   0.5 mA  1.1999    84.8    60.8     34.3   53.7      29.2
+fast_hot   10 mA   1.1999    84.8    60.4     32     50.6      29.2
 =========  ======  ========  ======  =======  =====  ========  ===========
 
 Contributors
@@ -49,14 +49,14 @@ their shares are summed. Devices of the other blocks are summed by block.
 =====================================  ============================  ================  ==============  =========
 instances                              role                          model             size            share (%)
 =====================================  ============================  ================  ==============  =========
-xea.xm11, xea.xm12                     folding current sources       nfet_g5v0d10v5    w=20 l=4 nf=10  48.8
+xea.xm11, xea.xm12                     folding current sources       nfet_g5v0d10v5    w=20 l=4 nf=10  48.9
 xpass.xr1 to xpass.xr96, 96 instances  divider                       res_high_po_1p41  l=4.22          28.7
 xea.xm9, xea.xm10                      input pair                    pfet_g5v0d10v5    w=90 l=1 nf=8   20.3
 xea.xm17, xea.xm18                     load mirror                   pfet_g5v0d10v5    w=8 l=4 nf=4    1.27
-xea.xm5 to xea.xm56, 5 instances       NMOS cascodes and their bias  nfet_g5v0d10v5    w=4 l=1         0.776
-xea.xm23 to xpass.xm3, 10 instances                                  nfet_g5v0d10v5    w=1 l=0.5       0.0482
-xea.xm1, xea.xm2, xea.xm6              bias mirror                   nfet_g5v0d10v5    w=4 l=4 nf=2    0.0478
-xea.xm59                                                             nfet_g5v0d10v5    w=8 l=1 nf=2    0.0236
+xea.xm5 to xea.xm56, 5 instances       NMOS cascodes and their bias  nfet_g5v0d10v5    w=4 l=1         0.733
+xea.xm1, xea.xm2, xea.xm6              bias mirror                   nfet_g5v0d10v5    w=4 l=4 nf=2    0.0417
+xea.xm23 to xpass.xm3, 10 instances                                  nfet_g5v0d10v5    w=1 l=0.5       0.0174
+xbias                                                                                                  0.0103
 =====================================  ============================  ================  ==============  =========
 
 The same power summed by block:
@@ -65,10 +65,10 @@ The same power summed by block:
 block            share (%)
 ===============  =========
 ldo_core         100
-ldo_bias         0.0111
-ldo_pgood        3.29e-05
-ldo_test         5.78e-06
-bench resistors  3.48e-13
+ldo_bias         0.0103
+ldo_test         7.16e-06
+ldo_pgood        1.24e-09
+bench resistors  3.56e-13
 ===============  =========
 
 Fully-on switches
@@ -90,12 +90,12 @@ path fails the run.
 =========  ======  ===================  ===================  =====================
 corner     load    negative generators  share removed (ppm)  rms without them (uV)
 =========  ======  ===================  ===================  =====================
-tt         0.5 mA  22                   0.217                48.1
-tt         10 mA   22                   0.202                46.2
-slow_cold  0.5 mA  23                   0.862                40.7
-slow_cold  10 mA   23                   0.807                39.3
-fast_hot   0.5 mA  22                   0.108                54.3
-fast_hot   10 mA   22                   0.108                51.1
+tt         0.5 mA  22                   0.222                47.7
+tt         10 mA   22                   0.208                45.8
+slow_cold  0.5 mA  23                   0.701                40.4
+slow_cold  10 mA   23                   0.587                39.1
+fast_hot   0.5 mA  22                   0.11                 53.7
+fast_hot   10 mA   22                   0.112                50.6
 =========  ======  ===================  ===================  =====================
 
 ===========  =================================
@@ -152,14 +152,14 @@ error output.
 
 ::
 
-   noise tt iload=0.0005: vout_noise=1.1999, op_gate_v=1.9074, op_pg_high=1, op_bias_ok=1, noise_rms_uv=48.031, noise_10k_nv=83.198, noise_100k_nv=60.063, noise_1m_nv=25.355, rms_check_uv=48.051, rms_mismatch_pct=0.041788, rms_positive_uv=48.051, negative_share_ppm=0.21687, negative_generators=22, divider_share_10k_pct=28.71
-   noise tt iload=0.01: vout_noise=1.1998, op_gate_v=2.0784, op_pg_high=1, op_bias_ok=1, noise_rms_uv=46.165, noise_10k_nv=83.191, noise_100k_nv=59.475, noise_1m_nv=24.857, rms_check_uv=46.184, rms_mismatch_pct=0.040168, rms_positive_uv=46.184, negative_share_ppm=0.20157, negative_generators=22, divider_share_10k_pct=28.709
+   noise tt iload=0.0005: vout_noise=1.1999, op_gate_v=1.9078, op_pg_high=1, op_bias_ok=1, noise_rms_uv=47.632, noise_10k_nv=83.285, noise_100k_nv=59.995, noise_1m_nv=25.058, rms_check_uv=47.652, rms_mismatch_pct=0.041197, rms_positive_uv=47.652, negative_share_ppm=0.22191, negative_generators=22, divider_share_10k_pct=28.651
+   noise tt iload=0.01: vout_noise=1.1999, op_gate_v=2.0785, op_pg_high=1, op_bias_ok=1, noise_rms_uv=45.821, noise_10k_nv=83.266, noise_100k_nv=59.41, noise_1m_nv=24.509, rms_check_uv=45.839, rms_mismatch_pct=0.03959, rms_positive_uv=45.839, negative_share_ppm=0.20752, negative_generators=22, divider_share_10k_pct=28.658
    res_noise tt: res_ohm=1250, temp_c=27, noise_ratio=1
-   row noise_state_vout, met on the schematic: 1.19982 V (at least 1.176, at most 1.224) at tt iload=0.01; 2 values from 1.1998 to 1.1999
+   row noise_state_vout, met on the schematic: 1.19989 V (at least 1.176, at most 1.224) at tt iload=0.01; 2 values from 1.1999 to 1.1999
    row noise_state_pg, met on the schematic: 1 (at least 1) at tt iload=0.0005; 2 values from 1 to 1
    row noise_state_bias_ok, met on the schematic: 1 (at least 1) at tt iload=0.0005; 2 values from 1 to 1
-   row noise_negative_share, met on the schematic: 0.216866 ppm (at most 1000) at tt iload=0.0005; 2 values from 0.20157 to 0.21687
-   row noise_integration, met on the schematic: 0.0417884 % (at most 2) at tt iload=0.0005; 2 values from 0.040168 to 0.041788
+   row noise_negative_share, met on the schematic: 0.221914 ppm (at most 1000) at tt iload=0.0005; 2 values from 0.20752 to 0.22191
+   row noise_integration, met on the schematic: 0.0411967 % (at most 2) at tt iload=0.0005; 2 values from 0.03959 to 0.041197
    row res_noise_ratio, met: 1 (at least 0.98, at most 1.02) at tt
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/noise/tt/spec
 
@@ -167,14 +167,14 @@ error output.
 
 ::
 
-   noise slow_cold iload=0.0005: vout_noise=1.1999, op_gate_v=2.0764, op_pg_high=1, op_bias_ok=1, noise_rms_uv=40.67, noise_10k_nv=78.666, noise_100k_nv=55.371, noise_1m_nv=18.8, rms_check_uv=40.686, rms_mismatch_pct=0.0388, rms_positive_uv=40.686, negative_share_ppm=0.86203, negative_generators=23, divider_share_10k_pct=27.449
-   noise slow_cold iload=0.01: vout_noise=1.1998, op_gate_v=2.2107, op_pg_high=1, op_bias_ok=1, noise_rms_uv=39.32, noise_10k_nv=78.634, noise_100k_nv=54.701, noise_1m_nv=18.268, rms_check_uv=39.334, rms_mismatch_pct=0.037435, rms_positive_uv=39.334, negative_share_ppm=0.80697, negative_generators=23, divider_share_10k_pct=27.447
+   noise slow_cold iload=0.0005: vout_noise=1.1999, op_gate_v=2.0767, op_pg_high=1, op_bias_ok=1, noise_rms_uv=40.422, noise_10k_nv=78.781, noise_100k_nv=55.3, noise_1m_nv=18.637, rms_check_uv=40.438, rms_mismatch_pct=0.038232, rms_positive_uv=40.438, negative_share_ppm=0.70076, negative_generators=23, divider_share_10k_pct=27.369
+   noise slow_cold iload=0.01: vout_noise=1.1999, op_gate_v=2.2108, op_pg_high=1, op_bias_ok=1, noise_rms_uv=39.098, noise_10k_nv=78.727, noise_100k_nv=54.626, noise_1m_nv=18.082, rms_check_uv=39.113, rms_mismatch_pct=0.036829, rms_positive_uv=39.113, negative_share_ppm=0.58651, negative_generators=23, divider_share_10k_pct=27.382
    res_noise slow_cold: res_ohm=1376.2, temp_c=-40, noise_ratio=1
-   row noise_state_vout, met on the schematic: 1.19981 V (at least 1.176, at most 1.224) at slow_cold iload=0.01; 2 values from 1.1998 to 1.1999
+   row noise_state_vout, met on the schematic: 1.19986 V (at least 1.176, at most 1.224) at slow_cold iload=0.01; 2 values from 1.1999 to 1.1999
    row noise_state_pg, met on the schematic: 1 (at least 1) at slow_cold iload=0.0005; 2 values from 1 to 1
    row noise_state_bias_ok, met on the schematic: 1 (at least 1) at slow_cold iload=0.0005; 2 values from 1 to 1
-   row noise_negative_share, met on the schematic: 0.862031 ppm (at most 1000) at slow_cold iload=0.0005; 2 values from 0.80697 to 0.86203
-   row noise_integration, met on the schematic: 0.0387995 % (at most 2) at slow_cold iload=0.0005; 2 values from 0.037435 to 0.0388
+   row noise_negative_share, met on the schematic: 0.700765 ppm (at most 1000) at slow_cold iload=0.0005; 2 values from 0.58651 to 0.70076
+   row noise_integration, met on the schematic: 0.0382324 % (at most 2) at slow_cold iload=0.0005; 2 values from 0.036829 to 0.038232
    row res_noise_ratio, met: 1 (at least 0.98, at most 1.02) at slow_cold
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/noise/slow_cold/spec
 
@@ -182,13 +182,13 @@ error output.
 
 ::
 
-   noise fast_hot iload=0.0005: vout_noise=1.1998, op_gate_v=1.7515, op_pg_high=1, op_bias_ok=1, noise_rms_uv=54.276, noise_10k_nv=84.718, noise_100k_nv=60.864, noise_1m_nv=34.899, rms_check_uv=54.3, rms_mismatch_pct=0.044048, rms_positive_uv=54.3, negative_share_ppm=0.10789, negative_generators=22, divider_share_10k_pct=29.3
-   noise fast_hot iload=0.01: vout_noise=1.1998, op_gate_v=1.9546, op_pg_high=1, op_bias_ok=1, noise_rms_uv=51.092, noise_10k_nv=84.713, noise_100k_nv=60.383, noise_1m_nv=32.66, rms_check_uv=51.113, rms_mismatch_pct=0.041307, rms_positive_uv=51.113, negative_share_ppm=0.10806, negative_generators=22, divider_share_10k_pct=29.299
+   noise fast_hot iload=0.0005: vout_noise=1.1999, op_gate_v=1.752, op_pg_high=1, op_bias_ok=1, noise_rms_uv=53.68, noise_10k_nv=84.814, noise_100k_nv=60.832, noise_1m_nv=34.281, rms_check_uv=53.703, rms_mismatch_pct=0.043004, rms_positive_uv=53.703, negative_share_ppm=0.11039, negative_generators=22, divider_share_10k_pct=29.236
+   noise fast_hot iload=0.01: vout_noise=1.1999, op_gate_v=1.9548, op_pg_high=1, op_bias_ok=1, noise_rms_uv=50.627, noise_10k_nv=84.807, noise_100k_nv=60.355, noise_1m_nv=32.028, rms_check_uv=50.648, rms_mismatch_pct=0.040481, rms_positive_uv=50.648, negative_share_ppm=0.11157, negative_generators=22, divider_share_10k_pct=29.236
    res_noise fast_hot: res_ohm=1108.3, temp_c=85, noise_ratio=1
-   row noise_state_vout, met on the schematic: 1.19976 V (at least 1.176, at most 1.224) at fast_hot iload=0.01; 2 values from 1.1998 to 1.1998
+   row noise_state_vout, met on the schematic: 1.19986 V (at least 1.176, at most 1.224) at fast_hot iload=0.01; 2 values from 1.1999 to 1.1999
    row noise_state_pg, met on the schematic: 1 (at least 1) at fast_hot iload=0.0005; 2 values from 1 to 1
    row noise_state_bias_ok, met on the schematic: 1 (at least 1) at fast_hot iload=0.0005; 2 values from 1 to 1
-   row noise_negative_share, met on the schematic: 0.108064 ppm (at most 1000) at fast_hot iload=0.01; 2 values from 0.10789 to 0.10806
-   row noise_integration, met on the schematic: 0.0440482 % (at most 2) at fast_hot iload=0.0005; 2 values from 0.041307 to 0.044048
+   row noise_negative_share, met on the schematic: 0.11157 ppm (at most 1000) at fast_hot iload=0.01; 2 values from 0.11039 to 0.11157
+   row noise_integration, met on the schematic: 0.0430039 % (at most 2) at fast_hot iload=0.0005; 2 values from 0.040481 to 0.043004
    row res_noise_ratio, met: 1 (at least 0.98, at most 1.02) at fast_hot
    Not a sign-off. Schematic of ldo_bias, ldo_pgood, ldo_test; runs in build/noise/fast_hot/spec

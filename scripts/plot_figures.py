@@ -40,7 +40,7 @@ def plot_startup():
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
     axis.set_title("Start-up, tt, 10 mA, 500 pF (extracted core)")
-    axis.set_xlim(0.5, 4.5)
+    axis.set_xlim(0.5, 7.0)
     axis.grid(True, alpha=0.3)
     axis.legend(loc="lower right", fontsize=8)
     figure.tight_layout()

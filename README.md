@@ -108,32 +108,32 @@ Every bench that holds the whole circuit simulates ldo_core from its extracted l
 other blocks from their schematics; signoff then labels the figure "schematic", and the view
 column names the extracted core. The drawn core alone passes DRC, LVS and its own row in
 `signoff/ldo_core.toml`. `signoff/pending` lists what is open: the operating point, the crossings, the
-bias detector under mismatch, the stretch rows and the CI time.
+bias detector under mismatch and the stretch rows.
 
 <!-- RESULTS_TABLE begin: written by scripts/results_table.py, do not edit -->
 
-Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit 047bdce (the commit that carries these tables changes documentation, schematic comments and the sequencer's LIMIT from `make limits`), fixed seeds; last line `SIGNOFF PASS`.; last line `SIGNOFF PASS`.
+Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit e5c1ee8 (the commit that carries these tables changes documentation only), fixed seeds; last line `SIGNOFF PASS`.
 
 | row | limit | tt | slow_cold | fast_hot | view | status |
 |---|---|---|---|---|---|---|
-| vout_accuracy | ≥ 1.176 and ≤ 1.224 V | 1.187 to 1.214 | 1.187 to 1.214 | 1.187 to 1.213 | extracted ldo_core, other blocks schematic | met |
-| phase_margin | ≥ 55 deg | 75.31 | 78.92 | 71.18 | extracted ldo_core, other blocks schematic | met |
-| psrr_100k | ≥ 26 dB | 43.55 | 36.51 | 46.82 | extracted ldo_core, other blocks schematic | met |
-| enable_to_regulation | ≤ 10 us | 4.409 | 6.383 | 2.896 | extracted ldo_core, other blocks schematic | met |
-| undershoot | ≤ 150 mV | 111.9 | 83.27 | 138.9 | extracted ldo_core, other blocks schematic | met |
-| ground_current | ≤ 120 uA | 108.7 | not run | not run | extracted ldo_core, other blocks schematic | met |
-| shutdown_current | ≤ 1 uA | 0.09781 | 0.03994 | 0.2465 | extracted ldo_core, other blocks schematic | met |
-| enable_to_regulation_tt | ≤ 10 us | 4.409 | not run | not run | extracted ldo_core, other blocks schematic | met |
+| vout_accuracy | ≥ 1.176 and ≤ 1.224 V | 1.187 to 1.215 | 1.187 to 1.215 | 1.187 to 1.214 | extracted ldo_core, other blocks schematic | met |
+| phase_margin | ≥ 55 deg | 76.09 | 79.58 | 72.17 | extracted ldo_core, other blocks schematic | met |
+| psrr_100k | ≥ 26 dB | 43.52 | 36.43 | 46.69 | extracted ldo_core, other blocks schematic | met |
+| enable_to_regulation | ≤ 10 us | 4.447 | 6.406 | 2.959 | extracted ldo_core, other blocks schematic | met |
+| undershoot | ≤ 150 mV | 109.9 | 81.72 | 132.5 | extracted ldo_core, other blocks schematic | met |
+| ground_current | ≤ 120 uA | 111.7 | not run | not run | extracted ldo_core, other blocks schematic | met |
+| shutdown_current | ≤ 1 uA | 0.09777 | 0.03994 | 0.2462 | extracted ldo_core, other blocks schematic | met |
+| enable_to_regulation_tt | ≤ 10 us | 4.447 | not run | not run | extracted ldo_core, other blocks schematic | met |
 | bias_startup | ≤ 2 us | 0.5887 | 0.7611 | 0.4573 | schematic | met |
 | selftest_pass | ≥ 1 | 1 | 1 | 1 | extracted ldo_core, other blocks schematic | met |
-| selftest_count | ≤ 1 cycles | 0.1183 | 0.4883 | 0.01093 | extracted ldo_core, other blocks schematic | met |
-| model_agreement | ≤ 3 mV | 0.008268 | 0.0666 | 8.456e-05 | model against the extracted core | met |
+| selftest_count | ≤ 1 cycles | 0.5515 | 0.3068 | 0.4759 | extracted ldo_core, other blocks schematic | met |
+| model_agreement | ≤ 3 mV | 0.006115 | 0.05112 | 3.545e-05 | model against the extracted core | met |
 | sequencer_bench | ≤ 0 | 0 | not run | not run | RTL in Icarus | met |
-| sequencer_setup_slack | ≥ 0 ns | 8.003 | not run | not run | routed sequencer, sky130hd | met |
-| sequencer_hold_slack | ≥ 0 ns | 0.1575 | not run | not run | routed sequencer, sky130hd | met |
+| sequencer_setup_slack | ≥ 0 ns | 7.991 | not run | not run | routed sequencer, sky130hd | met |
+| sequencer_hold_slack | ≥ 0 ns | 0.1511 | not run | not run | routed sequencer, sky130hd | met |
 | sequencer_route | ≤ 0 | 0 | not run | not run | routed sequencer, sky130hd | met |
-| enable_to_regulation_4us | ≤ 4 us | 4.409 | 6.383 | 2.896 | extracted ldo_core, other blocks schematic | stretch, missed |
-| psrr_1m | ≥ 20 dB | 19.3 | 17.56 | 19.49 | extracted ldo_core, other blocks schematic | stretch, missed |
+| enable_to_regulation_4us | ≤ 4 us | 4.447 | 6.406 | 2.959 | extracted ldo_core, other blocks schematic | stretch, missed |
+| psrr_1m | ≥ 20 dB | 19.37 | 17.6 | 19.59 | extracted ldo_core, other blocks schematic | stretch, missed |
 | sink_current_min | ≥ 9.5 mA | 11 | 9.926 | 12.45 | schematic | met |
 | sink_current_max | ≤ 13 mA | 11.01 | 9.93 | 12.46 | schematic | met |
 | sink_edge | ≥ 60 and ≤ 80 ns | 68.68 | 74.55 | 66.36 | schematic | met |
@@ -152,40 +152,42 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
 | sink_precurrent_cold | ≤ 0.02 mA | not run | not run | 0.01199 | schematic | met |
 | sink_amp_phase_margin | ≥ 45 deg | 88.04 | 86.12 | 89.82 | extracted ldo_core, other blocks schematic | met |
 | follower_phase_margin | ≥ 45 deg | 92.74 | 92.49 | 93.01 | extracted ldo_core, other blocks schematic | met |
-| phase_margin_mismatch | ≥ 55 deg | 72.05 | 74.33 | 68.89 | extracted ldo_core, other blocks schematic | met |
-| boost_idle_up | ≤ 100 nA | 6.484e-05 | 1.41e-09 | 0.0373 | schematic | met |
-| boost_idle_down | ≤ 100 nA | 16.93 | 17.5 | 27.4 | schematic | met |
-| vaux_current | ≤ 80 uA | 48.65 | 34.17 | 74.48 | extracted ldo_core, other blocks schematic | met |
-| startup_overshoot | ≤ 24 mV | 0.1868 | 0.1399 | 0.3426 | extracted ldo_core, other blocks schematic | met |
-| power_good_time | ≤ 10 us | 2.318 | 3.464 | 1.505 | extracted ldo_core, other blocks schematic | met |
+| phase_margin_mismatch | ≥ 55 deg | 74.46 | 77.71 | 70.9 | extracted ldo_core, other blocks schematic | met |
+| boost_idle_up | ≤ 100 nA | 6.481e-05 | 1.409e-09 | 0.03728 | schematic | met |
+| boost_idle_down | ≤ 100 nA | 10.64 | 10.78 | 17.91 | schematic | met |
+| vaux_current | ≤ 80 uA | 48.64 | 34.16 | 74.46 | extracted ldo_core, other blocks schematic | met |
+| startup_overshoot | ≤ 24 mV | 0.1216 | 0.08118 | 0.2813 | extracted ldo_core, other blocks schematic | met |
+| power_good_time | ≤ 10 us | 4.228 | 4.334 | 2.837 | extracted ldo_core, other blocks schematic | met |
 | pg_through_step | ≥ 1 | 1 | 1 | 1 | extracted ldo_core, other blocks schematic | met |
-| pg_rise_trip | ≥ 94.5 and ≤ 97.5 % | 96.41 | 96.53 | 96.36 | schematic | met |
-| pg_fall_trip | ≥ 82 and ≤ 86 % | 84.02 | 83.91 | 84.17 | schematic | met |
-| pg_delay | ≤ 0.5 us | 0.09089 | 0.1324 | 0.06571 | schematic | met |
-| pg_startup_glitch | ≤ 0.1 V | 2.332e-08 | 7.975e-08 | 3.444e-08 | schematic | met |
-| pg_rise_trip_mismatch | ≥ 94.5 and ≤ 97.5 % | 95.91 to 97.16 | not run | not run | schematic | met |
-| pg_fall_trip_mismatch | ≥ 82 and ≤ 85.5 % | 83.24 to 84.86 | not run | not run | schematic | met |
-| pg_startup_glitch_mismatch | ≤ 0.1 V | 2.376e-08 | not run | not run | schematic | met |
+| pg_rise_trip | ≥ 94.5 and ≤ 97.5 % | 96.12 | 96.26 | 96.02 | schematic | met |
+| pg_fall_trip | ≥ 82 and ≤ 86 % | 84 | 83.87 | 84.18 | schematic | met |
+| pg_delay | ≤ 0.5 us | 0.1349 | 0.1854 | 0.1017 | schematic | met |
+| pg_startup_glitch | ≤ 0.1 V | 2.334e-08 | 1.065e-07 | 3.452e-08 | schematic | met |
+| pg_ramp_held_low | ≤ 0.1 V | 4.719e-09 | 4.023e-09 | 8.52e-09 | schematic | met |
+| pg_rise_in_startup | ≥ 94.5 and ≤ 97.5 % | 96.89 to 96.93 | 96.42 to 96.88 | 96.96 to 97.15 | extracted ldo_core, other blocks schematic | met |
+| pg_rise_trip_mismatch | ≥ 94.5 and ≤ 97.5 % | 95.57 to 96.83 | not run | not run | schematic | met |
+| pg_fall_trip_mismatch | ≥ 82 and ≤ 85.5 % | 83.1 to 84.84 | not run | not run | schematic | met |
+| pg_startup_glitch_mismatch | ≤ 0.1 V | 2.353e-08 | not run | not run | schematic | met |
 | pg_edges | ≥ 2 and ≤ 2 | 2 | not run | not run | schematic | met |
-| atest_vout | ≤ 24 mV | 6.434 | 7.173 | 5.342 | extracted ldo_core, other blocks schematic | met |
+| atest_vout | ≤ 24 mV | 6.434 | 7.18 | 5.337 | extracted ldo_core, other blocks schematic | met |
 | atest_pg | ≥ 1 | 1 | 1 | 1 | extracted ldo_core, other blocks schematic | met |
 | vout_sel10 | ≥ 1.176 and ≤ 1.224 V | 1.2 | 1.2 | 1.2 | extracted ldo_core, other blocks schematic | met |
-| sequencing_off | ≤ 0.1 V | 0.005773 | 0.004801 | 0.007019 | extracted ldo_core, other blocks schematic | met |
+| sequencing_off | ≤ 0.1 V | 0.005757 | 0.004789 | 0.006997 | extracted ldo_core, other blocks schematic | met |
 | sequencing_on | ≤ 1.26 V | 1.206 | 1.202 | 1.204 | extracted ldo_core, other blocks schematic | met |
-| phase_margin_gm_sweep | ≥ 55 deg | 74.78 | 78.79 | 70.17 | extracted ldo_core, other blocks schematic | met |
-| psrr_100k_slow_hot | ≥ 26 dB | not run | 32.8 | not run | extracted ldo_core, other blocks schematic | met |
-| psrr_100k_fast_low_supply | ≥ 26 dB | not run | not run | 31.75 | extracted ldo_core, other blocks schematic | met |
-| undershoot_fast_low_supply | ≤ 150 mV | not run | not run | 132.9 | extracted ldo_core, other blocks schematic | met |
-| undershoot_mismatch | ≤ 150 mV | 126.6 | not run | not run | extracted ldo_core, other blocks schematic | met |
-| release_overshoot | ≤ 150 mV | 87.3 | 60.93 | 110.1 | extracted ldo_core, other blocks schematic | met |
+| phase_margin_gm_sweep | ≥ 55 deg | 75.67 | 79.33 | 71.26 | extracted ldo_core, other blocks schematic | met |
+| psrr_100k_slow_hot | ≥ 26 dB | not run | 32.61 | not run | extracted ldo_core, other blocks schematic | met |
+| psrr_100k_fast_low_supply | ≥ 26 dB | not run | not run | 31.69 | extracted ldo_core, other blocks schematic | met |
+| undershoot_fast_low_supply | ≤ 150 mV | not run | not run | 131 | extracted ldo_core, other blocks schematic | met |
+| undershoot_mismatch | ≤ 150 mV | 116.6 | not run | not run | extracted ldo_core, other blocks schematic | met |
+| release_overshoot | ≤ 150 mV | 109.6 | 79.92 | 133.7 | extracted ldo_core, other blocks schematic | met |
 | loop_state_vout | ≥ 1.176 and ≤ 1.224 V | 1.2 | 1.2 | 1.2 | extracted ldo_core, other blocks schematic | met |
 | loop_state_pg | ≥ 1 | 1 | 1 | 1 | extracted ldo_core, other blocks schematic | met |
 | loop_state_bias_ok | ≥ 1 | 1 | 1 | 1 | extracted ldo_core, other blocks schematic | met |
 | psrr_state_vout | ≥ 1.176 and ≤ 1.224 V | 1.2 | 1.2 | 1.2 | extracted ldo_core, other blocks schematic | met |
 | psrr_state_pg | ≥ 1 | 1 | 1 | 1 | extracted ldo_core, other blocks schematic | met |
 | psrr_state_bias_ok | ≥ 1 | 1 | 1 | 1 | extracted ldo_core, other blocks schematic | met |
-| model_line_regulation | ≤ 0.1 mV/V | 0.01486 | 0.06595 | 0.03735 | model against the extracted core | met |
-| model_agreement_mismatch | ≤ 3 mV | 0.0106 | not run | not run | model against the extracted core | met |
+| model_line_regulation | ≤ 0.1 mV/V | 0.001522 | 0.05771 | 0.02817 | model against the extracted core | met |
+| model_agreement_mismatch | ≤ 3 mV | 0.009197 | not run | not run | model against the extracted core | met |
 
 Notes of the same run:
 
@@ -238,7 +240,7 @@ Typical curves at the tt corner into 500 pF, with the drawn core as extracted an
 blocks from their schematics. `make plots` made them from its own
 `signoff sim signoff/flashstart.toml BENCH --corner tt --samples 0` runs of startup, load_step,
 psrr and loop, and `signoff sim noise/noise.toml noise --corner tt --samples 0`, on the sources
-of commit be95282, the circuit of the results table (`scripts/plot_figures.py` draws them). Start-up and PSRR are at 10 mA, and the
+of commit e5c1ee8, the circuit of the results table (`scripts/plot_figures.py` draws them). Start-up and PSRR are at 10 mA, and the
 loop gain and the noise at 0.5 and 10 mA.
 
 ![Start-up at tt: EN, gate, VOUT and PG](doc/img/startup_tt.png)
@@ -294,17 +296,16 @@ that everything that failed is listed in `signoff/pending`.
 | `make flow` | runs the sequencer through the stock OpenROAD flow in `build/flow` and prints its slack and violations, as bench sequencer_flow does (about 100 s on two threads) |
 | `make flow-png` | draws the routed sequencer into `doc/img/ldo_selftest_layout.png`, running the flow first if needed |
 | `make crossings` | runs each block's shortest bench at the crossing corners and writes `doc/crossings.rst` (outside CI) |
-| `make limits` | runs start-up and the model at the three corners and five crossings, start-up over 10 mismatch samples at the corner with the largest PG-to-2% gap and the model over 20 mismatch samples at tt, then writes `doc/tester_limits.rst`, the datasheet's limits and `rtl/ldo_selftest_limits.sv` (outside CI) |
+| `make limits` | runs start-up and the model at the three corners and five crossings, start-up over 20 mismatch samples at the corner with the largest PG-to-2% gap and the model over 20 mismatch samples at tt, then writes `doc/tester_limits.rst`, the datasheet's limits and `rtl/ldo_selftest_limits.sv` (outside CI) |
 | `make noise` | runs the `.noise` estimate and the poly resistor check at tt, slow_cold and fast_hot and writes *Output noise* in `doc/` (outside CI) |
 | `python3 scripts/datasheet_tables.py --run TEXT` | rewrites the datasheet's electrical characteristics from the last `signoff run` of both configurations |
 | `python3 scripts/results_table.py --run TEXT` | rewrites the results table above from the last `signoff run signoff/flashstart.toml` in `build/signoff/flashstart`, naming the run as TEXT |
 
 CI runs `.ci/run`, which installs the Python packages, prints `signoff/pending` and calls
-`make test`. In a fresh clone with an empty HOME and nothing beside it, on 8 cores, `make test`
-took 3338 s (about 56 minutes), above the 30 minutes that CI aims at, with `make limits` running
-on the same machine for its last 13 minutes. Bench dc took 2350 s of it: its row vout_accuracy
-runs 480 mismatch and supply cases, and each takes ngspice's transient operating point on the
-extracted core.
+`make test`. In a fresh clone with an empty HOME and nothing beside it, on 8 cores with nothing
+else running, `make test` took 1587 s (about 26 minutes), within the 30 minutes that CI aims at.
+Bench dc is the longest part: its row vout_accuracy runs 480 mismatch and supply cases, and each
+takes ngspice's transient operating point on the extracted core.
 
 ## Layout of the repository
 
