@@ -205,7 +205,7 @@ signoff/pending.
 
 .. CHARACTERISTICS begin: written by scripts/datasheet_tables.py, do not edit
 
-Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit e5c1ee8 (the commit that carries these tables changes documentation only), fixed seeds; its last line was ``SIGNOFF PASS``.
+Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit e5c1ee8 (the commit that carries these tables changes only documentation, the curves and the time window of the start-up curve), fixed seeds; its last line was ``SIGNOFF PASS``.
 
 .. list-table::
    :header-rows: 1
