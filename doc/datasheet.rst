@@ -170,11 +170,12 @@ load step never clears PG.
 The comparator reads VOUT through its own 385 kohm divider, which has no capacitor, so it sees
 VOUT as it is during start-up and not the lead that the loop's feed-forward capacitor gives fb.
 Its taps lie at 95.56% and 84.31% of 1.2 V, and the comparator's own delay brings the rising
-trip to about 96.1% on a 20 us sweep. In a start-up VOUT still rises while the comparator
-responds, so PG rises with VOUT at about 96.4 to 97.2% of 1.2 V (row pg_rise_in_startup). At 0.5
-mA VOUT can ring by some tens of mV as it reaches regulation, faster than the comparator
-follows. Over 19 mismatch samples at slow_cold, with the comparator's and the loop's offsets, PG
-rose with VOUT at 95.4 to 100.5% of 1.2 V (tester limits document).
+trip to 96.0 to 96.3% on a 20 us sweep (row pg_rise_trip, schematic, in the table above). In a
+start-up VOUT still rises while the comparator responds, so PG rises with VOUT at 96.4 to 97.2%
+of 1.2 V (row pg_rise_in_startup, extracted core, in the table above). At 0.5 mA VOUT can ring
+by some tens of mV as it reaches regulation, faster than the comparator follows. Over 19
+mismatch samples at slow_cold, with the comparator's and the loop's offsets, PG rose with VOUT
+at 95.4 to 100.5% of 1.2 V (make limits, extracted core, in the tester limits document).
 
 The regulator only sources current. When the load falls quickly, a discharge path in the
 amplifier takes up to a few mA from VOUT while fb stays well above VREF, so VOUT returns within

@@ -65,6 +65,14 @@ def guarded_gap(gaps_us, sample_gaps_us, sigmas=GAP_SIGMAS):
     return max(largest, mean + sigmas * sigma), mean, sigma, sigmas
 
 
+def guard_source(guard):
+    """Which term of guarded_gap set the gap, in words."""
+    bound, mean, sigma, sigmas = guard
+    if bound > mean + sigmas * sigma:
+        return "the largest gap seen"
+    return f"its mean plus {sigmas:g} sigma over mismatch at the worst corner"
+
+
 def vout_window(model_error_mv, span_mv, accuracy_mv=TESTER_ACCURACY_MV, low=VOUT_MIN, high=VOUT_MAX):
     """Tester window for VOUT, narrowed on both sides by every guard."""
     for name, value in (("model error", model_error_mv), ("span", span_mv), ("tester accuracy", accuracy_mv)):
@@ -307,13 +315,12 @@ def datasheet_blocks(gaps, guard, limit, models, samples, windows):
     rows.append(["count", "", str(limit), "cycles",
                  f"{SETTLE_MAX_US:g} us less one clock, less the gap from PG rising at "
                  f"{float(TEST_LOAD) * 1e3:g} mA to VOUT within 2% at {float(SETTLE_LOAD) * 1e3:g} mA "
-                 f"({bound:.3f} us, its mean plus 3 sigma over mismatch at the worst corner); "
-                 "it is LIMIT of the sequencer"])
+                 f"({bound:.3f} us, {guard_source(guard)}); it is LIMIT of the sequencer"])
     rows.append(["pass", "1", "", "", "PG held through the sink window, count at most LIMIT, no time-out"])
     tester += rst_table(["measurement", "low", "high", "unit", "derivation"], rows)
     tester += [f"Count with {float(TEST_LOAD) * 1e3:g} mA on VOUT, so that the sink's step is the specified 0.5 to",
                "10 mA step. A count within LIMIT then proves EN to 2% at 10 mA within 10 us at the corners and",
-               "crossings that the start-up bench covers, and over mismatch to 3 sigma of the gap's spread, because",
+               f"crossings that the start-up bench covers, and over mismatch to {GAP_SIGMAS:g} sigma of the gap's spread, because",
                "the count reads EN to PG within one cycle and VOUT settles at most that gap after PG."]
 
     model_lines = rst_table(

@@ -7,9 +7,7 @@ import numpy as np
 
 from flashstart import measure
 from flashstart import noise as noise_table
-
-
-TARGET_V = 1.2
+from flashstart.model_bench import VOUT_REF
 
 
 def _table(name, columns):
@@ -69,7 +67,7 @@ def startup():
         "t_settle_us": settle * 1e6,
         "t_pg_us": t_pg * 1e6,
         "pg_to_settle_us": (settle - t_pg) * 1e6,
-        "vout_pg_pct": vout_pg / TARGET_V * 100,
+        "vout_pg_pct": vout_pg / VOUT_REF * 100,
         "overshoot_mv": measure.overshoot(time, data["vvout"], t_en, final) * 1e3,
         "gate_slew_v_per_us": 0.6 * gate_final / (t80 - t20) / 1e6,
         "vout_final_v": final,

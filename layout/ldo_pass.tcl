@@ -166,9 +166,9 @@ proc draw_ldo_pass {} {
     set ya [lindex $row_y 0]
     set yb [lindex $row_y 1]
     proc res_left {j} "expr {$res_x + \$j * $res_pitch + 0.05}"
-    proc bridge {j1 j2 y end} {
-        set span [pad $y $end]
-        rect metal1 [res_left $j1] [lindex $span 0] [expr {[res_left $j2] + 1.31}] [lindex $span 1]
+    proc bridge {j1 j2 y end {left res_left} {width 1.31} {length 4.221}} {
+        set span [pad $y $end $length]
+        rect metal1 [$left $j1] [lindex $span 0] [expr {[$left $j2] + $width}] [lindex $span 1]
     }
     for {set k 1} {$k < 48} {incr k} {
         bridge [expr {$k + 1}] [expr {$k + 2}] $ya [expr {$k % 2 ? "top" : "bottom"}]
@@ -231,10 +231,7 @@ proc draw_ldo_pass {} {
     set yc [lindex $pg_rows 0]
     set yd [lindex $pg_rows 1]
     proc pg_left {j} "expr {$res_x + \$j * $pg_pitch + 0.05}"
-    proc pg_bridge {j1 j2 y end} "
-        set span \[pad \$y \$end $pg_len\]
-        rect metal1 \[pg_left \$j1\] \[lindex \$span 0\] \[expr {\[pg_left \$j2\] + $pg_w}\] \[lindex \$span 1\]
-    "
+    proc pg_bridge {j1 j2 y end} "bridge \$j1 \$j2 \$y \$end pg_left $pg_w $pg_len"
     for {set k 1} {$k < $pg_half} {incr k} {
         pg_bridge [expr {$k + 1}] [expr {$k + 2}] $yc [expr {$k % 2 ? "bottom" : "top"}]
     }
@@ -252,12 +249,11 @@ proc draw_ldo_pass {} {
             pg_bridge $j1 $j2 $y top
             pg_bridge $j1 $j2 $y bottom
         }
-        rect metal1 [expr {[pg_left 0] - 1.2}] [lindex [pad $y bottom $pg_len] 0] [expr {[pg_left 0] - 0.6}] [lindex [pad $y top $pg_len] 1]
         rect metal1 [expr {[pg_left 0] - 1.2}] [lindex [pad $y bottom $pg_len] 0] [pg_left 0] [lindex [pad $y bottom $pg_len] 1]
         rect metal1 [expr {[pg_left 0] - 1.2}] [lindex [pad $y top $pg_len] 0] [pg_left 0] [lindex [pad $y top $pg_len] 1]
-        rect metal1 $pg_east [lindex [pad $y bottom $pg_len] 0] [expr {$pg_east + 0.6}] [lindex [pad $y top $pg_len] 1]
     }
     pg_bridge 1 2 $yd bottom
+    # bars down both ends, across the two rows, and up to the VSS rail
     foreach x [list [expr {[pg_left 0] - 0.9}] [expr {$pg_east + 0.3}]] {
         rect metal1 [expr {$x - 0.3}] [lindex [pad $yd bottom $pg_len] 0] [expr {$x + 0.3}] [lindex [pad $yc top $pg_len] 1]
         via_stack $x [expr {$yd + 6.3}] 3

@@ -202,8 +202,10 @@ def test_guarded_gap_bounds_the_spread_in_either_order(order):
 
 
 def test_guarded_gap_keeps_a_larger_nominal_gap():
-    bound, _, _, _ = limits.guarded_gap([9.0], [1.0, 1.1] * 10)
-    assert bound == 9.0
+    guard = limits.guarded_gap([9.0], [1.0, 1.1] * 10)
+    assert guard[0] == 9.0
+    assert limits.guard_source(guard) == "the largest gap seen"
+    assert "3 sigma" in limits.guard_source(limits.guarded_gap([0.5], [1.0, 3.0] * 10))
 
 
 def test_guarded_gap_fails_with_few_samples():
