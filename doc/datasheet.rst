@@ -206,7 +206,7 @@ signoff/pending.
 
 .. CHARACTERISTICS begin: written by scripts/datasheet_tables.py, do not edit
 
-Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit e5c1ee8 (the commit that carries these tables changes only documentation, the curves and the time window of the start-up curve), fixed seeds; its last line was ``SIGNOFF PASS``.
+Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit 327fc17 (the commit that carries these tables changes only documentation), fixed seeds; its last line was ``SIGNOFF PASS``.
 
 .. list-table::
    :header-rows: 1
@@ -231,7 +231,7 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
    * - phase_margin
      - regulation loop phase margin at 0.5 and 10 mA into 500 pF (extracted core)
      - 76.09 / 79.41 / 82.73
-     - 79.58 / 81.85 / 84.12
+     - 79.57 / 81.85 / 84.12
      - 72.17 / 77.1 / 82.03
      - ≥ 55 deg
      - extracted ldo_core, other blocks schematic
@@ -310,9 +310,9 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
      - met
    * - model_agreement
      - DC output error model against the transistor-level loop, at 0.5 and 10 mA
-     - 0.001372 / 0.003743 / 0.006115
-     - 0.02429 / 0.0377 / 0.05112
-     - 9.782e-06 / 2.262e-05 / 3.545e-05
+     - 0.001372 / 0.003682 / 0.005992
+     - 0.02436 / 0.03785 / 0.05133
+     - 3.47e-05 / 0.0007054 / 0.001376
      - ≤ 3 mV
      - model against the extracted core
      - met
@@ -678,7 +678,7 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
      - met
    * - sequencing_on
      - VOUT peak with EN high, either rail first, 1 and 100 us ramps
-     - 1.2 / 1.202 / 1.206
+     - 1.2 / 1.201 / 1.206
      - 1.2 / 1.201 / 1.202
      - 1.2 / 1.201 / 1.204
      - ≤ 1.26 V
@@ -686,8 +686,8 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
      - met
    * - phase_margin_gm_sweep
      - phase margin with the amplifier's bias current 20% low and 20% high, at 0.5 and 10 mA
-     - 75.67 / 78.98 / 83.61
-     - 79.33 / 81.28 / 85.08
+     - 75.67 / 78.99 / 83.61
+     - 79.35 / 81.28 / 85.08
      - 71.26 / 77 / 82.78
      - ≥ 55 deg
      - extracted ldo_core, other blocks schematic
@@ -782,15 +782,15 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
      - met
    * - model_line_regulation
      - model's line regulation, VIN 1.45 to 1.95 V, less that of the transistor loop of bench dc at the same VIN ends, at 0.5 and 10 mA
-     - 0.0008415 / 0.001182 / 0.001522
-     - 0.04359 / 0.05065 / 0.05771
-     - 5.872e-05 / 0.01411 / 0.02817
+     - 0.001111 / 0.001261 / 0.001411
+     - 0.0434 / 0.05091 / 0.05841
+     - 0.0004664 / 0.01414 / 0.02781
      - ≤ 0.1 mV/V
      - model against the extracted core
      - met
    * - model_agreement_mismatch
      - DC output error model against the transistor-level loop at 0.5 and 10 mA, in every one of 20 mismatch samples
-     - 2.313e-05 / 0.0007332 / 0.009197
+     - 2.589e-05 / 0.0007514 / 0.009208
      - not run
      - not run
      - ≤ 3 mV

@@ -255,7 +255,7 @@ findings are R10 to R20.
        on bench dc's own deck so that each mismatch sample draws the same devices.
      - Row model_line_regulation (model against bench dc, at most 0.1 mV/V, every corner, both
        loads).
-     - Met: the model's line regulation within 0.002, 0.058 and 0.028 mV/V of bench dc at tt, slow_cold
+     - Met: the model's line regulation within 0.001, 0.058 and 0.028 mV/V of bench dc at tt, slow_cold
        and fast_hot (limit 0.1).
    * - R24
      - LIMIT covered the PG-to-2% gap at 10 mA, but the test counts EN to PG at 0.5 mA, so a part

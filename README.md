@@ -112,12 +112,12 @@ bias detector under mismatch and the stretch rows.
 
 <!-- RESULTS_TABLE begin: written by scripts/results_table.py, do not edit -->
 
-Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit e5c1ee8 (the commit that carries these tables changes only documentation, the curves and the time window of the start-up curve), fixed seeds; last line `SIGNOFF PASS`.
+Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.toml (signoff 1.6c) by .ci/run in a fresh clone with an empty HOME and nothing beside it, on the sources of commit 327fc17 (the commit that carries these tables changes only documentation), fixed seeds; last line `SIGNOFF PASS`.
 
 | row | limit | tt | slow_cold | fast_hot | view | status |
 |---|---|---|---|---|---|---|
 | vout_accuracy | ≥ 1.176 and ≤ 1.224 V | 1.187 to 1.215 | 1.187 to 1.215 | 1.187 to 1.214 | extracted ldo_core, other blocks schematic | met |
-| phase_margin | ≥ 55 deg | 76.09 | 79.58 | 72.17 | extracted ldo_core, other blocks schematic | met |
+| phase_margin | ≥ 55 deg | 76.09 | 79.57 | 72.17 | extracted ldo_core, other blocks schematic | met |
 | psrr_100k | ≥ 26 dB | 43.52 | 36.43 | 46.69 | extracted ldo_core, other blocks schematic | met |
 | enable_to_regulation | ≤ 10 us | 4.447 | 6.406 | 2.959 | extracted ldo_core, other blocks schematic | met |
 | undershoot | ≤ 150 mV | 109.9 | 81.72 | 132.5 | extracted ldo_core, other blocks schematic | met |
@@ -127,7 +127,7 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
 | bias_startup | ≤ 2 us | 0.5887 | 0.7611 | 0.4573 | schematic | met |
 | selftest_pass | ≥ 1 | 1 | 1 | 1 | extracted ldo_core, other blocks schematic | met |
 | selftest_count | ≤ 1 cycles | 0.5515 | 0.3068 | 0.4759 | extracted ldo_core, other blocks schematic | met |
-| model_agreement | ≤ 3 mV | 0.006115 | 0.05112 | 3.545e-05 | model against the extracted core | met |
+| model_agreement | ≤ 3 mV | 0.005992 | 0.05133 | 0.001376 | model against the extracted core | met |
 | sequencer_bench | ≤ 0 | 0 | not run | not run | RTL in Icarus | met |
 | sequencer_setup_slack | ≥ 0 ns | 7.991 | not run | not run | routed sequencer, sky130hd | met |
 | sequencer_hold_slack | ≥ 0 ns | 0.1511 | not run | not run | routed sequencer, sky130hd | met |
@@ -174,7 +174,7 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
 | vout_sel10 | ≥ 1.176 and ≤ 1.224 V | 1.2 | 1.2 | 1.2 | extracted ldo_core, other blocks schematic | met |
 | sequencing_off | ≤ 0.1 V | 0.005757 | 0.004789 | 0.006997 | extracted ldo_core, other blocks schematic | met |
 | sequencing_on | ≤ 1.26 V | 1.206 | 1.202 | 1.204 | extracted ldo_core, other blocks schematic | met |
-| phase_margin_gm_sweep | ≥ 55 deg | 75.67 | 79.33 | 71.26 | extracted ldo_core, other blocks schematic | met |
+| phase_margin_gm_sweep | ≥ 55 deg | 75.67 | 79.35 | 71.26 | extracted ldo_core, other blocks schematic | met |
 | psrr_100k_slow_hot | ≥ 26 dB | not run | 32.61 | not run | extracted ldo_core, other blocks schematic | met |
 | psrr_100k_fast_low_supply | ≥ 26 dB | not run | not run | 31.69 | extracted ldo_core, other blocks schematic | met |
 | undershoot_fast_low_supply | ≤ 150 mV | not run | not run | 131 | extracted ldo_core, other blocks schematic | met |
@@ -186,8 +186,8 @@ Figures of a full `signoff run` of signoff/flashstart.toml and signoff/ldo_core.
 | psrr_state_vout | ≥ 1.176 and ≤ 1.224 V | 1.2 | 1.2 | 1.2 | extracted ldo_core, other blocks schematic | met |
 | psrr_state_pg | ≥ 1 | 1 | 1 | 1 | extracted ldo_core, other blocks schematic | met |
 | psrr_state_bias_ok | ≥ 1 | 1 | 1 | 1 | extracted ldo_core, other blocks schematic | met |
-| model_line_regulation | ≤ 0.1 mV/V | 0.001522 | 0.05771 | 0.02817 | model against the extracted core | met |
-| model_agreement_mismatch | ≤ 3 mV | 0.009197 | not run | not run | model against the extracted core | met |
+| model_line_regulation | ≤ 0.1 mV/V | 0.001411 | 0.05841 | 0.02781 | model against the extracted core | met |
+| model_agreement_mismatch | ≤ 3 mV | 0.009208 | not run | not run | model against the extracted core | met |
 
 Notes of the same run:
 
@@ -301,11 +301,11 @@ that everything that failed is listed in `signoff/pending`.
 | `python3 scripts/datasheet_tables.py --run TEXT` | rewrites the datasheet's electrical characteristics from the last `signoff run` of both configurations |
 | `python3 scripts/results_table.py --run TEXT` | rewrites the results table above from the last `signoff run signoff/flashstart.toml` in `build/signoff/flashstart`, naming the run as TEXT |
 
-CI runs `.ci/run`, which installs the Python packages, prints `signoff/pending` and calls
-`make test`. In a fresh clone with an empty HOME and nothing beside it, on 8 cores with nothing
-else running, `make test` took 1587 s (about 26 minutes), within the 30 minutes that CI aims at.
-Bench dc is the longest part: its row vout_accuracy runs 480 mismatch and supply cases, and each
-takes ngspice's transient operating point on the extracted core.
+CI runs `.ci/run`, which installs the Python packages, prints `signoff/pending` and calls `make
+test`. In a fresh clone with an empty HOME and nothing beside it, on 8 cores with nothing else
+running, `make test` took 1613 s (about 27 minutes) on commit 327fc17, within the 30 minutes that
+CI aims at. Bench dc is the longest part: its row vout_accuracy runs 480 mismatch and supply
+cases, and each takes ngspice's transient operating point on the extracted core.
 
 ## Layout of the repository
 
